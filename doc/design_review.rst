@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification and the locked limits, and by hand calculation at the worst corner. A second review of the plan added cases 10 to 12. Each line gives the failing case, its severity, the fix taken into the design and the test or run that covers it. Nothing in these cases was simulated during the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - PSP gives the switch channel current as a magnitude. A switch that opens 1.5 ns late would show 0% reverse charge, and its reverse charge would count as Iq.
+     - blocks both reverse rows and iq
+     - The benches sign the channel current by V(RF) minus V(DCOUT) on the device's own nets.
+     - bench test with one sg13_hv_pmos driven in both directions
+   * - 2
+     - A switch gate held at VSS during start-up shorts DCOUT to VSS through the switch and the low-side NMOS of the same pin. DCOUT stalls near 0.75 V at typical.
+     - blocks rectify and engage
+     - A weak pull-up in each comparator holds its gate at DCOUT until the comparator takes over, so each switch starts as a diode-connected PMOS.
+     - startup from rest at every corner (row rectify)
+   * - 3
+     - A bias branch that stacks an NMOS and a PMOS diode needs about 1.4 V at ss and 0 C, above the passive DCOUT of 0.95 to 1.0 V.
+     - blocks engage
+     - Every comparator bias branch holds one threshold, and the comparator must decide at DCOUT = 0.95 V, ss, 0 C.
+     - row engage, and the comparator low-supply run
+   * - 4
+     - The turn-off budget used the free tank's slope at typical only. At ss and 0 C a 2 ns late switch carries about 13% reverse charge.
+     - blocks both reverse rows at slow
+     - Turn-on 1 ns or less and net lateness of turn-off 0.8 ns or less at ss, 0 C, 4.0 Vpp with the switch gate as load. The early trip is sized from the 35 mV/ns switch-drop slope.
+     - comparator delay bench at typical and slow, reverse rows at every corner
+   * - 5
+     - A fixed early offset of 90 mV opens the switch on 4.5 mA at ff and 85 C, the coil lifts RF back over the threshold and the comparator fires again.
+     - risks pce and iq at fast
+     - The early offset acts only at turn-off and is held as a hysteresis (see case 11 for the form it takes).
+     - edge count in engage_pct at every corner
+   * - 6
+     - A swing figure reads about 100% for a gate that switches at the differential zero crossing or chatters.
+     - risks a false pass of engage and rectify
+     - engage_pct is the share of DCOUT that each gate covers within 3 ns of its RF pin crossing DCOUT, worst edge over both comparators and 10 periods.
+     - bench tests with a zero-crossing gate (below 90%) and a chattering gate (0)
+   * - 7
+     - The Iq budget had no line for the gate driver, and the total came to 120 to 125 uA.
+     - risks iq
+     - Budget 2 x 12 uA of bias, 2 x 15 uA of driver and 2 x 25 uA of switch gate charge, a break-before-make last stage, and W down to 420 um if the total passes 110 uA.
+     - row iq and the comparator bench's supply current
+   * - 8
+     - Every run from rest needs about 7 CPU-minutes, so CI on two cores would pass 120 minutes.
+     - breaks the CI time
+     - rect presets DCOUT and searches in one ngspice session, only the three startup runs start from rest, and both circuit faults aim at the typical-only row iq.
+     - CI wall time, recorded at each landing
+   * - 9
+     - The stretch target had no path, since conduction loss at a 1.70 V target is 0.23 mW.
+     - risks the stretch row
+     - Target DCOUT 1.84 V at 4.0 Vpp and turn-on 1 ns or less, with losses budgeted against the pin-peak gap.
+     - row pce_typ_stretch (printed)
+   * - 10
+     - The startup search sets 3.4 Vpp with the switches active. From rest the passive rectifier loads the 510 ohm tank less, so the terminals reach about 3.9 Vpp and a weak comparator engages falsely.
+     - risks a false pass of engage and rectify
+     - startup holds the terminals at the corner's amplitude during passive conduction too, and rejects a run whose amplitude exceeds it before hand-over.
+     - startup bench at every corner, see the testbench note
+   * - 11
+     - An early-trip pull-up that is gated by the switch gate gives negative hysteresis. Once the gate rises the threshold falls back to zero while RF is still above DCOUT, so the switch closes again. Only comparator delay hides this, and ff has the least.
+     - risks pce, iq and engage at fast
+     - See the comparator note for the form of the early trip that was built.
+     - edge count in engage_pct at every corner
+   * - 12
+     - engage_pct scored only the edges that exist, so a silent comparator or one that skips periods passed on its partner's score.
+     - risks a false pass of engage and rectify
+     - A period in which either gate lacks exactly one falling and one rising edge scores 0.
+     - bench tests with a silent gate and a gate that skips periods

@@ -1,0 +1,53 @@
+Port to SG13G2
+==============
+
+saverect ports the rectifier of "A CMOS Rectifier With a Cross-Coupled Latched Comparator for Wireless Power Transfer in Biomedical Applications" (Section III) from a 0.18 um process to IHP SG13G2. Every device is an sg13_hv transistor, because the RF pins swing past the rating of the 1.2 V devices. We kept the four-input common-gate comparator and its capacitively cross-coupled speed-up half, and changed the items below.
+
+Device figures
+--------------
+
+The devices bench (``benches/devices.sp``) measures a 10/0.45 um device of each type on the schematic, with the threshold taken at 100 nA times W/L and |Vds| = 0.1 V, and Ron times W at |Vgs| = 1.8 V and |Vds| = 50 mV. Run with ``make devices``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS Vth (V)
+     - PMOS Vth (V)
+     - NMOS Ron x W (ohm um)
+     - PMOS Ron x W (ohm um)
+   * - typical (tt, 27 C)
+     - 0.617
+     - 0.646
+     - 2373
+     - 9265
+   * - slow (ss, 0 C)
+     - 0.707
+     - 0.737
+     - 2339
+     - 10235
+   * - fast (ff, 85 C)
+     - 0.500
+     - 0.517
+     - 2677
+     - 8945
+
+The PMOS is four times as resistive as the NMOS for the same width, which sets the area of the high side.
+
+What changed
+------------
+
+Input amplitude
+   The paper works at 1.5 V of differential peak, about 3.0 Vpp in our measure. We run at 4.0 Vpp nominal over 3.4 to 4.6 Vpp, because the hv thresholds are about 0.65 V at 27 C and 0.74 V at ss and 0 C. The comparators start from the passive DCOUT, which is the RF peak less one PMOS threshold, and the 2 kohm load needs 1.3 mW or more to reach the DCOUT target.
+
+Low side
+   The paper drives its NMOS switches from the comparators through inverters. We cross-couple the gates of the NMOS pair to the opposite RF pins, which gives about 2 V of gate drive and costs DCOUT nothing. Each NMOS is 200 um wide, for about 12 ohm at 1.8 V.
+
+Switch sizing
+   The gate charge of each PMOS switch is paid from DCOUT every cycle and counts in the quiescent current, so the Iq limit sets the width rather than conduction loss alone. Each switch is 460 um in 46 fingers of 10 um at L 0.45 um, about 20 ohm at 1.8 V and about 1 pF of gate. If Iq passes 110 uA the width comes down to 420 um.
+
+Unbalanced pull-up
+   The paper adds one PMOS beside the main pull-up for an early trip at turn-off. The hv devices are slower, so the early trip matters more here, but a trip without hysteresis closes the switch again in the same half-cycle. The comparator note describes the form we built.
+
+Body bias
+   The paper's dynamic body bias serves every well of the rectifier and the comparators. In SG13G2 the NMOS sit in the p-substrate at VSS, so only the PMOS n-wells are switched. One selector per side ties the well of the switch, and of the comparator PMOS that see that RF pin, to the higher of RF and DCOUT. There is no trim.
