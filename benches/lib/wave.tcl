@@ -1,0 +1,323 @@
+namespace eval wave {}
+
+# READING
+
+# Reads a wrdata file of count vectors. Each row holds time and value for every
+# vector in turn. Returns the time list followed by one list per vector.
+proc wave::read {path count} {
+    if {![file readable $path]} {
+        error "wave: cannot read $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+
+    # The numbers of a wrdata file form a Tcl list, and one sum over them all
+    # rejects text and nan. A sum that is not finite shows an inf.
+    set width [expr {2 * $count}]
+    set rows [llength [split [string trim $text] \n]]
+    if {[catch {llength $text} size] || [catch {tcl::mathop::+ {*}$text} total]
+            || $total != $total || abs($total) > 1e300} {
+        error "wave: $path holds something other than numbers"
+    }
+    if {$rows < 2} {
+        error "wave: $path holds no waveform"
+    }
+    if {$size != $width * $rows} {
+        error "wave: $path has $size fields in $rows rows, expected $width a row"
+    }
+    return [columns $text $count]
+}
+
+# Splits the rows into columns. A procedure is made for each vector count,
+# so that its loop is compiled with plain local variables.
+proc wave::columns {text count} {
+    set name columns_$count
+    if {[info commands $name] eq ""} {
+        set names {}
+        set body {}
+        set result {list $time}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend names time$i value$i
+            append body "lappend column$i \$value$i\n"
+            append result " \$column$i"
+        }
+        append body {lappend time $time0}
+        set code "set time {}\n"
+        for {set i 0} {$i < $count} {incr i} {
+            append code "set column$i {}\n"
+        }
+        append code "foreach [list $names] \$text [list $body]\n"
+        append code "return \[$result\]\n"
+        proc $name {text} $code
+    }
+    return [$name $text]
+}
+
+# Samples waveforms at n points from start in steps of step, by linear
+# interpolation. Times must rise, and the points must lie inside the waveform
+# or within half a step of it. ngspice stores its first point a little after 0.
+proc wave::resample {time values start step n} {
+    return [lindex [resample_all $time [list $values] $start $step $n] 0]
+}
+
+proc wave::resample_all {time columns start step n} {
+    set last [expr {$start + ($n - 1) * $step}]
+    set tolerance [expr {0.5 * $step}]
+    if {$start < [lindex $time 0] - $tolerance || $last > [lindex $time end] + $tolerance} {
+        error "wave: window [format %.4g $start] to [format %.4g $last] s lies outside the\
+            waveform, [format %.4g [lindex $time 0]] to [format %.4g [lindex $time end]] s"
+    }
+    set indices {}
+    set fractions {}
+    set j 1
+    set size [llength $time]
+    set t0 [lindex $time 0]
+    set t1 [lindex $time 1]
+    for {set i 0} {$i < $n} {incr i} {
+        set t [expr {$start + $i * $step}]
+        while {$j < $size - 1 && $t1 < $t} {
+            incr j
+            set t0 $t1
+            set t1 [lindex $time $j]
+        }
+        lappend indices $j
+        lappend fractions [expr {$t1 <= $t0 ? 1.0 : min(1.0, max(0.0, ($t - $t0) / ($t1 - $t0)))}]
+    }
+    set result {}
+    foreach values $columns {
+        lappend result [lmap j $indices fraction $fractions {
+            set v1 [lindex $values $j]
+            set v0 [lindex $values $j-1]
+            expr {$v0 + $fraction * ($v1 - $v0)}
+        }]
+    }
+    return $result
+}
+
+# BASIC MEASURES
+
+proc wave::mean {values} {
+    if {![llength $values]} {
+        error "wave: mean of no samples"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc wave::span {values} {
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+proc wave::difference {first second} {
+    return [lmap a $first b $second {expr {$a - $b}}]
+}
+
+proc wave::product {first second} {
+    return [lmap a $first b $second {expr {$a * $b}}]
+}
+
+proc wave::periods {values samples} {
+    set result {}
+    for {set i 0} {$i + $samples <= [llength $values]} {incr i $samples} {
+        lappend result [lrange $values $i [expr {$i + $samples - 1}]]
+    }
+    return $result
+}
+
+# FIGURES
+
+# PSP gives the channel current without its sign, so the sign comes from the
+# voltage across the channel. Positive is forward, from the RF pin into DCOUT.
+proc wave::signed_current {magnitude rf dcout} {
+    return [lmap i $magnitude a $rf b $dcout {
+        expr {$a > $b ? abs($i) : ($a < $b ? -abs($i) : 0.0)}
+    }]
+}
+
+proc wave::pce_pct {dcout differential pin_current load} {
+    set input [mean [product $differential $pin_current]]
+    if {$input <= 0} {
+        error "wave: no power enters the RF pins ([format %.4g $input] W)"
+    }
+    set output [expr {[mean [product $dcout $dcout]] / $load}]
+    return [expr {100.0 * $output / $input}]
+}
+
+proc wave::vce_pct {dcout differential} {
+    set peak [expr {[span $differential] / 2.0}]
+    if {$peak <= 0} {
+        error "wave: the RF pins do not swing"
+    }
+    return [expr {100.0 * [mean $dcout] / $peak}]
+}
+
+proc wave::reverse_pct {current} {
+    set forward 0.0
+    set reverse 0.0
+    foreach i $current {
+        if {$i > 0} {
+            set forward [expr {$forward + $i}]
+        } else {
+            set reverse [expr {$reverse - $i}]
+        }
+    }
+    if {$forward <= 0} {
+        error "wave: the switch carries no forward charge"
+    }
+    return [expr {100.0 * $reverse / $forward}]
+}
+
+proc wave::iq_ua {switch_a switch_b output} {
+    return [expr {1e6 * ([mean $switch_a] + [mean $switch_b] - [mean $output])}]
+}
+
+# Drift is the mean of the last period less that of the first, over the mean of
+# the whole window.
+proc wave::drift_pct {dcout samples} {
+    set periods [periods $dcout $samples]
+    if {[llength $periods] < 2} {
+        error "wave: drift needs two whole periods"
+    }
+    set whole [mean $dcout]
+    if {$whole == 0} {
+        error "wave: DCOUT is zero"
+    }
+    return [expr {100.0 * ([mean [lindex $periods end]] - [mean [lindex $periods 0]]) / $whole}]
+}
+
+# Takes a dict of net waveforms and a list of net pairs. Returns the largest
+# voltage across any pair.
+proc wave::vmax {waves pairs} {
+    if {![llength $pairs]} {
+        error "wave: no device terminals to check"
+    }
+    set worst 0.0
+    foreach pair $pairs {
+        lassign $pair first second
+        foreach name $pair {
+            if {![dict exists $waves $name]} {
+                error "wave: no waveform of net $name"
+            }
+        }
+        foreach a [dict get $waves $first] b [dict get $waves $second] {
+            set worst [expr {max($worst, abs($a - $b))}]
+        }
+    }
+    return $worst
+}
+
+# ENGAGEMENT
+
+# Times at which the RF pin passes DCOUT, as {rise times} {fall times}. A rise
+# is the first upward crossing after the pin has been more than a tenth of DCOUT
+# below it. A fall is the last downward crossing before the pin goes that far
+# below again. Short dips of the pin while its switch closes are not events.
+proc wave::rf_crossings {step rf dcout} {
+    set rises {}
+    set falls {}
+    set state unknown
+    set last_down ""
+    set previous ""
+    set i 0
+    foreach a $rf b $dcout {
+        set x [expr {$a - $b}]
+        set hysteresis [expr {0.1 * abs($b)}]
+        if {$previous ne ""} {
+            if {$state eq "low" && $previous <= 0 && $x > 0} {
+                lappend rises [expr {($i - 1 + $previous / ($previous - $x)) * $step}]
+                set state high
+                set last_down ""
+            } elseif {$state eq "high" && $previous > 0 && $x <= 0} {
+                set last_down [expr {($i - 1 + $previous / ($previous - $x)) * $step}]
+            }
+        }
+        if {$x < -$hysteresis} {
+            if {$state eq "high" && $last_down ne ""} {
+                lappend falls $last_down
+            }
+            set state low
+        }
+        set previous $x
+        incr i
+    }
+    return [list $rises $falls]
+}
+
+# Gate edges through half of DCOUT between two sample indices, as {falls rises}.
+proc wave::gate_edges {gate dcout first last} {
+    set falls 0
+    set rises 0
+    for {set i [expr {max($first, 1)}]} {$i < $last} {incr i} {
+        set before [expr {[lindex $gate [expr {$i - 1}]] - 0.5 * [lindex $dcout [expr {$i - 1}]]}]
+        set after [expr {[lindex $gate $i] - 0.5 * [lindex $dcout $i]}]
+        if {$before > 0 && $after <= 0} {
+            incr falls
+        } elseif {$before <= 0 && $after > 0} {
+            incr rises
+        }
+    }
+    return [list $falls $rises]
+}
+
+proc wave::at {values step time} {
+    set position [expr {$time / $step}]
+    set i [expr {int(floor($position))}]
+    if {$i < 0 || $i + 1 >= [llength $values]} {
+        error "wave: [format %.4g $time] s lies outside the samples"
+    }
+    set fraction [expr {$position - $i}]
+    set a [lindex $values $i]
+    return [expr {$a + $fraction * ([lindex $values [expr {$i + 1}]] - $a)}]
+}
+
+# Scores each period of one side. Samples start at index 0 with spacing step,
+# and the judged periods start at index first, samples long each, with enough
+# samples on either side for the 3 ns look around each crossing. Returns one
+# score (0 to 1) a period, or "invalid" where the gate lacks exactly one falling
+# and one rising edge.
+proc wave::engage_side {step first samples count rf dcout gate {reach 3e-9}} {
+    lassign [rf_crossings $step $rf $dcout] rises falls
+    set scores {}
+    for {set k 0} {$k < $count} {incr k} {
+        set begin [expr {$first + $k * $samples}]
+        set end [expr {$begin + $samples}]
+        if {[gate_edges $gate $dcout $begin $end] ne {1 1}} {
+            lappend scores invalid
+            continue
+        }
+        set period_start [expr {$begin * $step}]
+        set period_end [expr {$end * $step}]
+        set worst ""
+        foreach times [list $rises $falls] direction {1 -1} {
+            foreach t $times {
+                if {$t < $period_start || $t >= $period_end} {
+                    continue
+                }
+                set early [at $gate $step [expr {$t - $reach}]]
+                set late [at $gate $step [expr {$t + $reach}]]
+                set share [expr {$direction * ($early - $late) / [at $dcout $step $t]}]
+                set share [expr {min(1.0, max(0.0, $share))}]
+                set worst [expr {$worst eq "" ? $share : min($worst, $share)}]
+            }
+        }
+        lappend scores [expr {$worst eq "" ? 0.0 : $worst}]
+    }
+    return $scores
+}
+
+# Worst period over both sides, in percent. A period that either side leaves
+# invalid scores 0.
+proc wave::engage_pct {scores_a scores_b} {
+    if {![llength $scores_a] || [llength $scores_a] != [llength $scores_b]} {
+        error "wave: engagement needs the same periods on both sides"
+    }
+    set worst 1.0
+    foreach a $scores_a b $scores_b {
+        if {$a eq "invalid" || $b eq "invalid"} {
+            set worst 0.0
+        } else {
+            set worst [expr {min($worst, $a, $b)}]
+        }
+    }
+    return [expr {100.0 * $worst}]
+}

@@ -1,0 +1,120 @@
+set library [file join [file dirname [file normalize [info script]]] lib]
+foreach part {netlist wave deck search} {
+    source [file join $library $part.tcl]
+}
+
+proc report {line} {
+    puts "rect: $line"
+    flush stdout
+}
+
+proc fail {message} {
+    global seconds
+    if {[info exists seconds]} {
+        report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
+    }
+    puts stderr "rect: $message"
+    exit 1
+}
+
+# MACRO
+if {[catch {
+    set setting [deck::environment]
+    set macro [netlist::macro [dict get $setting netlist]]
+} message]} {
+    fail $message
+}
+set target [dict get $setting vdd]
+set directory [dict get $setting directory]
+set devices [dict get $macro devices]
+set switches [dict get $macro switches]
+set nets [lsearch -all -inline -not -exact [netlist::nets $devices] vss]
+
+# VECTORS
+set probes [dict create]
+dict for {side switch} $switches {
+    dict set probes $side [lmap device [dict get $switch devices] {deck::probe $device}]
+}
+set net_vectors [lmap net $nets {format v(%s) [deck::node $net]}]
+set vectors [lsort -unique [list v(rfp) v(rfn) v(dcout) i(vsense_rf) i(vsense_out) \
+    {*}[dict get $probes a] {*}[dict get $probes b] {*}$net_vectors]]
+
+# SIMULATION
+set emf [expr {$target / 3.0}]
+set dcout [expr {0.45 * $target}]
+set deck [file join $directory rect.sp]
+deck::write $deck [dict create title "saverect rect at [dict get $setting corner]" \
+    header [dict get $setting header] netlist [dict get $setting netlist] \
+    ports [dict get $macro ports] emf [format %.4g $emf] dcout [format %.4g $dcout]]
+
+set session ""
+if {[catch {
+    set session [deck::start $deck $directory]
+    deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
+    set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 \
+        report report]]
+    set count [dict get $result periods]
+    set start [expr {($count - $search::window) * [deck::period]}]
+    set data [deck::slice $session [file join $directory window.txt] $vectors $start]
+    set seconds [deck::finish $session]
+    set session ""
+} message]} {
+    if {$session ne ""} {
+        catch {set seconds [deck::finish $session]}
+    }
+    fail $message
+}
+
+# WINDOW
+set samples $deck::samples
+set n [expr {$search::window * $samples}]
+set waves [dict create]
+foreach vector $vectors values [wave::resample_all [lindex $data 0] [lrange $data 1 end] $start [deck::step] $n] {
+    dict set waves $vector $values
+}
+
+# FIGURES
+if {[catch {
+    set rfp [dict get $waves v(rfp)]
+    set rfn [dict get $waves v(rfn)]
+    set dcout [dict get $waves v(dcout)]
+    set differential [wave::difference $rfp $rfn]
+    set channel [dict create]
+    foreach side {a b} rf [list $rfp $rfn] {
+        set total [lrepeat $n 0.0]
+        foreach probe [dict get $probes $side] {
+            set current [wave::signed_current [dict get $waves $probe] $rf $dcout]
+            set total [lmap a $total b $current {expr {$a + $b}}]
+        }
+        dict set channel $side $total
+    }
+    set stress [dict create 0 [lrepeat $n 0.0] vss [lrepeat $n 0.0]]
+    foreach net $nets vector $net_vectors {
+        dict set stress $net [dict get $waves $vector]
+    }
+
+    set figures [dict create]
+    dict set figures pce_pct [wave::pce_pct $dcout $differential [dict get $waves i(vsense_rf)] 2000.0]
+    dict set figures vce_pct [wave::vce_pct $dcout $differential]
+    dict set figures rev_plus_pct [wave::reverse_pct [dict get $channel a]]
+    dict set figures rev_minus_pct [wave::reverse_pct [dict get $channel b]]
+    dict set figures iq_ua [wave::iq_ua [dict get $channel a] [dict get $channel b] \
+        [dict get $waves i(vsense_out)]]
+    dict set figures dcout_v [wave::mean $dcout]
+    dict set figures vin_pp [wave::span $differential]
+    dict set figures drift_pct [wave::drift_pct $dcout $samples]
+    dict set figures vmax_v [wave::vmax $stress [netlist::terminal_pairs $devices]]
+} message]} {
+    fail $message
+}
+
+if {![search::within [dict get $figures vin_pp] $target] || ![search::settled [dict get $figures drift_pct]]} {
+    fail "the window left its bounds: vin_pp [dict get $figures vin_pp] V, drift [dict get $figures drift_pct] %"
+}
+
+report [format "%d steps with DCOUT held, hold opened at period %d, window ends at period %d" \
+    [dict get $result steps] [dict get $result released] $count]
+report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
+dict for {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

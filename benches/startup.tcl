@@ -1,0 +1,162 @@
+set library [file join [file dirname [file normalize [info script]]] lib]
+foreach part {netlist wave deck search} {
+    source [file join $library $part.tcl]
+}
+
+proc report {line} {
+    puts "startup: $line"
+    flush stdout
+}
+
+proc fail {message} {
+    global seconds
+    if {[info exists seconds]} {
+        report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
+    }
+    puts stderr "startup: $message"
+    exit 1
+}
+
+set first_check 60       ;# periods from rest
+set check_every 4        ;# periods
+set total 200            ;# periods from rest, most
+set clamp_margin 0.002   ;# of the target, above it
+set clamp_conductance 10 ;# S
+
+# MACRO
+if {[catch {
+    set setting [deck::environment]
+    set macro [netlist::macro [dict get $setting netlist]]
+} message]} {
+    fail $message
+}
+set target [dict get $setting vdd]
+set directory [dict get $setting directory]
+set switches [dict get $macro switches]
+set gates [lmap side {a b} {format v(%s) [deck::node [dict get $switches $side gate]]}]
+set vectors [list v(rfp) v(rfn) v(dcout) {*}$gates]
+
+# SIMULATION
+set emf [expr {$target / 3.0}]
+set dcout [expr {0.45 * $target}]
+set deck [file join $directory startup.sp]
+deck::write $deck [dict create title "saverect startup at [dict get $setting corner]" \
+    header [dict get $setting header] netlist [dict get $setting netlist] \
+    ports [dict get $macro ports] emf [format %.4g $emf] dcout [format %.4g $dcout] clamp 1]
+
+set session ""
+if {[catch {
+    set session [deck::start $deck $directory]
+    deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
+    set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 \
+        report report]]
+    set emf [dict get $result emf]
+
+    # The clamp sits just inside the tolerance above the target, so that it
+    # bounds passive conduction and leaves the engaged amplitude alone.
+    set clamp [expr {$target / 2.0 * (1.0 + $clamp_margin)}]
+    set parameters [dict create hold 1e12 dcout_preset 0 emf [format %.6g $emf] \
+        clamp [format %.6g $clamp] clamp_g $clamp_conductance]
+    deck::command $session [join [lmap {name value} $parameters {format "alterparam %s=%s" $name $value}] \n]
+    deck::command $session "reset"
+    report [format "run from rest at an EMF of %.4f V, tank clamped at %.4f V" $emf [expr {2 * $clamp}]]
+    deck::transient $session $first_check $total uic
+    set periods $first_check
+    while {1} {
+        lassign [search::window_figures $session $periods] amplitude mean drift
+        report [format "period %d from rest: vin_pp %.4f V, dcout %.4f V, drift %+.3f %%" \
+            $periods $amplitude $mean $drift]
+        if {[search::within $amplitude $target] && [search::settled $drift]} {
+            break
+        }
+        incr periods $check_every
+        if {$periods > $total} {
+            error "DCOUT not settled within $total periods from rest"
+        }
+        deck::advance $session $periods
+    }
+    set data [deck::slice $session [file join $directory rest.txt] $vectors 0]
+    set seconds [deck::finish $session]
+    set session ""
+} message]} {
+    if {$session ne ""} {
+        catch {set seconds [deck::finish $session]}
+    }
+    fail $message
+}
+
+# PERIODS FROM REST
+set samples $deck::samples
+set step [deck::step]
+set n [expr {$periods * $samples}]
+set waves [dict create]
+foreach vector $vectors values [wave::resample_all [lindex $data 0] [lrange $data 1 end] 0.0 $step $n] {
+    dict set waves $vector $values
+}
+set rfp [dict get $waves v(rfp)]
+set rfn [dict get $waves v(rfn)]
+set dcout [dict get $waves v(dcout)]
+set differential [wave::difference $rfp $rfn]
+
+# The hand-over is the first period from which both gates switch once each way
+# in every period to the end.
+set handover $periods
+for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
+    set first [expr {$k * $samples}]
+    set last [expr {$first + $samples}]
+    set valid 1
+    foreach gate $gates {
+        if {[wave::gate_edges [dict get $waves $gate] $dcout $first $last] ne {1 1}} {
+            set valid 0
+        }
+    }
+    if {!$valid} {
+        break
+    }
+    set handover $k
+}
+
+# Passive conduction must not see more amplitude than the corner's.
+set highest 0.0
+set highest_period -1
+for {set k 0} {$k < $handover} {incr k} {
+    set amplitude [wave::span [lrange $differential [expr {$k * $samples}] [expr {($k + 1) * $samples - 1}]]]
+    if {$amplitude > $highest} {
+        set highest $amplitude
+        set highest_period $k
+    }
+}
+if {$highest > $target * (1.0 + $search::tolerance)} {
+    fail [format "vin_pp reached %.4f V in period %d, before the hand-over, more than %.1f %% above %.4f V" \
+        $highest $highest_period [expr {100 * $search::tolerance}] $target]
+}
+
+# ENGAGEMENT
+# The judged periods end one period before the run, so that every crossing has
+# its 3 ns on either side.
+set judged $search::window
+set first [expr {($periods - $judged - 1) * $samples}]
+if {[catch {
+    set scores {}
+    foreach gate $gates rf [list $rfp $rfn] {
+        lappend scores [wave::engage_side $step $first $samples $judged $rf $dcout [dict get $waves $gate]]
+    }
+    set engage [wave::engage_pct {*}$scores]
+    set window_dcout [lrange $dcout $first [expr {$first + $judged * $samples - 1}]]
+    set window_differential [lrange $differential $first [expr {$first + $judged * $samples - 1}]]
+} message]} {
+    fail $message
+}
+
+if {$handover < $periods} {
+    report "hand-over in period $handover from rest"
+} else {
+    report "no hand-over in $periods periods from rest"
+}
+if {$highest_period >= 0} {
+    report [format "highest vin_pp before the hand-over %.4f V, in period %d" $highest $highest_period]
+}
+report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
+puts [format "engage_pct = %.6g" $engage]
+puts [format "vin_pp = %.6g" [wave::span $window_differential]]
+puts [format "dcout_v = %.6g" [wave::mean $window_dcout]]

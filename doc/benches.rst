@@ -1,0 +1,264 @@
+Transistor benches
+==================
+
+Two benches drive the whole macro on transistors: ``rect`` measures efficiency,
+reverse charge, Iq and device stress in steady state, and ``startup`` judges the
+hand-over from passive to comparator-driven switching after a start from rest.
+Both are signoff command benches in Tcl (``benches/rect.tcl`` and
+``benches/startup.tcl``) that share a library in ``benches/lib``:
+
+- ``netlist.tcl`` reads ``$SIGNOFF_NETLIST``, flattens saverect and finds its switches,
+- ``wave.tcl`` reads ``wrdata`` output and computes every figure,
+- ``deck.tcl`` writes the test circuit and drives one ngspice session,
+- ``search.tcl`` finds the EMF and settles DCOUT.
+
+Test circuit
+------------
+
+Every part below is an ideal bench part outside the macro.
+
+============================  ==========================================================
+Part                          Value
+============================  ==========================================================
+EMF                           sine at 13.56 MHz, set by the search
+Source resistance             10 ohm
+Coil                          1.0 uH with 4.26 ohm in series (Q of 20 at 13.56 MHz)
+Tuning capacitor              137.8 pF across RFP and RFN
+DC path of the coil           10 Mohm from RFN to ground
+Load                          1 nF and 2 kohm from DCOUT to ground
+DCOUT hold                    a bench source through 1 ohm, opened before any window
+Amplitude clamp (startup)     a conductance of 10 S across the tank above the clamp voltage
+============================  ==========================================================
+
+The input amplitude is the peak-to-peak of V(RFP) - V(RFN). Zero-volt sources
+in series with the RFP pin and the DCOUT pin measure the pin currents. The EMF is
+a behavioural source whose amplitude follows a DC source, so that the search can
+change it within a running transient.
+
+The header that signoff writes carries the corner's models and
+``.option seed=N method=gear reltol=1e-4``, the ``[spice]`` options of the
+configuration, so the decks do not repeat them. Each deck loads PSP with
+``pre_osdi`` in its control block and sets ``num_threads=1``. The time step is
+a period over 3687 (20.0 ps), and it is also the largest step, so whole periods
+fall on the grid. Only the vectors that a figure, the search or a check reads
+are saved.
+
+Finding the EMF
+---------------
+
+Both benches find the EMF in one ngspice session and one transient, which
+pauses at whole periods (``stop when time``) and resumes after each change
+(``alter``).
+
+1. The transient starts from an operating point with DCOUT held at 0.45 times
+   the target amplitude and an EMF of a third of it.
+2. With DCOUT held, only the tank has to settle, which takes a few periods.
+   Every 6 periods the bench measures the amplitude and the mean hold current
+   over the last 2 periods and moves the held voltage and the EMF by a Newton
+   step. The step solves for an amplitude on target and a rectifier that
+   delivers the current that the load draws at the held voltage. Its Jacobian
+   starts from the circuit (the amplitude moves twice as far as the held
+   voltage, and the rectifier current grows with the EMF above the threshold
+   of the unloaded tank) and is corrected by Broyden's update.
+3. Once the amplitude is within 0.1 % of the target and the currents agree
+   within 0.1 % (0.25 % and 1 % after half the steps), the hold opens. It
+   also opens after 12 steps without balance, and the free run settles the
+   rest.
+4. The free run goes on in steps of 2 periods until the last 10 whole periods
+   have an amplitude within 0.5 % of the target and DCOUT has drifted by no
+   more than 0.1 % across them. A miss of the amplitude by less than 2 % is
+   trimmed by scaling the EMF, and the next window starts after the trim. A
+   larger miss holds DCOUT again with the held target moved by the miss.
+
+The search is limited by count, to three holds and 240 periods in all. A macro
+that has not settled by then fails the run.
+
+We preset DCOUT with a hold instead of restarting from ``.ic`` values, because
+a restart with ``uic`` from the node voltages of the last run stopped at once
+with "timestep too small": the inner nodes of the PSP devices start from 0 V
+while their terminals do not. A restart with an operating point cannot preset
+the coil current.
+
+``rect`` measures over the last 10 periods of the search. Its run therefore
+ends on a window that has the target amplitude and a settled DCOUT, with
+nothing but the test circuit attached.
+
+Start-up from rest
+------------------
+
+``startup`` finds the EMF in the same way at the corner's own amplitude, then
+opens the hold for good, resets the circuit (``alterparam`` and ``reset``) and
+runs a transient with ``uic`` from every node at 0 V.
+
+At the slow corner the tank has about 510 ohm of source resistance at
+resonance, and a passive rectifier is a lighter load than the active one, so
+the same EMF would lift the terminals well above the corner's amplitude while
+the comparators are still unpowered, and a weak comparator could pass on the
+extra DCOUT. We hold the terminals at the corner's amplitude with a clamp
+across the tank. It conducts only while V(RFP,RFN) exceeds half the target
+amplitude by 0.2 % in either direction, and then acts within the cycle. After
+the hand-over the active rectifier loads the tank to the searched amplitude,
+and the clamp carries nearly nothing.
+
+We chose the clamp over an amplitude loop on the EMF. A loop that samples the
+amplitude once a period reacts a period late, while DCOUT charging from rest
+can move the amplitude by more than the 0.5 % bound within a period, so the
+loop would overshoot before it could act, or it would have to stay so slow
+that it fights the DCOUT time constant. The clamp is a bench part at the pins
+and adds no dynamics of its own.
+
+The run from rest lasts at least 60 periods and goes on in steps of 4 periods
+until its last 10 periods have the corner's amplitude within 0.5 % and DCOUT
+settled within 0.1 %, at most 200 periods. The hand-over is the first period
+from which both gates fall and rise exactly once in every period to the end
+of the run. A run whose amplitude over any period before the hand-over exceeds
+the corner's by more than 0.5 % is rejected.
+
+Figures
+-------
+
+``rect`` judges the last 10 whole periods of its search. ``startup`` judges the
+10 whole periods before the last one of its run from rest, so that every
+crossing has its 3 ns on either side.
+
+====================  ==============================================================================
+Figure                Definition
+====================  ==============================================================================
+rect.pce_pct          mean of V(DCOUT) squared over 2 kohm, over the mean of V(RFP,RFN) times the
+                      RFP pin current
+rect.vce_pct          mean DCOUT over half of vin_pp
+rect.rev_plus_pct     charge that the side A switch channel carries from DCOUT to RFP, over the charge
+                      it carries from RFP to DCOUT
+rect.rev_minus_pct    the same for side B and RFN
+rect.iq_ua            mean channel current of both switches into DCOUT, less the mean current out of
+                      the DCOUT pin
+rect.dcout_v          mean DCOUT
+rect.vin_pp           peak-to-peak of V(RFP,RFN)
+rect.drift_pct        mean DCOUT of the last period less that of the first, over the mean DCOUT
+rect.vmax_v           largest voltage between any two terminals of any kit device of the macro
+startup.engage_pct    worst score over the 10 periods and both comparators (below)
+startup.vin_pp        peak-to-peak of V(RFP,RFN) over the judged periods
+startup.dcout_v       mean DCOUT over the judged periods
+====================  ==============================================================================
+
+Each RF pin crossing of DCOUT gets a score. A rise is the first upward crossing
+after the pin has been more than a tenth of DCOUT below it, and a fall is the
+last downward crossing before it goes that far below again, so a short dip of
+the pin while its switch closes is no crossing. At a rise the score is the
+fall of the gate (G_A for RFP, G_B for RFN) from 3 ns before to 3 ns after the
+crossing, over DCOUT at the crossing, and at a fall it is the rise of the gate,
+each held between 0 and 1. A period in which either gate crosses half of DCOUT
+other than exactly once down and once up scores 0 for both sides, which covers
+a silent gate, a gate that skips periods and a chattering gate. A period
+without a crossing of its RF pin also scores 0.
+
+The plain R, C and L elements of the netlist (wire estimates, extracted
+parasitics) are no devices for vmax_v.
+
+Switch currents
+---------------
+
+The bench takes the switch current from the PSP channel current,
+``@n.xdut.PATH.nsg13_hv_pmos[ids]``. PSP reports it without its sign, so the
+bench multiplies it by the sign of V(RF) - V(DCOUT), the two nets on the
+device's drain and source.
+
+The switch finder flattens saverect from ``$SIGNOFF_NETLIST`` with the paths
+and net names of ngspice. A switch device is an sg13_hv_pmos with an RF pin on
+its drain or source and DCOUT on the other. Devices of one pin that share a
+gate net form one switch and their currents add, which covers a switch drawn
+as several devices in an extracted netlist. The gate net found this way is the
+one that ``startup`` scores, so it works with renumbered devices and renamed
+gate nets. No switch on a pin, or two gate nets on one pin, fails the run.
+
+Failures
+--------
+
+A bench exits non-zero with a message, and prints no figure, when:
+
+- a signoff variable is missing, or the netlist is missing, cannot be read,
+  lacks saverect or its four ports, uses a cell that is neither defined nor a
+  kit device, or has no switch or two candidate switches on a pin;
+- ngspice prints an error, a singular matrix, "timestep too small", an aborted
+  or interrupted run that no stop condition caused, an ``.ic`` on a missing node
+  or a missing vector, or ends;
+- a waveform file holds anything but numbers, or a window reaches outside it;
+- the search finds no EMF or DCOUT does not settle within its period counts;
+- the measured window misses the amplitude or the drift bound;
+- the amplitude before the hand-over exceeds the corner's by more than 0.5 %.
+
+Every measure is computed in Tcl from ``wrdata`` output, so there is no
+``meas`` whose failure could leave an old value behind.
+
+Measured runs
+-------------
+
+All runs below are ``signoff sim signoff/saverect.toml BENCH --samples 0`` on
+the schematic, ``rect`` at slow and fast with ``--at vdd=4.0``. CPU is that of
+ngspice and of the bench's own Tcl, as the bench reports it. The budget is 2
+CPU-minutes for a ``rect`` run and 4 for a ``startup`` run.
+
+With the placeholder comparator, whose only device is the weak pull-up on the
+gate, neither bench settles and both exit non-zero:
+
+=======  ========  ========================================================  ================
+Bench    Corner    Outcome                                                   CPU
+=======  ========  ========================================================  ================
+rect     typical   vin_pp 3.7114 V with DCOUT free after 3 holds             112.7 s + 6.7 s
+rect     fast      not settled within 240 periods                            94.5 s + 5.6 s
+startup  typical   vin_pp 3.7114 V with DCOUT free after 3 holds (search)    108.2 s + 6.5 s
+startup  slow      not settled within 240 periods (search)                   102.5 s + 15.4 s
+=======  ========  ========================================================  ================
+
+The gate of the placeholder switch is pumped below DCOUT through its own
+capacitance faster than the pull-up restores it. A transient of the placeholder
+at typical with DCOUT held at 0.7 V and an EMF of 1.15 Vpp showed the mean of
+G_A falling from 0.79 V in the first period to 0.10 V in period 72, still
+moving, so no window of a few microseconds is settled. The bench reports that
+rather than printing figures from a drifting window.
+
+To exercise both benches through signoff on an active rectifier, we also ran
+them in a scratch copy of the tree in which saverect_cmp was a behavioural
+comparator (a B source that pulls G to VSS when RF is 10 mV above DCOUT,
+through 300 ohm, and draws nothing from DCOUT). That comparator is not part of
+the design, so only the CPU and the working of the benches count here.
+
+=======  ========  =============================================================  ==============
+Bench    Corner    Figures                                                        CPU
+=======  ========  =============================================================  ==============
+rect     typical   pce_pct 93.87, vin_pp 3.988, dcout_v 1.8455, drift_pct -0.005  18.3 s + 2.5 s
+rect     slow      pce_pct 93.63, vin_pp 3.9885, dcout_v 1.8398                   15.6 s + 2.7 s
+rect     fast      pce_pct 93.71, vin_pp 3.9885, dcout_v 1.8419                   15.2 s + 2.4 s
+startup  typical   engage_pct 99.78, hand-over in period 0                        48.0 s + 8.4 s
+startup  slow      engage_pct 99.80, vin_pp 3.3895, hand-over in period 2         53.1 s + 9.4 s
+startup  fast      engage_pct 99.77, vin_pp 4.5818, hand-over in period 1         48.1 s + 8.4 s
+=======  ========  =============================================================  ==============
+
+Each ``rect`` run took 4 held steps and opened the hold at period 24. Its
+iq_ua read within 0.001 uA of 0, as it must for a comparator that draws
+nothing, which checks the signs of the channel and pin currents against each
+other. signoff flags such an iq_ua as a unit slip, which the real comparator's
+current will not trigger.
+
+The clamp was checked on the placeholder at slow, from rest with an EMF of
+0.9 Vpp for 60 periods. With the clamp at 3.4068 V the amplitude stayed
+between 3.4086 and 3.4089 Vpp. Without it the amplitude reached 4.54 Vpp in
+period 5 and was 3.87 Vpp in period 59, the false start-up condition that the
+clamp removes.
+
+The comparator that replaces the placeholder has not been run in these benches
+yet.
+
+Tests
+-----
+
+``tclsh tests/run.tcl`` runs every ``tests/*.test`` file in its own tclsh and
+prints ``N passed, N failed`` last. A test that fails and is listed in
+``tests/misses`` with its reason does not fail the suite. The tests cover each
+figure on a signal with a known answer, the engagement cases (a zero-crossing
+gate below 90 %, a late gate, an inverted gate, a chattering, a silent and a
+skipping gate at 0), worst picks in both orders, the switch finder on the
+hierarchical and the extracted-style netlists of ``tests/cases``, missing and
+garbled netlists and waveforms, the search steps on a rectifier model, and one
+sg13_hv_pmos driven both ways at 13.56 MHz through ngspice with the kit's
+typical models.

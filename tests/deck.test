@@ -1,0 +1,98 @@
+package require tcltest
+namespace import tcltest::*
+set root [file join [file dirname [file normalize [info script]]] ..]
+source [file join $root benches lib wave.tcl]
+source [file join $root benches lib deck.tcl]
+
+set cases [file join $root tests cases]
+set folder [file join /tmp saverect-deck-[pid]]
+file mkdir $folder
+
+proc deck_text {options} {
+    global folder
+    set path [file join $folder test.sp]
+    deck::write $path [dict merge [dict create title test header header.spice netlist cells.spice \
+        ports {dcout rfn rfp vss} emf 1.2 dcout 1.8] $options]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# DECK
+
+test deck-port-order {the macro is wired by its own port order} -body {
+    regexp -line -inline {^xdut .*$} [deck_text {}]
+} -result {{xdut dcout rfn rfp 0 saverect}}
+
+test deck-test-circuit {coil, tuning and load as specified} -body {
+    set text [deck_text {}]
+    lmap name {Rsource Lcoil Rcoil Ctune Cload Rload} {regexp -line -inline "^$name .*\$" $text}
+} -result {{{Rsource emf_p coil_a 10}} {{Lcoil coil_a coil_b 1u}} {{Rcoil coil_b tank 4.26}} {{Ctune tank rfn 137.8p}} {{Cload load 0 1n}} {{Rload load 0 2k}}}
+
+test deck-clamp {the clamp is there only when asked for} -body {
+    list [regexp {Bclamp} [deck_text {}]] [regexp {Bclamp} [deck_text {clamp 1}]]
+} -result {0 1}
+
+test deck-models {the deck loads PSP in its control block, one thread} -body {
+    set text [deck_text {}]
+    list [regexp {\.control\nset num_threads=1\npre_osdi \S+psp103.osdi\n\.endc} $text]
+} -result 1
+
+test deck-node-names {macro nets as ngspice names them} -body {
+    lmap net {rfp dcout vss 0 g_a xcmp_a.x} {deck::node $net}
+} -result {rfp dcout 0 0 xdut.g_a xdut.xcmp_a.x}
+
+# NGSPICE OUTPUT
+
+test deck-failure {lines that void a run} -body {
+    lmap line {
+        {doAnalyses: TRAN:  Timestep too small; time = 2.5e-14}
+        {Error: no such vector v(x)}
+        {Warning: singular matrix:  check node high}
+        {tran simulation(s) aborted}
+        {Warning : IC on non-existent node - xs.n2, ignored}
+        {simulation interrupted}
+        {Unknown model type pspnqs103va - ignored}
+        {No. of Data Rows : 3017}
+        {@@plot unknown1}
+    } {deck::failure $line 0}
+} -result {1 1 1 1 1 1 0 0 0}
+
+test deck-paused {a pause by a stop condition is no failure} -body {
+    list [deck::failure {simulation interrupted} 1] [deck::failure {doAnalyses: pause requested} 1] \
+        [deck::failure {Error: singular matrix} 1]
+} -result {0 0 1}
+
+test deck-printed {values printed as name = number} -body {
+    deck::printed {{time[length(time)-1] = 1.475e-06} {v(x) = nan} {Circuit: test} {a = 2}}
+} -result {{time[length(time)-1]} 1.475e-06 a 2}
+
+# ENVIRONMENT
+
+test deck-environment-missing {a bench without SIGNOFF_NETLIST fails} -body {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set env(SIGNOFF_HEADER) [file join $cases hierarchical.spice]
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_VDD) 4.0
+    set env(SIGNOFF_CORNER) typical
+    catch {deck::environment} message
+    array unset env SIGNOFF_*
+    array set env $saved
+    set message
+} -result {SIGNOFF_NETLIST is not set}
+
+test deck-environment-vdd {an amplitude that is no number fails} -body {
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER [file join $cases hierarchical.spice] \
+        SIGNOFF_NETLIST [file join $cases hierarchical.spice] SIGNOFF_DIR $folder \
+        SIGNOFF_VDD 4.0V SIGNOFF_CORNER typical]
+    catch {deck::environment} message
+    array unset env SIGNOFF_*
+    array set env $saved
+    set message
+} -result {SIGNOFF_VDD is '4.0V', not an amplitude}
+
+file delete -force $folder
+cleanupTests

@@ -1,0 +1,247 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. benches lib wave.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set pi [expr {acos(-1)}]
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, not $expected"
+}
+
+proc sine {n peak {phase 0.0}} {
+    lmap i [lseq $n] {expr {$peak * sin(2 * acos(-1) * $i / double($n) + $phase)}}
+}
+
+if {[info commands lseq] eq ""} {
+    proc lseq {n} {
+        set result {}
+        for {set i 0} {$i < $n} {incr i} {
+            lappend result $i
+        }
+        return $result
+    }
+}
+
+# READING
+
+test wave-read {a wrdata file gives time and one list a vector} -body {
+    wave::read [file join $cases good_wave.txt] 2
+} -result {{0.0e+00 1.0e-09 3.0e-09} {1.0 2.0 4.0} {-2.0 -1.0 1.0}}
+
+test wave-read-missing {a missing waveform fails} -body {
+    wave::read [file join $cases no_such_wave.txt] 2
+} -returnCodes error -match glob -result {wave: cannot read *}
+
+test wave-read-nan {a waveform holding nan fails} -body {
+    wave::read [file join $cases garbled_wave.txt] 2
+} -returnCodes error -match glob -result {wave: * holds something other than numbers}
+
+test wave-read-short-row {a row with a field missing fails} -body {
+    wave::read [file join $cases short_wave.txt] 2
+} -returnCodes error -match glob -result {wave: * has 7 fields in 2 rows, expected 4 a row}
+
+test wave-resample {linear interpolation on a ramp with uneven steps} -body {
+    wave::resample {0 1 3 4} {0 10 30 40} 0.5 1.0 4
+} -result {5.0 15.0 25.0 35.0}
+
+test wave-resample-outside {a window past the waveform fails} -body {
+    wave::resample {0 1 3 4} {0 10 30 40} 1.0 1.0 5
+} -returnCodes error -match glob -result {wave: window *}
+
+# RECT FIGURES
+
+test wave-signed-current {the channel current takes the sign of RF less DCOUT} -body {
+    wave::signed_current {1 2 3 4} {1 0 2 0} {0 1 1 0}
+} -result {1 -2 3 0.0}
+
+test wave-pce {2 mW out of 2.5 mW in is 80 %} -body {
+    set differential [sine 1000 2.0]
+    set current [sine 1000 2.5e-3]
+    near [wave::pce_pct [lrepeat 1000 2.0] $differential $current 2000.0] 80.0 0.01
+} -result ok
+
+test wave-pce-reversed {power that leaves the RF pins fails} -body {
+    set differential [sine 1000 2.0]
+    set current [sine 1000 -2.5e-3]
+    wave::pce_pct [lrepeat 1000 2.0] $differential $current 2000.0
+} -returnCodes error -match glob -result {wave: no power enters the RF pins*}
+
+test wave-vce {1.8 V from 4 Vpp is 90 %} -body {
+    near [wave::vce_pct [lrepeat 1000 1.8] [sine 1000 2.0]] 90.0 0.01
+} -result ok
+
+test wave-reverse {a reverse lobe a tenth of the forward one is 10 %} -body {
+    set current [lmap value [sine 1000 1e-3] {expr {$value > 0 ? $value : 0.1 * $value}}]
+    near [wave::reverse_pct $current] 10.0 0.01
+} -result ok
+
+test wave-reverse-swapped {the same current with its sign swapped reads 1000 %} -body {
+    set current [lmap value [sine 1000 1e-3] {expr {$value > 0 ? -$value : -0.1 * $value}}]
+    near [wave::reverse_pct $current] 1000.0 0.1
+} -result ok
+
+test wave-reverse-none-forward {a switch with no forward charge fails} -body {
+    wave::reverse_pct {-1 -2 0}
+} -returnCodes error -result {wave: the switch carries no forward charge}
+
+test wave-iq {2.1 mA through the switches and 2.0 mA out is 100 uA} -body {
+    near [wave::iq_ua [lrepeat 10 1.0e-3] [lrepeat 10 1.1e-3] [lrepeat 10 2.0e-3]] 100.0 1e-6
+} -result ok
+
+test wave-dcout-vin {mean DCOUT and peak-to-peak of a rippled DCOUT and a 4 Vpp sine} -body {
+    set dcout [lmap value [sine 1000 0.02] {expr {1.8 + $value}}]
+    list [near [wave::mean $dcout] 1.8 1e-9] [near [wave::span [sine 1000 2.0]] 4.0 1e-4]
+} -result {ok ok}
+
+test wave-drift {a ramp of 1 % over ten periods} -body {
+    set samples 100
+    set n [expr {10 * $samples}]
+    set dcout [lmap i [lseq $n] {expr {1.8 + 0.018 * $i / double($n)}}]
+    set expected [expr {100.0 * 0.018 * 9 * $samples / $n / (1.8 + 0.009 * ($n - 1) / double($n))}]
+    near [wave::drift_pct $dcout $samples] $expected 1e-9
+} -result ok
+
+test wave-drift-falling {a falling DCOUT drifts negative} -body {
+    set dcout [lmap i [lseq 1000] {expr {1.8 - 0.018 * $i / 1000.0}}]
+    expr {[wave::drift_pct $dcout 100] < -0.8}
+} -result 1
+
+test wave-vmax-order {the worst pair wins in either order} -body {
+    set waves [dict create a {0 1 2} b {0 -1 0.5} c {3 0 0}]
+    list [near [wave::vmax $waves {{a b} {b c}}] 3.0 1e-12] [near [wave::vmax $waves {{b c} {a b}}] 3.0 1e-12] \
+        [near [wave::vmax $waves {{a b}}] 2.0 1e-12]
+} -result {ok ok ok}
+
+test wave-vmax-missing-net {a pair with no waveform fails} -body {
+    wave::vmax [dict create a {0 1}] {{a b}}
+} -returnCodes error -result {wave: no waveform of net b}
+
+# ENGAGEMENT
+
+set samples 737
+set period 73.75e-9
+set step [expr {$period / $samples}]
+set count 12
+set dcout_level 1.8
+
+proc rf_side {phase} {
+    global samples count step period pi
+    set result {}
+    for {set i 0} {$i < $count * $samples} {incr i} {
+        set value [expr {2.0 * sin(2 * $pi * $i * $step / $period + $phase)}]
+        lappend result [expr {max(-0.05, $value)}]
+    }
+    return $result
+}
+
+# A gate that is low from on to off, each a time in the period, with linear
+# edges of the given length centred on those times. Periods listed in skip
+# stay high.
+proc gate {on off edge {skip {}}} {
+    global samples count step period dcout_level
+    set result {}
+    for {set i 0} {$i < $count * $samples} {incr i} {
+        set t [expr {$i * $step}]
+        set k [expr {int(floor($t / $period))}]
+        if {$k in $skip} {
+            lappend result $dcout_level
+            continue
+        }
+        set level 1.0
+        foreach base [list [expr {($k - 1) * $period}] [expr {$k * $period}] [expr {($k + 1) * $period}]] {
+            set fall [expr {min(1.0, max(0.0, ($t - $base - $on) / $edge + 0.5))}]
+            set rise [expr {min(1.0, max(0.0, ($t - $base - $off) / $edge + 0.5))}]
+            set level [expr {min($level, 1.0 - $fall + $rise)}]
+        }
+        lappend result [expr {$dcout_level * $level}]
+    }
+    return $result
+}
+
+set rf_a [rf_side 0.0]
+set rf_b [rf_side $pi]
+set dcout [lrepeat [expr {$count * $samples}] $dcout_level]
+set crossing_on [expr {asin(0.9) / (2 * $pi) * $period}]
+set crossing_off [expr {$period / 2.0 - $crossing_on}]
+
+proc score {rf gate} {
+    global step samples dcout
+    wave::engage_side $step $samples $samples 10 $rf $dcout $gate
+}
+
+proc engage {gate_a gate_b} {
+    global rf_a rf_b
+    wave::engage_pct [score $rf_a $gate_a] [score $rf_b $gate_b]
+}
+
+set good_a [gate [expr {$crossing_on + 0.5e-9}] [expr {$crossing_off + 0.5e-9}] 0.3e-9]
+set good_b [gate [expr {$crossing_on + $period / 2 + 0.5e-9}] [expr {$crossing_off + $period / 2 + 0.5e-9}] 0.3e-9]
+
+test wave-rf-crossings {a dip right after the RF pin passes DCOUT is no crossing} -body {
+    set rf {0.0 1.0 1.7 1.85 1.79 1.9 2.0 1.9 1.81 1.7 1.0 0.0 0.0}
+    lassign [wave::rf_crossings 1.0 $rf [lrepeat [llength $rf] 1.8]] rises falls
+    list [format %.3f [lindex $rises 0]] [llength $rises] [format %.3f [lindex $falls 0]] [llength $falls]
+} -result {2.667 1 8.091 1}
+
+test wave-engage-good {gates that switch 0.5 ns after the crossings score 100 %} -body {
+    near [engage $good_a $good_b] 100.0 0.5
+} -result ok
+
+test wave-engage-zero-crossing {a gate that switches at the differential zero crossing scores below 90 %} -body {
+    set early [gate 0.0 [expr {$period / 2.0}] 0.3e-9]
+    expr {[engage $early $good_b] < 90}
+} -result 1
+
+test wave-engage-slow-edge {an 8 ns edge centred on the crossing covers 75 %, on either side} -body {
+    set slow_b [gate [expr {$crossing_on + $period / 2}] [expr {$crossing_off + $period / 2}] 8e-9]
+    set slow_a [gate $crossing_on $crossing_off 8e-9]
+    list [near [engage $good_a $slow_b] 75.0 0.5] [near [engage $slow_a $good_b] 75.0 0.5]
+} -result {ok ok}
+
+test wave-engage-late-inside {a gate 2 ns late still scores 100 %} -body {
+    set late [gate [expr {$crossing_on + 2e-9}] [expr {$crossing_off + 2e-9}] 0.3e-9]
+    near [engage $late $good_b] 100.0 0.5
+} -result ok
+
+test wave-engage-late {a gate 4 ns late scores 0} -body {
+    set late [gate [expr {$crossing_on + 4e-9}] [expr {$crossing_off + 4e-9}] 0.3e-9]
+    engage $late $good_b
+} -result 0.0
+
+test wave-engage-inverted {a gate that moves the wrong way scores 0} -body {
+    set inverted [lmap value $good_a {expr {$dcout_level - $value}}]
+    engage $inverted $good_b
+} -result 0.0
+
+test wave-engage-chatter {a gate with one extra pulse scores 0} -body {
+    set chatter $good_a
+    set middle [expr {int((5 * $period + ($crossing_on + $crossing_off) / 2) / $step)}]
+    for {set i $middle} {$i < $middle + 10} {incr i} {
+        lset chatter $i $dcout_level
+    }
+    engage $chatter $good_b
+} -result 0.0
+
+test wave-engage-silent {a gate that stays at DCOUT scores 0} -body {
+    engage $good_a $dcout
+} -result 0.0
+
+test wave-engage-skipping {a gate that skips every second period scores 0} -body {
+    set skipping [gate [expr {$crossing_on + 0.5e-9}] [expr {$crossing_off + 0.5e-9}] 0.3e-9 {2 4 6 8 10}]
+    engage $skipping $good_b
+} -result 0.0
+
+test wave-engage-worst-order {the worst period of either side wins in both orders} -body {
+    list [wave::engage_pct {1.0 0.93 1.0} {0.97 1.0 0.91}] [wave::engage_pct {0.97 1.0 0.91} {1.0 0.93 1.0}] \
+        [wave::engage_pct {1.0 invalid 1.0} {1.0 1.0 1.0}] [wave::engage_pct {1.0 1.0 1.0} {1.0 invalid 1.0}]
+} -result {91.0 91.0 0.0 0.0}
+
+test wave-engage-uneven {sides with different period counts fail} -body {
+    wave::engage_pct {1.0 1.0} {1.0}
+} -returnCodes error -result {wave: engagement needs the same periods on both sides}
+
+cleanupTests
