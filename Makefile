@@ -26,10 +26,9 @@ devices:
 	for corner in typical slow fast; do $(SIM) devices --corner $$corner --samples 0 || exit 1; done
 
 cmp:
-	for bench in $(CMP_BENCHES); do \
-	  $(SIM) $$bench --corner typical --samples 0 || exit 1; \
-	  $(SIM) $$bench --corner slow --at vdd=4.0 --samples 0 || exit 1; \
-	done
+	$(SIM) cmp_delay --corner typical --samples 0
+	$(SIM) cmp_delay --corner slow --at vdd=4.0 --samples 0
+	$(SIM) cmp_lowsupply --corner slow --samples 0
 
 clean:
 	rm -rf build

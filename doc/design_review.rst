@@ -60,15 +60,15 @@ The plan was reviewed before design work by reading it against the specification
    * - 10
      - The startup search sets 3.4 Vpp with the switches active. From rest the passive rectifier loads the 510 ohm tank less, so the terminals reach about 3.9 Vpp and a weak comparator engages falsely.
      - risks a false pass of engage and rectify
-     - startup holds the terminals at the corner's amplitude during passive conduction too, and rejects a run whose amplitude exceeds it before hand-over.
-     - startup bench at every corner, see the testbench note
+     - startup clamps the tank 0.2% above the corner's amplitude during the run from rest, and rejects a run whose amplitude exceeds it by more than 0.5% before hand-over. The case held: with the terminals at 3.4 Vpp the slow corner does not hand over (see the failure notes).
+     - startup bench at every corner, and a scratch run at slow without the clamp that reached 3.87 Vpp
    * - 11
      - An early-trip pull-up that is gated by the switch gate gives negative hysteresis. Once the gate rises the threshold falls back to zero while RF is still above DCOUT, so the switch closes again. Only comparator delay hides this, and ff has the least.
      - risks pce, iq and engage at fast
-     - See the comparator note for the form of the early trip that was built.
-     - edge count in engage_pct at every corner
+     - The offset is armed about 1.4 ns after the gate falls, and the first off decision while armed sets a latch that holds the switch open until the other RF pin rises. At ff, 85 C and 4.56 Vpp the planned scheme also switched twice per period in a scratch run, because comparator delay hid it, but in the delay bench with the offset doubled it re-decided for 0.7 ns, and the latch held.
+     - edge count in engage_pct at every corner, cmp_delay at fast
    * - 12
      - engage_pct scored only the edges that exist, so a silent comparator or one that skips periods passed on its partner's score.
      - risks a false pass of engage and rectify
      - A period in which either gate lacks exactly one falling and one rising edge scores 0.
-     - bench tests with a silent gate and a gate that skips periods
+     - bench tests with a silent gate, a gate that skips periods and a chattering gate

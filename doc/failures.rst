@@ -1,0 +1,35 @@
+Design failures
+===============
+
+Each failure met while building saverect, with its cause and the fix we made. Runs are on the schematic unless a line says otherwise.
+
+Benches
+-------
+
+- **A restarted search stopped at once.** Each search step restarted with ``uic`` from the last run's node voltages and ngspice stopped with "timestep too small". The inner nodes of the PSP devices start at 0 V while their terminals do not. The search now runs in one transient that pauses at whole periods and holds DCOUT through a bench source until the tank has settled.
+- **A secant search on the EMF took 205 periods.** It chased the slow settling of DCOUT. Holding DCOUT and taking Newton steps on the EMF and the held voltage together cut it to 36 periods.
+- **``delete all`` dropped the save list.** The bench removed its stop condition with ``delete all``, which also wiped the saved vectors. It now deletes only the spent stop condition.
+- **Pipe mode tripped the error check.** ngspice echoes every command in pipe mode and prints "simulation interrupted" at each pause. Echoed lines are dropped, and a pause message is accepted only after "condition met".
+- **The first sample is not at time 0.** ngspice stores its first point at 0.2 ps, so resampling allows half a step at each edge of the record.
+- **Reading a whole waveform took 22 s of Tcl.** A faster parser and one shared interpolation brought it to 8 or 9 s.
+- **The startup clamp sat too close to the bound.** A clamp 0.4% above the target let the amplitude reach +0.46%, next to the 0.5% rejection bound. The clamp now acts 0.2% above the target.
+- **The placeholder gate never settled.** With only a weak pull-up on the switch gate, the gate was pumped below DCOUT through the switch's overlap capacitance faster than the pull-up restored it, so no window ever settled. The comparator's driver now holds the gate.
+
+Comparator
+----------
+
+- **Delays of 4 to 5 ns.** A first core with a voltage-mode node X and a CORE pull-down limited by its bias current was slow, because microamp currents in thick-oxide devices charge their nodes slowly. The core is now push-pull, with X as the gate of the pull-down mirror, and the branches fed from RF carry the current density.
+- **The n-well floats.** NW sat 0.2 V above the higher of RF and DCOUT while RF rose, and 0.27 V below it during conduction, through the gate coupling of the switch. The selector's devices conduct only once RF and DCOUT differ by a threshold. MP_CORE and MP_REF moved into NW, so each input pair shares one well and the shift moves both devices alike.
+- **The unbalanced pull-up gave an offset that grew with overdrive.** It tripped 59 mV early at slow and 116 mV at fast, and opened the switch 2 to 5.7 ns early at fast while it was still late at slow. The early trip is now a rhigh resistor in the sense path, shorted until armed, which cut the spread of turn-off time between slow and fast from 2.9 ns to 0.7 ns in the delay bench.
+- **The first hold latch let the gate close again.** Set from G through the arming delay and holding CORE alone, it gave four gate edges per period at fast in the delay bench. It is now set from STAGE1 while armed and also clamps X low.
+- **Start-up stalled at slow with the amplitude free.** From rest DCOUT stuck at 0.80 V with 37% reverse charge, because near 1 V of DCOUT the driver is about 9 ns late and held the switch on into the falling half of RF. The phase guard (MN_ENABLE and MP_FORCE, both gated by the own RF pin) fixed it while the tank amplitude was free to grow.
+
+Start-up at the slow corner (open)
+----------------------------------
+
+The engage row at slow, and the rectify row there, are unmet. With the terminals held at 3.4 Vpp from rest, RF peaks at 1.70 V, so the passive DCOUT can reach about 0.95 V at most. There the comparator answers 10 to 12 ns late (cmp_lowsupply, slow, schematic), so G is neither held at DCOUT nor driven in phase, and DCOUT stalls near 0.75 V with about 19% reverse charge. The attempts so far:
+
+1. The phase guard above. It lets the rectifier start when the amplitude is free to grow (DCOUT 1.52 V after 7 us at slow from rest, scratch run, schematic), but not with the terminals held at 3.4 Vpp (startup bench at slow: DCOUT 0.750 V after 200 periods, no hand-over).
+2. An NMOS from DCOUT to G gated by RFOTHER, to hold the gate off during the other half-cycle. It made the stall worse (DCOUT 0.36 V, scratch run, schematic), because G then rose above DCOUT with RF and the switch stayed off.
+
+An under-voltage hold alone cannot fix this, because the passive DCOUT at 3.4 Vpp stays below the level where the comparator is in time. The comparator itself must decide within a few nanoseconds at 0.95 V of DCOUT, ss and 0 C, which is the first risk that the plan names. The row stays in signoff/pending until a third recorded attempt.

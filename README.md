@@ -1,0 +1,68 @@
+# saverect
+
+saverect is an active full-wave rectifier hard macro for the inductive power receiver of an implantable sensor chip. It takes the 13.56 MHz voltage of the receiving coil, after its tuning capacitor, and gives an unregulated DC rail for a following LDO. It is built on IHP SG13G2 with sg13_hv devices only, because the RF pins swing past the rating of the 1.2 V devices. The comparator is a port of the four-input common-gate comparator with a capacitively cross-coupled latched speed-up half from "A CMOS Rectifier With a Cross-Coupled Latched Comparator for Wireless Power Transfer in Biomedical Applications".
+
+## Design
+
+A cross-coupled NMOS pair clamps the low RF pin to VSS. Two PMOS active diodes connect the high RF pin to DCOUT, each switched by its own comparator, which runs from DCOUT. A body-bias selector on each side ties the PMOS n-well to the higher of its RF pin and DCOUT. There is no trim, no enable and no logic.
+
+```
+  RFP o----+---------------------------+---[ hsw_a ]---+
+           |  [ cmp_a ] -- G_A         |  G_A   NW_A   |
+           |  [ bbs_a ] -- NW_A        |               +------o DCOUT
+  RFN o----+---------------------------+---[ hsw_b ]---+
+           |  [ cmp_b ] -- G_B            G_B   NW_B
+           |  [ bbs_b ] -- NW_B
+           +--[ lsn: MN_A RFP to VSS, gate RFN; MN_B RFN to VSS, gate RFP ]
+  VSS o-----------------------------------------------------------
+```
+
+| Pin | Kind | Range | Use |
+|---|---|---|---|
+| RFP, RFN | analog inout | 3.4 to 4.6 Vpp differential, 13.56 MHz | coil terminals |
+| DCOUT | power out | 1.0 to 2.1 V, up to 1.1 mA | rail for the LDO, with 1 nF off the macro |
+| VSS | ground | 0 V | substrate, NMOS sources, comparator ground |
+
+| Block | Cell | File |
+|---|---|---|
+| top | saverect | cells/saverect.spice |
+| low side | saverect_lsn | cells/saverect_lsn.spice |
+| high-side switch (x2) | saverect_hsw | cells/saverect_hsw.spice |
+| comparator (x2) | saverect_cmp | cells/saverect_cmp.spice |
+| body-bias selector (x2) | saverect_bbs | cells/saverect_bbs.spice |
+
+The notes in doc/ cover the port to SG13G2 (port.rst), the comparator (comparator.rst), the benches (benches.rst), the design review of the plan (design_review.rst) and the failures met on the way (failures.rst).
+
+## Results
+
+Every figure below is from the schematic, with estimated wire loads, in the `signoff run signoff/saverect.toml` run made for this landing. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives.
+
+| Row | Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| pce | rect.pce_pct | 70 % or more | 81.6 | 82.0 | 79.5 |
+| vce | rect.vce_pct | 80 % or more | 90.8 | 90.0 | 90.7 |
+| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.25 | 2.10 | 0.0006 |
+| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.25 | 2.10 | 0.0006 |
+| rectify_typ | rect.dcout_v | 1.6 V or more | 1.810 | | |
+| iq | rect.iq_ua | 120 uA or less | 87.3 | | |
+| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 81.28 | | |
+| rectify | startup.engage_pct | 90 % or more | 99.4 | no hand-over | 99.8 |
+| engage | startup.engage_pct | 90 % or more | | no hand-over | |
+| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 81.6 | | |
+| model_agreement | model.pce_gap_pts | 5 points or less | not built | | |
+
+At slow, from rest with the terminals held at 3.4 Vpp, DCOUT stalls near 0.75 V and the comparators never take over, so engage and rectify at slow are unmet and stand in signoff/pending. The model, the layout, the planted faults and the datasheet are not built yet and are listed there too. The reached amplitude was 3.987 to 3.989 Vpp in the rect runs, and the largest voltage across any two device terminals was 2.25 V at typical and at fast (rect.vmax_v, at 4.0 Vpp). Device stress at 4.6 Vpp has not been measured yet.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 and GNU make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending with its reason, which CI prints.
+
+Run the main bench at typical and print its figures:
+
+    make sim
+
+Run the project's own tests, then `signoff run signoff/saverect.toml` whole, then print signoff/pending:
+
+    make test
+
+`make startup` runs the start-up bench at the slow corner, `make cmp` the comparator block benches at typical and slow, and `make devices` the device figures at each corner.
