@@ -1,29 +1,10 @@
 set library [file join [file dirname [file normalize [info script]]] lib]
-foreach part {netlist wave deck search} {
+foreach part {netlist wave deck search bench} {
     source [file join $library $part.tcl]
 }
 
-proc report {line} {
-    puts "rect: $line"
-    flush stdout
-}
-
-proc fail {message} {
-    global seconds
-    if {[info exists seconds]} {
-        report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
-    }
-    puts stderr "rect: $message"
-    exit 1
-}
-
 # MACRO
-if {[catch {
-    set setting [deck::environment]
-    set macro [netlist::macro [dict get $setting netlist]]
-} message]} {
-    fail $message
-}
+lassign [bench::start rect] setting macro
 set target [dict get $setting vdd]
 set directory [dict get $setting directory]
 set devices [dict get $macro devices]
@@ -68,10 +49,7 @@ if {[catch {
 # WINDOW
 set samples $deck::samples
 set n [expr {$search::window * $samples}]
-set waves [dict create]
-foreach vector $vectors values [wave::resample_all [lindex $data 0] [lrange $data 1 end] $start [deck::step] $n] {
-    dict set waves $vector $values
-}
+set waves [bench::waves $data $vectors $start $n]
 
 # FIGURES
 if {[catch {

@@ -1,20 +1,6 @@
 set library [file join [file dirname [file normalize [info script]]] lib]
-foreach part {netlist wave deck search} {
+foreach part {netlist wave deck search bench} {
     source [file join $library $part.tcl]
-}
-
-proc report {line} {
-    puts "startup: $line"
-    flush stdout
-}
-
-proc fail {message} {
-    global seconds
-    if {[info exists seconds]} {
-        report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
-    }
-    puts stderr "startup: $message"
-    exit 1
 }
 
 set first_check 60       ;# periods from rest
@@ -24,12 +10,7 @@ set clamp_margin 0.002   ;# of the target, above it
 set clamp_conductance 10 ;# S
 
 # MACRO
-if {[catch {
-    set setting [deck::environment]
-    set macro [netlist::macro [dict get $setting netlist]]
-} message]} {
-    fail $message
-}
+lassign [bench::start startup] setting macro
 set target [dict get $setting vdd]
 set directory [dict get $setting directory]
 set switches [dict get $macro switches]
@@ -89,10 +70,7 @@ if {[catch {
 set samples $deck::samples
 set step [deck::step]
 set n [expr {$periods * $samples}]
-set waves [dict create]
-foreach vector $vectors values [wave::resample_all [lindex $data 0] [lrange $data 1 end] 0.0 $step $n] {
-    dict set waves $vector $values
-}
+set waves [bench::waves $data $vectors 0.0 $n]
 set rfp [dict get $waves v(rfp)]
 set rfn [dict get $waves v(rfn)]
 set dcout [dict get $waves v(dcout)]
