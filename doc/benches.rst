@@ -246,8 +246,23 @@ between 3.4086 and 3.4089 Vpp. Without it the amplitude reached 4.54 Vpp in
 period 5 and was 3.87 Vpp in period 59, the false start-up condition that the
 clamp removes.
 
-The comparator that replaces the placeholder has not been run in these benches
-yet.
+With the comparator of the design, the ``signoff run signoff/saverect.toml`` run
+made for this landing gave the CPU below on the schematic. Both benches are
+over their budgets, which stands in the pending list.
+
+=======  ===================  ==========================================  ==================
+Bench    Corner               Outcome                                     CPU
+=======  ===================  ==========================================  ==================
+rect     typical              pce_pct 81.62, dcout_v 1.8098               184.4 s + 11.0 s
+rect     slow, vdd=4.0        pce_pct 82.02, dcout_v 1.7956               187.1 s + 12.2 s
+rect     fast, vdd=4.0        pce_pct 79.46, dcout_v 1.8086               191.8 s + 12.1 s
+rect     20 samples, typical  pce_pct 81.28 to 81.71                      150 s to 183 s
+startup  typical              engage_pct 99.42                            589.9 s + 10.7 s
+startup  slow                 DCOUT not settled within 200 periods        1070.3 s + 26.7 s
+startup  fast                 engage_pct 99.84                            570.6 s + 8.5 s
+=======  ===================  ==========================================  ==================
+
+The whole run took 1099 s on 8 cores, most of it the startup run at slow.
 
 Tests
 -----

@@ -202,16 +202,15 @@ Open items
   through DCOUT, so the engage row (90%) would likely fail on the turn-on edge. The turn-off edge covers
   99.6%. This was estimated from the waveform, not by the startup bench.
 - Start-up at the slow corner fails when the tank is clamped at 3.4 Vpp from rest, as the startup
-  bench does. In that bench (``signoff sim``, slow, schematic) DCOUT sat at 0.74 V from period 60 to
-  period 104, and the run was stopped at its 10 minute limit. A scratch run of the clamped coil test
-  circuit agreed (0.742 V after 7 us, 19% reverse charge, irregular gate edges). Without the clamp the
-  passive phase lets the amplitude grow to about 3.8 Vpp, DCOUT passes 1 V and the comparator takes
-  over. With the clamp, RF peaks at 1.70 V, so the passive level is at most about 0.95 V, where the
-  comparator's edges are 10 ns or more late and G is neither held at DCOUT nor driven in phase. The
-  fix needs an under-voltage hold that ties G to DCOUT until DCOUT is high enough for the comparator
-  to be in time (about 1.2 V at the slow corner). An NMOS from DCOUT to G gated by RFOTHER was tried
-  and made it worse (0.36 V), because G then rose above DCOUT with RF and the switch stayed off.
-- The armed threshold has 17 mV of mismatch sigma, above the 12 mV planned. The 20-sample PCE row was
-  not run.
-- Not run: the rect bench at the slow and fast corners, the mismatch row, extraction, and the cross
-  corners (slow and hot, fast and cold, passives at the other extreme).
+  bench does. In that bench (``signoff run``, slow, schematic) DCOUT stays near 0.75 V for 200 periods
+  and the run fails unsettled. Without the clamp the passive phase lets the amplitude grow to about
+  3.8 Vpp, DCOUT passes 1 V and the comparator takes over. With the clamp, RF peaks at 1.70 V, so the
+  passive level is at most about 0.95 V, where the comparator's edges are 10 ns or more late and G is
+  neither held at DCOUT nor driven in phase. An NMOS from DCOUT to G gated by RFOTHER was tried and made
+  it worse (0.36 V), because G then rose above DCOUT with RF and the switch stayed off. An under-voltage
+  hold alone cannot cure it, because the passive level stays below the supply at which the comparator is
+  in time. The comparator must decide within a few nanoseconds at 0.95 V, ss and 0 C.
+- The armed threshold has 17 mV of mismatch sigma, above the 12 mV planned. Over the 20 fixed-seed
+  samples of the rect bench at typical (``signoff run``, schematic) the lowest PCE was 81.28%.
+- Not run: extraction, and the cross corners (slow and hot, fast and cold, passives at the other
+  extreme).
