@@ -29,7 +29,7 @@ Cwire_rf rf 0 150f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 save v(rf) v(dcout) v(g) v(free_rf) i(Vsense) i(Vgate)
 tran 10p 150n
 

@@ -10,7 +10,7 @@ Vgp gp 0 -1.8
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 
 * RON TIMES W AT 1.8 V
 op

@@ -28,22 +28,13 @@ deck::write $deck [dict create title "saverect rect at [dict get $setting corner
     header [dict get $setting header] netlist [dict get $setting netlist] \
     ports [dict get $macro ports] emf [format %.4g $emf] dcout [format %.4g $dcout]]
 
-set session ""
-if {[catch {
-    set session [deck::start $deck $directory]
+bench::simulate $deck {
     deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
     set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 \
         report report]]
     set count [dict get $result periods]
     set start [expr {($count - $search::window) * [deck::period]}]
     set data [deck::slice $session [file join $directory window.txt] $vectors $start]
-    set seconds [deck::finish $session]
-    set session ""
-} message]} {
-    if {$session ne ""} {
-        catch {set seconds [deck::finish $session]}
-    }
-    fail $message
 }
 
 # WINDOW

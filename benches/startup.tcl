@@ -25,9 +25,7 @@ deck::write $deck [dict create title "saverect startup at [dict get $setting cor
     header [dict get $setting header] netlist [dict get $setting netlist] \
     ports [dict get $macro ports] emf [format %.4g $emf] dcout [format %.4g $dcout] clamp 1]
 
-set session ""
-if {[catch {
-    set session [deck::start $deck $directory]
+bench::simulate $deck {
     deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
     set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 \
         report report]]
@@ -57,13 +55,6 @@ if {[catch {
         deck::advance $session $periods
     }
     set data [deck::slice $session [file join $directory rest.txt] $vectors 0]
-    set seconds [deck::finish $session]
-    set session ""
-} message]} {
-    if {$session ne ""} {
-        catch {set seconds [deck::finish $session]}
-    }
-    fail $message
 }
 
 # PERIODS FROM REST

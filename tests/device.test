@@ -4,7 +4,7 @@ set library [file join [file dirname [file normalize [info script]]] .. benches 
 source [file join $library wave.tcl]
 source [file join $library deck.tcl]
 
-set kit /opt/pdk/ihp-sg13g2/libs.tech/ngspice
+set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 set folder [file join /tmp saverect-device-[pid]]
 file mkdir $folder
 

@@ -38,3 +38,23 @@ proc bench::waves {data vectors start n} {
     }
     return $waves
 }
+
+# Runs body in the caller with an ngspice session on deck, held in the
+# caller's variable session, and ends the session whatever happens. An error
+# in the body fails the bench.
+proc bench::simulate {deck body} {
+    global seconds
+    upvar 1 session session
+    set session ""
+    if {[catch {
+        set session [deck::start $deck [file dirname $deck]]
+        uplevel 1 $body
+        set seconds [deck::finish $session]
+        set session ""
+    } message]} {
+        if {$session ne ""} {
+            catch {set seconds [deck::finish $session]}
+        }
+        fail $message
+    }
+}

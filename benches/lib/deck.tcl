@@ -1,7 +1,8 @@
 namespace eval deck {
     variable frequency 13.56e6
     variable samples 3687 ;# a period in steps of about 20 ps
-    variable osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+    # ngspice expands PDK_ROOT from the environment, as the kit's own start-up file expects
+    variable osdi {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}
     variable sessions
     array set sessions {}
 }
@@ -36,7 +37,7 @@ proc deck::probe {device} {
 # The variables that signoff sets for a command bench, checked
 proc deck::environment {} {
     global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+    foreach name {PDK_ROOT SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists env($name)] || $env($name) eq ""} {
             error "$name is not set"
         }
