@@ -73,6 +73,20 @@ if {[catch {
     dict set figures vin_pp [wave::span $differential]
     dict set figures drift_pct [wave::drift_pct $dcout $samples]
     dict set figures vmax_v [wave::vmax $stress [netlist::terminal_pairs $devices]]
+
+    set forward {}
+    set over {}
+    foreach side {a b} rf [list $rfp $rfn] {
+        set wells [dict get $switches $side wells]
+        if {[llength $wells] != 1} {
+            error "the side $side switch sits in [llength $wells] wells ([join $wells {, }])"
+        }
+        lassign [wave::well_excursion [dict get $stress [lindex $wells 0]] $rf $dcout] up down
+        lappend forward $up
+        lappend over $down
+    }
+    dict set figures well_forward_v [tcl::mathfunc::max {*}$forward]
+    dict set figures well_over_v [tcl::mathfunc::max {*}$over]
 } message]} {
     fail $message
 }

@@ -43,6 +43,16 @@ test deck-node-names {macro nets as ngspice names them} -body {
     lmap net {rfp dcout vss 0 g_a xcmp_a.x} {deck::node $net}
 } -result {rfp dcout 0 0 xdut.g_a xdut.xcmp_a.x}
 
+test deck-largest-step {the largest step follows the coarsening, the grid stays} -body {
+    set grid [deck::step]
+    set fine [deck::largest_step]
+    set deck::coarsening 4
+    set coarse [deck::largest_step]
+    set deck::coarsening 1
+    list [expr {abs($fine / $grid - 1) < 1e-12}] [expr {abs($coarse / $grid - 4) < 1e-12}] \
+        [expr {abs([deck::step] - $grid) < 1e-24}]
+} -result {1 1 1}
+
 # NGSPICE OUTPUT
 
 test deck-failure {lines that void a run} -body {

@@ -120,6 +120,25 @@ test wave-vmax-missing-net {a pair with no waveform fails} -body {
     wave::vmax [dict create a {0 1}] {{a b}}
 } -returnCodes error -result {wave: no waveform of net b}
 
+test wave-well-known {a well 0.3 V below RF at one sample and 0.2 V above it at another} -body {
+    lassign [wave::well_excursion {1.5 2.0 1.8} {1.8 1.8 1.0} {1.6 1.6 1.6}] forward over
+    list [near $forward 0.3 1e-12] [near $over 0.2 1e-12]
+} -result {ok ok}
+
+test wave-well-order {DCOUT above the well counts as RF does, in either place} -body {
+    lassign [wave::well_excursion {1.0 1.0} {0.5 1.4} {1.2 0.2}] first
+    lassign [wave::well_excursion {1.0 1.0} {1.2 0.2} {0.5 1.4}] second
+    list [near $first 0.4 1e-12] [near $second 0.4 1e-12]
+} -result {ok ok}
+
+test wave-well-short {records of unequal length fail} -body {
+    wave::well_excursion {1.0 1.0} {1.0} {1.0 1.0}
+} -returnCodes error -result {wave: well, RF and DCOUT records differ in length or are empty}
+
+test wave-well-empty {an empty record fails} -body {
+    wave::well_excursion {} {} {}
+} -returnCodes error -result {wave: well, RF and DCOUT records differ in length or are empty}
+
 # ENGAGEMENT
 
 set samples 737

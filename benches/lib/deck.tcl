@@ -1,6 +1,7 @@
 namespace eval deck {
     variable frequency 13.56e6
     variable samples 3687 ;# a period in steps of about 20 ps
+    variable coarsening 1 ;# largest time step, in grid steps
     # ngspice expands PDK_ROOT from the environment, as the kit's own start-up file expects
     variable osdi {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi}
     variable sessions
@@ -15,6 +16,11 @@ proc deck::period {} {
 proc deck::step {} {
     variable samples
     return [expr {[period] / $samples}]
+}
+
+proc deck::largest_step {} {
+    variable coarsening
+    return [expr {$coarsening * [step]}]
 }
 
 # ngspice name of a macro net as seen from the bench
@@ -227,7 +233,7 @@ proc deck::finish {session} {
 proc deck::transient {session stop total {start ""}} {
     set step [format %.6g [step]]
     set commands [list [stop_command $stop]]
-    lappend commands "tran $step [format %.9g [expr {$total * [period]}]] 0 $step $start"
+    lappend commands "tran $step [format %.9g [expr {$total * [period]}]] 0 [format %.6g [largest_step]] $start"
     paused $session [command $session [join $commands \n]]
 }
 
@@ -289,7 +295,7 @@ proc deck::current_plot {session} {
 proc deck::slice {session path vectors start} {
     set run [current_plot $session]
     set commands [list \
-        "let window_mask = time ge [format %.9g [expr {$start - 2 * [step]}]]" \
+        "let window_mask = time ge [format %.9g [expr {$start - 2 * [largest_step]}]]" \
         "let window_first = floor(length(time) - mean(window_mask) * length(time) + 0.5)" \
         "let window_last = length(time) - 1" \
         "let window_0 = time\[window_first,window_last\]"]

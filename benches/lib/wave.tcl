@@ -208,6 +208,24 @@ proc wave::vmax {waves pairs} {
 
 # ENGAGEMENT
 
+# N-well excursion of one switch: the furthest that either of its p+ terminals
+# rises above the well (forward bias of its junctions), and the furthest that
+# the well rises above the higher of them. Both are in volts, and either can
+# be negative.
+proc wave::well_excursion {well rf dcout} {
+    if {![llength $well] || [llength $well] != [llength $rf] || [llength $well] != [llength $dcout]} {
+        error "wave: well, RF and DCOUT records differ in length or are empty"
+    }
+    set forward -1e9
+    set over -1e9
+    foreach w $well a $rf b $dcout {
+        set higher [expr {max($a, $b)}]
+        set forward [expr {max($forward, $higher - $w)}]
+        set over [expr {max($over, $w - $higher)}]
+    }
+    return [list $forward $over]
+}
+
 # Times at which the RF pin passes DCOUT, as {rise times} {fall times}. A rise
 # is the first upward crossing after the pin has been more than a tenth of DCOUT
 # below it. A fall is the last downward crossing before the pin goes that far
