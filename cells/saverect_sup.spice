@@ -1,0 +1,31 @@
+.subckt saverect_sup DCOUT VSS START START_B
+
+* DIVIDER
+* The detector trips where the drop on XR_PTAT lets MN_SENSE carry four times the divider current
+* at one eighth of the size of MN_DIODE. DCOUT is then the diode voltage plus a resistor ratio times
+* that drop, which rises with temperature while the diode voltage falls.
+XR_HYST DCOUT H VSS rhigh w=0.5u l=180u $ shorted once tripped, 80 mV hysteresis at slow
+XMP_HYST H START DCOUT DCOUT sg13_hv_pmos w=2u l=0.45u ng=1 $ small beside XR_HYST at release
+XR_UPPER H TAP VSS rhigh w=0.5u l=1005u $ trip level, 1.24 V at slow
+XR_PTAT TAP D VSS rhigh w=0.5u l=345u $ divider current at the trip, 0.1 uA at slow
+XMN_DIODE D D VSS VSS sg13_hv_nmos w=32u l=4u ng=8 $ 8 units of MN_SENSE, weak inversion
+XC_LEAD DCOUT D cap_cmim w=8u l=8u $ lifts D on a fast rise, START errs asserted
+
+* SENSE PAIR AND LOAD
+* XC_HOLD outweighs the gate coupling of the PMOS pair to DCOUT. Without it PG follows a fast rise,
+* the load turns off and START drops for about a microsecond near 0.95 V at the slow corner.
+XMN_MIRROR PG D VSS VSS sg13_hv_nmos w=32u l=4u ng=8 $ copies the divider current
+XMP_DIODE PG PG DCOUT DCOUT sg13_hv_pmos w=8u l=2u ng=1 $ 16 um2 for matching
+XMP_LOAD SENSE PG DCOUT DCOUT sg13_hv_pmos w=32u l=2u ng=4 $ 4x, trip at 32x the density
+XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=4u l=4u ng=1 $ one unit of MN_DIODE
+XC_HOLD PG VSS cap_cmim w=16u l=16u $ PG lags low on a fast rise
+
+* OUTPUT
+XMP_INV1 SENSE_B SENSE DCOUT DCOUT sg13_hv_pmos w=1u l=1u ng=1 $ long, limits crossover current
+XMN_INV1 SENSE_B SENSE VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ long, limits crossover current
+XMP_INV2 START SENSE_B DCOUT DCOUT sg13_hv_pmos w=4u l=0.45u ng=1 $ both comparators and MP_HYST
+XMN_INV2 START SENSE_B VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ both comparators and MP_HYST
+XMP_INV3 START_B START DCOUT DCOUT sg13_hv_pmos w=4u l=0.45u ng=1 $ both comparators
+XMN_INV3 START_B START VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ both comparators
+
+.ends saverect_sup
