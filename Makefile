@@ -1,7 +1,10 @@
 CONFIG := signoff/saverect.toml
+CORE := signoff/saverect_core.toml
+CROSSINGS := benches/crossings.toml
 SIM := signoff sim $(CONFIG)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim startup test tests signoff devices cmp clean
+.PHONY: sim startup test tests layout layout_png signoff devices cmp sup crossings clean
 
 # MAIN BENCH AT TYPICAL
 sim:
@@ -10,13 +13,21 @@ sim:
 startup:
 	$(SIM) startup --corner slow --samples 0
 
-# PROJECT TESTS, THEN SIGN-OFF
-test: tests signoff
+# PROJECT TESTS, LAYOUT, THEN SIGN-OFF
+test: tests layout signoff
 
 tests:
 	tclsh tests/run.tcl
 
+# LAYOUT
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/saverect.tcl
+
+layout_png: layout
+	$(PYTHON_EXE) layout/png.py
+
 signoff:
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -29,6 +40,17 @@ cmp:
 	$(SIM) cmp_delay --corner typical --samples 0
 	$(SIM) cmp_delay --corner slow --at vdd=4.0 --samples 0
 	$(SIM) cmp_lowsupply --corner slow --samples 0
+
+sup:
+	for corner in typical slow fast; do $(SIM) sup --corner $$corner --samples 0 || exit 1; done
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	for corner in slow_hot fast_cold fast_hot_low typical_wcs typical_bcs; do \
+		for bench in devices cmp_delay sup; do \
+			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

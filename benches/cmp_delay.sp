@@ -1,4 +1,4 @@
-* saverect_cmp turn-on delay, turn-off lateness and supply current
+* saverect_cmp turn-on delay, turn-off lateness, opening current and supply current
 
 * SUPPLY AND SOURCE
 * DCOUT is held near the settled value for this amplitude. The free RF pin peaks 0.34 V above it, so
@@ -21,7 +21,8 @@ Rlow free_other rfother 12
 .include ../cells/saverect_bbs.spice
 Vsense dcout dcout_cmp 0
 Vgate g_cmp g 0
-xcmp rf rfother dcout_cmp 0 g_cmp nw saverect_cmp
+* START is held low and START_B at DCOUT's source, so the comparator drives the gate.
+xcmp rf rfother dcout_cmp 0 g_cmp nw 0 supply saverect_cmp
 xhsw rf dcout g nw saverect_hsw
 xbbs rf dcout nw saverect_bbs
 Cwire_g g 0 50f
@@ -30,7 +31,14 @@ Cwire_rf rf 0 150f
 .control
 set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-save v(rf) v(dcout) v(g) v(free_rf) i(Vsense) i(Vgate)
+save v(rf) v(dcout) v(g) v(free_rf) i(Vsense) i(Vgate) @n.xhsw.xm1.nsg13_hv_pmos[ids]
+
+* A failed meas keeps the value it had before, so every measure starts out of range and is checked.
+set measures = ( t_cross t_on t_zero t_off over_a over_b drop_a drop_b closed supply_mean gate_mean open_current )
+foreach m $measures
+  let $m = 1e30
+end
+
 tran 10p 150n
 
 * EDGES IN THE SECOND PERIOD
@@ -51,10 +59,18 @@ let toff_late_ns = (t_off - t_zero)*1e9
 * BENCH CONDITIONS
 meas tran over_a find over at=t_cross-0.2n
 meas tran over_b find over at=t_cross+0.2n
-meas tran drop_a find over at=t_zero-1n
-meas tran drop_b find over at=t_zero-0.25n
+meas tran drop_a find over at=t_zero-1.5n
+meas tran drop_b find over at=t_zero-0.75n
+meas tran closed find share at=t_zero-0.75n
 let rise_slope_mv_ns = (over_b - over_a)/0.4*1e3
 let fall_slope_mv_ns = (drop_a - drop_b)/0.75*1e3
+
+* OPENING CURRENT
+* PSP gives the channel current without its sign, so it takes the sign of RF less DCOUT. Positive is
+* forward current, still flowing when G passes half of DCOUT.
+let channel = @n.xhsw.xm1.nsg13_hv_pmos[ids]*(2*(v(rf) gt v(dcout)) - 1)
+meas tran open_current find channel at=t_off
+let open_ma = open_current*1e3
 
 * SUPPLY CURRENT
 * Iq is the mean current from DCOUT over the second period, the switch gate charge included.
@@ -72,17 +88,24 @@ let step = high[1,n-1] - high[0,n-2]
 let inside = time[1,n-1] gt 73.75n
 let edges = mean(abs(step)*inside)*(n-1)
 
-print ton_ns toff_late_ns iq_ua gate_ua edges rise_slope_mv_ns fall_slope_mv_ns
+* MEASURE CHECK
+foreach m $measures
+  if $m > 1e29
+    echo Error: measure $m failed
+    quit 1
+  end
+end
 
 * A run whose edges or source slopes are off measures nothing that the definitions cover. The drop
-* slope is read up to 0.25 ns before the zero instant, so it is checked only when the switch was still
-* closed then.
-let fall_bad = ((fall_slope_mv_ns lt 30) + (fall_slope_mv_ns gt 45)) * (toff_late_ns gt -0.25)
+* slope is read from 1.5 to 0.75 ns before the zero instant, where the switch must still be closed.
+let fall_bad = (fall_slope_mv_ns lt 30) + (fall_slope_mv_ns gt 45) + (closed gt 0.1)
 let rise_bad = (rise_slope_mv_ns lt 80) + (rise_slope_mv_ns gt 120)
 let bad = (abs(edges - 2) gt 0.5) + rise_bad + fall_bad
 if bad > 0
   echo Error: bench conditions out of range
   quit 1
 end
+
+print ton_ns toff_late_ns open_ma iq_ua gate_ua edges rise_slope_mv_ns fall_slope_mv_ns
 .endc
 .end

@@ -1,9 +1,9 @@
-* saverect_cmp decision at the start-up supply of 0.95 V
+* saverect_cmp timing and gate share at a low supply
 
 * SUPPLY AND SOURCE
-* DCOUT is held at the passive start-up level. The free RF pin peaks at half the corner's amplitude, so
-* RF clears DCOUT by about a PMOS threshold, as it does before the comparators take over.
-.param dcout_v=0.95 peak_v={vdd/2} freq=13.56meg
+* DCOUT is held at dcout_v, by default the settled active level at 3.4 Vpp, ss and 0 C. The free RF
+* pin peaks at half the corner's amplitude, so RF rises through DCOUT at about 70 mV/ns there.
+.param dcout_v=1.48 peak_v={vdd/2} freq=13.56meg
 Vsupply supply 0 {dcout_v}
 Rsupply supply dcout 10
 Cout dcout 0 1n
@@ -18,7 +18,8 @@ Rlow free_other rfother 12
 .include ../cells/saverect_cmp.spice
 .include ../cells/saverect_hsw.spice
 .include ../cells/saverect_bbs.spice
-xcmp rf rfother dcout 0 g nw saverect_cmp
+* START is held low and START_B at DCOUT's source, so the comparator drives the gate.
+xcmp rf rfother dcout 0 g nw 0 supply saverect_cmp
 xhsw rf dcout g nw saverect_hsw
 xbbs rf dcout nw saverect_bbs
 Cwire_g g 0 50f
@@ -28,11 +29,18 @@ Cwire_rf rf 0 150f
 set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 save v(rf) v(dcout) v(g) v(free_rf)
+
+* A failed meas keeps the value it had before, so every measure starts out of range and is checked.
+set measures = ( t_up t_down t_low t_on t_off gate_before gate_least gate_later on_early on_late off_early off_late low_time overlap_time )
+foreach m $measures
+  let $m = 1e30
+end
+
 tran 20p 221n
 
 * EDGES IN THE SECOND PERIOD
-* The pulse is read between RF rising through DCOUT and the free RF source falling through it, which
-* is where a closed switch would carry no current.
+* Turn-on is read from RF rising through DCOUT, turn-off lateness from the free RF source falling
+* through it, which is where a closed switch would carry no current.
 let over = v(rf) - v(dcout)
 let free = v(free_rf) - v(dcout)
 let share = v(g)/v(dcout)
@@ -42,6 +50,23 @@ meas tran t_on when share=0.5 fall=1 td=100n
 meas tran t_off when share=0.5 rise=1 td=100n
 let ton_ns = (t_on - t_up)*1e9
 let toff_late_ns = (t_off - t_down)*1e9
+
+* GATE SHARE
+* As in the startup bench, each edge is scored by the share of DCOUT that G covers from 3 ns before
+* to 3 ns after its RF pin crosses DCOUT. The falling crossing is the last one before RF goes a tenth
+* of DCOUT below it.
+let below = over + 0.1*v(dcout)
+meas tran t_low when below=0 fall=1 td=t_down
+let n = length(over)
+let downward = (over[0,n-2] gt 0) * (over[1,n-1] le 0)
+let window = (time[1,n-1] gt t_up) * (time[1,n-1] lt t_low)
+let t_fall = vecmax(time[1,n-1] * downward * window)
+meas tran on_early find share at=t_up-3n
+meas tran on_late find share at=t_up+3n
+meas tran off_early find share at=t_fall-3n
+meas tran off_late find share at=t_fall+3n
+let on_share_pct = (on_early - on_late)*100
+let off_share_pct = (off_late - off_early)*100
 
 * GATE LEVELS
 * Before is 1 ns ahead of the rising crossing, low is the least gate voltage inside the pulse, and after
@@ -61,6 +86,18 @@ meas tran low_time integ low from=80n to=184.4n
 meas tran overlap_time integ low_above from=80n to=184.4n
 let overlap_pct = overlap_time/low_time*100
 
-print ton_ns toff_late_ns gate_before_pct gate_low_pct gate_after_pct overlap_pct
+* MEASURE CHECK
+foreach m $measures
+  if $m > 1e29
+    echo Error: measure $m failed
+    quit 1
+  end
+end
+if t_fall < t_up
+  echo Error: no falling crossing of RF
+  quit 1
+end
+
+print ton_ns toff_late_ns on_share_pct off_share_pct gate_before_pct gate_low_pct gate_after_pct overlap_pct
 .endc
 .end
