@@ -162,17 +162,19 @@ proc deck::command {session text} {
     }
     flush $log
     set paused [expr {[lsearch -regexp $lines {condition met: stop}] >= 0}]
+    set stepped [expr {[lsearch -regexp $lines {(?i)stepping completed}] >= 0}]
     foreach line $lines {
-        if {[failure $line $paused]} {
+        if {[failure $line $paused $stepped]} {
             error "ngspice: [string trim $line]"
         }
     }
     return $lines
 }
 
-# A run paused by a stop condition reports itself as interrupted, and the
-# kit's RF models name a model type that this ngspice ignores.
-proc deck::failure {line paused} {
+# A run paused by a stop condition reports itself as interrupted, the kit's
+# RF models name a model type that this ngspice ignores, and a gmin stepping
+# that fails is no failure once source stepping has found the operating point.
+proc deck::failure {line paused {stepped 0}} {
     if {[string match "@@*" $line]} {
         return 0
     }
@@ -180,6 +182,9 @@ proc deck::failure {line paused} {
         return 0
     }
     if {$paused && [regexp -nocase {^\s*(tran )?simulation interrupted\s*$|pause requested} $line]} {
+        return 0
+    }
+    if {$stepped && [regexp -nocase {^\s*warning: (dynamic |true )?gmin stepping failed\s*$} $line]} {
         return 0
     }
     return [regexp -nocase {error|too small|singular|abort|interrupt|non-existent|no such|not found|cannot|can't|unknown|fail} $line]
