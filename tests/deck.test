@@ -69,12 +69,14 @@ test deck-failure {lines that void a run} -body {
     } {deck::failure $line 0}
 } -result {1 1 1 1 1 1 0 0 0}
 
-test deck-gmin-stepping {a failed gmin stepping voids a run unless source stepping completed} -body {
+test deck-gmin-stepping {a singular matrix or failed gmin stepping voids a run unless a stepping completed} -body {
     list [deck::failure {Warning: Dynamic gmin stepping failed} 0 0] \
         [deck::failure {Warning: Dynamic gmin stepping failed} 0 1] \
         [deck::failure {Warning: True gmin stepping failed} 0 1] \
-        [deck::failure {Warning: source stepping failed} 0 1]
-} -result {1 0 0 1}
+        [deck::failure {Warning: source stepping failed} 0 1] \
+        [deck::failure {Warning: singular matrix:  check node xdut.n1} 0 0] \
+        [deck::failure {Warning: singular matrix:  check node xdut.n1} 0 1]
+} -result {1 0 0 1 1 0}
 
 test deck-paused {a pause by a stop condition is no failure} -body {
     list [deck::failure {simulation interrupted} 1] [deck::failure {doAnalyses: pause requested} 1] \

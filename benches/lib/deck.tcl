@@ -172,8 +172,9 @@ proc deck::command {session text} {
 }
 
 # A run paused by a stop condition reports itself as interrupted, the kit's
-# RF models name a model type that this ngspice ignores, and a gmin stepping
-# that fails is no failure once source stepping has found the operating point.
+# RF models name a model type that this ngspice ignores, and a singular matrix
+# or a failed gmin stepping is no failure once a later stepping has found the
+# operating point.
 proc deck::failure {line paused {stepped 0}} {
     if {[string match "@@*" $line]} {
         return 0
@@ -184,7 +185,7 @@ proc deck::failure {line paused {stepped 0}} {
     if {$paused && [regexp -nocase {^\s*(tran )?simulation interrupted\s*$|pause requested} $line]} {
         return 0
     }
-    if {$stepped && [regexp -nocase {^\s*warning: (dynamic |true )?gmin stepping failed\s*$} $line]} {
+    if {$stepped && [regexp -nocase {^\s*warning: ((dynamic |true )?gmin stepping failed|singular matrix:.*)\s*$} $line]} {
         return 0
     }
     return [regexp -nocase {error|too small|singular|abort|interrupt|non-existent|no such|not found|cannot|can't|unknown|fail} $line]
