@@ -69,11 +69,11 @@ test deck-failure {lines that void a run} -body {
     } {deck::failure $line 0}
 } -result {1 1 1 1 1 1 0 0 0}
 
-test deck-gmin-stepping {a singular matrix or failed gmin stepping voids a run unless a stepping completed} -body {
+test deck-gmin-stepping {a singular matrix or failed gmin stepping voids a run unless the operating point was found} -body {
     list [deck::failure {Warning: Dynamic gmin stepping failed} 0 0] \
         [deck::failure {Warning: Dynamic gmin stepping failed} 0 1] \
         [deck::failure {Warning: True gmin stepping failed} 0 1] \
-        [deck::failure {Warning: source stepping failed} 0 1] \
+        [deck::failure {Warning: source stepping failed} 0 0] \
         [deck::failure {Warning: singular matrix:  check node xdut.n1} 0 0] \
         [deck::failure {Warning: singular matrix:  check node xdut.n1} 0 1]
 } -result {1 0 0 1 1 0}

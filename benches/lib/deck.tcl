@@ -162,7 +162,7 @@ proc deck::command {session text} {
     }
     flush $log
     set paused [expr {[lsearch -regexp $lines {condition met: stop}] >= 0}]
-    set stepped [expr {[lsearch -regexp $lines {(?i)stepping completed}] >= 0}]
+    set stepped [expr {[lsearch -regexp $lines {(?i)stepping completed|transient op finished successfully}] >= 0}]
     foreach line $lines {
         if {[failure $line $paused $stepped]} {
             error "ngspice: [string trim $line]"
@@ -173,8 +173,9 @@ proc deck::command {session text} {
 
 # A run paused by a stop condition reports itself as interrupted, the kit's
 # RF models name a model type that this ngspice ignores, and a singular matrix
-# or a failed gmin stepping is no failure once a later stepping has found the
-# operating point.
+# or a failed stepping is no failure once a later stepping, or the transient
+# operating point, has found the operating point. The supervisor's hysteresis
+# makes the operating point bistable, so the transient one is the usual end.
 proc deck::failure {line paused {stepped 0}} {
     if {[string match "@@*" $line]} {
         return 0
@@ -185,7 +186,7 @@ proc deck::failure {line paused {stepped 0}} {
     if {$paused && [regexp -nocase {^\s*(tran )?simulation interrupted\s*$|pause requested} $line]} {
         return 0
     }
-    if {$stepped && [regexp -nocase {^\s*warning: ((dynamic |true )?gmin stepping failed|singular matrix:.*)\s*$} $line]} {
+    if {$stepped && [regexp -nocase {^\s*warning: ((dynamic |true )?gmin stepping failed|source stepping failed|singular matrix:.*)\s*$} $line]} {
         return 0
     }
     return [regexp -nocase {error|too small|singular|abort|interrupt|non-existent|no such|not found|cannot|can't|unknown|fail} $line]
