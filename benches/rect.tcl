@@ -3,6 +3,10 @@ foreach part {netlist wave deck search bench} {
     source [file join $library $part.tcl]
 }
 
+# The time step may grow to four grid steps. At typical this cut the CPU time
+# from 268 s to 104 s and moved PCE by 0.02 points and Iq by 0.1 uA.
+set deck::coarsening 4
+
 # MACRO
 lassign [bench::start rect] setting macro
 set target [dict get $setting vdd]

@@ -33,3 +33,41 @@ The engage row at slow, and the rectify row there, are unmet. With the terminals
 2. An NMOS from DCOUT to G gated by RFOTHER, to hold the gate off during the other half-cycle. It made the stall worse (DCOUT 0.36 V, scratch run, schematic), because G then rose above DCOUT with RF and the switch stayed off.
 
 An under-voltage hold alone cannot fix this, because the passive DCOUT at 3.4 Vpp stays below the level where the comparator is in time. The comparator itself must decide within a few nanoseconds at 0.95 V of DCOUT, ss and 0 C, which is the first risk that the plan names. The row stays in signoff/pending until a third recorded attempt.
+
+Comparator, second design
+-------------------------
+
+- **Skewing the first two driver stages for turn-on made turn-off late.** At 1.48 V of DCOUT, slow, the turn-off edge came 1.5 ns later and the switch stayed closed past the crossing. We retuned XR_OFF and moved the anticipation into the switched lead resistor XR_LEAD.
+- **A series PMOS gating the mode into STAGE2P added 1.2 ns to turn-off.** The mode gating moved into STAGE1, as a NAND with START_B.
+- **Anticipation from a larger MN_CORE to MN_XD ratio left X falling slowly.** Turn-off came 1.9 to 3 ns late. It was replaced by XR_LEAD, shorted once the comparator is armed.
+- **A large XR_OFF raised Iq to 57.7 uA per side.** The armed offset raises MP_CORE's current while the switch conducts. XR_OFF is now 22 um with a smaller ratio.
+- **The pre-drivers turned MN_OUT on before MP_OUT was off.** That cost 3 uA of crossover current. A stronger MN_S2P and MP_PRE_P and a weaker MP_PRE_N brought it to 0.5 uA.
+- **The first gate well leaked.** MP_TIE gated by START conducted the gate well into DCOUT, and MP_PASS's drain was forward biased by 0.77 V at fast with DCOUT at 0.6 V. A selector gated by G then let the well sag 0.31 V below DCOUT. Both led to the present well scheme.
+- **MN_REF cut to 1 um to save Iq killed the turn-on lead at 1.48 V.** The lead is the REF current times XR_LEAD, so MN_REF went back to 1.5 um.
+- **cmp_delay's drop-slope check failed once the switch opened early.** The slope is now read from 1.5 to 0.75 ns before the zero, and the bench checks that the switch was still closed there.
+
+Start-up supervisor
+-------------------
+
+- **A divider into one NMOS with a resistor load spread from 1.42 V to 1.16 V over the corners.** The trip was a threshold divided by a ratio. The diode now sits in the divider, so the threshold enters once.
+- **A resistor load gave no gain.** Its current scaled with DCOUT. The load is now a PMOS mirror carrying a fixed multiple of the divider current.
+- **The first mirror never tripped, or tripped at once.** Its devices were in moderate inversion, so the current ratio never built up. The diode is now wide and in weak inversion.
+- **START fell at 0.8 to 0.9 V on a 20 us ramp at the slow corner.** The mirror gate followed DCOUT through its gate capacitance while the mirror carried tens of nanoamps. A hold capacitor on that gate and a lead capacitor on the diode node make every lag err toward START asserted.
+- **A hold capacitor of 6 by 6 um let a step to 1.0 V drop START for 0.9 us.** It was smaller than the gate coupling. It is now 16 by 16 um.
+- **Trip and release moved 10 to 20 mV with the ramp rate.** The block runs on about 0.1 uA. The bench takes both levels from dc sweeps and checks the ramp against them.
+
+Layout
+------
+
+- **The kit's rhigh snake left a poly gap at its last end.** LVS found no resistor. Each resistor is now straight segments joined on Metal1.
+- **Magic writes no nSD or EXTBlock on rhigh, and its pSD only in the first GDS of a session.** The top cell then held no rhigh for LVS. The script writes a small read-only GDS cell of those layers over each segment.
+- **Magic extracts each rhigh segment's length in whole microns.** 1005 um came out as 988 um. Segments are now whole microns long.
+- **The generator's joined-gate option puts a Metal2 bar 0.1 um from the strips (M2.b).** Gates are joined on Metal1.
+- **TopVia1 regions under 0.62 um give no cut.** DRC stayed clean while LVS saw opens. Pads are now 0.62 um or more.
+- **Wide Metal5 plates 0.5 um apart failed M5.f.** They are now 0.7 um apart.
+
+Benches
+-------
+
+- **A failed gmin stepping voided runs whose operating point source stepping had found.** The supervisor's hysteresis makes the operating point bistable, and at typical with DCOUT held at 1.8 V every stepping fails and the transient operating point is the one that succeeds. The bench now accepts those warnings once a later step has found the operating point, and still fails on any other.
+- **The run from rest took 4.6 CPU-seconds a period at slow.** The time step was held at the 20 ps grid. With a largest step of four grid steps the same run took 1.4 seconds a period and DCOUT moved by less than 0.1 mV after 24 periods.
