@@ -4,7 +4,7 @@ CROSSINGS := benches/crossings.toml
 SIM := signoff sim $(CONFIG)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim startup test tests layout layout_png signoff devices cmp sup crossings clean
+.PHONY: sim startup test tests layout layout_png extract signoff devices cmp sup crossings clean
 
 # MAIN BENCH AT TYPICAL
 sim:
@@ -14,7 +14,7 @@ startup:
 	$(SIM) startup --corner slow --samples 0
 
 # PROJECT TESTS, LAYOUT, THEN SIGN-OFF
-test: tests layout signoff
+test: tests extract signoff
 
 tests:
 	tclsh tests/run.tcl
@@ -22,6 +22,13 @@ tests:
 # LAYOUT
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/saverect.tcl
+
+# Each finger of an extracted transistor is a device of its own, and each rhigh
+# segment a resistor, which made a rect run four times slower. The merged
+# netlist joins them and is the one that the rows simulate.
+extract: layout
+	signoff extract $(CORE)
+	tclsh layout/merge.tcl build/extracted/saverect.spice build/extracted/saverect_merged.spice
 
 layout_png: layout
 	$(PYTHON_EXE) layout/png.py
