@@ -27,7 +27,7 @@ layout:
 # segment a resistor, which made a rect run four times slower. The merged
 # netlist joins them and is the one that the rows simulate.
 extract: layout
-	signoff extract $(CORE)
+	signoff extract layout/extract.toml
 	tclsh layout/merge.tcl build/extracted/saverect.spice build/extracted/saverect_merged.spice
 
 layout_png: layout
