@@ -1,4 +1,4 @@
-* saverect_cmp start-up mode, pass path levels and DCOUT current
+* saverect_cmp start-up mode, gate levels, edges, reverse charge and DCOUT current
 
 * SUPPLY AND SOURCE
 * DCOUT is held at dcout_v, by default near the hand-over level at 3.4 Vpp, ss and 0 C. The free RF
@@ -19,7 +19,7 @@ Rlow free_other rfother 12
 .include ../cells/saverect_hsw.spice
 .include ../cells/saverect_bbs.spice
 Vsense dcout dcout_cmp 0
-* START is held at DCOUT's source and START_B low, so the pass path drives the gate.
+* START is held at DCOUT's source and START_B low, so the mode drive sets the gate.
 xcmp rf rfother dcout_cmp 0 g nw supply 0 saverect_cmp
 xhsw rf dcout g nw saverect_hsw
 xbbs rf dcout nw saverect_bbs
@@ -29,10 +29,10 @@ Cwire_rf rf 0 150f
 .control
 set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-save v(rf) v(rfother) v(dcout) v(g) i(Vsense) v(xcmp.gw) v(xcmp.force) v(xcmp.drive_p) v(xcmp.drive_n) v(xcmp.hold) v(xcmp.arm)
+save v(rf) v(rfother) v(dcout) v(g) v(free_rf) i(Vsense) @n.xhsw.xm1.nsg13_hv_pmos[ids] v(xcmp.gw) v(xcmp.force) v(xcmp.up) v(xcmp.drive_p) v(xcmp.drive_n) v(xcmp.hold) v(xcmp.arm)
 
 * A failed meas keeps the value it had before, so every measure starts out of range and is checked.
-set measures = ( g_low g_high other_peak above_most below_most other_least forward_most supply_mean drive_p_least drive_n_most hold_most arm_most )
+set measures = ( g_low g_high t_cross t_on t_zero t_off g_least g_above_most forward_most charge_forward charge_reverse supply_mean drive_p_least drive_n_most hold_most arm_most )
 foreach m $measures
   let $m = 1e30
 end
@@ -43,27 +43,41 @@ tran 20p 185n
 * Low is G at the peak of the own RF pin and high is G at the peak of RFOTHER.
 meas tran g_low find v(g) at=129.06n
 meas tran g_high find v(g) at=165.94n
-meas tran other_peak find v(rfother) at=165.94n
-let gap_v = other_peak - g_high
 
-* TRACKING
-* Both pass devices are off while RFOTHER is within a threshold of VSS and of DCOUT at once, so G
-* holds there for a few nanoseconds. Above is G over RFOTHER and below is RFOTHER over G.
-let track = v(g) - v(rfother)
-let track_b = v(rfother) - v(g)
-meas tran above_most max track from=110.6n to=184.4n
-meas tran below_most max track_b from=110.6n to=184.4n
+* EDGES
+* Turn-on is G falling through half of DCOUT less the free RF source rising through DCOUT, lateness is
+* G rising through half of DCOUT less the free source falling through DCOUT, as in the delay bench.
+let free = v(free_rf) - v(dcout)
+let share = v(g)/v(dcout)
+meas tran t_cross when free=0 rise=1 td=100n
+meas tran t_on when share=0.5 fall=1 td=100n
+meas tran t_zero when free=0 fall=1 td=100n
+meas tran t_off when share=0.5 rise=1 td=t_zero-5n
+let on_ns = (t_on - t_cross)*1e9
+let late_ns = (t_off - t_zero)*1e9
+
+* REVERSE CHARGE
+* PSP gives the channel current without its sign, so it takes the sign of RF less DCOUT. Reverse is
+* charge that the switch returns from DCOUT to its RF pin, as a share of the forward charge.
+let channel = @n.xhsw.xm1.nsg13_hv_pmos[ids]*(2*(v(rf) gt v(dcout)) - 1)
+let forward_current = channel*(channel gt 0)
+let reverse_current = -channel*(channel lt 0)
+meas tran charge_forward integ forward_current from=110.6n to=184.4n
+meas tran charge_reverse integ reverse_current from=110.6n to=184.4n
 
 * JUNCTIONS
-* Forward is the largest excess of any p+ node of the gate well (G, RFOTHER, DCOUT, FORCE) over the
-* well, and other_min_v the lowest RFOTHER, which forward biases the n+ of MN_PASS below 0 V.
+* Forward is the largest excess of any p+ node of the gate well (G, RFOTHER, DCOUT, FORCE, UP) over
+* the well. G below VSS forward biases the n+ drains on G.
 let top = v(g)
 let top = top*(top ge v(rfother)) + v(rfother)*(top lt v(rfother))
 let top = top*(top ge v(dcout)) + v(dcout)*(top lt v(dcout))
 let top = top*(top ge v(xcmp.force)) + v(xcmp.force)*(top lt v(xcmp.force))
+let top = top*(top ge v(xcmp.up)) + v(xcmp.up)*(top lt v(xcmp.up))
 let excess = top - v(xcmp.gw)
+let g_over = v(g) - v(dcout)
 meas tran forward_most max excess from=110.6n to=184.4n
-meas tran other_least min v(rfother) from=110.6n to=184.4n
+meas tran g_least min v(g) from=110.6n to=184.4n
+meas tran g_above_most max g_over from=110.6n to=184.4n
 
 * OUTPUT STAGE AND STATE
 meas tran drive_p_least min v(xcmp.drive_p) from=110.6n to=184.4n
@@ -72,8 +86,7 @@ meas tran hold_most max v(xcmp.hold) from=110.6n to=184.4n
 meas tran arm_most max v(xcmp.arm) from=110.6n to=184.4n
 
 * SUPPLY CURRENT
-* The mean current that the comparator draws from DCOUT over the second period. It is negative where
-* the pass path returns more charge from RFOTHER to DCOUT than the comparator draws.
+* The mean current that the comparator draws from DCOUT over the second period, the gate charge included.
 meas tran supply_mean avg i(Vsense) from=110.6n to=184.4n
 let supply_ua = supply_mean*1e6
 
@@ -84,18 +97,21 @@ foreach m $measures
     quit 1
   end
 end
+if charge_forward <= 0
+  echo Error: the switch carried no forward charge
+  quit 1
+end
 
+let reverse_pct = charge_reverse/charge_forward*100
 let g_low_v = g_low
 let g_high_v = g_high
-let other_peak_v = other_peak
-let above_v = above_most
-let below_v = below_most
+let g_min_v = g_least
+let g_above_v = g_above_most
 let forward_v = forward_most
-let other_min_v = other_least
 let drive_p_min_v = drive_p_least
 let drive_n_max_v = drive_n_most
 let hold_max_v = hold_most
 let arm_max_v = arm_most
-print g_low_v g_high_v other_peak_v gap_v above_v below_v forward_v other_min_v supply_ua drive_p_min_v drive_n_max_v hold_max_v arm_max_v
+print g_low_v g_high_v on_ns late_ns reverse_pct g_min_v g_above_v forward_v supply_ua drive_p_min_v drive_n_max_v hold_max_v arm_max_v
 .endc
 .end

@@ -13,7 +13,7 @@ set target [dict get $setting vdd]
 set directory [dict get $setting directory]
 set devices [dict get $macro devices]
 set switches [dict get $macro switches]
-set nets [lsearch -all -inline -not -exact [netlist::nets $devices] vss]
+set nets [lsearch -all -inline -not -regexp [netlist::nets $devices] {^(vss|0)$}]
 
 # VECTORS
 set probes [dict create]

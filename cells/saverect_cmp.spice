@@ -76,22 +76,36 @@ XMP_WEAK G VSS DCOUT GW sg13_hv_pmos w=0.5u l=10u ng=1 $ holds G at DCOUT while 
 * Near 1 V of DCOUT at the slow corner the driver takes about 9 ns, so it would hold the switch on while
 * RF falls, and DCOUT would discharge through the low side. Tie the pull-down to the own RF pin, and
 * force G high while RF is low, so that a late driver cannot hold the switch on. MP_FORCE_MODE turns the
-* guard off in start-up mode, where it would fight the pass path.
+* guard off in start-up mode, where the mode drive lifts G itself.
 XMN_ENABLE PULL RF VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 $ 3x MN_OUT, gate charge comes from RF, off once RF is below an NMOS threshold
 XMP_FORCE G RF FORCE GW sg13_hv_pmos w=12u l=0.45u ng=2 $ pulls G to DCOUT once RF is a PMOS threshold below it, against the switch's Miller charge
 XMP_FORCE_MODE FORCE START DCOUT GW sg13_hv_pmos w=24u l=0.45u ng=3 $ 2x MP_FORCE for the series pair
 
-* PASS PATH
-* In start-up mode G follows RFOTHER as in a gate cross-coupled rectifier. Both pass devices sit where
-* G and RFOTHER are, so their gates alone turn the path off when START falls, before the driver stages
-* are released.
-XMN_PASS G START RFOTHER VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ takes G to RFOTHER's low level, near VSS
-XMP_PASS G START_B RFOTHER GW sg13_hv_pmos w=8u l=0.45u ng=1 $ takes G up to RFOTHER's peak
+* MODE DRIVE
+* In start-up mode G is pulled to VSS while the own RF pin is above DCOUT and lifted to DCOUT once it
+* falls below. MP_DETECT compares RF with DCOUT by its gate at SHIFT, a PMOS threshold below DCOUT, so the
+* decision needs no overdrive beyond the threshold and draws its current from RF while RF is high.
+XMP_SHIFT SHIFT SHIFT DCOUT DCOUT sg13_hv_pmos w=1u l=0.45u ng=1 $ threshold reference of MP_DETECT, about 2 uA at 1.2 V slow
+XR_SHIFT SHIFT SHIFT_SINK VSS rhigh w=0.5u l=60u $ sink of the reference, holds SHIFT at VSS while DCOUT is below a threshold
+XMN_SHIFT_ON SHIFT_SINK START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ no reference current in normal operation, minimum
+XMP_SHIFT_OFF SHIFT START DCOUT DCOUT sg13_hv_pmos w=1u l=0.45u ng=1 $ SHIFT at DCOUT in normal operation, so MP_DETECT is off
+XC_SHIFT SHIFT DCOUT cap_cmim w=12u l=12u $ 0.2 pF, ten times the gate of MP_DETECT, so RF cannot couple SHIFT up
+XMP_DETECT DETECT SHIFT RF NW sg13_hv_pmos w=8u l=0.45u ng=1 $ 8x the reference, 16u turns on sooner and off later
+XR_DETECT DETECT VSS VSS rhigh w=0.5u l=4u $ detect threshold, 3u starts slowly from rest and 6u turns off later
+XMN_DETECT_OFF DETECT START_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the drive off in normal operation, minimum
+XMN_DOWN G DETECT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ pulls G to VSS, 40u with MP_UP at 80u was no faster
+* MP_UP_ON sits on G, so that in normal operation G carries one drain and not the whole pull-up. With
+* the order reversed the pair added 2.3 uA of Iq and 0.03 ns of turn-on at typical.
+XMP_UP UP DETECT DCOUT GW sg13_hv_pmos w=40u l=0.45u ng=4 $ lifts G past DCOUT less a threshold as DETECT falls
+XMP_UP_ON G START_B UP GW sg13_hv_pmos w=40u l=0.45u ng=4 $ off in normal operation, as wide as MP_UP
+XMN_LIFT G RFOTHER DCOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ G to DCOUT while RFOTHER is high, so RF cannot couple G below VSS
 
 * GATE WELL
-* In start-up mode G and RFOTHER rise above DCOUT, so every PMOS with a drain on G sits in its own well
-* GW. MP_TIE holds GW at DCOUT in normal operation. In start-up mode MP_TIE is off, MP_WELL holds GW
-* at DCOUT while RFOTHER is low, and the FOLLOW pair lets GW follow RFOTHER while the own RF pin is low.
+* Every PMOS with a drain on G sits in its own well GW. MP_TIE holds GW at DCOUT in normal operation. In
+* start-up mode MP_TIE is off, MP_WELL holds GW at DCOUT while RFOTHER is low, and the FOLLOW pair lets
+* GW follow RFOTHER while the own RF pin is low. The well was made for a pass path that lifted G to
+* RFOTHER's peak. The mode drive keeps G near DCOUT, but the FOLLOW pair lags RFOTHER, and at 0.6 V of
+* DCOUT the source of MP_FOLLOW is forward biased by 0.5 V.
 XMP_TIE GW TIE_B DCOUT GW sg13_hv_pmos w=10u l=0.45u ng=1 $ carries the junction charge of G's drains each cycle
 XMP_TIE_OFF TIE_B START_B GW GW sg13_hv_pmos w=1u l=0.45u ng=1 $ lifts MP_TIE's gate to GW in start-up mode, minimum
 XMN_TIE_ON TIE_B START_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum

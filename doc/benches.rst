@@ -38,9 +38,14 @@ change it within a running transient.
 The header that signoff writes carries the corner's models and
 ``.option seed=N method=gear reltol=1e-4``, the ``[spice]`` options of the
 configuration, so the decks do not repeat them. Each deck loads PSP with
-``pre_osdi`` in its control block and sets ``num_threads=1``. The time step is
-a period over 3687 (20.0 ps), and it is also the largest step, so whole periods
-fall on the grid. Only the vectors that a figure, the search or a check reads
+``pre_osdi`` in its control block and sets ``num_threads=1``. The grid step is
+a period over 3687 (20.0 ps), so whole periods fall on the grid. Both
+benches let the solver take steps of up to four grid steps, and read every
+vector back on the grid by linear interpolation. At typical this cut a rect
+run from 268 to 104 CPU-seconds and moved PCE by 0.02 points and Iq by 0.1 uA
+(schematic), and from rest at slow it cut a period from 4.6 to 1.4
+CPU-seconds and moved DCOUT by less than 0.1 mV after 24 periods. The solver
+still refines its steps around each gate edge. Only the vectors that a figure, the search or a check reads
 are saved.
 
 Finding the EMF
@@ -155,6 +160,11 @@ without a crossing of its RF pin also scores 0.
 The plain R, C and L elements of the netlist (wire estimates, extracted
 parasitics) are no devices for vmax_v.
 
+``rect`` also prints the excursion of each switch's n-well. ``well_forward_v``
+is the furthest that the RF pin or DCOUT rises above the well, which forward
+biases a p+ junction of the switch, and ``well_over_v`` the furthest that the
+well rises above the higher of the two. Each is the worse of the two sides.
+
 Switch currents
 ---------------
 
@@ -263,6 +273,42 @@ startup  fast                 engage_pct 99.84                            570.6 
 =======  ===================  ==========================================  ==================
 
 The whole run took 1099 s on 8 cores, most of it the startup run at slow.
+
+The core bench
+--------------
+
+``benches/core.sp`` is a plain deck on the drawn core, the row of the analog
+configuration. It drives the coil test circuit with an EMF of 0.35 times the
+amplitude and clamps the tank at the amplitude, holds DCOUT through 1 ohm at
+0.4 times the amplitude, below its settled value, and prints the current that
+the macro pushes into the hold beyond what the 2 kohm load draws
+(``core.surplus_ua``). A positive surplus means that DCOUT climbs once the
+comparators are in control. A run whose amplitude is off by more than 1% or
+whose measure failed quits with an error.
+
+Extracted netlist
+-----------------
+
+Magic extracts each finger of a transistor as a device of its own and each
+rhigh segment as a resistor, which made a rect run four times slower than on
+the schematic. ``layout/merge.tcl`` joins the fingers of each transistor into
+one instance with ``ng`` fingers and summed junction areas, folds each chain
+of rhigh segments into one resistor with its capacitors split between the
+ends, adds parallel wiring capacitors and drops those below 0.1 fF. On the
+first drawn core it went from 2045 elements to 870 and dropped 15 fF of
+2363 fF of wiring capacitance. Four periods at typical then took 10 CPU-seconds
+against 46 for Magic's netlist with the same small capacitors dropped, and DCOUT
+agreed within 1 uV. ``make extract`` writes the merged netlist, and both
+configurations simulate it.
+
+Operating point
+---------------
+
+The supervisor's hysteresis makes the operating point bistable. With DCOUT
+held, ngspice's gmin and source stepping often fail and its transient
+operating point succeeds. A bench accepts a singular matrix or a failed
+stepping once a later stepping or the transient operating point has found the
+operating point, and fails on every other warning of that kind.
 
 Tests
 -----

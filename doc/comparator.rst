@@ -3,8 +3,9 @@ Comparator
 
 saverect_cmp drives the gate of one high-side switch. It decides where its own RF pin crosses DCOUT,
 runs from DCOUT and VSS alone, and is instantiated twice, once for each side. While the start-up
-supervisor asserts START, the comparator steps aside and a pass path lets the gate follow the other
-RF pin. All figures below are from the schematic, with the kit's hv MOS, rhigh and cap_cmim models.
+supervisor asserts START, the comparator steps aside and a mode drive sets the gate from a fast
+comparison of its own RF pin with DCOUT. All figures below are from the schematic, with the kit's hv
+MOS, rhigh and cap_cmim models.
 
 Ports
 -----
@@ -108,46 +109,116 @@ it would hold its switch on well into the falling half of RF and discharge DCOUT
 MN_ENABLE puts the pull-down of G in series with an NMOS gated by RF, and MP_FORCE pulls G to DCOUT once
 RF is a threshold below it. In normal operation they add series resistance to the pull-down of G,
 which is why MN_ENABLE is three times MN_OUT. Its gate charge is taken from RF, not from DCOUT.
-MP_FORCE_MODE turns MP_FORCE off in start-up mode, where it would fight the pass path.
+MP_FORCE_MODE turns MP_FORCE off in start-up mode, where the mode drive lifts G itself. Runs A1 and A2
+below show that leaving the guard on in the mode makes no difference.
 
 Start-up mode
 -------------
 
 From rest, a comparator on 0.95 V of DCOUT at the slow corner answers 10 ns or more late, so the
-rectifier starts in a mode in which each gate follows the other RF pin, as in the gate cross-coupled
-rectifier of the paper (Fig. 2(b)). While START is asserted:
+rectifier starts in a mode in which a small, fast drive sets each gate. While START is asserted:
 
-- MN_PASS (gate START) takes G down to RFOTHER's low level, near VSS, and MP_PASS (gate START_B) takes
-  it up towards RFOTHER's peak. The gate is therefore never floating, and it is low only while the
-  other RF pin is low, that is while the own pin is high.
+- MP_DETECT compares the own RF pin with DCOUT. Its gate sits at SHIFT, one PMOS threshold below
+  DCOUT, so it conducts into XR_DETECT as soon as RF rises above DCOUT, and its current comes from RF.
+  DETECT therefore rises only while the switch should conduct.
+- DETECT high turns MN_DOWN on and takes G to VSS. DETECT low turns MP_UP on, and MP_UP with MP_UP_ON
+  lifts G to DCOUT. MN_LIFT also takes G to DCOUT while RFOTHER is high.
 - STAGE1 is held high through its NAND with START_B, so STAGE2P holds MP_OUT off, and STAGE2N, also a
   NAND with START_B, holds MN_OUT off. MP_FORCE_MODE turns the phase guard off.
 - The first arming inverter is a NOR with START, so DELAY stays high and the chain is disarmed, and
   MN_CLEAR holds the hold latch reset. The first edges after START falls start from a clean state.
 
-When START falls, the pass devices turn off at their own gates, while the output stage waits for
-STAGE1 and the second stage to follow the comparator, so the pass path is off before the driver
+SHIFT is the drain of the diode MP_SHIFT, which XR_SHIFT loads with about 2 uA at 1.2 V, slow. Below a
+PMOS threshold of DCOUT the diode is off, XR_SHIFT holds SHIFT at VSS, and MP_DETECT then turns on
+once RF is a threshold above VSS. The drive therefore works from DCOUT near 0 V. XC_SHIFT keeps RF
+from coupling SHIFT up through the gate of MP_DETECT. Without it, SHIFT followed RF to 0.69 V with
+DCOUT held at 0.3 V, MP_DETECT stayed off and G followed RF (scratch run of the coil test circuit,
+schematic).
+
+In normal operation MN_DETECT_OFF holds DETECT at VSS, so MN_DOWN is off, MP_UP_ON is off, MN_SHIFT_ON
+cuts the reference current and MP_SHIFT_OFF lifts SHIFT to DCOUT, which keeps MP_DETECT off. MP_UP_ON
+sits on G and MP_UP behind it, so that G carries one 40 um drain and not the whole pull-up. MN_LIFT
+stays connected. It only conducts while RFOTHER is high, when the comparator holds G at DCOUT too.
+
+When START falls, DETECT is grounded at once and MP_UP_ON opens, while the output stage waits for
+STAGE1 and the second stage to follow the comparator, so the mode drive lets go before the driver
 drives.
 
-In the mode G rises above DCOUT with RFOTHER. A PMOS drain on G in a well at DCOUT would then be
-forward biased, so MP_OUT, MP_WEAK, MP_FORCE, MP_FORCE_MODE and MP_PASS sit in their own well GW. In
-normal operation MP_TIE holds GW at DCOUT. In the mode TIE_B is lifted to GW, so MP_TIE is off,
-MP_WELL (gate RFOTHER) holds GW at DCOUT while RFOTHER is low, and MP_FOLLOW with MP_FOLLOW_MODE lets GW
-follow RFOTHER while the own RF pin is low. MP_WELL is eight times the FOLLOW pair, so GW stays close
-to DCOUT when both RF pins are near VSS. A first version gated MP_TIE by START and held GW with a
-selector gated by G. MP_TIE then conducted from GW into DCOUT once GW rose a threshold above DCOUT,
-and at the fast corner with DCOUT at 0.6 V RFOTHER forward biased the drain of MP_PASS by 0.77 V.
+Every PMOS with a drain on G, MP_UP and MP_UP_ON included, sits in its own well GW. In normal
+operation MP_TIE holds GW at DCOUT. In the mode TIE_B is lifted to GW, so MP_TIE is off, MP_WELL (gate
+RFOTHER) holds GW at DCOUT while RFOTHER is low, and MP_FOLLOW with MP_FOLLOW_MODE lets GW follow
+RFOTHER while the own RF pin is low. The well was made for the earlier pass path, which lifted G to
+RFOTHER's peak. The mode drive keeps G within 0.04 V of DCOUT at 1.3 V and 0.28 V at 0.6 V, slow, so
+the well is no longer needed for G. It now costs a forward bias instead. The FOLLOW pair lags RFOTHER,
+and the p+ source of MP_FOLLOW on RFOTHER rises 0.51 V above GW at 0.6 V of DCOUT, slow and fast (mode
+bench runs under Results, schematic). Run H1 below put those bodies on DCOUT and dropped the six well devices,
+which brought the largest forward bias down to 0.24 V at 0.6 V, slow (scratch run of the mode bench,
+schematic), but with the supervisor in place it stalled (see Results), so the well stays.
 
-G reaches RFOTHER's peak where that peak is within a PMOS threshold of DCOUT. Above that, MP_OUT
-conducts from G into DCOUT, because its gate DRIVE_P sits at DCOUT, and G stops about a threshold above
-DCOUT (0.19 V below RFOTHER's peak at the fast corner with DCOUT at 1.3 V). The switch stays off there,
-and the charge goes into DCOUT. The pass path has a dead band while RFOTHER is within an NMOS threshold
-of DCOUT and a PMOS threshold of VSS at once, in which G holds for a few nanoseconds. With G tied to
-RFOTHER by a wire instead, the switch's mean current at the slow corner with DCOUT held at 1.4 V was
--0.98 mA against -0.97 mA with the pass path (scratch runs of the mode bench circuit on an earlier
-driver sizing, same pass path and well), so the dead band costs nothing measurable there. The mean
-current is negative there because the stiff bench source drives the own pin below DCOUT while RFOTHER
-is still low, as the gate cross-coupled rectifier does at that level.
+Why the pass path failed
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier mode let G follow RFOTHER through MN_PASS and MP_PASS, as in the gate cross-coupled
+rectifier of the paper (Fig. 2(b)). On the falling side of the own RF pin, RFOTHER stays near VSS until
+the tank voltage crosses zero, so G stays low for the whole time the own pin falls from DCOUT to VSS.
+The switch then conducts backwards, DCOUT feeds the RF pin and the low side, and both RF pins sit near
+0.9 V. A pure cross-coupled drive cannot tell its own RF pin from DCOUT. In the coil test circuit from
+rest at the slow corner (EMF 0.8618 V, both comparators held in the mode, schematic), the pass path
+reached 0.62 V of DCOUT, and none of the variants of it that we tried passed 1.14 V.
+
+The mode drive was built up in steps, every run in the same circuit (60 periods, figures over the last
+10, reverse charge per side, schematic).
+
+=== ================================================================ ======= ===== ========= =====
+Run Mode drive                                                       DCOUT V Vpp   Reverse % PCE %
+=== ================================================================ ======= ===== ========= =====
+P1  pass path, MN_PASS gate START, MP_PASS gate START_B              0.62    3.41
+P2  MN_PASS 8u gated from the own RF pin by a PMOS, MP_PASS 8u       1.02    2.63  60        35
+P3  MP_PASS only, 24u                                                0.90    3.41  9         45
+P4  P2 with a 16u diode clamp holding G above DCOUT less a threshold 1.12    2.78  51        44
+P5  P4 with MN_PASS 1u/2u                                            0.99    3.41  37        39
+P6  P4 with MN_PASS gated through a PMOS at DCOUT less a threshold   1.14    3.05  47        43
+A1  MP_DETECT 8u, XR_DETECT 0.5/6, MN_DOWN 20u, MP_UP 40u, guard on  0.634   3.017 74.7      12.8
+A2  A1 with the guard off                                            0.635   3.013 74.8      12.8
+A3  A1 with XR_DETECT 0.5/12                                         0.575   2.767 80.2      10.3
+B1  A1 with MN_LIFT 20u from DCOUT                                   1.197   3.199 47.6      51.4
+B2  B1 with MN_LIFT from RFOTHER instead of DCOUT                    1.197   3.200 47.6      51.4
+B3  B1 with MP_DETECT 16u, XR_DETECT 0.5/12, MN_DOWN 40u             1.015   2.833 57.8      34.1
+C1  B1 with a 1u/1u NMOS from DETECT to VSS gated by G               1.187   3.251 47.7      50.0
+C2  B1 with MP_DETECT 16u, XR_DETECT 0.5/3, MP_UP 80u, 32 periods    0.32    3.41
+D1  B1 with XC_SHIFT, guard off                                      1.243   3.216 44.4      55.8
+D2  C1 with XC_SHIFT                                                 1.229   3.271 44.8      54.0
+D3  D1 with MP_DETECT 16u, XR_DETECT 0.5/4                           1.236   3.124 44.9      55.6
+E1  D1 with XR_DETECT 0.5/4                                          1.352   3.408 28.1      66.4
+E2  D1 with XR_DETECT 0.5/3                                          0.692   3.409 6.4       19.9
+F1  E1 with MP_UP_ON moved onto G, as drawn                          1.338   3.408 30.0      63.4
+H1  F1 without the gate well, bodies on DCOUT                        1.343   3.408 29.8      64.4
+=== ================================================================ ======= ===== ========= =====
+
+P1 to P6 were earlier runs of the same circuit. A1 stalled with G coupled down to -0.34 V by the switch
+while the own RF pin fell, since at 0.63 V of DCOUT neither MP_UP nor the guard has gate drive. MN_LIFT
+fixed that. XC_SHIFT fixed the coupling of SHIFT described above, and C2 stalled from it. The detect
+threshold is set by MP_DETECT against XR_DETECT. A larger product of the two turns the switch on sooner
+and off later, and E1 sits where the reverse charge dropped from 44% to 28%. A smaller XR_DETECT held
+DCOUT near 0.55 V for 50 periods (E2). The feedback NMOS of C1 gave nothing. In E1 MP_UP sat on G and
+its enable behind it, so in normal operation G carried the whole on pull-up, and the typical delay bench
+gave 0.89 ns of turn-on and 50.8 uA of Iq against 0.86 ns and 48.4 uA. F1 reverses the pair. H1 drops
+the gate well, as described above, and is not drawn.
+
+With the drawn drive (F1) the mode reaches the hand-over levels at every corner (coil test circuit,
+mode held, 60 periods from rest, schematic).
+
+=================== ======= ======= ===== ========= ===== ========================
+Corner              EMF V   DCOUT V Vpp   Reverse % PCE % Needed
+=================== ======= ======= ===== ========= ===== ========================
+slow, 3.4 Vpp       0.8618  1.338   3.408 30.0      63.4  1.32 V, trip 1.215-1.262
+typical, 4.0 Vpp    1.0     1.665   4.001 14.6      71.3  1.4 V, trip 1.29
+fast, 4.6 Vpp       1.2106  1.989   4.611 3.6       69.8  1.6 V, trip 1.49
+=================== ======= ======= ===== ========= ===== ========================
+
+At slow, DCOUT passes the highest trip sample, 1.262 V, at about period 45 and 1.32 V at about period
+55, and it still rises by about 3 mV a period at period 60. The typical EMF is taken as 1.0 V, since the
+startup bench has not yet given the exact value.
 
 Devices
 -------
@@ -191,8 +262,18 @@ MP_WEAK         0.5/10               holds G at DCOUT while the comparator is un
 MN_ENABLE       80/0.45, 8 f         phase guard, three times MN_OUT, gate charge from RF
 MP_FORCE        12/0.45, 2 f         phase guard, G to DCOUT once RF is a threshold below DCOUT
 MP_FORCE_MODE   24/0.45, 3 f         turns the guard off in start-up mode, twice MP_FORCE
-MN_PASS         4/0.45               pass path, low level
-MP_PASS         8/0.45               pass path, high level, in GW
+MP_SHIFT        1/0.45               threshold reference of MP_DETECT, about 2 uA at 1.2 V, slow
+XR_SHIFT        rhigh 0.5/60         sink of the reference, SHIFT at VSS below a threshold of DCOUT
+MN_SHIFT_ON     1/0.45               no reference current in normal operation
+MP_SHIFT_OFF    1/0.45               SHIFT at DCOUT in normal operation
+XC_SHIFT        cmim 12/12           0.2 pF, ten times MP_DETECT's gate, holds SHIFT against RF
+MP_DETECT       8/0.45               eight times the reference, sets the detect threshold with XR_DETECT
+XR_DETECT       rhigh 0.5/4          detect threshold, 0.5/3 starts slowly and 0.5/6 turns off later
+MN_DETECT_OFF   1/0.45               holds the mode drive off in normal operation
+MN_DOWN         20/0.45, 2 f         G to VSS while RF is above DCOUT, 40 um with MP_UP at 80 um no faster
+MP_UP           40/0.45, 4 f         G to DCOUT once DETECT falls, in GW
+MP_UP_ON        40/0.45, 4 f         on in the mode only, on G so normal operation sees one drain, in GW
+MN_LIFT         20/0.45, 2 f         G to DCOUT while RFOTHER is high, so G is not coupled below VSS
 MP_TIE          10/0.45              holds GW at DCOUT in normal operation
 MP_TIE_OFF      1/0.45               lifts MP_TIE's gate to GW in start-up mode
 MN_TIE_ON       1/0.45               grounds MP_TIE's gate in normal operation
@@ -223,12 +304,15 @@ current from DCOUT over one period, the switch gate charge included.
 ====================================================== ========== =========== ========= ================= ========== ==========
 Run (``signoff sim signoff/saverect.toml``, schematic) Turn-on ns Lateness ns Opens, mA Iq uA (gate part) Drop mV/ns Rise mV/ns
 ====================================================== ========== =========== ========= ================= ========== ==========
-``cmp_delay --corner typical --samples 0``             0.86       0.16        0.28      48.4 (25.0)       33.4       97.0
-``cmp_delay --corner slow --at vdd=4.0 --samples 0``   1.12       0.70        -0.42     42.8 (23.7)       35.5       97.0
-``cmp_delay --corner fast --at vdd=4.0 --samples 0``   0.79       -0.12       0.74      56.9 (26.6)       33.0       97.7
+``cmp_delay --corner typical --samples 0``             0.87       0.17        0.26      49.0 (25.0)       33.5       97.0
+``cmp_delay --corner slow --at vdd=4.0 --samples 0``   1.12       0.71        -0.44     43.4 (23.7)       35.5       97.0
+``cmp_delay --corner fast --at vdd=4.0 --samples 0``   0.80       -0.11       0.72      57.6 (26.6)       33.1       97.7
 ====================================================== ========== =========== ========= ================= ========== ==========
 
-The first design gave 1.93, 2.13 and 1.84 ns of turn-on, 0.81, 1.20 and 0.51 ns of lateness and 47.9,
+With the pass path in place of the mode drive the same runs gave 0.86, 1.12 and 0.79 ns of turn-on,
+0.16, 0.70 and -0.12 ns of lateness and 48.4, 42.8 and 56.9 uA of Iq. The extra load is the drains of the mode
+drive on G. Leaving out MN_DOWN or MN_LIFT alone gave 0.23 uA less Iq each (scratch runs of the delay
+bench, schematic). The first design gave 1.93, 2.13 and 1.84 ns of turn-on, 0.81, 1.20 and 0.51 ns of lateness and 47.9,
 42.4 and 56.5 uA of Iq in the same three runs.
 
 The low-supply bench holds DCOUT at dcout_v (1.48 V unless ``--at dcout_v`` sets it) and lets RF peak
@@ -255,36 +339,36 @@ take the skewed driver to be the cause, since it slows the turn-off edge most wh
 the least overdrive, but this was not separated by a run.
 
 The mode bench holds START at the DCOUT source and START_B at VSS. It prints G at the peak of the own
-RF pin (low) and at the peak of RFOTHER (high), the largest distance between G and RFOTHER in either
-direction, the largest forward bias of any p+ node of GW over the well, the lowest RFOTHER, the mean
-current that the comparator draws from DCOUT, and the levels that show the output stage, the arming
-chain and the hold latch held off. It has no entry in the configuration yet, so these runs are plain
-ngspice runs of the deck with the corner's models put in front of it (schematic).
+RF pin (low) and at the peak of RFOTHER (high), turn-on and lateness as in the delay bench, the reverse
+charge of the switch as a share of its forward charge over the second period, the lowest G, the most
+G rises above DCOUT, the largest forward bias of any p+ node of GW over the well, the mean current that
+the comparator draws from DCOUT, and the levels that show the output stage, the arming chain and the
+hold latch held off.
 
-=========================== ====== ======= ========== ======= ======= ======= ========== ======== ========
-Corner, amplitude, DCOUT    G low  G high  RFOTHER pk G above G below Forward RFOTHER mn DCOUT uA DRIVE_N
-=========================== ====== ======= ========== ======= ======= ======= ========== ======== ========
-slow, 3.4 Vpp, 0.9 V        0.49   1.65    1.70       0.88    0.89    0.20    -0.10      -1.3     0.004
-slow, 3.4 Vpp, 1.3 V        -0.08  1.69    1.70       0.65    0.69    0.17    -0.09      3.0      0.001
-typical, 4.0 Vpp, 1.3 V     -0.16  1.96    2.00       0.59    0.65    0.15    -0.17      1.6      0.001
-fast, 4.6 Vpp, 1.3 V        -0.24  2.11    2.30       0.57    0.60    0.14    -0.25      -21.1    0.001
-fast, 4.6 Vpp, 0.6 V        0.58   1.73    2.29       0.94    0.95    0.33    -0.22      -95.5    0.015
-=========================== ====== ======= ========== ======= ======= ======= ========== ======== ========
+=========================================================================== ===== ====== ===== ======= ========= ===== ======= ======= ======== =====
+Run (``signoff sim signoff/saverect.toml cmp_mode --samples 0``, schematic) G low G high On ns Late ns Reverse % G min G above Forward DCOUT uA ARM
+=========================================================================== ===== ====== ===== ======= ========= ===== ======= ======= ======== =====
+``--corner slow`` (3.4 Vpp, DCOUT 1.3 V)                                    0.002 1.304  5.97  6.05    32.3      -0.06 0.04    0.25    18.9     0.014
+``--corner slow --at dcout_v=0.9``                                          0.001 0.805  5.34  17.23   25.7      -0.19 0.11    0.33    10.4     0.048
+``--corner slow --at dcout_v=0.6``                                          0.001 0.601  6.74  13.60   9.8       -0.47 0.28    0.51    7.3      0.74
+``--corner typical`` (DCOUT 1.3 V)                                          0.001 1.308  4.30  4.53    9.5       -0.04 0.04    0.33    22.4     0.018
+``--corner fast`` (4.6 Vpp, DCOUT 1.3 V)                                    0.002 1.309  3.83  2.53    2.1       -0.02 0.03    0.39    29.2     0.025
+``--corner fast --at dcout_v=0.6``                                          0.001 0.610  4.79  9.33    3.9       -0.33 0.19    0.52    10.8     0.36
+=========================================================================== ===== ====== ===== ======= ========= ===== ======= ======= ======== =====
 
-All levels are in volts. At 0.9 V and below, MN_PASS has too little gate drive to take G to VSS, and G
-stops near a PMOS threshold. A negative DCOUT current is charge returned from RFOTHER through MP_OUT and
-MP_WEAK. The hold latch stayed below 10 mV and ARM below 60 mV in every run with DCOUT at 0.9 V or
-more. At 0.6 V, below the thresholds, ARM reached 0.5 V, which only opens MP_SHORT partly.
+All levels are in volts. DRIVE_N stayed at 0.12 V or below and the hold latch at 0.04 V or below in
+every run. The lateness is read where G crosses half of DCOUT. At low DCOUT the switch is off well below
+that, once G is a PMOS threshold under DCOUT, so the reverse share is the better figure there. The bench
+source is stiff, so the reverse share is higher than in the coil test circuit at the same DCOUT.
 
-The hand-over was checked with a scratch copy of the low-supply circuit at the slow corner, DCOUT held
-at 1.35 V, and START and START_B switched with 1 ns edges through 1 kohm at eight phases of the RF
-period, 9.2 ns apart (schematic). At every phase the pass path carried less than 0.2 pA while the
-output stage carried more than 0.1 mA, and it leaked 18 nA or less afterwards. G switched exactly
-twice a period from the second pulse on. At one phase, with START falling 2.8 ns before RF rose through
-DCOUT, the comparator first opened the switch, 0.6 ns after the crossing, and closed it again 4.8 ns
-later, so the first pulse lost about 5 ns of conduction. At two phases, START fell while both RF pins
-were near VSS, and G, already low from the pass path, stayed low for 2.1 and 3.0 ns with its own RF pin
-below 0.3 V before MP_FORCE lifted it.
+Two limits of the specification are broken at 0.6 V of DCOUT in this bench. The source of MP_FOLLOW is
+forward biased by 0.51 V over GW (see Start-up mode), and G falls to -0.47 V, which forward biases the
+n+ drains on G by as much. The switch couples the fall of the own RF pin into G while RFOTHER is still
+low, so MN_LIFT is off, and at 0.6 V MP_UP has no gate drive.
+
+The hand-over at eight phases of the RF period was checked on the earlier pass path only, in a scratch
+copy of the low-supply circuit (schematic), and has not been repeated with the mode drive. The whole
+rectifier with the supervisor in place hands over at all three corners (below).
 
 The whole rectifier with both comparators, START tied to VSS and START_B to DCOUT, was run once at
 typical in a scratch copy of the coil test circuit (schematic, not the rect bench). DCOUT was preset to
@@ -296,32 +380,43 @@ The first design gave 87.3 uA in the rect bench at 3.99 Vpp and 1.810 V. Scaled 
 DCOUT, the new figure would be about 89 uA, which with the supervisor's 5 uA stays under the plan's
 109 uA. This is an estimate until the rect bench runs.
 
-A second scratch run started the whole rectifier from rest at the slow corner with a copy of
-saverect_sup driving START and START_B of both comparators, the EMF at 0.88 V and the terminals held
-at 3.4 Vpp by a 10 S clamp as in the startup bench (schematic). It stalled. After 8 us DCOUT was 0.629 V
-with no drift over the last 10 periods, and each switch carried 0.13 mA forward. The supervisor alone,
-with DCOUT ramped at the slow corner, gave START 0.14 V and START_B 0.05 V at 0.6 V of DCOUT, and it
-asserted START only between 0.75 and 0.9 V. Below that the comparator sees neither mode. STAGE1 and
-STAGE2N hold the output stage off and MP_PASS conducts, but MN_PASS is off and MP_FORCE fights the pass
-path, so G stays a PMOS threshold above VSS and the switches act as diodes. Even with START asserted,
-MN_PASS has its gate at DCOUT and cannot take G to VSS while DCOUT is below an NMOS threshold (G low
-0.49 V at 0.9 V in the mode bench).
+The whole rectifier was also started from rest with saverect_sup driving START and START_B of both
+comparators, in the coil test circuit with the terminals clamped at the corner's amplitude by 10 S
+(120 periods, figures over the last 10, schematic).
+
+=================== ======= ======= ===== ========= ===== ===============
+Corner              EMF V   DCOUT V Vpp   Reverse % PCE % Edges a period
+=================== ======= ======= ===== ========= ===== ===============
+slow, 3.4 Vpp       0.8618  1.498   3.403 8.3       79.6  2 on each side
+typical, 4.0 Vpp    1.0     1.773   3.872 0.0       82.2  2 on each side
+fast, 4.6 Vpp       1.2106  2.108   4.584 0.0       79.2  2 on each side
+=================== ======= ======= ===== ========= ===== ===============
+
+At slow DCOUT climbs through the trip in the mode, rises faster from about period 60, once the
+comparators are in control, and settles at 1.50 V, against a stall at 0.63 V with the pass path. At typical the EMF of 1.0 V gives only
+3.87 Vpp once the comparators are in control, so that run is below the corner's amplitude. Run H1,
+without the gate well, stalled near 0.6 V at slow with the supervisor in place (0.68 V after 84
+periods). At 0.6 V the supervisor alone gave START 0.14 V and START_B 0.05 V (earlier scratch run, DCOUT
+ramped, slow, schematic), so neither mode is fully on there. We have not found why the well makes
+the difference.
 
 Open items
 ----------
 
-- Start-up from rest at slow stalls at 0.63 V of DCOUT with the supervisor in place (above). The mode
-  has to work from DCOUT well below an NMOS threshold. Two changes look necessary and have not been
-  made: the mode should follow START_B alone, so that a supervisor that cannot yet drive START leaves
-  the comparator in start-up mode (TIE_B already regenerates START from START_B inside the gate well),
-  and MN_PASS needs a gate above DCOUT, for example from the gate well held at RFOTHER's peak.
+- At 0.6 V of DCOUT the mode bench breaks the 0.4 V forward bias limit twice, on the source of
+  MP_FOLLOW over GW and on the n+ drains on G below VSS (Results). Both need the drive of G and of GW
+  to be fixed at low DCOUT, and the coil test circuit has not been probed for them.
+- The EMF for 4.0 Vpp at typical is taken as 1.0 V until the startup bench gives it.
+- MP_UP_ON puts 40 um of PMOS gate on START_B in each comparator, where MP_PASS had 8 um, and the
+  supervisor's load estimate has not been updated.
+- The mode drive has had no mismatch run and no extracted run.
 
 - At 1.4 V of DCOUT and below, slow, the turn-off is later than the first design's. The
   climb runs of the plan's Start-up section (DCOUT held at 1.25 to 1.45 V in the whole rectifier at
   slow, 3.4 Vpp) have to be repeated with this comparator before the hand-over level is set.
 - The on share at 1.48 V, slow, is 94.2% against the 90% of the engage figure, on one bench and one
   sample. The startup bench with the supervisor wired in has not been run.
-- Iq at typical is 48.4 uA per comparator in the delay bench, 0.5 uA above the first design. The rect
+- Iq at typical is 49.0 uA per comparator in the delay bench, 1.1 uA above the first design. The rect
   bench has not been run, because the top cell does not wire START yet.
 - The static thresholds and their mismatch have not been re-measured, and no mismatch run of the
   delay or low-supply bench has been made.

@@ -72,3 +72,43 @@ The plan was reviewed before design work by reading it against the specification
      - risks a false pass of engage and rectify
      - A period in which either gate lacks exactly one falling and one rising edge scores 0.
      - bench tests with a silent gate, a gate that skips periods and a chattering gate
+
+Start-up change
+---------------
+
+The first circuit stalled at start-up at the slow corner. The plan then gained a start-up mode, in which each switch gate follows the other RF pin until the supervisor saverect_sup hands both gates to their comparators. That change was reviewed in the same way, by hand against the first circuit's netlists, and gave cases S1 to S5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss, 0 C and 3.4 Vpp the mode's own DCOUT is about 1.33 V with the comparators loading it, where the first comparator needs 4.0 ns to half of DCOUT. A hand-over level judged by the engage figure would need a 2.7 times faster comparator.
+     - blocks engage and rectify at slow
+     - The hand-over only needs DCOUT to climb once the comparators take over. The engage figure is judged at the settled active DCOUT, about 1.48 V, where twice the speed meets it.
+     - climb runs at slow with DCOUT held, and row engage
+   * - S2
+     - In the mode G falls with RFOTHER about 11 ns before its own RF pin crosses DCOUT, so the arming chain arms while CORE is still high and the hold latch sets. A hand-over inside that window loses a whole pulse, DCOUT dips 25 mV below its ripple and the mode can toggle at the same RF phase every time.
+     - the slow start-up never settles
+     - The arming chain and the hold latch are held reset while START is asserted, and the hysteresis covers the ripple and one lost pulse.
+     - hand-over runs at six phases of the RF cycle
+   * - S3
+     - The phase guard still pulls G to DCOUT while the own RF pin is low, against the pass path, and draws about 0.1 mA at 1.38 V of DCOUT.
+     - lowers the mode's DCOUT by about 30 mV
+     - The phase guard is off while START is asserted, and the window's upper edge is taken from a mode run with both comparators and the supervisor in place.
+     - mode run at slow
+   * - S4
+     - Mismatch runs only at typical with DCOUT preset above any trip level, so a supervisor sample that trips above the mode's own DCOUT passes every locked run.
+     - a sample that never hands over passes
+     - A row of the project's own configuration runs the supervisor bench at slow over 20 fixed-seed samples, with the highest trip below the upper edge and the lowest release above the climb level.
+     - rows sup_trip and sup_release
+   * - S5
+     - The Iq lines sum to 109 uA with the supervisor, and a comparator made twice as fast with bias current would bring Iq to about 129 uA at typical.
+     - risks row iq
+     - The budget is restated as 109 uA, the pass paths' load on G is counted, and the speed comes from the topology and the driver.
+     - row iq
