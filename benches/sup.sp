@@ -28,7 +28,7 @@ Vsense dcout dcout_sup 0
 
 * DEVICE UNDER TEST
 * Each output carries two capacitors of 100 fF in place of the START inputs of the two comparators,
-* our estimate of one input, the gates of its pass path and of its resets. With two saverect_cmp
+* our estimate of one input, the gates of its mode drive and of its resets. With two saverect_cmp
 * attached, the dc sweeps below found no operating point.
 .include ../cells/saverect_sup.spice
 xsup dcout_sup 0 start start_b saverect_sup

@@ -24,15 +24,15 @@ Comparator
 - **The first hold latch let the gate close again.** Set from G through the arming delay and holding CORE alone, it gave four gate edges per period at fast in the delay bench. It is now set from STAGE1 while armed and also clamps X low.
 - **Start-up stalled at slow with the amplitude free.** From rest DCOUT stuck at 0.80 V with 37% reverse charge, because near 1 V of DCOUT the driver is about 9 ns late and held the switch on into the falling half of RF. The phase guard (MN_ENABLE and MP_FORCE, both gated by the own RF pin) fixed it while the tank amplitude was free to grow.
 
-Start-up at the slow corner (open)
-----------------------------------
+Start-up at the slow corner
+---------------------------
 
-The engage row at slow, and the rectify row there, are unmet. With the terminals held at 3.4 Vpp from rest, RF peaks at 1.70 V, so the passive DCOUT can reach about 0.95 V at most. There the comparator answers 10 to 12 ns late (cmp_lowsupply, slow, schematic), so G is neither held at DCOUT nor driven in phase, and DCOUT stalls near 0.75 V with about 19% reverse charge. The attempts so far:
+With the terminals held at 3.4 Vpp from rest, RF peaks at 1.70 V, so the passive DCOUT can reach about 0.95 V at most. There the first comparator answered 10 to 12 ns late, so G was neither held at DCOUT nor driven in phase, and DCOUT stalled near 0.75 V. The attempts, numbered as recorded:
 
-1. The phase guard above. It lets the rectifier start when the amplitude is free to grow (DCOUT 1.52 V after 7 us at slow from rest, scratch run, schematic), but not with the terminals held at 3.4 Vpp (startup bench at slow: DCOUT 0.750 V after 200 periods, no hand-over).
+1. The phase guard. It lets the rectifier start when the amplitude is free to grow (DCOUT 1.52 V after 7 us at slow from rest, scratch run, schematic), but not with the terminals held at 3.4 Vpp (startup bench at slow: DCOUT 0.750 V after 200 periods, no hand-over).
 2. An NMOS from DCOUT to G gated by RFOTHER, to hold the gate off during the other half-cycle. It made the stall worse (DCOUT 0.36 V, scratch run, schematic), because G then rose above DCOUT with RF and the switch stayed off.
-
-An under-voltage hold alone cannot fix this, because the passive DCOUT at 3.4 Vpp stays below the level where the comparator is in time. The comparator itself must decide within a few nanoseconds at 0.95 V of DCOUT, ss and 0 C, which is the first risk that the plan names. The row stays in signoff/pending until a third recorded attempt.
+3. The start-up mode of the plan, with the supervisor and a pass path from RFOTHER to G (an NMOS gated by START and a PMOS gated by START_B). From rest at slow with the EMF that the active rectifier needs for 3.4 Vpp (0.8618 V), DCOUT stalled at 0.62 V (scratch run, schematic). The NMOS of the pass path has DCOUT on its gate and barely conducts below 0.8 V, so G lagged RFOTHER by about a quarter period. Driving that NMOS from the own RF pin instead gave 1.02 V, but the amplitude fell to 2.63 Vpp with 60% reverse charge and 35% PCE. On the falling side the own pin hovered 0.1 to 0.2 V below DCOUT for about 20 ns while G stayed near 0.1 V, so DCOUT fed the pin and the low side. A gate that follows the other RF pin cannot tell its own pin from DCOUT. A PMOS-only pass path (0.90 V, 9% reverse) was too weak, and a diode clamp holding G above DCOUT less a threshold (1.12 V at 2.78 Vpp, 51% reverse) fought the pull-down (scratch runs, schematic).
+4. A mode drive that compares its own RF pin with DCOUT. MP_DETECT, whose source is the RF pin and whose gate sits a PMOS threshold below DCOUT, lifts DETECT while the pin is above DCOUT. DETECT turns on MN_DOWN, which takes G to VSS, or MP_UP, which takes it to DCOUT, and MN_LIFT holds G at DCOUT while RFOTHER is high, so that RF cannot pull it below VSS. Without MN_LIFT DCOUT stalled at 0.63 V, and without the capacitor on the threshold reference at 0.3 V. With both, at slow and the same EMF, the mode alone reaches 1.338 V at 3.408 Vpp with 30% reverse charge, and with the supervisor in place the rectifier hands over and settles at 1.498 V (scratch runs, schematic). The startup bench results are in the README.
 
 Comparator, second design
 -------------------------

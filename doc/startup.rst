@@ -104,7 +104,7 @@ through 1 kohm into 1 nF. It ramps DCOUT at about 2 V/ms from 0 V to 2.1 V, with
 and 1.8 V, and back to 0 V. Two steps from rest follow, to 1.0 V, below every release level, and to
 1.8 V, above every trip level. Each step has a 0.1 us edge, and DCOUT then settles with the 1 us time
 constant of the source. Each output carries two capacitors of 100 fF in place of the START inputs of
-the two comparators, our estimate of one input, the gates of its pass path and of its resets.
+the two comparators, our estimate of one input, the gates of its mode drive and of its resets.
 
 Near the trip the detector lags the ramp, so the ramp reads the trip a little high and the release a
 little low. The trip and release figures therefore come from dc sweeps of the same source, up from
@@ -188,6 +188,57 @@ Scratch copies of the deck (schematic) add the following.
 - At the slow corner, with the step to 1.0 V replaced by a step to 1.2 V or 1.22 V, or by rises to
   1.2 V over 2, 6 and 20 us, START stayed asserted.
 - At the fast corner the mean current at the 2.1 V stop was 3.58 uA.
+
+Start-up mode and hand-over
+---------------------------
+
+While START is asserted each comparator's output stage, phase guard, arming chain and hold latch are
+off, and its mode drive drives the switch gate (comparator note, Start-up mode). The mode drive
+compares its own RF pin with DCOUT and takes G to VSS while the pin is above DCOUT, so the rectifier
+behaves as a slow active rectifier from about 0.3 V of DCOUT up to the hand-over. The supervisor then
+ends the mode for both sides at once.
+
+The hand-over level has to lie inside a window. Both edges were taken at the slow corner, ss and 0 C,
+in the coil test circuit with the tank clamped at 3.4 Vpp and the EMF that the active rectifier needs
+there (0.8618 V, from the startup bench's search), all on the schematic in scratch runs outside
+signoff.
+
+- Upper edge. With both comparators held in the mode and the supervisor in place, DCOUT rises from
+  rest to 1.338 V at 3.408 Vpp, with 30% reverse charge and 63% PCE. It passes 1.262 V, the highest
+  trip of the 20 samples, at about period 45 and 1.32 V at about period 55. At typical (EMF 1.0 V)
+  and fast (1.2106 V) the mode alone reaches 1.665 V and 1.989 V, above the trip at those corners.
+- Lower edge. With DCOUT held through 1 ohm and both comparators out of the mode, the macro delivered
+  more than the 2 kohm load draws from 1.0 V up, and less at 0.9 V. The runs used the comparator
+  before the mode drive was added, whose normal path is the same.
+
+================ ============== ============= ============= =============
+DCOUT held at    Delivered uA   Load uA       Surplus uA    Reverse %
+================ ============== ============= ============= =============
+0.8 V            409            400           +9            1.8
+0.9 V            289            450           -161          67.6
+1.0 V            964            500           +463          31.4
+1.1 V            1116           550           +565          25.4
+1.2 V            1170           600           +570          21.0
+1.3 V            1186           650           +536          15.4
+================ ============== ============= ============= =============
+
+The window at the slow corner is therefore 1.0 V to 1.338 V. The rows sup_trip and sup_release of the
+project's configuration hold the 20 samples of the supervisor bench inside it, with the upper edge
+taken as 1.33 V. The supervisor takes microseconds to follow DCOUT, so the hand-over comes later
+than the static trip, near 1.35 V in the runs below.
+
+The hand-over was run at several phases of the RF cycle with the supervisor in place. DCOUT was held
+at 1.20 V in the mode for 30 periods, the hold was stepped to 1.32 V at a chosen phase of the next
+period and opened 0.5 ns later, and the run went on free to period 81 (scratch runs, schematic, slow).
+
+=========== ========================================= ========== ============ ===========
+Step phase  Gate edges after the hand-over            DCOUT      Vpp          Reverse %
+=========== ========================================= ========== ============ ===========
+0 degrees   one each way in every period from period 2 1.464 V   3.374        10.0
+90 degrees  one each way in every period from period 2 1.462 V   3.372        10.1
+=========== ========================================= ========== ============ ===========
+
+DCOUT was still climbing at period 79 in both runs, and the mode did not toggle.
 
 Open items
 ----------
