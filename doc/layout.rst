@@ -25,8 +25,8 @@ VSS line. Each side's RF strap drops to the channel at the outer edge of the cor
 
 Each selector stands beside its switch, and their n-wells overlap by 1 um, so that the two share one
 n-well, ringed by the n+ rings of both blocks on NW and by a p+ ring on VSS. The plan also puts the
-comparator's RF-side PMOS in that well. As drawn they sit in a second well on the same NW net, the
-top row of the comparator, joined to the first by metal.
+comparator's RF-side PMOS in that well. As drawn they sit in a second well on the same NW net, in the
+bottom row of the comparator, joined to the first by metal.
 
 Places are the lower left corners of the block outlines in the top cell, in um. Outlines include
 wells and rings.
@@ -34,14 +34,14 @@ wells and rings.
 ============== ========= ================= =============== ======================================
 Block          Instance  Place (x, y)      Size (w x h)    Drawing
 ============== ========= ================= =============== ======================================
-saverect_cmp   xcmp_a    (-0.9, 0.4)       82.5 x 121.7    four rows, three n-wells
-saverect_cmp   xcmp_b    (156.0, 0.4)      82.5 x 121.7    mirrored
-saverect_sup   xsup      (85.8, 31.4)      63.9 x 90.8     four rows, resistors in the first
-saverect_bbs   xbbs_a    (51.4, 141.4)     14.1 x 18.5     one n-well row
-saverect_bbs   xbbs_b    (172.0, 141.4)    14.1 x 18.5     mirrored
-saverect_hsw   xhsw_a    (5.5, 141.1)      46.9 x 17.1     46 fingers of 10 um
-saverect_hsw   xhsw_b    (185.1, 141.1)    46.9 x 17.1     mirrored
-saverect_lsn   xlsn      (99.7, 141.4)     38.2 x 17.2     2 x 20 fingers of 10 um, upside down
+saverect_cmp   xcmp_a    (-0.9, 0.4)       100.8 x 146.1   five rows, two n-wells on NW
+saverect_cmp   xcmp_b    (174.3, 0.4)      100.8 x 146.1   mirrored
+saverect_sup   xsup      (104.1, 49.0)     63.9 x 97.5     four rows, resistors in the first
+saverect_bbs   xbbs_a    (51.4, 165.8)     14.1 x 18.5     one n-well row
+saverect_bbs   xbbs_b    (208.7, 165.8)    14.1 x 18.5     mirrored
+saverect_hsw   xhsw_a    (5.5, 165.5)      46.9 x 17.1     46 fingers of 10 um
+saverect_hsw   xhsw_b    (221.8, 165.5)    46.9 x 17.1     mirrored
+saverect_lsn   xlsn      (117.7, 165.8)    38.7 x 17.2     2 x 20 fingers of 10 um, upside down
 ============== ========= ================= =============== ======================================
 
 Ports
@@ -72,23 +72,64 @@ Sources, drains and top resistor ends rise on metal3 to the metal4 tracks of the
 row, gates and bottom resistor ends drop on metal2 to the channel below. A net with tracks in more
 than one place has a metal5 spine, placed near its terminals where metal5 is free. The ports' spines
 stand at the right edge and reach the top edge, 0.8 um clear of each other. In the comparator DCOUT,
-VSS, G, DRIVE_P, DRIVE_N and PULL have 1 um tracks and spines, the other nets 0.26 um. The MIM
-capacitors stand over the NMOS row on metal5 and TopMetal1.
-
-The comparator has four rows: its NMOS, its PMOS on DCOUT, its PMOS on GW beside R_OFF, and its PMOS
-on NW beside R_LEAD and R_BIAS. The supervisor has its resistors in the first row, its NMOS in the
-next two and its PMOS in the last.
+VSS, G, DRIVE_P, DRIVE_N and PULL have 1 um tracks and spines, the other nets 0.26 um.
 
 Each row block's part of the script starts with a table of its devices (name, model, W, L, fingers,
-nets, row). A change of the netlist is a change of that table, line by line.
+nets, place). A change of the netlist is a change of that table, line by line.
 
 - A resized device needs its W, L or fingers changed, nothing else.
-- A new device needs one line, with its row. A PMOS goes into the group of its well net, so a new
-  well net also needs a group in the row list.
+- A new device needs one line, with its row, or its row and group. A PMOS goes into a group of its
+  well net, so a new well net also needs a group in the row list.
 - A new port needs its name in the port list, and in the top cell a channel line and one riser per
   instance.
 
 The channels, spines and stubs follow from the table.
+
+Comparator
+----------
+
+The comparator's slow nodes run on a few to 30 uA, so every fF of wire on them costs delay. Its
+rows therefore follow the signal from the bottom up. A row's drains rise into the channel above it,
+where the gates of the next row drop, so a net that feeds the next row needs no more than a short
+spine across that channel. Within a row the devices of each net stand next to each other.
+
+===== ================================ ==============================================================
+Row   Groups, left to right            Devices
+===== ================================ ==============================================================
+0     VSS, NW, VSS                     R_OFF, MN_BIAS and MN_SENSE, then the input pairs in one
+                                       n-well with MP_SHORT and MP_LEAD at its ends, then MN_CORE,
+                                       MN_XD, MN_HOLD, MN_REF and R_LEAD
+1     VSS, DCOUT, VSS, DCOUT           arming delay (with MP_SET1), then the hold latch and the
+                                       first stage, MN_S1 and MP_S1 facing each other at the middle
+2     VSS, DCOUT                       R_BIAS, then the second stage
+3     VSS, NW, DCOUT, VSS              mode drive reference and MP_DETECT, then the pre-drivers
+4     GW, VSS                          the PMOS on GW with MP_OUT last, then MN_OUT, MN_ENABLE,
+                                       MN_DOWN, MN_LIFT and MN_TIE_ON
+===== ================================ ==============================================================
+
+The input pairs keep the plan's rules. MP_SENSE with MP_CORE and MP_REF with MP_X stand in one
+n-well, in one orientation, with a dummy at each end of each pair. C_XS and C_CR are cap_cmim over
+row 0, each centred on the terminals of its two nets. C_SHIFT stands over row 3. The rhigh
+resistors of the comparator are cut into segments of 5 um or less, so that R_OFF and R_LEAD are
+about as tall as the NMOS beside them.
+
+Four rules of the drawing keep the wires of these nets short and away from VSS, DCOUT and the RF
+nets.
+
+- In each channel X, LEAD, REF and CORE take the tracks nearest the rows, in that order, so that X
+  and REF do not lie side by side, since MP_X amplifies their coupling. Then come the other local
+  nets that have tracks in both halves of the channel, then the rest. The ports take the middle of
+  the channel, so no local stub crosses a port track.
+- Channel tracks are 0.75 um apart in the comparator and the supervisor, against 0.5 um elsewhere.
+- Spines keep 0.8 um of metal5 to each other in the comparator and the supervisor.
+- A device of 10 um or less joins each terminal on its ring's net to the ring straight up on metal2.
+  Its VSS or DCOUT sources then take no metal3 stub beside its drain.
+
+The supervisor uses the same rules, with TAP, SENSE, SENSE_B and H nearest its rows.
+
+Some feedback nets must run back to a lower row. HOLD runs from the latch in row 1 to MN_HOLD in
+row 0, since MN_HOLD drains onto X. DELAY and ARM run from the arming delay in row 1 to MP_LEAD and
+MP_SHORT in row 0, since those share the input pairs' n-well and drain onto LEAD and SOURCE.
 
 The generators need some care on IHP:
 
@@ -102,9 +143,77 @@ The generators need some care on IHP:
 - cap_cmim is drawn by the generator's drawing procedure. Its dialog refuses sides under 2 um, while
   the comparator's capacitors are 1.6 um and the kit's rule (Cmim.a) allows 1.14 um.
 - Resistors carry bar 0, and no capacitor carries guard 1.
-- The comparator's mirror pairs (MP_SENSE with MP_CORE, MP_REF with MP_X) stand side by side in the
-  NW row, in one orientation, with a dummy PMOS at each end of each pair. Their fingers are not
-  interleaved, since each of them is a single finger.
+
+Wiring capacitance of the comparator
+------------------------------------
+
+We take a net's wiring capacitance as the sum of the Cw entries on that net in
+build/extracted/saverect_merged.spice, written by ``make extract``. The sum holds the capacitance to
+VSS and DCOUT and the coupling to every other net, and it includes the metal of the devices' own
+source and drain strips. The figures are for comparator A (extracted). Comparator B has the same
+figures to 0.1 fF. The previous drawing had all its NMOS in one row and a track per net across the
+comparator. Its figures were summed the same way from the extraction of that drawing, and a dash
+marks a net that was not summed there.
+
+========= ======================= ====================== ======================================
+Net       Previous drawing, fF    This drawing, fF       Remark
+========= ======================= ====================== ======================================
+X         -                       10.4
+REF       20.2                    10.5
+CORE      34.8                    12.9                   also reaches MP_HOLD in row 1
+LEAD      -                       7.7
+SENSE     23.2                    14.8
+SOURCE    20.9                    11.1
+BIAS      30.3                    22.0                   R_BIAS in row 2, 14 fF of it to VSS
+STAGE1    28.0                    13.3
+STAGE2P   20.5                    15.0
+STAGE2N   -                       10.8
+DRIVE_P   42.9                    28.6                   12 fF of it to DCOUT
+DRIVE_N   19.7                    14.1
+HOLD      27.7                    20.3                   runs back to MN_HOLD in row 0
+HOLD_B    -                       14.3
+DELAY     23.0                    15.0                   runs back to MP_LEAD in row 0
+DELAY_B   -                       10.2
+ARM       -                       9.0                    runs back to MP_SHORT in row 0
+PULL      31.0                    26.7
+GW        34.6                    36.6
+========= ======================= ====================== ======================================
+
+X, REF, LEAD, SOURCE, STAGE2N, ARM and DELAY_B meet the aim of 12 fF. CORE comes within 1 fF of it.
+SENSE, STAGE1, STAGE2P, DRIVE_N, HOLD, HOLD_B and DELAY do not, and DRIVE_P is far from it. Of what
+is left on X, REF and CORE, half to four fifths is coupling to other nets rather than to VSS and
+DCOUT, mostly to NW, to the RF nets and to each other. These nets sit on the input pairs in the
+NW well and on MN_CORE and MN_REF, whose sources are on RFOTHER.
+
+We checked the effect with a scratch climb run, which is not a project bench. It holds DCOUT at
+1.5 V through 1 ohm at the slow corner, with about 3.4 Vpp across the RF pins, for 24 periods. It
+reports what the macro delivers beyond the 2 kohm load, and the reverse charge of the last 10
+periods.
+
+================================================== ================= ==================
+Netlist (slow, DCOUT held at 1.5 V)                Surplus, uA       Reverse charge
+================================================== ================= ==================
+schematic                                          +146              7.2%
+this drawing, extracted                            -110              20%
+this drawing, extracted, wiring of the             +310              0.9%
+comparators' own nets removed
+================================================== ================= ==================
+
+The schematic row is cells/saverect.spice flattened as it stands. The previous drawing gave
+-911 uA and 115% reverse charge in the same run, extracted, at a time when the schematic gave about
++500 uA. The comparator's start-up devices have changed since, so the two drawings compare only
+roughly. The comparator's wiring still costs 420 uA of surplus at slow, and the drawn core falls
+256 uA short of the schematic, so it does not yet climb at 1.5 V. Scratch climbs on
+intermediate netlists of this drawing, whose figures differ from the table by 2 fF or less, split
+the loss as follows.
+
+- Removing the wiring of X and REF recovers about 300 uA, of CORE alone about 150 uA, of the driver
+  nets about 110 uA and of the latch and delay nets about 60 uA.
+- For X, REF, CORE and LEAD together, removing their coupling to other nets recovers about 300 uA,
+  and removing their capacitance to VSS and DCOUT about 100 uA.
+
+The next step is a hand-drawn input stage, with X, REF and CORE joined on metal1 and metal2 between
+neighbouring devices, no channel tracks, and the RF-side strips kept away from them.
 
 Power path
 ----------
@@ -139,33 +248,32 @@ Side B is the mirror image and has the same figures. All legs are within the pla
 kit's high-resistance values (20 ohm a Via2 cut, about 17% more on the metals) the largest leg, the
 low side to VSS, comes to about 0.30 ohm.
 
+These estimates were made on the previous drawing, with a core 37 um narrower. The wider
+comparators now stretch the DCOUT bus to 274 um and move the switches outwards, which lengthens
+the bus parts of the legs by about a fifth. On the DCOUT bus that is about 0.015 ohm more, so all
+legs stay within 0.5 ohm. We have not redone the estimates.
+
 Area
 ----
 
-The core is 241.9 x 164.6 um, 0.0398 mm2 (saverect.area_um2 of the second run below), twice the
-plan's target of 0.02 mm2. The two comparators take 0.0201 mm2 and the supervisor 0.0058 mm2. The
-row drawing gives every net its own track in each half of each channel, and the channels take about
-half of a comparator's height. The bottom band is also wider than the power blocks need, so most of
-the power band is empty. Reaching the target needs a comparator drawn by hand, with shared tracks
-and its devices interleaved.
+The core is 279.1 x 188.9 um, 0.0527 mm2 (saverect.area_um2 of the run below), 2.6 times the plan's
+target of 0.02 mm2. The two comparators take 0.0295 mm2 and the supervisor 0.0062 mm2. The
+comparator grew from 82.5 x 121.7 um to 100.8 x 146.1 um, since it now has five rows, more groups
+and channels spaced 0.75 um apart, and every net still has its own track in each half of each
+channel. The bottom band is also wider than the power blocks need, so most of the power band is
+empty. Reaching the target needs a comparator drawn by hand, with shared tracks and its devices
+interleaved.
 
 Verification
 ------------
 
-All runs read the GDS that layout/saverect.tcl writes.
+All runs read the GDS that layout/saverect.tcl writes, against cells/saverect.spice and the block
+files it includes, with the comparator of the start-up mode drive and the gate well.
 
-- ``signoff run signoff/saverect_core.toml --only drc,lvs``. DRC passes, with no error in the kit's
-  KLayout deck. LVS stops on cells/saverect.spice, which still instantiates saverect_cmp with six
-  nets while the comparator has eight ports. The file also has no saverect_sup yet, and it holds the
-  ideal wire-estimate capacitors (Cwire_*), which LVS refused in an earlier run.
-- The same configuration on a copy of cells/saverect.spice without the Cwire_* capacitors, with
-  START and START_B on both comparators and with xsup DCOUT VSS START START_B saverect_sup. DRC
-  passes and LVS matches (device kinds, sizes and nets, after parallel devices are merged and
-  dummies dropped). Its pex check passes too and gives 2364 fF of wiring capacitance
-  (saverect.wiring_fF, extracted layout).
-- Each block alone, from its own GDS and its own cell file, in a configuration like the one above.
-  DRC passes and LVS matches for saverect_lsn, saverect_hsw, saverect_bbs, saverect_cmp and
-  saverect_sup.
+- ``make extract`` builds the layout, extracts it through layout/extract.toml, whose LVS matches,
+  and merges the netlist to 972 elements with 2466 fF of wiring capacitance (extracted).
+- ``signoff run signoff/saverect_core.toml --only drc,lvs`` passes. DRC finds no error in the kit's
+  KLayout deck, with density and antenna rules not run. LVS matches device kinds, sizes and nets,
+  after parallel devices are merged and dummies dropped.
 
-A whole run of signoff/saverect_core.toml passes lock and drc. Its lvs and pex stop at the same
-mismatch of the top netlist, and spec fails, since the configuration has no row yet.
+We did not run the configuration's pex, spec or fault checks, nor the blocks alone, on this drawing.

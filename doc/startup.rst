@@ -236,9 +236,14 @@ Step phase  Gate edges after the hand-over            DCOUT      Vpp          Re
 =========== ========================================= ========== ============ ===========
 0 degrees   one each way in every period from period 2 1.464 V   3.374        10.0
 90 degrees  one each way in every period from period 2 1.462 V   3.372        10.1
+180 degrees one each way in every period from period 2 1.464 V   3.374        10.0
+270 degrees one each way in every period from period 2 1.462 V   3.372        10.1
 =========== ========================================= ========== ============ ===========
 
-DCOUT was still climbing at period 79 in both runs, and the mode did not toggle.
+DCOUT was still climbing at period 79 in every run, and the mode did not toggle. The runs at 0 and
+180 degrees, and those at 90 and 270 degrees, agree to four digits, so the step phase moved the
+hand-over instant little. The supervisor's own delay sets it, and a test that places the hand-over
+at a chosen phase still needs a faster way to trip the supervisor.
 
 Open items
 ----------

@@ -418,6 +418,14 @@ set segment_max 20.0
 # Nets in the list wide get 1 um tracks and spines.
 set wide {}
 
+# Spines keep spine_clear to each other. A device of at most
+# ring_source_max um in all joins its terminals on its ring's net to the
+# ring straight up on metal2, so that they take no stub beside its drain.
+# The nets in critical take the channel tracks nearest their rows.
+set spine_clear 0.3
+set ring_source_max 0.0
+set critical {}
+
 proc extra {net} {
     global wide
     return [expr {[lsearch $wide $net] >= 0 ? 0.35 : 0.0}]
@@ -441,7 +449,7 @@ proc note {net channel half} {
 # Ports are named as NAME for a pin at the top edge, NAME/bottom for one
 # at the bottom edge.
 proc draw_rows {cell table rows ports} {
-    global dev terminals track_pitch spine_pitch
+    global dev terminals track_pitch spine_pitch spine_clear ring_source_max critical
     set terminals {}
 
     # Devices
@@ -459,15 +467,20 @@ proc draw_rows {cell table rows ports} {
             lappend caps $name
             continue
         }
-        if {$model eq "sg13_hv_pmos"} {
-            set group [lsearch [lindex $rows $place] [list p [lindex $nets 3]]]
-        } else {
-            set group [lsearch [lindex $rows $place] {n VSS}]
+        # A place of two numbers names the group too, else the first
+        # group of the device's kind takes it.
+        lassign $place row group
+        set kind [expr {$model eq "sg13_hv_pmos" ? [list p [lindex $nets 3]] : {n VSS}}]
+        set kinds [lindex $rows $row]
+        if {$group eq ""} {
+            set group [lsearch -exact $kinds $kind]
+        } elseif {[lindex $kinds $group] ne $kind} {
+            set group -1
         }
         if {$group < 0} {
             error "$cell: row $place has no group for $name"
         }
-        lappend members($place,$group) $name
+        lappend members($row,$group) $name
     }
 
     # Row extents relative to the row base, the bottom of the diffusion.
@@ -482,6 +495,7 @@ proc draw_rows {cell table rows ports} {
             set ring_x1($r,$g) $x
             set x [expr {$x + 1.0}]
             foreach name $members($r,$g) {
+                set dev($name,ring) [lindex $rows $r $g 1]
                 if {$dev($name,type) eq "mos"} {
                     set y [expr {$dev($name,w) / 2.0 - $dev($name,cy)}]
                 } else {
@@ -527,6 +541,37 @@ proc draw_rows {cell table rows ports} {
                 note [lindex $nets 1] $up lo
             }
         }
+    }
+
+    # In each channel the nets in the list critical take the tracks
+    # nearest the rows, then the other local nets with tracks in both
+    # halves, which cross the channel on their spines anyway, then the
+    # nets of one half. The ports take the middle, and a local stub
+    # crosses none of them.
+    set busy {}
+    foreach port $ports {lappend busy [lindex [split $port /] 0]}
+    for {set r 0} {$r <= [llength $rows]} {incr r} {
+        foreach half {lo hi} other {hi lo} {
+            set order($half) {}
+            set single {}
+            set ports_in($half) {}
+            foreach net $critical {
+                if {[lsearch $halves($r,$half) $net] >= 0} {lappend order($half) $net}
+            }
+            foreach net $halves($r,$half) {
+                if {[lsearch $critical $net] >= 0} {continue}
+                if {[lsearch $busy $net] >= 0} {
+                    lappend ports_in($half) $net
+                } elseif {[lsearch $halves($r,$other) $net] >= 0} {
+                    lappend order($half) $net
+                } else {
+                    lappend single $net
+                }
+            }
+            lappend order($half) {*}$single
+        }
+        set halves($r,lo) [concat $order(lo) $ports_in(lo)]
+        set halves($r,hi) [concat $ports_in(hi) [lreverse $order(hi)]]
     }
 
     # Row and channel heights. A channel keeps 0.4 um to the well or ring
@@ -579,6 +624,11 @@ proc draw_rows {cell table rows ports} {
                     set n [lindex $nets [expr {$k % 2 ? 2 : 0}]]
                     set x [column_x $name $k]
                     set top [strip_top $name]
+                    if {$n eq $dev($name,ring) && $dev($name,w) * $dev($name,nf) <= $ring_source_max} {
+                        rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] $y2
+                        via 1 $x $y2
+                        continue
+                    }
                     set short [expr {0.9 - ($dev($name,w) - 0.06)}]
                     if {$short > 0} {
                         rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] [expr {$top + $short}]
@@ -625,28 +675,37 @@ proc draw_rows {cell table rows ports} {
     }
 
     # Capacitors stacked over the row that their place names, on metal5
-    # and TopMetal1 above the row's metal3, each plate with its own metal4
-    # lead to its spine
+    # and TopMetal1 above the row's metal3, each centred on the terminals
+    # of its two nets, with a metal4 lead from each plate to its spine
     foreach name $caps {
         set r [string range $dev($name,place) 3 end]
         if {![info exists cap_y($r)]} {set cap_y($r) [expr {$row_base($r) + $row_low($r)}]}
         set y $cap_y($r)
-        move_to $name 1.0 $y
+        set xs {}
+        foreach t $terminals {
+            if {[lsearch $dev($name,nets) [lindex $t 0]] >= 0} {lappend xs [lindex $t 3]}
+        }
+        set left 1.0
+        if {[llength $xs]} {
+            set xs [lsort -real $xs]
+            set left [expr {max(1.0, [lindex $xs [expr {[llength $xs] / 2}]] - $dev($name,width) / 2.0 - 0.9)}]
+        }
+        move_to $name $left $y
         lassign $dev($name,nets) plate bottom
-        set cx [expr {1.0 + $dev($name,width) / 2.0}]
+        set cx [expr {$left + $dev($name,width) / 2.0}]
         set cy [expr {$y + $dev($name,height) / 2.0}]
-        set right [expr {1.0 + $dev($name,width)}]
+        set right [expr {$left + $dev($name,width)}]
         rect metal6 $cx [expr {$cy - 0.82}] [expr {$right + 1.65}] [expr {$cy + 0.82}]
         rect via5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
         rect metal5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
         via 4 [expr {$right + 0.91}] [expr {$cy + 0.2}]
-        via 4 1.3 [expr {$cy - 0.8}]
+        via 4 [expr {$left + 0.3}] [expr {$cy - 0.8}]
         set track(cap,$name,$plate) [expr {$cy + 0.2}]
         set track(cap,$name,$bottom) [expr {$cy - 0.8}]
         lappend places($plate) [expr {$cy + 0.2}]
         lappend places($bottom) [expr {$cy - 0.8}]
         set capx($name,$plate) [expr {$right + 0.91}]
-        set capx($name,$bottom) 1.3
+        set capx($name,$bottom) [expr {$left + 0.3}]
         set cap_y($r) [expr {$y + $dev($name,height) + 3.0}]
     }
 
@@ -672,7 +731,7 @@ proc draw_rows {cell table rows ports} {
     }
     set taken {}
     foreach name $caps {
-        lappend taken [list 0 [expr {$dev($name,x) + $dev($name,width) + 1.8}] \
+        lappend taken [list [expr {$dev($name,x) - 1.0}] [expr {$dev($name,x) + $dev($name,width) + 1.8}] \
             $dev($name,y) [expr {$dev($name,y) + $dev($name,height)}]]
     }
     foreach t $terminals {
@@ -685,7 +744,7 @@ proc draw_rows {cell table rows ports} {
     }
     foreach net [lsort [array names places]] {
         if {[info exists spine($net)] || [llength $places($net)] < 2} {continue}
-        set h [expr {[span $net] / 2.0 + 0.3}]
+        set h [expr {[span $net] / 2.0 + $spine_clear}]
         set low [expr {[tcl::mathfunc::min {*}$places($net)] - 0.8}]
         set high [expr {[tcl::mathfunc::max {*}$places($net)] + 0.8}]
         set xs [lsort -real $near($net)]
@@ -709,7 +768,7 @@ proc draw_rows {cell table rows ports} {
         }
         set spine($net) $x
         lappend spines $net
-        lappend taken [list [expr {$x - $h + 0.3}] [expr {$x + $h - 0.3}] $low $high]
+        lappend taken [list [expr {$x - $h + $spine_clear}] [expr {$x + $h - $spine_clear}] $low $high]
     }
 
     # Stubs and tracks
@@ -927,84 +986,113 @@ gds write $build/saverect_lsn.gds
 
 # SAVERECT_CMP
 # One line a device: name, model, w and l in um, fingers, nets in the
-# netlist's order, row. Row 0 holds the NMOS, row 1 the PMOS on DCOUT,
-# row 2 the PMOS on GW beside R_OFF, row 3 the PMOS on NW beside R_LEAD
-# and R_BIAS. A capacitor's row is capN, a stack over row N. A PMOS goes
-# into the group of its well net. Dummies carry all four terminals on
-# their well and are dropped by LVS.
+# netlist's order, place. The rows follow the signal upwards, since a
+# row's drains rise into the channel where the next row's gates drop. Row
+# 0 holds the input pairs in one n-well between their NMOS, row 1 the
+# first stage, the hold latch and the arming delay, row 2 the second
+# stage beside R_BIAS, row 3 the pre-drivers and the mode drive's
+# reference, row 4 the output devices. A place is a row, or a row and a
+# group. A device without a group goes into the row's first group of its
+# kind, a PMOS by its well net. A capacitor's place is capN, a stack over
+# row N. Dummies carry all four terminals on their well and are dropped
+# by LVS.
 set cmp_table {
-    {MN_BIAS        sg13_hv_nmos    1  0.5  1 {BIAS BIAS VSS VSS}             0}
-    {MN_SENSE       sg13_hv_nmos   15  0.5  3 {SENSE BIAS VSS VSS}            0}
-    {MN_REF         sg13_hv_nmos  1.5  0.5  1 {REF BIAS RFOTHER VSS}          0}
-    {MN_CORE        sg13_hv_nmos 1.75  0.5  1 {CORE X RFOTHER VSS}            0}
-    {MN_XD          sg13_hv_nmos    2  0.5  1 {X X VSS VSS}                   0}
-    {MN_HOLD        sg13_hv_nmos    2 0.45  1 {X HOLD VSS VSS}                0}
-    {MN_RESET       sg13_hv_nmos    1 0.45  1 {HOLD RFOTHER VSS VSS}          0}
-    {MN_CLEAR       sg13_hv_nmos    1 0.45  1 {HOLD START VSS VSS}            0}
-    {MN_HINV        sg13_hv_nmos    1 0.45  1 {HOLD_B HOLD VSS VSS}           0}
-    {MN_HKEEP       sg13_hv_nmos  0.5    2  1 {HOLD HOLD_B VSS VSS}           0}
-    {MN_D1          sg13_hv_nmos    1 0.45  1 {DELAY_B G VSS VSS}             0}
-    {MN_D1_MODE     sg13_hv_nmos    1 0.45  1 {DELAY_B START VSS VSS}         0}
-    {MN_D2          sg13_hv_nmos  0.5    2  1 {DELAY DELAY_B VSS VSS}         0}
-    {MN_D3          sg13_hv_nmos    1 0.45  1 {ARM DELAY VSS VSS}             0}
-    {MN_S1          sg13_hv_nmos 1.25 0.45  1 {STAGE1 CORE S1 VSS}            0}
-    {MN_S1_MODE     sg13_hv_nmos  2.5 0.45  1 {S1 START_B VSS VSS}            0}
-    {MN_S2N         sg13_hv_nmos    4 0.45  1 {STAGE2N STAGE1 S2N VSS}        0}
-    {MN_S2N_MODE    sg13_hv_nmos    8 0.45  1 {S2N START_B VSS VSS}           0}
-    {MN_S2P         sg13_hv_nmos    8 0.45  1 {STAGE2P STAGE1 VSS VSS}        0}
-    {MN_PRE_P       sg13_hv_nmos   12 0.45  2 {DRIVE_P STAGE2P VSS VSS}       0}
-    {MN_PRE_N       sg13_hv_nmos    8 0.45  1 {DRIVE_N STAGE2N VSS VSS}       0}
-    {MN_OUT         sg13_hv_nmos   26 0.45  3 {G DRIVE_N PULL VSS}            0}
-    {MN_ENABLE      sg13_hv_nmos   80 0.45  8 {PULL RF VSS VSS}               0}
-    {MN_PASS        sg13_hv_nmos    4 0.45  1 {G START RFOTHER VSS}           0}
-    {MN_TIE_ON      sg13_hv_nmos    1 0.45  1 {TIE_B START_B VSS VSS}         0}
-    {MP_SET1        sg13_hv_pmos    2 0.45  1 {SET DELAY DCOUT DCOUT}         1}
-    {MP_SET2        sg13_hv_pmos    2 0.45  1 {HOLD STAGE1 SET DCOUT}         1}
-    {MP_HINV        sg13_hv_pmos    1 0.45  1 {HOLD_B HOLD DCOUT DCOUT}       1}
-    {MP_HKEEP       sg13_hv_pmos  0.5    2  1 {HOLD HOLD_B DCOUT DCOUT}       1}
-    {MP_HOLD        sg13_hv_pmos    2 0.45  1 {CORE HOLD_B DCOUT DCOUT}       1}
-    {MP_D1          sg13_hv_pmos    2 0.45  1 {DELAY_B G D1 DCOUT}            1}
-    {MP_D1_MODE     sg13_hv_pmos    2 0.45  1 {D1 START DCOUT DCOUT}          1}
-    {MP_D2          sg13_hv_pmos  0.5    2  1 {DELAY DELAY_B DCOUT DCOUT}     1}
-    {MP_D3          sg13_hv_pmos    1 0.45  1 {ARM DELAY DCOUT DCOUT}         1}
-    {MP_S1          sg13_hv_pmos    3 0.45  1 {STAGE1 CORE DCOUT DCOUT}       1}
-    {MP_S1_MODE     sg13_hv_pmos  0.5 0.45  1 {STAGE1 START_B DCOUT DCOUT}    1}
-    {MP_S2N         sg13_hv_pmos    2 0.45  1 {STAGE2N STAGE1 DCOUT DCOUT}    1}
-    {MP_S2N_MODE    sg13_hv_pmos    1 0.45  1 {STAGE2N START_B DCOUT DCOUT}   1}
-    {MP_S2P         sg13_hv_pmos    8 0.45  1 {STAGE2P STAGE1 DCOUT DCOUT}    1}
-    {MP_PRE_P       sg13_hv_pmos   40 0.45  4 {DRIVE_P STAGE2P DCOUT DCOUT}   1}
-    {MP_PRE_N       sg13_hv_pmos   10 0.45  1 {DRIVE_N STAGE2N DCOUT DCOUT}   1}
-    {MP_OUT         sg13_hv_pmos   70 0.45  7 {G DRIVE_P DCOUT GW}           2}
-    {MP_WEAK        sg13_hv_pmos  0.5   10  1 {G VSS DCOUT GW}               2}
-    {MP_FORCE       sg13_hv_pmos   12 0.45  2 {G RF FORCE GW}                2}
-    {MP_FORCE_MODE  sg13_hv_pmos   24 0.45  3 {FORCE START DCOUT GW}         2}
-    {MP_PASS        sg13_hv_pmos    8 0.45  1 {G START_B RFOTHER GW}         2}
-    {MP_TIE         sg13_hv_pmos   10 0.45  1 {GW TIE_B DCOUT GW}            2}
-    {MP_TIE_OFF     sg13_hv_pmos    1 0.45  1 {TIE_B START_B GW GW}          2}
-    {MP_WELL        sg13_hv_pmos    8 0.45  1 {GW RFOTHER DCOUT GW}          2}
-    {MP_FOLLOW      sg13_hv_pmos    1 0.45  1 {FOLLOW RF RFOTHER GW}         2}
-    {MP_FOLLOW_MODE sg13_hv_pmos    1 0.45  1 {GW START_B FOLLOW GW}         2}
-    {DUMMY_1        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  3}
-    {MP_SENSE       sg13_hv_pmos    4  0.5  1 {SENSE SENSE SOURCE NW}        3}
-    {MP_CORE        sg13_hv_pmos    2  0.5  1 {CORE SENSE DCOUT NW}          3}
-    {DUMMY_2        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  3}
-    {MP_REF         sg13_hv_pmos  0.5  0.5  1 {REF REF LEAD NW}              3}
-    {MP_X           sg13_hv_pmos    4  0.5  1 {X REF RF NW}                  3}
-    {DUMMY_3        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  3}
-    {MP_LEAD        sg13_hv_pmos    2 0.45  1 {LEAD DELAY DCOUT NW}          3}
-    {MP_SHORT       sg13_hv_pmos   16 0.45  2 {SOURCE ARM RF NW}             3}
-    {R_OFF          rhigh           1   22  1 {RF SOURCE VSS}                2}
-    {R_LEAD         rhigh         0.5   16  1 {DCOUT LEAD VSS}               3}
-    {R_BIAS         rhigh         0.5  200  1 {DCOUT BIAS VSS}               3}
+    {R_OFF          rhigh           1   22  1 {RF SOURCE VSS}                {0 0}}
+    {MN_BIAS        sg13_hv_nmos    1  0.5  1 {BIAS BIAS VSS VSS}            {0 0}}
+    {MN_SENSE       sg13_hv_nmos   15  0.5  3 {SENSE BIAS VSS VSS}           {0 0}}
+    {MP_SHORT       sg13_hv_pmos   16 0.45  2 {SOURCE ARM RF NW}             0}
+    {DUMMY_1        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
+    {MP_SENSE       sg13_hv_pmos    4  0.5  1 {SENSE SENSE SOURCE NW}        0}
+    {MP_CORE        sg13_hv_pmos    2  0.5  1 {CORE SENSE DCOUT NW}          0}
+    {DUMMY_2        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
+    {MP_X           sg13_hv_pmos    4  0.5  1 {X REF RF NW}                  0}
+    {MP_REF         sg13_hv_pmos  0.5  0.5  1 {REF REF LEAD NW}              0}
+    {DUMMY_3        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
+    {MP_LEAD        sg13_hv_pmos    2 0.45  1 {LEAD DELAY DCOUT NW}          0}
+    {MN_CORE        sg13_hv_nmos 1.75  0.5  1 {CORE X RFOTHER VSS}           {0 2}}
+    {MN_XD          sg13_hv_nmos    2  0.5  1 {X X VSS VSS}                  {0 2}}
+    {MN_HOLD        sg13_hv_nmos    2 0.45  1 {X HOLD VSS VSS}               {0 2}}
+    {MN_REF         sg13_hv_nmos  1.5  0.5  1 {REF BIAS RFOTHER VSS}         {0 2}}
+    {R_LEAD         rhigh         0.5   16  1 {DCOUT LEAD VSS}               {0 2}}
     {C_XS           cap_cmim      1.6  1.6  1 {X SENSE}                      cap0}
     {C_CR           cap_cmim      1.6  1.6  1 {CORE REF}                     cap0}
+    {MN_D1_MODE     sg13_hv_nmos    1 0.45  1 {DELAY_B START VSS VSS}        {1 0}}
+    {MN_D1          sg13_hv_nmos    1 0.45  1 {DELAY_B G VSS VSS}            {1 0}}
+    {MN_D2          sg13_hv_nmos  0.5    2  1 {DELAY DELAY_B VSS VSS}        {1 0}}
+    {MN_D3          sg13_hv_nmos    1 0.45  1 {ARM DELAY VSS VSS}            {1 0}}
+    {MP_D3          sg13_hv_pmos    1 0.45  1 {ARM DELAY DCOUT DCOUT}        {1 1}}
+    {MP_D2          sg13_hv_pmos  0.5    2  1 {DELAY DELAY_B DCOUT DCOUT}    {1 1}}
+    {MP_D1          sg13_hv_pmos    2 0.45  1 {DELAY_B G D1 DCOUT}           {1 1}}
+    {MP_D1_MODE     sg13_hv_pmos    2 0.45  1 {D1 START DCOUT DCOUT}         {1 1}}
+    {MP_SET1        sg13_hv_pmos    2 0.45  1 {SET DELAY DCOUT DCOUT}        {1 1}}
+    {MN_RESET       sg13_hv_nmos    1 0.45  1 {HOLD RFOTHER VSS VSS}         {1 2}}
+    {MN_CLEAR       sg13_hv_nmos    1 0.45  1 {HOLD START VSS VSS}           {1 2}}
+    {MN_HKEEP       sg13_hv_nmos  0.5    2  1 {HOLD HOLD_B VSS VSS}          {1 2}}
+    {MN_HINV        sg13_hv_nmos    1 0.45  1 {HOLD_B HOLD VSS VSS}          {1 2}}
+    {MN_S1_MODE     sg13_hv_nmos  2.5 0.45  1 {S1 START_B VSS VSS}           {1 2}}
+    {MN_S1          sg13_hv_nmos 1.25 0.45  1 {STAGE1 CORE S1 VSS}           {1 2}}
+    {MP_S1          sg13_hv_pmos    3 0.45  1 {STAGE1 CORE DCOUT DCOUT}      {1 3}}
+    {MP_HOLD        sg13_hv_pmos    2 0.45  1 {CORE HOLD_B DCOUT DCOUT}      {1 3}}
+    {MP_SET2        sg13_hv_pmos    2 0.45  1 {HOLD STAGE1 SET DCOUT}        {1 3}}
+    {MP_HINV        sg13_hv_pmos    1 0.45  1 {HOLD_B HOLD DCOUT DCOUT}      {1 3}}
+    {MP_HKEEP       sg13_hv_pmos  0.5    2  1 {HOLD HOLD_B DCOUT DCOUT}      {1 3}}
+    {MP_S1_MODE     sg13_hv_pmos  0.5 0.45  1 {STAGE1 START_B DCOUT DCOUT}   {1 3}}
+    {R_BIAS         rhigh         0.5  200  1 {DCOUT BIAS VSS}               2}
+    {MN_S2N_MODE    sg13_hv_nmos    8 0.45  1 {S2N START_B VSS VSS}          2}
+    {MN_S2N         sg13_hv_nmos    4 0.45  1 {STAGE2N STAGE1 S2N VSS}       2}
+    {MN_S2P         sg13_hv_nmos    8 0.45  1 {STAGE2P STAGE1 VSS VSS}       2}
+    {MP_S2P         sg13_hv_pmos    8 0.45  1 {STAGE2P STAGE1 DCOUT DCOUT}   2}
+    {MP_S2N         sg13_hv_pmos    2 0.45  1 {STAGE2N STAGE1 DCOUT DCOUT}   2}
+    {MP_S2N_MODE    sg13_hv_pmos    1 0.45  1 {STAGE2N START_B DCOUT DCOUT}  2}
+    {R_SHIFT        rhigh         0.5   60  1 {SHIFT SHIFT_SINK VSS}         {3 0}}
+    {MN_SHIFT_ON    sg13_hv_nmos    1 0.45  1 {SHIFT_SINK START VSS VSS}     {3 0}}
+    {R_DETECT       rhigh         0.5    4  1 {DETECT VSS VSS}               {3 0}}
+    {MN_DETECT_OFF  sg13_hv_nmos    1 0.45  1 {DETECT START_B VSS VSS}       {3 0}}
+    {MP_DETECT      sg13_hv_pmos    8 0.45  1 {DETECT SHIFT RF NW}           3}
+    {MP_SHIFT       sg13_hv_pmos    1 0.45  1 {SHIFT SHIFT DCOUT DCOUT}      3}
+    {MP_SHIFT_OFF   sg13_hv_pmos    1 0.45  1 {SHIFT START DCOUT DCOUT}      3}
+    {MP_PRE_N       sg13_hv_pmos   10 0.45  1 {DRIVE_N STAGE2N DCOUT DCOUT}  3}
+    {MP_PRE_P       sg13_hv_pmos   40 0.45  4 {DRIVE_P STAGE2P DCOUT DCOUT}  3}
+    {MN_PRE_P       sg13_hv_nmos   12 0.45  2 {DRIVE_P STAGE2P VSS VSS}      {3 3}}
+    {MN_PRE_N       sg13_hv_nmos    8 0.45  1 {DRIVE_N STAGE2N VSS VSS}      {3 3}}
+    {C_SHIFT        cap_cmim       12   12  1 {SHIFT DCOUT}                  cap3}
+    {MP_TIE         sg13_hv_pmos   10 0.45  1 {GW TIE_B DCOUT GW}            4}
+    {MP_TIE_OFF     sg13_hv_pmos    1 0.45  1 {TIE_B START_B GW GW}          4}
+    {MP_WELL        sg13_hv_pmos    8 0.45  1 {GW RFOTHER DCOUT GW}          4}
+    {MP_FOLLOW      sg13_hv_pmos    1 0.45  1 {FOLLOW RF RFOTHER GW}         4}
+    {MP_FOLLOW_MODE sg13_hv_pmos    1 0.45  1 {GW START_B FOLLOW GW}         4}
+    {MP_WEAK        sg13_hv_pmos  0.5   10  1 {G VSS DCOUT GW}               4}
+    {MP_FORCE_MODE  sg13_hv_pmos   24 0.45  3 {FORCE START DCOUT GW}         4}
+    {MP_FORCE       sg13_hv_pmos   12 0.45  2 {G RF FORCE GW}                4}
+    {MP_UP_ON       sg13_hv_pmos   40 0.45  4 {G START_B UP GW}              4}
+    {MP_UP          sg13_hv_pmos   40 0.45  4 {UP DETECT DCOUT GW}           4}
+    {MP_OUT         sg13_hv_pmos   70 0.45  7 {G DRIVE_P DCOUT GW}           4}
+    {MN_OUT         sg13_hv_nmos   26 0.45  3 {G DRIVE_N PULL VSS}           4}
+    {MN_ENABLE      sg13_hv_nmos   80 0.45  8 {PULL RF VSS VSS}              4}
+    {MN_DOWN        sg13_hv_nmos   20 0.45  2 {G DETECT VSS VSS}             4}
+    {MN_LIFT        sg13_hv_nmos   20 0.45  2 {G RFOTHER DCOUT VSS}          4}
+    {MN_TIE_ON      sg13_hv_nmos    1 0.45  1 {TIE_B START_B VSS VSS}        4}
 }
-set cmp_rows {{{n VSS}} {{p DCOUT}} {{p GW} {n VSS}} {{p NW} {n VSS}}}
+set cmp_rows {
+    {{n VSS} {p NW} {n VSS}}
+    {{n VSS} {p DCOUT} {n VSS} {p DCOUT}}
+    {{n VSS} {p DCOUT}}
+    {{n VSS} {p NW} {p DCOUT} {n VSS}}
+    {{p GW} {n VSS}}
+}
 set cmp_ports {RF RFOTHER DCOUT VSS G NW START START_B}
 
+# The nodes of the input pairs and of the speed-up half carry a few uA
+# and slow the comparator by every fF of wire, so they take the tracks
+# nearest the rows, and the channels are spaced wider than the minimum.
+# X and REF are kept apart, since MP_X amplifies their coupling.
 set block saverect_cmp
 load saverect_cmp
-set segment_max 10.0
+set segment_max 5.0
+set track_pitch 0.75
+set spine_clear 0.8
+set ring_source_max 10.0
+set critical {X LEAD REF CORE}
 set wide {DCOUT VSS G DRIVE_P DRIVE_N PULL}
 set size(saverect_cmp) [draw_rows saverect_cmp $cmp_table $cmp_rows $cmp_ports]
 gds write $build/saverect_cmp.gds
@@ -1037,6 +1125,10 @@ set sup_ports {DCOUT VSS START START_B}
 set block saverect_sup
 load saverect_sup
 set segment_max 40.0
+set track_pitch 0.75
+set spine_clear 0.8
+set ring_source_max 10.0
+set critical {TAP SENSE SENSE_B H}
 set wide {DCOUT VSS}
 set size(saverect_sup) [draw_rows saverect_sup $sup_table $sup_rows $sup_ports]
 gds write $build/saverect_sup.gds

@@ -4,7 +4,7 @@ saverect is an active full-wave rectifier hard macro for the inductive power rec
 
 ## Design
 
-A cross-coupled NMOS pair clamps the low RF pin to VSS. Two PMOS active diodes connect the high RF pin to DCOUT, each switched by its own comparator, which runs from DCOUT. A body-bias selector on each side ties the PMOS n-well to the higher of its RF pin and DCOUT. There is no trim, no enable and no logic.
+A cross-coupled NMOS pair clamps the low RF pin to VSS. Two PMOS active diodes connect the high RF pin to DCOUT, each switched by its own comparator, which runs from DCOUT. A body-bias selector on each side ties the PMOS n-well to the higher of its RF pin and DCOUT. A start-up supervisor watches DCOUT. While DCOUT is below its hand-over level, each comparator's output stage is held off and a mode drive inside the comparator switches the gate on a simple comparison of its RF pin with DCOUT. There is no trim, no enable and no logic.
 
 ```
   RFP o----+---------------------------+---[ hsw_a ]---+
@@ -14,6 +14,7 @@ A cross-coupled NMOS pair clamps the low RF pin to VSS. Two PMOS active diodes c
            |  [ cmp_b ] -- G_B            G_B   NW_B
            |  [ bbs_b ] -- NW_B
            +--[ lsn: MN_A RFP to VSS, gate RFN; MN_B RFN to VSS, gate RFP ]
+              [ sup: DCOUT level detector, START and START_B to cmp_a and cmp_b ]
   VSS o-----------------------------------------------------------
 ```
 
@@ -30,8 +31,9 @@ A cross-coupled NMOS pair clamps the low RF pin to VSS. Two PMOS active diodes c
 | high-side switch (x2) | saverect_hsw | cells/saverect_hsw.spice |
 | comparator (x2) | saverect_cmp | cells/saverect_cmp.spice |
 | body-bias selector (x2) | saverect_bbs | cells/saverect_bbs.spice |
+| start-up supervisor | saverect_sup | cells/saverect_sup.spice |
 
-The notes in doc/ cover the port to SG13G2 (port.rst), the comparator (comparator.rst), the benches (benches.rst), the design review of the plan (design_review.rst) and the failures met on the way (failures.rst).
+The core is drawn in Magic by layout/saverect.tcl from the kit's device generators (doc/layout.png, made by layout/png.py). The notes in doc/ cover the port to SG13G2 (port.rst), the comparator (comparator.rst), start-up and the supervisor (startup.rst), the layout (layout.rst), the benches (benches.rst), the design review of the plan (design_review.rst) and the failures met on the way (failures.rst).
 
 ## Results
 
