@@ -7,10 +7,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: sim startup test tests layout layout_png extract signoff devices cmp sup crossings clean
 
 # MAIN BENCH AT TYPICAL
-sim:
+sim: extract
 	$(SIM) rect --corner typical --samples 0
 
-startup:
+startup: extract
 	$(SIM) startup --corner slow --samples 0
 
 # PROJECT TESTS, LAYOUT, THEN SIGN-OFF

@@ -5,7 +5,7 @@
 * amplitude, so the amplitude does not depend on how hard the macro loads the coil. DCOUT is held
 * through 1 ohm at 0.4 times the amplitude, below its settled value, and the current that the macro
 * pushes into the hold beyond the 2 kohm load is the surplus that makes DCOUT climb.
-.param emf={0.35*vdd} clamp={0.501*vdd} freq=13.56meg dcout_v={0.4*vdd}
+.param emf={0.5*vdd} clamp={0.501*vdd} freq=13.56meg dcout_v={0.4*vdd}
 Bemf emf_p rfn v={emf/2}*sin(2*pi*freq*time)
 Rsource emf_p coil_a 10
 Lcoil coil_a coil_b 1u

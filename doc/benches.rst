@@ -278,7 +278,7 @@ The core bench
 --------------
 
 ``benches/core.sp`` is a plain deck on the drawn core, the row of the analog
-configuration. It drives the coil test circuit with an EMF of 0.35 times the
+configuration. It drives the coil test circuit with an EMF of 0.5 times the
 amplitude and clamps the tank at the amplitude, holds DCOUT through 1 ohm at
 0.4 times the amplitude, below its settled value, and prints the current that
 the macro pushes into the hold beyond what the 2 kohm load draws

@@ -96,11 +96,11 @@ The first circuit stalled at start-up at the slow corner. The plan then gained a
      - In the mode G falls with RFOTHER about 11 ns before its own RF pin crosses DCOUT, so the arming chain arms while CORE is still high and the hold latch sets. A hand-over inside that window loses a whole pulse, DCOUT dips 25 mV below its ripple and the mode can toggle at the same RF phase every time.
      - the slow start-up never settles
      - The arming chain and the hold latch are held reset while START is asserted, and the hysteresis covers the ripple and one lost pulse.
-     - hand-over runs at six phases of the RF cycle
+     - hand-over runs at four step phases in the start-up note, which showed no toggling but could not place the hand-over at a chosen phase
    * - S3
      - The phase guard still pulls G to DCOUT while the own RF pin is low, against the pass path, and draws about 0.1 mA at 1.38 V of DCOUT.
      - lowers the mode's DCOUT by about 30 mV
-     - The phase guard is off while START is asserted, and the window's upper edge is taken from a mode run with both comparators and the supervisor in place.
+     - The phase guard is off while START is asserted, and the window's upper edge is taken from a mode run with both comparators and the supervisor in place. The pass path itself was later replaced: with the EMF that the active rectifier needs, a gate that follows the other RF pin conducted backwards for most of the falling half and stalled at 1.02 V, so the mode drive now compares its own RF pin with DCOUT (failure notes, start-up attempts 3 and 4).
      - mode run at slow
    * - S4
      - Mismatch runs only at typical with DCOUT preset above any trip level, so a supervisor sample that trips above the mode's own DCOUT passes every locked run.

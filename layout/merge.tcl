@@ -41,19 +41,11 @@ proc merge::element {line} {
             set model [lindex $nodes end]
             set nodes [lrange $nodes 0 end-1]
         }
-        c* {
+        c* - r* {
             if {[llength $nodes] != 3} {
-                error "merge: capacitor without two nodes and a value: $line"
+                error "merge: element without two nodes and a value: $line"
             }
-            set model c
-            dict set parameters value [number [lindex $nodes 2]]
-            set nodes [lrange $nodes 0 1]
-        }
-        r* {
-            if {[llength $nodes] != 3} {
-                error "merge: resistor without two nodes and a value: $line"
-            }
-            set model r
+            set model [string tolower [string index $name 0]]
             dict set parameters value [number [lindex $nodes 2]]
             set nodes [lrange $nodes 0 1]
         }

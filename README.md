@@ -57,14 +57,25 @@ At slow, from rest with the terminals held at 3.4 Vpp, DCOUT stalls near 0.75 V 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 and GNU make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending with its reason, which CI prints.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Magic, Netgen and KLayout, Tcl 8.6 and GNU make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending with its reason, which CI prints.
 
-Run the main bench at typical and print its figures:
+Draw and extract the core, then run the main bench at typical on it and print its figures:
 
     make sim
 
-Run the project's own tests, then `signoff run signoff/saverect.toml` whole, then print signoff/pending:
+Run the project's own tests, draw and extract the core, then `signoff run` whole on signoff/saverect_core.toml (DRC, LVS and the core's own row) and on signoff/saverect.toml (every locked row), then print signoff/pending:
 
     make test
 
-`make startup` runs the start-up bench at the slow corner, `make cmp` the comparator block benches at typical and slow, and `make devices` the device figures at each corner.
+| Target | What it runs |
+|---|---|
+| `make layout` | layout/saverect.tcl in Magic, into build/layout |
+| `make extract` | Magic's extraction through signoff, then layout/merge.tcl, into build/extracted |
+| `make layout_png` | doc/layout.png from the GDS, through KLayout's Python module |
+| `make startup` | the start-up bench at the slow corner |
+| `make cmp` | the comparator block benches at typical and slow |
+| `make sup` | the supervisor bench at each corner |
+| `make devices` | the device figures at each corner |
+| `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
+
+Planted faults are [[fault]] entries of the two configurations. The layout fault leaves out the via on the gate of one low-side device, which LVS catches. The circuit fault draws a comparator pre-driver four times too wide in the schematic and the layout, which row iq catches at typical. The macro has no logic, so no logic fault applies.
