@@ -51,3 +51,25 @@ Unbalanced pull-up
 
 Body bias
    The paper's dynamic body bias serves every well of the rectifier and the comparators. In SG13G2 the NMOS sit in the p-substrate at VSS, so only the PMOS n-wells are switched. One selector per side ties the well of the switch, and of the comparator PMOS that see that RF pin, to the higher of RF and DCOUT. There is no trim.
+
+N-well excursion
+----------------
+
+The selector only conducts once RF and DCOUT differ by a PMOS threshold, so each switch's n-well
+floats a little around the higher of the two. The rect bench prints how far the RF pin or DCOUT rises
+above the well (``well_forward_v``, the forward bias of a p+ junction of the switch) and how far the
+well rises above the higher of them (``well_over_v``), the worse side of the two. The figures below
+are from the rect runs at 4.0 Vpp of the ``signoff run signoff/saverect.toml`` run of the drawn core,
+on the extracted netlist.
+
+========= ================== ===============
+Corner    well_forward_v (V) well_over_v (V)
+========= ================== ===============
+typical   0.209              0.240
+slow      0.215              0.261
+fast      0.205              0.209
+========= ================== ===============
+
+No junction of a switch is forward biased by more than 0.4 V at any corner, so the selector was left
+as it is. In the start-up mode at 0.6 V of DCOUT the comparator's own gate-well devices see more
+(comparator note, start-up mode), which stands in the pending list.
