@@ -65,6 +65,7 @@ Layout
 - **The generator's joined-gate option puts a Metal2 bar 0.1 um from the strips (M2.b).** Gates are joined on Metal1.
 - **TopVia1 regions under 0.62 um give no cut.** DRC stayed clean while LVS saw opens. Pads are now 0.62 um or more.
 - **Wide Metal5 plates 0.5 um apart failed M5.f.** They are now 0.7 um apart.
+- **The first drawn comparator was slow on the extracted core.** Each net had its own track across the whole comparator, so CORE carried 35 fF of wiring and REF, SENSE and the driver nodes 20 to 43 fF, against about 10 to 15 fF of devices. At typical PCE fell to 74.5% with 21% reverse charge, and at slow with DCOUT held at 1.5 V the switch turned on about 10 ns late (rect bench and climb run, extracted). Removing the comparators' wiring capacitors from the netlist restored it, and most of the damage on X, REF and CORE was coupling to the RF nets and to each other. The comparator is now drawn in five rows that follow the signal, with each net's devices side by side and the slow nets on the tracks nearest the rows. CORE is now 12.9 fF and REF 10.5 fF, and the rect bench gives 81.76% PCE with 0.13% reverse charge at typical (signoff run, extracted). At slow the extracted core still hands over late and scores 0 on engage, which stands in the pending list.
 
 Benches
 -------

@@ -59,7 +59,7 @@ The selector only conducts once RF and DCOUT differ by a PMOS threshold, so each
 floats a little around the higher of the two. The rect bench prints how far the RF pin or DCOUT rises
 above the well (``well_forward_v``, the forward bias of a p+ junction of the switch) and how far the
 well rises above the higher of them (``well_over_v``), the worse side of the two. The figures below
-are from the rect runs at 4.0 Vpp of the ``signoff run signoff/saverect.toml`` run of the drawn core,
+are from the rect runs at 4.0 Vpp, and at 4.6 Vpp for the stress row, of the ``signoff run signoff/saverect.toml`` run of the drawn core,
 on the extracted netlist.
 
 ========= ================== ===============
@@ -68,6 +68,7 @@ Corner    well_forward_v (V) well_over_v (V)
 typical   0.209              0.240
 slow      0.215              0.261
 fast      0.205              0.209
+fast, 4.6 0.223              0.216
 ========= ================== ===============
 
 No junction of a switch is forward biased by more than 0.4 V at any corner, so the selector was left

@@ -37,23 +37,34 @@ The core is drawn in Magic by layout/saverect.tcl from the kit's device generato
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the `signoff run signoff/saverect.toml` run made for this landing. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives.
+Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in the `signoff run signoff/saverect.toml` run made for this landing. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives.
 
 | Row | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| pce | rect.pce_pct | 70 % or more | 81.6 | 82.0 | 79.5 |
-| vce | rect.vce_pct | 80 % or more | 90.8 | 90.0 | 90.7 |
-| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.25 | 2.10 | 0.0006 |
-| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.25 | 2.10 | 0.0006 |
-| rectify_typ | rect.dcout_v | 1.6 V or more | 1.810 | | |
-| iq | rect.iq_ua | 120 uA or less | 87.3 | | |
-| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 81.28 | | |
-| rectify | startup.engage_pct | 90 % or more | 99.4 | no hand-over | 99.8 |
-| engage | startup.engage_pct | 90 % or more | | no hand-over | |
-| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 81.6 | | |
+| pce | rect.pce_pct | 70 % or more | 81.76 | 81.13 | 80.13 |
+| vce | rect.vce_pct | 80 % or more | 91.18 | 89.73 | 91.31 |
+| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.13 | 4.24 | 0.0006 |
+| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.13 | 4.24 | 0.0006 |
+| rectify_typ | rect.dcout_v | 1.6 V or more | 1.819 | | |
+| iq | rect.iq_ua | 120 uA or less | 81.9 | | |
+| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 81.31 | | |
+| rectify | startup.engage_pct | 90 % or more | 99.79 | 0 | 99.80 |
+| engage | startup.engage_pct | 90 % or more | | 0 | |
+| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 81.76 | | |
 | model_agreement | model.pce_gap_pts | 5 points or less | not built | | |
 
-At slow, from rest with the terminals held at 3.4 Vpp, DCOUT stalls near 0.75 V and the comparators never take over, so engage and rectify at slow are unmet and stand in signoff/pending. The model, the layout, the planted faults and the datasheet are not built yet and are listed there too. The reached amplitude was 3.987 to 3.989 Vpp in the rect runs, and the largest voltage across any two device terminals was 2.25 V at typical and at fast (rect.vmax_v, at 4.0 Vpp). Device stress at 4.6 Vpp has not been measured yet.
+The project's own rows in the same run:
+
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| stress | rect.vmax_v at 4.6 Vpp, fast | 3.3 V or less | 2.74 V |
+| sup_trip | sup.trip_v, highest of 20 samples at slow | 1.33 V or less | 1.262 V (schematic of the supervisor) |
+| sup_release | sup.release_v, lowest of 20 samples at slow | 1.0 V or more | 1.138 V (schematic of the supervisor) |
+| surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.4 times the amplitude | 0 uA or more | 2559, 1099 and 3428 uA at typical, slow and fast |
+
+The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case.
+
+At slow the rectifier now starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. The model, its sweeps and fault, and the datasheet are not built yet and are listed there too. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
 
 ## Sign-off
 
