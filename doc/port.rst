@@ -74,3 +74,27 @@ fast, 4.6 0.223              0.216
 No junction of a switch is forward biased by more than 0.4 V at any corner, so the selector was left
 as it is. In the start-up mode at 0.6 V of DCOUT the comparator's own gate-well devices see more
 (comparator note, start-up mode), which stands in the pending list.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, with
+``make crossings``, which runs ``signoff sim benches/crossings.toml BENCH --corner CROSSING`` for
+devices, cmp_delay and sup. All runs are on the schematic, with the comparator as it stood before its
+start-up mode drive was added (its normal path is the same). cmp_delay holds DCOUT at 0.46 times the
+crossing's amplitude.
+
+============================== ============ ============ ========== ========== ========= ===========
+Crossing                       Vth n/p (V)  Turn-on ns   Late ns    Opens mA   Iq uA     Trip/rel. V
+============================== ============ ============ ========== ========== ========= ===========
+slow_hot, ss 85 C, 3.4 Vpp     0.642/0.644  2.34         1.97       -0.97      33.9      1.418/1.307
+fast_cold, ff 0 C, 4.6 Vpp     0.566/0.608  fails        fails      2.7        fails     1.259/1.168
+fast_hot_low, ff 85 C, 3.4 Vpp 0.500/0.517  1.45         0.90       -0.66      43.9      1.491/1.359
+typical_wcs, tt 27 C, 4.0 Vpp  0.617/0.646  0.90         0.14       0.31       46.8      1.234/1.146
+typical_bcs, tt 27 C, 4.0 Vpp  0.617/0.646  0.82         0.25       0.16       50.9      1.388/1.285
+============================== ============ ============ ========== ========== ========= ===========
+
+At fast_cold the switch opened 0.85 ns before the zero on 2.7 mA of forward current, so the drop had
+stopped falling before the bench reads its slope, and the bench rejects the run. That crossing stands
+in the pending list, and the whole rectifier has not been run at any crossing. At slow_hot the
+comparator turns off 2 ns late at 3.4 Vpp, where only start-up is judged.
