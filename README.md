@@ -64,7 +64,7 @@ The project's own rows in the same run:
 
 The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case.
 
-At slow the rectifier now starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. The model, its sweeps and fault, and the datasheet are not built yet and are listed there too. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
+At slow the rectifier now starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, because on the extracted core each comparator switches about 5 ns after its RF pin crosses DCOUT, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. The model, its sweeps and fault, and the datasheet are not built yet and are listed there too. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
 
 ## Sign-off
 
