@@ -56,7 +56,7 @@ proc merge::element {line} {
     return [dict create name $name nodes $nodes model $model parameters $parameters]
 }
 
-# Returns the header line, the port line and the elements of the one subcircuit.
+# Returns the port line and the elements of the one subcircuit.
 proc merge::read {path} {
     if {![file readable $path]} {
         error "merge: cannot read $path"

@@ -206,8 +206,6 @@ proc wave::vmax {waves pairs} {
     return $worst
 }
 
-# ENGAGEMENT
-
 # N-well excursion of one switch: the furthest that either of its p+ terminals
 # rises above the well (forward bias of its junctions), and the furthest that
 # the well rises above the higher of them. Both are in volts, and either can
@@ -225,6 +223,8 @@ proc wave::well_excursion {well rf dcout} {
     }
     return [list $forward $over]
 }
+
+# ENGAGEMENT
 
 # Times at which the RF pin passes DCOUT, as {rise times} {fall times}. A rise
 # is the first upward crossing after the pin has been more than a tenth of DCOUT
