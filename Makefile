@@ -4,7 +4,7 @@ CROSSINGS := benches/crossings.toml
 SIM := signoff sim $(CONFIG)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim startup test tests layout layout_png extract signoff devices cmp sup crossings clean
+.PHONY: sim startup test tests model sweeps plots plots_sweeps layout layout_png extract signoff devices cmp sup crossings clean
 
 # MAIN BENCH AT TYPICAL
 sim: extract
@@ -13,11 +13,39 @@ sim: extract
 startup: extract
 	$(SIM) startup --corner slow --samples 0
 
-# PROJECT TESTS, LAYOUT, THEN SIGN-OFF
-test: tests extract signoff
+# PROJECT TESTS, MODEL AND LAYOUT, THEN SIGN-OFF
+test: tests model extract signoff
 
 tests:
 	tclsh tests/run.tcl
+
+# VERILOG-A MODEL
+model: build/model/saverect.osdi
+
+build/model/saverect.osdi: model/saverect.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# MODEL SWEEPS
+# Each corner's run leaves sweeps.txt in its folder, copied here under the corner's name.
+sweeps: model extract
+	$(SIM) sweeps --corner typical,slow,fast --samples 0 -j 3 --out build/sweeps/runs
+	for corner in typical slow fast; do \
+		cp build/sweeps/runs/spec/sweeps/$$corner/sweeps.txt build/sweeps/$$corner.txt || exit 1; \
+	done
+
+# DATASHEET PLOTS
+# The rect run is held at the typical corner's 4.0 Vpp, since a plain run also
+# runs the stress row's 4.6 Vpp and leaves two records.
+plots: extract
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
+	$(SIM) rect --corner typical --samples 0 --at vdd=4.0 --out build/plots/rect
+	$(SIM) startup --corner slow --samples 0 --out build/plots/startup
+	tclsh doc/plots.tcl period startup
+
+plots_sweeps:
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
+	tclsh doc/plots.tcl sweeps
 
 # LAYOUT
 layout:

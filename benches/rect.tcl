@@ -25,26 +25,19 @@ set vectors [lsort -unique [list v(rfp) v(rfn) v(dcout) i(vsense_rf) i(vsense_ou
     {*}[dict get $probes a] {*}[dict get $probes b] {*}$net_vectors]]
 
 # SIMULATION
-set emf [expr {$target / 3.0}]
-set dcout [expr {0.45 * $target}]
-set deck [file join $directory rect.sp]
-deck::write $deck [dict create title "saverect rect at [dict get $setting corner]" \
-    header [dict get $setting header] netlist [dict get $setting netlist] \
-    ports [dict get $macro ports] emf [format %.4g $emf] dcout [format %.4g $dcout]]
-
-bench::simulate $deck {
-    deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
-    set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 \
-        report report]]
-    set count [dict get $result periods]
-    set start [expr {($count - $search::window) * [deck::period]}]
-    set data [deck::slice $session [file join $directory window.txt] $vectors $start]
+if {[catch {
+    set run [bench::coil [file join $directory rect.sp] [dict create \
+        title "saverect rect at [dict get $setting corner]" header [dict get $setting header] \
+        netlist [dict get $setting netlist] ports [dict get $macro ports] target $target vectors $vectors]]
+} message]} {
+    fail $message
 }
-
-# WINDOW
+set seconds [dict get $run seconds]
+set result [dict get $run result]
+set count [dict get $result periods]
+set waves [dict get $run waves]
 set samples $deck::samples
 set n [expr {$search::window * $samples}]
-set waves [bench::waves $data $vectors $start $n]
 
 # FIGURES
 if {[catch {

@@ -72,3 +72,14 @@ Benches
 
 - **A failed gmin stepping voided runs whose operating point source stepping had found.** The supervisor's hysteresis makes the operating point bistable, and at typical with DCOUT held at 1.8 V every stepping fails and the transient operating point is the one that succeeds. The bench now accepts those warnings once a later step has found the operating point, and still fails on any other.
 - **The run from rest took 4.6 CPU-seconds a period at slow.** The time step was held at the 20 ps grid. With a largest step of four grid steps the same run took 1.4 seconds a period and DCOUT moved by less than 0.1 mV after 24 periods.
+
+Behavioural model
+-----------------
+
+- **The model stopped with "timestep too small" within the first periods.** The RF pins had no capacitance of their own, so their common mode had no state, and the cross-coupled low side left it without a solution as the first gate passed its threshold. Each pin now has the capacitance to VSS that the block simulation measures, 1.13 pF at typical.
+- **First-order lags alone gave 39.6% PCE at slow.** With 2.9 ns of lateness at slow, the exponential tail of the opening lag held the switch partly closed far into the reverse current. The lag now sets only when the switch moves, and a steep step of the lag's state sets how fast. The agreement at typical went from 1.20 to 0.56 points.
+- **A softplus written with an if and else stopped the model at 250 ns.** The same function written as max(x, 0) plus the logarithm of the remainder ran through. We kept the second form and did not find the cause.
+- **The block deck found no operating point.** With DCOUT on an ideal source the operating point failed at every stepping. DCOUT is now held through 1 ohm, as in the coil test circuit.
+- **A reset dropped the saved vectors.** After alterparam and reset the probes read as scalars. The save list is now sent again after each reset.
+- **The switch closed before its crossing at half the carrier.** At the fast corner, and with the bias resistor fault at typical, the turn-on lead closed the switch before RF reached DCOUT in the run at half the carrier, where RF rises half as fast. The delay search looked for the gate edge only after the crossing and found none. It now looks from an eighth of a period before the crossing, so an early edge gives a negative delay.
+- **The operating point failed at one preset.** At typical and 4.6 Vpp the coil test circuit found no operating point with DCOUT held at 2.07 V on the extracted core, while 1.98, 2.02 and 2.10 V solved. The coil run now tries 2% lower and then 2% higher before it gives up.

@@ -28,7 +28,18 @@ test deck-port-order {the macro is wired by its own port order} -body {
 test deck-test-circuit {coil, tuning and load as specified} -body {
     set text [deck_text {}]
     lmap name {Rsource Lcoil Rcoil Ctune Cload Rload} {regexp -line -inline "^$name .*\$" $text}
-} -result {{{Rsource emf_p coil_a 10}} {{Lcoil coil_a coil_b 1u}} {{Rcoil coil_b tank 4.26}} {{Ctune tank rfn 137.8p}} {{Cload load 0 1n}} {{Rload load 0 2k}}}
+} -result {{{Rsource emf_p coil_a 10}} {{Lcoil coil_a coil_b 1e-06}} {{Rcoil coil_b tank 4.26}} {{Ctune tank rfn 137.8p}} {{Cload load 0 1n}} {{Rload load 0 2000}}}
+
+test deck-retuned {at twice the carrier the tuning capacitor is a quarter, and the load is set} -body {
+    set deck::frequency 27.12e6
+    set text [deck_text {load 500}]
+    set deck::frequency 13.56e6
+    lmap name {Ctune Rload} {regexp -line -inline "^$name .*\$" $text}
+} -result {{{Ctune tank rfn 34.44p}} {{Rload load 0 500}}}
+
+test deck-more-models {a compiled model is loaded after PSP} -body {
+    regexp -inline {pre_osdi \S+psp103.osdi\npre_osdi \S+\n} [deck_text {osdi model.osdi}]
+} -match glob -result {*pre_osdi model.osdi*}
 
 test deck-clamp {the clamp is there only when asked for} -body {
     list [regexp {Bclamp} [deck_text {}]] [regexp {Bclamp} [deck_text {clamp 1}]]

@@ -30,6 +30,19 @@ test netlist-terminal-pairs {device stress pairs leave out capacitors} -body {
     list [expr {{a_120_80# rfn} in $pairs}] [expr {{a_120_80# dcout} in $pairs}] [llength $pairs]
 } -result {0 1 18}
 
+# LOW SIDE
+
+test netlist-low-side {the low-side device of each pin has its gate on the other pin} -body {
+    set hierarchical [dict get [netlist::macro [file join $cases hierarchical.spice]] low_side]
+    set extracted [dict get [netlist::macro [file join $cases extracted.spice]] low_side]
+    list [dict get $hierarchical a devices] [dict get $hierarchical b devices] \
+        [dict get $extracted a devices] [dict get $extracted a gate] [dict get $extracted b devices]
+} -result {xmn_a xmn_b x10 rfn x11}
+
+test netlist-no-low-side {a macro without the low-side pair fails} -body {
+    netlist::macro [file join $cases no_low_side.spice]
+} -returnCodes error -result {netlist: no sg13_hv_nmos from RFP to VSS with its gate on RFN}
+
 # INPUTS THAT MUST FAIL
 
 test netlist-missing {a missing netlist fails} -body {

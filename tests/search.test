@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. benches lib deck.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches lib search.tcl]
 
 # BOUNDS
@@ -19,7 +20,7 @@ test search-settled {0.1 % of drift is settled, either way} -body {
 # gain is 20 % below the one that the search assumes. It balances a 2 kohm load
 # at 4.0 Vpp with DCOUT at 1.85 V.
 proc model {dcout emf} {
-    set gain [expr {0.8 * $search::tank_gain}]
+    set gain [expr {0.8 * [search::tank_gain]}]
     set amplitude [expr {2.0 * $dcout + 0.3}]
     set current [expr {max(0.0, 2e-3 * ($emf - $amplitude / $gain))}]
     return [list $amplitude $current]

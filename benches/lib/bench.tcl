@@ -58,3 +58,54 @@ proc bench::simulate {deck body} {
         fail $message
     }
 }
+
+# COIL TEST CIRCUIT
+
+# Runs the coil test circuit around one netlist of saverect until the search
+# settles it at the amplitude target, and returns the settled window: a dict of
+# waves (each vector on the bench grid, keyed by name), result (the search's
+# dict), start (s) and seconds (ngspice CPU). Options are those of deck::write
+# less emf and dcout, plus target (Vpp), vectors, and optionally window (the
+# file name of the slice) and report. An error ends the session and passes on.
+proc bench::coil {path options} {
+    set target [dict get $options target]
+    set load [expr {[dict exists $options load] ? [dict get $options load] : 2000.0}]
+    set vectors [dict get $options vectors]
+    set window [expr {[dict exists $options window] ? [dict get $options window] : "window.txt"}]
+    set report [expr {[dict exists $options report] ? [dict get $options report] : "report"}]
+    set search::load $load
+
+    # First guesses from the 2 kohm design point, scaled to the load
+    set emf [expr {$target / 3.0 * max(1.0, pow(2000.0 / $load, 0.5))}]
+    set guess [expr {0.45 * $target * min(1.0, pow($load / 2000.0, 0.1))}]
+
+    # The operating point with DCOUT held fails to solve at a few isolated
+    # presets (2.07 V at typical on the extracted core, where 2.02 and 2.10 V
+    # solve), so a failed one is tried again 2 % lower, then 2 % higher.
+    foreach scale {1.0 0.98 1.02} {
+        set dcout [expr {$scale * $guess}]
+        deck::write $path [dict merge $options [dict create emf [format %.4g $emf] dcout [format %.4g $dcout] \
+            load $load]]
+        set session [deck::start $path [file dirname $path]]
+        if {[catch {
+            deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
+            set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 report $report]]
+            set count [dict get $result periods]
+            set start [expr {($count - $search::window) * [deck::period]}]
+            set data [deck::slice $session [file join [file dirname $path] $window] $vectors $start]
+        } message details]} {
+            catch {deck::finish $session}
+            if {[string match "search: *" $message] || ![regexp -nocase {operating point|stepping|initial timepoint} $message]
+                    || $scale == 1.02} {
+                return -options $details $message
+            }
+            {*}$report [format "no operating point with DCOUT held at %.4f V (%s), so it is held at another preset" \
+                $dcout $message]
+            continue
+        }
+        break
+    }
+    set seconds [deck::finish $session]
+    set n [expr {$search::window * $deck::samples}]
+    return [dict create waves [waves $data $vectors $start $n] result $result start $start seconds $seconds]
+}

@@ -1,5 +1,8 @@
 namespace eval deck {
     variable frequency 13.56e6
+    variable inductance 1e-6      ;# coil
+    variable coil_resistance 4.26 ;# Q of 20 at 13.56 MHz
+    variable source_resistance 10
     variable samples 3687 ;# a period in steps of about 20 ps
     variable coarsening 1 ;# largest time step, in grid steps
     # ngspice expands PDK_ROOT from the environment, as the kit's own start-up file expects
@@ -16,6 +19,13 @@ proc deck::period {} {
 proc deck::step {} {
     variable samples
     return [expr {[period] / $samples}]
+}
+
+# The tuning capacitor resonates with the coil at the carrier.
+proc deck::tuning {} {
+    variable frequency
+    variable inductance
+    return [expr {1.0 / (pow(2 * acos(-1) * $frequency, 2) * $inductance)}]
 }
 
 proc deck::largest_step {} {
@@ -76,12 +86,21 @@ proc deck::own_cpu_seconds {} {
 
 # Writes the coil test circuit around the macro. Options: title, header,
 # netlist, ports (of saverect, in order), emf (peak-to-peak EMF), dcout (the
-# voltage that holds DCOUT) and clamp, which adds the amplitude clamp.
+# voltage that holds DCOUT), and optionally load (ohm, 2 kohm unless given),
+# osdi (more compiled models to load) and clamp, which adds the amplitude clamp.
 proc deck::write {path options} {
     variable frequency
     variable osdi
+    variable inductance
+    variable coil_resistance
+    variable source_resistance
     set omega [format %.10g [expr {2 * acos(-1) * $frequency}]]
     set clamp [expr {[dict exists $options clamp] && [dict get $options clamp]}]
+    set load [expr {[dict exists $options load] ? [dict get $options load] : 2000.0}]
+    set models [list $osdi]
+    if {[dict exists $options osdi]} {
+        lappend models {*}[dict get $options osdi]
+    }
 
     set text "* [dict get $options title]\n"
     append text ".include [dict get $options header]\n"
@@ -91,17 +110,17 @@ proc deck::write {path options} {
     append text ".param emf=[dict get $options emf] dcout_preset=[dict get $options dcout] hold=1\n"
     append text "Vsetpoint setpoint 0 dc {emf/2}\n"
     append text "Bemf emf_p rfn v=v(setpoint)*sin($omega*time)\n"
-    append text "Rsource emf_p coil_a 10\n"
-    append text "Lcoil coil_a coil_b 1u\n"
-    append text "Rcoil coil_b tank 4.26\n"
-    append text "Ctune tank rfn 137.8p\n"
+    append text "Rsource emf_p coil_a [format %.4g $source_resistance]\n"
+    append text "Lcoil coil_a coil_b [format %.4g $inductance]\n"
+    append text "Rcoil coil_b tank [format %.4g $coil_resistance]\n"
+    append text "Ctune tank rfn [format %.4gp [expr {1e12 * [tuning]}]]\n"
     append text "* The coil floats, so a large resistor gives it a DC path.\n"
     append text "Rfloat rfn 0 10meg\n"
     append text "Vsense_rf tank rfp 0\n"
     append text "xdut [lmap port [dict get $options ports] {node $port}] saverect\n"
     append text "Vsense_out dcout load 0\n"
     append text "Cload load 0 1n\n"
-    append text "Rload load 0 2k\n"
+    append text "Rload load 0 [format %.6g $load]\n"
     append text "* The search holds DCOUT through Rhold, then opens it.\n"
     append text "Vhold hold 0 dc {dcout_preset}\n"
     append text "Rhold hold load {hold}\n"
@@ -111,7 +130,11 @@ proc deck::write {path options} {
         append text ".param clamp=1 clamp_g=0\n"
         append text "Bclamp tank rfn i={clamp_g}*(max(v(tank,rfn)-{clamp},0)+min(v(tank,rfn)+{clamp},0))\n"
     }
-    append text "\n.control\nset num_threads=1\npre_osdi $osdi\n.endc\n.end\n"
+    append text "\n.control\nset num_threads=1\n"
+    foreach model $models {
+        append text "pre_osdi $model\n"
+    }
+    append text ".endc\n.end\n"
 
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -328,5 +351,10 @@ proc deck::slice {session path vectors start} {
     lappend commands "setscale window_0" "wrdata [file tail $path] [join $names { }]" \
         "setplot $run" "destroy $plot"
     command $session [join $commands \n]
+
+    # Column names beside the data, for the datasheet plots
+    set channel [open [file rootname $path].columns w]
+    puts $channel [join [list time {*}$vectors] \n]
+    close $channel
     return [wave::read $path [llength $vectors]]
 }

@@ -241,6 +241,28 @@ proc netlist::switches {devices} {
     return $result
 }
 
+# Finds the low-side device of each RF pin: the sg13_hv_nmos devices between
+# that pin and VSS whose gate is the other pin.
+proc netlist::low_side {devices} {
+    set result [dict create]
+    foreach side {a b} pin {rfp rfn} other {rfn rfp} {
+        set members {}
+        foreach device $devices {
+            lassign $device path model nodes
+            lassign $nodes drain gate source
+            if {$model eq "sg13_hv_nmos" && $gate eq $other
+                    && [lsort [list $drain $source]] eq [lsort [list $pin vss]]} {
+                lappend members $path
+            }
+        }
+        if {![llength $members]} {
+            error "netlist: no sg13_hv_nmos from [string toupper $pin] to VSS with its gate on [string toupper $other]"
+        }
+        dict set result $side [dict create pin $pin gate $other devices $members]
+    }
+    return $result
+}
+
 # Every net of the macro, and the pairs of nets that share a device, for device
 # stress. Plain R, C and L elements are wire estimates or parasitics, and
 # sources are no devices of the kit, so neither counts.
@@ -286,5 +308,6 @@ proc netlist::macro {path} {
     set subckts [read $path]
     set ports [check_ports $subckts saverect]
     set devices [flatten $subckts saverect]
-    return [dict create ports $ports devices $devices switches [switches $devices]]
+    return [dict create ports $ports devices $devices switches [switches $devices] \
+        low_side [low_side $devices]]
 }

@@ -13,7 +13,12 @@ namespace eval search {
     variable load 2000.0
     variable phases 3            ;# most times DCOUT is held
     variable trim_range 0.02     ;# amplitude error that the free run trims by EMF
-    variable tank_gain [expr {2 * acos(-1) * 13.56e6 * 1e-6 / 14.26}]
+}
+
+# Voltage gain of the unloaded tank at resonance
+proc search::tank_gain {} {
+    return [expr {2 * acos(-1) * $deck::frequency * $deck::inductance
+        / ($deck::coil_resistance + $deck::source_resistance)}]
 }
 
 # RULES
@@ -37,8 +42,8 @@ proc search::settled {drift} {
 # and the rectifier current grows with the EMF above the threshold at which
 # the unloaded tank reaches the amplitude.
 proc search::jacobian {emf amplitude current wanted} {
-    variable tank_gain
     variable load
+    set tank_gain [tank_gain]
     set threshold [expr {$amplitude / $tank_gain}]
     if {$current > 0 && $emf > 1.1 * $threshold} {
         set slope [expr {$current / ($emf - $threshold)}]
