@@ -27,12 +27,16 @@ build/model/saverect.osdi: model/saverect.va
 	openvaf $< -o $@
 
 # MODEL SWEEPS
-# Each corner's run leaves sweeps.txt in its folder, copied here under the corner's name.
+# Each corner's run leaves sweeps.txt and failed.txt in its folder, copied here
+# under the corner's name. A failed point fails the target after the copies.
 sweeps: model extract
-	$(SIM) sweeps --corner typical,slow,fast --samples 0 -j 3 --out build/sweeps/runs
+	$(SIM) sweeps --corner typical,slow,fast --samples 0 -j 3 --out build/sweeps/runs; \
+	status=$$?; \
 	for corner in typical slow fast; do \
 		cp build/sweeps/runs/spec/sweeps/$$corner/sweeps.txt build/sweeps/$$corner.txt || exit 1; \
-	done
+		cp build/sweeps/runs/spec/sweeps/$$corner/failed.txt build/sweeps/$$corner.failed || exit 1; \
+	done; \
+	exit $$status
 
 # DATASHEET PLOTS
 # The rect run is held at the typical corner's 4.0 Vpp, since a plain run also

@@ -7,8 +7,9 @@ set deck::coarsening 4
 
 # POINTS
 # Each sweep moves one quantity from the design point: the corner's amplitude,
-# 2 kohm and 13.56 MHz. The transistors run at the ends of each sweep at
-# typical, and at one end of each at slow and fast.
+# 2 kohm and 13.56 MHz. The transistors run at both ends of each sweep at
+# typical, and at both ends of the amplitude sweep and one end of the others
+# at slow and fast.
 set sweeps {
     amplitude {3.4 3.7 4.0 4.3 4.6}
     load {500 1000 2000 5000 10000}
@@ -16,8 +17,8 @@ set sweeps {
 }
 set checked {
     typical {amplitude {3.4 4.6} load {500 10000} frequency {6.78e6 27.12e6}}
-    slow {amplitude 3.4 load 500 frequency 27.12e6}
-    fast {amplitude 4.6 load 500 frequency 27.12e6}
+    slow {amplitude {3.4 4.6} load 500 frequency 27.12e6}
+    fast {amplitude {3.4 4.6} load 500 frequency 27.12e6}
 }
 
 # MACRO
@@ -67,6 +68,7 @@ proc point {source setting point} {
 set lines [list "sweep value source pce_pct vce_pct dcout_v"]
 set cpu [dict create model 0.0 extracted 0.0]
 set gaps {}
+set failed {}
 dict for {sweep values} $sweeps {
     foreach value $values {
         set point [dict replace $design $sweep $value]
@@ -75,8 +77,12 @@ dict for {sweep values} $sweeps {
             if {$source eq "extracted" && $value ni [dict get $checked $corner $sweep]} {
                 continue
             }
+            # A point that fails is listed and the others still run. The bench
+            # fails at the end, after writing what it has.
             if {[catch {point [expr {$source eq "model" ? "model" : "transistors"}] $setting $point} figures]} {
-                fail "$sweep $value, $source: $figures"
+                report "$sweep $value $source failed: $figures"
+                lappend failed "$sweep $value $source: $figures"
+                continue
             }
             lassign $figures pce vce dcout seconds
             dict set cpu $source [expr {[dict get $cpu $source] + $seconds}]
@@ -85,7 +91,7 @@ dict for {sweep values} $sweeps {
                 $sweep $value $source $pce $vce $dcout $seconds]
             if {$source eq "model"} {
                 set model_figures $figures
-            } else {
+            } elseif {$model_figures ne ""} {
                 lappend gaps [expr {abs([lindex $model_figures 0] - $pce)}]
             }
         }
@@ -97,8 +103,17 @@ set channel [open [file join $directory sweeps.txt] w]
 puts $channel [join $lines \n]
 close $channel
 
+set channel [open [file join $directory failed.txt] w]
+puts -nonewline $channel [join [lmap line $failed {string cat $line \n}] {}]
+close $channel
+
 # FIGURES
-puts [format "largest_gap_pts = %.6g" [tcl::mathfunc::max {*}$gaps]]
+if {[llength $gaps]} {
+    puts [format "largest_gap_pts = %.6g" [tcl::mathfunc::max {*}$gaps]]
+}
 puts [format "model_cpu_s = %.6g" [dict get $cpu model]]
 puts [format "transistor_cpu_s = %.6g" [dict get $cpu extracted]]
 puts [format "blocks_cpu_s = %.6g" [dict get $measured seconds]]
+if {[llength $failed]} {
+    fail "[llength $failed] points failed: [join $failed {; }]"
+}

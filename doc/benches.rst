@@ -7,9 +7,12 @@ hand-over from passive to comparator-driven switching after a start from rest.
 Both are signoff command benches in Tcl (``benches/rect.tcl`` and
 ``benches/startup.tcl``) that share a library in ``benches/lib``:
 
-- ``netlist.tcl`` reads ``$SIGNOFF_NETLIST``, flattens saverect and finds its switches,
+- ``netlist.tcl`` reads ``$SIGNOFF_NETLIST``, flattens saverect and finds its switches and low side,
 - ``wave.tcl`` reads ``wrdata`` output and computes every figure,
 - ``deck.tcl`` writes the test circuit and drives one ngspice session,
+- ``bench.tcl`` runs the test circuit to a settled window, for every bench,
+- ``fit.tcl``, ``blocks.tcl`` and ``model.tcl`` measure the model's parameters
+  on the blocks and write its netlist, for the model and sweeps benches (model note),
 - ``search.tcl`` finds the EMF and settles DCOUT.
 
 Test circuit
@@ -78,6 +81,11 @@ pauses at whole periods (``stop when time``) and resumes after each change
 The search is limited by count, to three holds and 240 periods in all. A macro
 that has not settled by then fails the run.
 
+The operating point with DCOUT held fails to solve at a few isolated presets.
+At typical and 4.6 Vpp on the extracted core it failed at 2.07 V while 1.98,
+2.02 and 2.10 V solved, so a run whose operating point fails starts again with
+the preset 2 % lower, then 2 % higher, and reports it.
+
 We preset DCOUT with a hold instead of restarting from ``.ic`` values, because
 a restart with ``uic`` from the node voltages of the last run stopped at once
 with "timestep too small": the inner nodes of the PSP devices start from 0 V
@@ -87,6 +95,18 @@ the coil current.
 ``rect`` measures over the last 10 periods of the search. Its run therefore
 ends on a window that has the target amplitude and a settled DCOUT, with
 nothing but the test circuit attached.
+
+Other carriers and loads
+------------------------
+
+The model and sweeps benches (model note) run the same test circuit at other
+loads and carriers. The load resistor and the search's load follow the point,
+and the first guesses move with it, DCOUT as the load to the power 0.1 and the
+EMF as the inverse square root of the load, each only away from 2 kohm in the
+direction that needs it. The tuning capacitor is retuned to the carrier with
+the same coil, so the coil's Q grows with the carrier. The tank and the load
+settle over a fixed time, so above 13.56 MHz each held step, each measured span
+and the period limit grow by the ratio of the carriers, rounded up.
 
 Start-up from rest
 ------------------

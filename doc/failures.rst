@@ -83,3 +83,5 @@ Behavioural model
 - **A reset dropped the saved vectors.** After alterparam and reset the probes read as scalars. The save list is now sent again after each reset.
 - **The switch closed before its crossing at half the carrier.** At the fast corner, and with the bias resistor fault at typical, the turn-on lead closed the switch before RF reached DCOUT in the run at half the carrier, where RF rises half as fast. The delay search looked for the gate edge only after the crossing and found none. It now looks from an eighth of a period before the crossing, so an early edge gives a negative delay.
 - **The operating point failed at one preset.** At typical and 4.6 Vpp the coil test circuit found no operating point with DCOUT held at 2.07 V on the extracted core, while 1.98, 2.02 and 2.10 V solved. The coil run now tries 2% lower and then 2% higher before it gives up.
+- **The model was 10.7 points optimistic at slow and 3.4 Vpp.** Its delays were fixed at the DCOUT held in the block simulation, 1.547 V, while the transistors settled at 1.357 V, where the comparators are slower. The delays now go as 1 / (DCOUT - v_knee), with the knee taken from a third drive run with DCOUT 15% lower. The gap there fell to 9.0 points, and at typical and 3.4 Vpp from 2.8 to 2.1.
+- **The search did not settle at 27.12 MHz.** Each held step of 6 periods lasted half as long at twice the carrier, shorter than the tank's settling. Steps, spans and the period limit now grow with the carrier. At typical the transistor point still does not settle, because the current that the macro delivers with DCOUT held jumps between 52 and 932 uA from one step to the next. That point stays in the results as failed.

@@ -33,11 +33,11 @@ A cross-coupled NMOS pair clamps the low RF pin to VSS. Two PMOS active diodes c
 | body-bias selector (x2) | saverect_bbs | cells/saverect_bbs.spice |
 | start-up supervisor | saverect_sup | cells/saverect_sup.spice |
 
-The core is drawn in Magic by layout/saverect.tcl from the kit's device generators (doc/layout.png, made by layout/png.py). The notes in doc/ cover the port to SG13G2 (port.rst), the comparator (comparator.rst), start-up and the supervisor (startup.rst), the layout (layout.rst), the benches (benches.rst), the design review of the plan (design_review.rst) and the failures met on the way (failures.rst).
+The core is drawn in Magic by layout/saverect.tcl from the kit's device generators (doc/layout.png, made by layout/png.py). The datasheet, doc/datasheet.rst, is what an integrator reads. The notes in doc/ cover the port to SG13G2 (port.rst), the comparator (comparator.rst), start-up and the supervisor (startup.rst), the layout (layout.rst), the behavioural model and its sweeps (model.rst), the benches (benches.rst), the design review of the plan (design_review.rst) and the failures met on the way (failures.rst).
 
 ## Results
 
-Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in the `signoff run signoff/saverect.toml` run made for this landing. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives.
+Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in `signoff run signoff/saverect.toml` on the commit that added the model. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives.
 
 | Row | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below is from the extracted core, Magic's extraction merged by layo
 | rectify | startup.engage_pct | 90 % or more | 99.79 | 0 | 99.80 |
 | engage | startup.engage_pct | 90 % or more | | 0 | |
 | pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 81.76 | | |
-| model_agreement | model.pce_gap_pts | 5 points or less | not built | | |
+| model_agreement | model.pce_gap_pts | 5 points or less | 0.58 | | |
 
 The project's own rows in the same run:
 
@@ -64,22 +64,36 @@ The project's own rows in the same run:
 
 The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case.
 
-At slow the rectifier now starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, because on the extracted core each comparator switches about 5 ns after its RF pin crosses DCOUT, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. The model, its sweeps and fault, and the datasheet are not built yet and are listed there too. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
+At slow the rectifier now starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, because on the extracted core each comparator switches about 5 ns after its RF pin crosses DCOUT, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
+
+## Open items
+
+signoff/pending holds each open item with its reason and best figure, and CI prints it.
+
+- Rows engage and rectify at slow are not met on the extracted core, where the comparators switch about 5 ns late at 1.36 V of DCOUT.
+- The start-up run at slow exceeds the plan's CPU budget, the comparator's turn-on at slow exceeds its budget, and the core exceeds the plan's area.
+- The supervisor bench loads START with capacitors, the mode's junctions and the fast, cold crossing are not yet checked in the coil test circuit, and a hand-over at a chosen RF phase is not shown.
+- The model departs from the transistors where DCOUT stays below the hand-over and at twice the carrier (model note, Sweeps).
+
+## Model
+
+model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. At typical the model gives 81.19 % PCE against 81.76 % on the transistors, a gap of 0.58 points, and its coil run takes 0.7 CPU-seconds against 101. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, the IHP SG13G2 kit under PDK_ROOT, Magic, Netgen and KLayout, Tcl 8.6 and GNU make. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending with its reason, which CI prints.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice 45, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, Magic, Netgen and KLayout, Tcl 8.6 and GNU make. The datasheet plots also need gnuplot (Debian's gnuplot-nox), which their make targets install. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending with its reason, which CI prints.
 
 Draw and extract the core, then run the main bench at typical on it and print its figures:
 
     make sim
 
-Run the project's own tests, draw and extract the core, then `signoff run` whole on signoff/saverect_core.toml (DRC, LVS and the core's own row) and on signoff/saverect.toml (every locked row), then print signoff/pending:
+Run the project's own tests, build the model, draw and extract the core, then `signoff run` whole on signoff/saverect_core.toml (DRC, LVS and the core's own row) and on signoff/saverect.toml (every locked row), then print signoff/pending:
 
     make test
 
 | Target | What it runs |
 |---|---|
+| `make model` | model/saverect.va through OpenVAF, into build/model |
 | `make layout` | layout/saverect.tcl in Magic, into build/layout |
 | `make extract` | Magic's extraction through signoff, then layout/merge.tcl, into build/extracted |
 | `make layout_png` | doc/layout.png from the GDS, through KLayout's Python module |
@@ -88,5 +102,8 @@ Run the project's own tests, draw and extract the core, then `signoff run` whole
 | `make sup` | the supervisor bench at each corner |
 | `make devices` | the device figures at each corner |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
+| `make sweeps` | the model and some transistor points over amplitude, load and frequency at each corner, into build/sweeps, outside CI |
+| `make plots` | the rect run at typical and the start-up run at slow, then doc/period.png and doc/startup.png through doc/plots.tcl |
+| `make plots_sweeps` | doc/sweep_amplitude.png, doc/sweep_load.png and doc/sweep_frequency.png from build/sweeps |
 
-Planted faults are [[fault]] entries of the two configurations. The layout fault leaves out the via on the gate of one low-side device, which LVS catches. The circuit fault draws a comparator pre-driver four times too wide in the schematic and the layout, which row iq catches at typical. The macro has no logic, so no logic fault applies.
+Planted faults are [[fault]] entries of the two configurations. The layout fault leaves out the via on the gate of one low-side device, which LVS catches. The two circuit faults aim at row iq, which runs at typical alone. One draws a comparator pre-driver four times too wide, the other each comparator's bias resistor 20 um long in place of 200 um, both in the schematic and the layout. The second also moves the model's Iq parameter from 86.9 to 152.0 uA (model note, Circuit fault). The macro has no logic, so no logic fault applies.
