@@ -1,14 +1,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// The switch states are unitless voltages on internal nodes, 0 for open and
-// 1 for closed, and every switching edge is a first-order lag on such a node.
-// A smooth model needs no events, so nothing here uses absdelay, transition,
-// cross or timer.
-
 module saverect_model(rfp, rfn, dcout, vss);
     inout rfp, rfn, dcout, vss;
     electrical rfp, rfn, dcout, vss;
+
+    // The internal nodes carry unitless states, a switch being open at 0 and
+    // closed at 1. OpenVAF gets absdelay, transition, cross and timer wrong,
+    // so every edge is a lag on such a node.
     electrical state_a, state_b, rate_a, rate_b, mode;
 
     // HIGH-SIDE SWITCHES

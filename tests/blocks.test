@@ -71,6 +71,27 @@ proc drive_run {options} {
 
 set known {on 1e-9 late 0.3e-9 resistance 20.0 iq 80e-6 conductance 20e-6 capacitance 2e-12}
 
+# DECKS
+
+proc deck_lines {writer pattern} {
+    set path [file join /tmp saverect-blocks-[pid].sp]
+    blocks::$writer $path [dict create title test header header.spice netlist cells.spice vdd 4.0 \
+        frequency 13.56e6 ports {dcout rfn rfp vss}]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    file delete $path
+    return [regexp -all -line -inline $pattern $text]
+}
+
+test blocks-drive-deck {the drive floats, peaks 0.34 V above the hold, and DCOUT is held through 1 ohm} -body {
+    deck_lines write_drive {^(?:Vdrive|Rfloat|Vdcout|Rhold|xdut|\.param) .*$}
+} -result {{.param carrier=1.356e+07 held=1.82} {Vdrive drive_p drive_n sin(0 {held+0.34} {carrier})} {Rfloat drive_n 0 10meg} {Vdcout hold 0 dc {held}} {Rhold hold dcout 1} {xdut dcout rfn rfp 0 saverect}}
+
+test blocks-ramp-deck {the ramp drives RFP and holds RFN below VSS} -body {
+    deck_lines write_ramp {^(?:Vramp|Vdrain|Vdcout) .*$}
+} -result {{Vramp ramp 0 pwl(0 0 10n 0 210n 2.5)} {Vdrain drain 0 dc -0.05} {Vdcout hold 0 dc 1.82}}
+
 # DRIVE FIGURES
 
 test blocks-drive-known {known delays, resistance, Iq and pin conductance come back} -body {

@@ -22,24 +22,15 @@ proc blocks::write_drive {path options} {
     variable held_share
     variable feed_resistance
     set dcout [expr {$held_share * [dict get $options vdd]}]
-    set text "* [dict get $options title]\n"
-    append text ".include [dict get $options header]\n"
-    append text ".include [dict get $options netlist]\n\n"
-    append text "* DRIVE\n"
-    append text ".param carrier=[format %.6g [dict get $options frequency]] held=[format %.6g $dcout]\n"
-    append text "Vdrive drive_p drive_n sin(0 {held+$overdrive} {carrier})\n"
-    append text "Rfeed_p drive_p feed_p $feed_resistance\n"
-    append text "Rfeed_n drive_n feed_n $feed_resistance\n"
-    append text "* The drive floats, so a large resistor gives it a DC path.\n"
-    append text "Rfloat drive_n 0 10meg\n"
-    append text "Vsense_p feed_p rfp 0\n"
-    append text "Vsense_n feed_n rfn 0\n"
-    append text "* The hold is 1 ohm, since DCOUT on an ideal source leaves the operating point unsolved.\n"
-    append text "Vdcout hold 0 dc {held}\n"
-    append text "Rhold hold dcout 1\n"
-    append text "xdut [lmap port [dict get $options ports] {deck::node $port}] saverect\n"
-    append text [control]
-    write_file $path $text
+    set drive ".param carrier=[format %.6g [dict get $options frequency]] held=[format %.6g $dcout]\n"
+    append drive "Vdrive drive_p drive_n sin(0 {held+$overdrive} {carrier})\n"
+    append drive "Rfeed_p drive_p feed_p $feed_resistance\n"
+    append drive "Rfeed_n drive_n feed_n $feed_resistance\n"
+    append drive "* The drive floats, so a large resistor gives it a DC path.\n"
+    append drive "Rfloat drive_n 0 10meg\n"
+    append drive "Vsense_p feed_p rfp 0\n"
+    append drive "Vsense_n feed_n rfn 0\n"
+    write_file $path [deck_text $options $drive {{held}}]
     return $dcout
 }
 
@@ -52,24 +43,25 @@ proc blocks::write_ramp {path options} {
     variable feed_resistance
     variable low_drain
     set dcout [expr {$held_share * [dict get $options vdd]}]
+    set drive "Vramp ramp 0 pwl(0 0 10n 0 210n 2.5)\n"
+    append drive "Rfeed_p ramp rfp $feed_resistance\n"
+    append drive "Vdrain drain 0 dc $low_drain\n"
+    append drive "Rfeed_n drain rfn 1\n"
+    write_file $path [deck_text $options $drive [format %.6g $dcout]]
+}
+
+# The deck around the drive lines, with DCOUT held at held
+proc blocks::deck_text {options drive held} {
     set text "* [dict get $options title]\n"
     append text ".include [dict get $options header]\n"
     append text ".include [dict get $options netlist]\n\n"
-    append text "* DRIVE\n"
-    append text "Vramp ramp 0 pwl(0 0 10n 0 210n 2.5)\n"
-    append text "Rfeed_p ramp rfp $feed_resistance\n"
-    append text "Vdrain drain 0 dc $low_drain\n"
-    append text "Rfeed_n drain rfn 1\n"
+    append text "* DRIVE\n$drive"
     append text "* The hold is 1 ohm, since DCOUT on an ideal source leaves the operating point unsolved.\n"
-    append text "Vdcout hold 0 dc [format %.6g $dcout]\n"
+    append text "Vdcout hold 0 dc $held\n"
     append text "Rhold hold dcout 1\n"
     append text "xdut [lmap port [dict get $options ports] {deck::node $port}] saverect\n"
-    append text [control]
-    write_file $path $text
-}
-
-proc blocks::control {} {
-    return "\n.control\nset num_threads=1\npre_osdi $deck::osdi\n.endc\n.end\n"
+    append text "\n.control\nset num_threads=1\npre_osdi $deck::osdi\n.endc\n.end\n"
+    return $text
 }
 
 proc blocks::write_file {path text} {

@@ -64,7 +64,11 @@ The project's own rows in the same run:
 
 The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case.
 
-At slow the rectifier now starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, because on the extracted core each comparator switches about 5 ns after its RF pin crosses DCOUT, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
+At slow the rectifier starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, because on the extracted core each comparator switches about 5 ns after its RF pin crosses DCOUT, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
+
+## Model
+
+model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. At typical the model gives 81.19 % PCE against 81.76 % on the transistors, a gap of 0.58 points, and its coil run takes 0.7 CPU-seconds against 101. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Open items
 
@@ -74,10 +78,6 @@ signoff/pending holds each open item with its reason and best figure, and CI pri
 - The start-up run at slow exceeds the plan's CPU budget, the comparator's turn-on at slow exceeds its budget, and the core exceeds the plan's area.
 - The supervisor bench loads START with capacitors, the mode's junctions and the fast, cold crossing are not yet checked in the coil test circuit, and a hand-over at a chosen RF phase is not shown.
 - The model departs from the transistors where DCOUT stays below the hand-over and at twice the carrier (model note, Sweeps).
-
-## Model
-
-model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. At typical the model gives 81.19 % PCE against 81.76 % on the transistors, a gap of 0.58 points, and its coil run takes 0.7 CPU-seconds against 101. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Sign-off
 
