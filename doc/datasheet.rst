@@ -122,9 +122,9 @@ Quiescent current and area
 
 Iq is the mean current that the macro draws from DCOUT beside what it
 delivers, the charge of both switch gates included. It is 81.9 uA at typical,
-4.0 Vpp. About 31.7 uA of it is static and the rest is the gate charge of
-1.12 pF a side at each opening, so Iq grows with the carrier (model note,
-Parameters).
+4.0 Vpp. In the model bench's block simulation, which reads 86.9 uA, 31.7 uA
+is static and the rest is the gate charge of 1.12 pF a side at each opening,
+so Iq grows with the carrier (model note, Parameters).
 
 The drawn core is 279.1 by 188.9 um, 0.0527 mm2 (``signoff run
 signoff/saverect_core.toml``, saverect.area_um2). The hand estimate of metal
