@@ -25,26 +25,18 @@ if {[catch {
 report [format "blocks: CPU %.1f s in ngspice" [dict get $measured seconds]]
 
 # COIL TEST CIRCUIT
-set vectors [list v(rfp) v(rfn) v(dcout) i(vsense_rf)]
 model::write_netlist [file join $directory model.spice] $card
 set figures [dict create]
 foreach source {transistors model} netlist [list [dict get $setting netlist] [file join $directory model.spice]] {
     if {[catch {
-        set run [bench::coil [file join $directory $source.sp] [dict create \
+        dict set figures $source [bench::efficiency [file join $directory $source.sp] [dict create \
             title "saverect $source at [dict get $setting corner]" header [dict get $setting header] \
             netlist $netlist ports [expr {$source eq "model" ? {rfp rfn dcout vss} : [dict get $macro ports]}] \
-            osdi [list $osdi] target $target vectors $vectors window $source.txt]]
-        set waves [dict get $run waves]
-        set dcout [dict get $waves v(dcout)]
-        set differential [wave::difference [dict get $waves v(rfp)] [dict get $waves v(rfn)]]
-        dict set figures $source pce [wave::pce_pct $dcout $differential [dict get $waves i(vsense_rf)] 2000.0]
-        dict set figures $source vce [wave::vce_pct $dcout $differential]
-        dict set figures $source dcout [wave::mean $dcout]
-        dict set figures $source vin_pp [wave::span $differential]
+            osdi [list $osdi] target $target window $source.txt]]
     } message]} {
         fail "$source: $message"
     }
-    report [format "%s: CPU %.1f s in ngspice" $source [dict get $run seconds]]
+    report [format "%s: CPU %.1f s in ngspice" $source [dict get $figures $source seconds]]
 }
 
 # FIGURES

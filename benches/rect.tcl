@@ -47,12 +47,7 @@ if {[catch {
     set differential [wave::difference $rfp $rfn]
     set channel [dict create]
     foreach side {a b} rf [list $rfp $rfn] {
-        set total [lrepeat $n 0.0]
-        foreach probe [dict get $probes $side] {
-            set current [wave::signed_current [dict get $waves $probe] $rf $dcout]
-            set total [lmap a $total b $current {expr {$a + $b}}]
-        }
-        dict set channel $side $total
+        dict set channel $side [wave::channel $waves [dict get $probes $side] $rf $dcout]
     }
     set stress [dict create 0 [lrepeat $n 0.0] vss [lrepeat $n 0.0]]
     foreach net $nets vector $net_vectors {

@@ -66,7 +66,7 @@ bench::simulate $deck {
 set samples $deck::samples
 set step [deck::step]
 set n [expr {$periods * $samples}]
-set waves [bench::waves $data $vectors 0.0 $n]
+set waves [wave::named $data $vectors 0.0 $step $n]
 set rfp [dict get $waves v(rfp)]
 set rfn [dict get $waves v(rfn)]
 set dcout [dict get $waves v(dcout)]

@@ -51,17 +51,12 @@ proc point {source setting point} {
     set name [join [list $source {*}[dict values $point]] _]
     set deck::frequency [dict get $point frequency]
     set model [expr {$source eq "model"}]
-    set run [bench::coil [file join $directory $name.sp] [dict create \
+    set figures [bench::efficiency [file join $directory $name.sp] [dict create \
         title "saverect $source at [dict get $setting corner]" header [dict get $setting header] \
         netlist [expr {$model ? [file join $directory model.spice] : [dict get $setting netlist]}] \
         ports [expr {$model ? {rfp rfn dcout vss} : [dict get $macro ports]}] \
-        osdi [list $osdi] target [dict get $point amplitude] load [dict get $point load] \
-        vectors {v(rfp) v(rfn) v(dcout) i(vsense_rf)} window $name.txt]]
-    set waves [dict get $run waves]
-    set dcout [dict get $waves v(dcout)]
-    set differential [wave::difference [dict get $waves v(rfp)] [dict get $waves v(rfn)]]
-    return [list [wave::pce_pct $dcout $differential [dict get $waves i(vsense_rf)] [dict get $point load]] \
-        [wave::vce_pct $dcout $differential] [wave::mean $dcout] [dict get $run seconds]]
+        osdi [list $osdi] target [dict get $point amplitude] load [dict get $point load] window $name.txt]]
+    return [lmap figure {pce vce dcout seconds} {dict get $figures $figure}]
 }
 
 # SWEEPS
@@ -97,7 +92,7 @@ dict for {sweep values} $sweeps {
         }
     }
 }
-set deck::frequency 13.56e6
+set deck::frequency $deck::carrier
 
 set channel [open [file join $directory sweeps.txt] w]
 puts $channel [join $lines \n]

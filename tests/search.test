@@ -3,6 +3,18 @@ namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. benches lib deck.tcl]
 source [file join [file dirname [file normalize [info script]]] .. benches lib search.tcl]
 
+# CARRIER
+
+test search-stretch {steps grow by the ratio to the design carrier, rounded up, never below 1} -body {
+    set result {}
+    foreach frequency {6.78e6 13.56e6 20.34e6 27.12e6} {
+        set deck::frequency $frequency
+        lappend result [search::stretch]
+    }
+    set deck::frequency $deck::carrier
+    set result
+} -result {1 1 2 2}
+
 # BOUNDS
 
 test search-within {0.475 % is in, 0.525 % is out, on either side} -body {

@@ -32,6 +32,16 @@ test wave-read {a wrdata file gives time and one list a vector} -body {
     wave::read [file join $cases good_wave.txt] 2
 } -result {{0.0e+00 1.0e-09 3.0e-09} {1.0 2.0 4.0} {-2.0 -1.0 1.0}}
 
+test wave-named {a slice is resampled on a grid and keyed by vector name} -body {
+    set data {{0.0 1.0 2.0} {0.0 2.0 4.0} {5.0 5.0 7.0}}
+    wave::named $data {v(a) v(b)} 0.5 0.5 3
+} -result {v(a) {1.0 2.0 3.0} v(b) {5.0 5.0 6.0}}
+
+test wave-channel {channel currents add, each signed by its own high and low net} -body {
+    set waves [dict create x {1.0 2.0 3.0} y {0.5 0.5 0.5}]
+    wave::channel $waves {x y} {2.0 1.0 0.0} {1.0 1.0 1.0}
+} -result {1.5 0.0 -3.5}
+
 test wave-read-missing {a missing waveform fails} -body {
     wave::read [file join $cases no_such_wave.txt] 2
 } -returnCodes error -match glob -result {wave: cannot read *}

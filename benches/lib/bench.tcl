@@ -29,16 +29,6 @@ proc bench::start {label} {
     return [list $setting $macro]
 }
 
-# Every vector of a slice on the bench grid, n samples from start, keyed by name.
-proc bench::waves {data vectors start n} {
-    set waves [dict create]
-    set resampled [wave::resample_all [lindex $data 0] [lrange $data 1 end] $start [deck::step] $n]
-    foreach vector $vectors values $resampled {
-        dict set waves $vector $values
-    }
-    return $waves
-}
-
 # Runs body in the caller with an ngspice session on deck, held in the
 # caller's variable session, and ends the session whatever happens. An error
 # in the body fails the bench.
@@ -75,13 +65,6 @@ proc bench::coil {path options} {
     set report [expr {[dict exists $options report] ? [dict get $options report] : "report"}]
     set search::load $load
 
-    # The tank and the load settle over a fixed time, so above the 13.56 MHz
-    # carrier each held step, and the limit of the search, span more periods.
-    set stretch [expr {max(1, int(ceil($deck::frequency / 13.56e6 - 1e-6)))}]
-    set total [expr {240 * $stretch}]
-    set stride $search::stride
-    set span $search::span
-
     # First guesses from the 2 kohm design point, scaled to the load
     set emf [expr {$target / 3.0 * max(1.0, pow(2000.0 / $load, 0.5))}]
     set guess [expr {0.45 * $target * min(1.0, pow($load / 2000.0, 0.1))}]
@@ -94,18 +77,15 @@ proc bench::coil {path options} {
         deck::write $path [dict merge $options [dict create emf [format %.4g $emf] dcout [format %.4g $dcout] \
             load $load]]
         set session [deck::start $path [file dirname $path]]
-        set search::stride [expr {$stride * $stretch}]
-        set search::span [expr {$span * $stretch}]
         if {[catch {
             deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
-            set result [search::run $session $target [dict create emf $emf dcout $dcout total $total report $report]]
+            set result [search::run $session $target [dict create emf $emf dcout $dcout \
+                total [expr {240 * [search::stretch]}] report $report]]
             set count [dict get $result periods]
             set start [expr {($count - $search::window) * [deck::period]}]
             set data [deck::slice $session [file join [file dirname $path] $window] $vectors $start]
         } message details]} {
             catch {deck::finish $session}
-            set search::stride $stride
-            set search::span $span
             if {[string match "search: *" $message] || ![regexp -nocase {operating point|stepping|initial timepoint} $message]
                     || $scale == 1.02} {
                 return -options $details $message
@@ -116,9 +96,21 @@ proc bench::coil {path options} {
         }
         break
     }
-    set search::stride $stride
-    set search::span $span
     set seconds [deck::finish $session]
     set n [expr {$search::window * $deck::samples}]
-    return [dict create waves [waves $data $vectors $start $n] result $result start $start seconds $seconds]
+    return [dict create waves [wave::named $data $vectors $start [deck::step] $n] result $result start $start \
+        seconds $seconds]
+}
+
+# Runs the coil test circuit as bench::coil does, with the vectors that
+# efficiency needs, and returns pce, vce, dcout, vin_pp and seconds.
+proc bench::efficiency {path options} {
+    set load [expr {[dict exists $options load] ? [dict get $options load] : 2000.0}]
+    set run [coil $path [dict merge $options [dict create vectors {v(rfp) v(rfn) v(dcout) i(vsense_rf)}]]]
+    set waves [dict get $run waves]
+    set dcout [dict get $waves v(dcout)]
+    set differential [wave::difference [dict get $waves v(rfp)] [dict get $waves v(rfn)]]
+    return [dict create pce [wave::pce_pct $dcout $differential [dict get $waves i(vsense_rf)] $load] \
+        vce [wave::vce_pct $dcout $differential] dcout [wave::mean $dcout] vin_pp [wave::span $differential] \
+        seconds [dict get $run seconds]]
 }

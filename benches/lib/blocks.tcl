@@ -97,7 +97,7 @@ proc blocks::measure {directory options} {
             set step [expr {$period / $deck::samples}]
             deck::command $session "tran [format %.6g $step] [format %.9g [expr {$periods * $period}]] 0 [format %.6g $step]"
             set data [deck::slice $session [file join $directory blocks.txt] $vectors [expr {($periods - 1) * $period}]]
-            set waves [waves $data $vectors [expr {($periods - 1) * $period}] $step]
+            set waves [wave::named $data $vectors [expr {($periods - 1) * $period}] $step $deck::samples]
             lappend runs [list $carrier $held [drive_figures $waves $macro $step $held]]
         }
     } message details]} {
@@ -114,7 +114,7 @@ proc blocks::measure {directory options} {
         deck::command $session "save [join $vectors { }]"
         deck::command $session "tran 50p 210n 0 200p"
         set data [deck::slice $session [file join $directory lowside.txt] $vectors 10e-9]
-        set low [ramp_figures [waves $data $vectors 10e-9 50e-12 4000] $macro]
+        set low [ramp_figures [wave::named $data $vectors 10e-9 50e-12 4000] $macro]
     } message details]} {
         catch {deck::finish $session}
         return -options $details $message
@@ -122,17 +122,6 @@ proc blocks::measure {directory options} {
     set seconds [expr {$seconds + [deck::finish $session]}]
 
     return [parameters $runs $low $dcout $seconds]
-}
-
-proc blocks::waves {data vectors start step {n ""}} {
-    if {$n eq ""} {
-        set n $deck::samples
-    }
-    set waves [dict create]
-    foreach vector $vectors values [wave::resample_all [lindex $data 0] [lrange $data 1 end] $start $step $n] {
-        dict set waves $vector $values
-    }
-    return $waves
 }
 
 proc blocks::switch_probes {macro side} {
@@ -160,21 +149,6 @@ proc blocks::drive_vectors {macro} {
 
 proc blocks::ramp_vectors {macro} {
     return [lsort -unique [list v(rfp) v(rfn) {*}[low_probes $macro b]]]
-}
-
-# Sum of the channel currents of a device group, each signed by its drain
-# against its source net
-proc blocks::channel {waves probes high low} {
-    set total {}
-    foreach probe $probes {
-        set current [wave::signed_current [dict get $waves $probe] $high $low]
-        if {![llength $total]} {
-            set total $current
-        } else {
-            set total [lmap a $total b $current {expr {$a + $b}}]
-        }
-    }
-    return $total
 }
 
 # FIGURES
@@ -219,7 +193,7 @@ proc blocks::drive_figures {waves macro step dcout} {
 
         # SWITCH RESISTANCE
         # Only samples with the gate fully down and a fifth of the peak current count.
-        set switch [channel $waves [switch_probes $macro $side] $rf $held]
+        set switch [wave::channel $waves [switch_probes $macro $side] $rf $held]
         set peak [tcl::mathfunc::max {*}$switch]
         foreach v $over i $switch s $share {
             if {$s < 0.1 && $i > 0.2 * $peak} {
@@ -232,7 +206,7 @@ proc blocks::drive_figures {waves macro step dcout} {
         # RF PIN LOSS
         # What enters the pin beside the two switches feeds the comparators. Its
         # reactive part averages out over the period.
-        set low [channel $waves [low_probes $macro $side] $rf $zero]
+        set low [wave::channel $waves [low_probes $macro $side] $rf $zero]
         set rest [lmap i [dict get $waves $pin] h $switch l $low {expr {$i - $h - $l}}]
         set lost [expr {$lost + [wave::mean [wave::product $rf $rest]]}]
         set square [expr {$square + [wave::mean [lmap v $rf {expr {$v > 0 ? $v * $v : 0.0}}]]}]
@@ -262,7 +236,7 @@ proc blocks::ramp_figures {waves macro} {
     variable low_range
     lassign $low_range lowest highest
     set rfn [dict get $waves v(rfn)]
-    set current [channel $waves [low_probes $macro b] [lrepeat [llength $rfn] 0.0] $rfn]
+    set current [wave::channel $waves [low_probes $macro b] [lrepeat [llength $rfn] 0.0] $rfn]
     set gate {}
     set conductance {}
     foreach g [dict get $waves v(rfp)] v $rfn i $current {

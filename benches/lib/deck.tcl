@@ -1,5 +1,6 @@
 namespace eval deck {
-    variable frequency 13.56e6
+    variable carrier 13.56e6      ;# of the design
+    variable frequency $carrier   ;# of the test circuit, which a sweep moves
     variable inductance 1e-6      ;# coil
     variable coil_resistance 4.26 ;# Q of 20 at 13.56 MHz
     variable source_resistance 10

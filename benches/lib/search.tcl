@@ -15,6 +15,13 @@ namespace eval search {
     variable trim_range 0.02     ;# amplitude error that the free run trims by EMF
 }
 
+# The tank and the load settle over a fixed time, so above the design carrier
+# each held step and each measured span cover more periods, by the ratio of
+# the carriers rounded up.
+proc search::stretch {} {
+    return [expr {max(1, int(ceil($deck::frequency / $deck::carrier - 1e-6)))}]
+}
+
 # Voltage gain of the unloaded tank at resonance
 proc search::tank_gain {} {
     return [expr {2 * acos(-1) * $deck::frequency * $deck::inductance
@@ -100,7 +107,6 @@ proc search::limit {move dcout emf target} {
 # (command prefix for progress lines).
 proc search::run {session target options} {
     variable window
-    variable span
     variable steps
     variable phases
     variable load
@@ -108,13 +114,15 @@ proc search::run {session target options} {
     variable late_tolerance
     variable trim_range
 
+    set stride [expr {$search::stride * [stretch]}]
+    set span [expr {$search::span * [stretch]}]
     set emf [dict get $options emf]
     set dcout [dict get $options dcout]
     set total [dict get $options total]
     set held_target $target
     set count 0
-    deck::transient $session $search::stride $total
-    set periods $search::stride
+    deck::transient $session $stride $total
+    set periods $stride
     for {set phase 1} {$phase <= $phases} {incr phase} {
         set jacobian ""
         while {1} {
@@ -151,7 +159,7 @@ proc search::run {session target options} {
             set emf [expr {$emf + [lindex $move 1]}]
             deck::alter $session vhold $dcout
             deck::alter $session vsetpoint [expr {$emf / 2.0}]
-            incr periods $search::stride
+            incr periods $stride
             check_total $periods $total
             deck::advance $session $periods
         }
@@ -189,7 +197,7 @@ proc search::run {session target options} {
         set dcout [expr {$mean + ($target - $amplitude) / 2.0}]
         deck::alter $session vhold $dcout
         deck::hold $session
-        incr periods $search::stride
+        incr periods $stride
         check_total $periods $total
         deck::advance $session $periods
     }
@@ -210,7 +218,7 @@ proc search::progress {options line} {
 }
 
 proc search::held_figures {session periods} {
-    variable span
+    set span [expr {$search::span * [stretch]}]
     set start [expr {($periods - $span) * [deck::period]}]
     set data [deck::slice $session [file join [deck::directory $session] search.txt] \
         {v(rfp) v(rfn) i(vhold) v(load)} $start]

@@ -95,6 +95,16 @@ proc wave::resample_all {time columns start step n} {
     return $result
 }
 
+# Every vector of a slice sampled at n points from start in steps of step,
+# keyed by name
+proc wave::named {data vectors start step n} {
+    set waves [dict create]
+    foreach vector $vectors values [resample_all [lindex $data 0] [lrange $data 1 end] $start $step $n] {
+        dict set waves $vector $values
+    }
+    return $waves
+}
+
 # BASIC MEASURES
 
 proc wave::mean {values} {
@@ -132,6 +142,17 @@ proc wave::signed_current {magnitude rf dcout} {
     return [lmap i $magnitude a $rf b $dcout {
         expr {$a > $b ? abs($i) : ($a < $b ? -abs($i) : 0.0)}
     }]
+}
+
+# Sum of the channel currents of a device group, each signed by the voltage
+# from its high net to its low net
+proc wave::channel {waves probes high low} {
+    set total [lrepeat [llength $high] 0.0]
+    foreach probe $probes {
+        set current [signed_current [dict get $waves $probe] $high $low]
+        set total [lmap a $total b $current {expr {$a + $b}}]
+    }
+    return $total
 }
 
 proc wave::pce_pct {dcout differential pin_current load} {
