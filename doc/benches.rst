@@ -83,7 +83,7 @@ that has not settled by then fails the run.
 
 The operating point with DCOUT held fails to solve at a few isolated presets.
 At typical and 4.6 Vpp on the extracted core it failed at 2.07 V while 1.98,
-2.02 and 2.10 V solved, so a run whose operating point fails starts again with
+2.02 and 2.10 V solved (scratch operating points of the rect deck), so a run whose operating point fails starts again with
 the preset 2 % lower, then 2 % higher, and reports it.
 
 We preset DCOUT with a hold instead of restarting from ``.ic`` values, because

@@ -76,6 +76,8 @@ Benches
 Behavioural model
 -----------------
 
+The runs in this section are the model bench and ``make sweeps`` on the extracted core, or scratch runs of their decks on it. A PCE figure is the model's unless the line says transistors.
+
 - **The model stopped with "timestep too small" within the first periods.** The RF pins had no capacitance of their own, so their common mode had no state, and the cross-coupled low side left it without a solution as the first gate passed its threshold. Each pin now has the capacitance to VSS that the block simulation measures, 1.13 pF at typical.
 - **First-order lags alone gave 39.6% PCE at slow.** With 2.9 ns of lateness at slow, the exponential tail of the opening lag held the switch partly closed far into the reverse current. The lag now sets only when the switch moves, and a steep step of the lag's state sets how fast. The agreement at typical went from 1.20 to 0.56 points.
 - **A softplus written with an if and else stopped the model at 250 ns.** The same function written as max(x, 0) plus the logarithm of the remainder ran through. We kept the second form and did not find the cause.

@@ -68,7 +68,7 @@ At slow the rectifier starts from rest with the terminals held at 3.4 Vpp. The s
 
 ## Model
 
-model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. At typical the model gives 81.19 % PCE against 81.76 % on the transistors, a gap of 0.58 points, and its coil run takes 0.7 CPU-seconds against 101. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
+model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In the model bench of the same sign-off run, at typical, the model gives 81.19 % PCE against 81.76 % on the extracted transistors, a gap of 0.58 points, and its coil run takes 0.7 CPU-seconds against 101. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Open items
 
