@@ -57,10 +57,13 @@ layout:
 
 # Each finger of an extracted transistor is a device of its own, and each rhigh
 # segment a resistor, which made a rect run four times slower. The merged
-# netlist joins them and is the one that the rows simulate.
+# netlist joins them, folds each rhigh body onto its ends, and is the one that
+# the rows simulate. merge prints the wiring on the nets of WIRING.
+EXTRACTION := build/signoff/saverect_extract.extract/cells/saverect
+WIRING := $(foreach side,a b,$(foreach net,sense core x ref lead,xcmp_$(side)_$(net))) start start_b
 extract: layout
 	signoff extract layout/extract.toml
-	tclsh layout/merge.tcl build/extracted/saverect.spice build/extracted/saverect_merged.spice
+	tclsh layout/merge.tcl build/extracted/saverect.spice $(EXTRACTION) build/extracted/saverect_merged.spice $(WIRING)
 
 layout_png: layout
 	$(PYTHON_EXE) layout/png.py

@@ -98,6 +98,112 @@ proc merge::read {path} {
     return [list $ports $elements]
 }
 
+# RESISTOR BODIES
+
+# Magic extracts each rhigh body as a net of its own, which signoff ties off
+# through an Rfloat resistor. The body is the second quoted node of the
+# device's line in flat.ext, and its two terminals name the device's line in
+# flat.spice, whose instance names the extracted netlist keeps. Returns each
+# body's net, as named in the extracted netlist, with its resistor's name.
+proc merge::bodies {folder} {
+    foreach file {flat.ext flat.spice} {
+        if {![file readable [file join $folder $file]]} {
+            error "merge: cannot read [file join $folder $file]"
+        }
+    }
+    set channel [open [file join $folder flat.spice]]
+    set text [::read $channel]
+    close $channel
+    set names [dict create]
+    foreach line [::split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 4]] eq "rhigh"} {
+            set key [lsort [lrange $words 1 2]]
+            if {[dict exists $names $key]} {
+                error "merge: two rhigh segments between [join $key { and }]"
+            }
+            dict set names $key [lindex $words 0]
+        }
+    }
+
+    set channel [open [file join $folder flat.ext]]
+    set text [::read $channel]
+    close $channel
+    set unit ""
+    set bodies [dict create]
+    foreach line [::split $text \n] {
+        if {[regexp {^scale\s+\S+\s+\S+\s+(\S+)} $line -> lambda]} {
+            set unit [expr {$lambda * 0.01}]
+        }
+        if {![string match "device rsubckt rhigh *" $line]} {
+            continue
+        }
+        set quoted [regexp -all -inline {"[^"]*"} $line]
+        if {[llength $quoted] < 4} {
+            error "merge: unparsed rhigh device: $line"
+        }
+        lassign [lmap word [lrange $quoted 1 3] {string trim $word \"}] body first second
+        set key [lsort [list $first $second]]
+        if {![dict exists $names $key]} {
+            error "merge: no rhigh in flat.spice between $first and $second"
+        }
+        if {![regexp {^a_(n?\d+)_(n?\d+)#$} $body -> x y] || $unit eq ""} {
+            error "merge: unparsed rhigh body $body"
+        }
+        set net net
+        foreach coordinate [list $x $y] {
+            set value [expr {[string map {n -} $coordinate] * $unit}]
+            append net _[string map {. _ - n} [format %.10g $value]]
+        }
+        dict set bodies $net [dict get $names $key]
+    }
+    if {![dict size $bodies]} {
+        error "merge: no rhigh device in [file join $folder flat.ext]"
+    }
+    return $bodies
+}
+
+# Moves the capacitance of each body net onto its resistor's two ends, half
+# to each, and drops the body's tie-off. Every tie-off must be a known body,
+# and every body must have one.
+proc merge::fold_bodies {elements bodies} {
+    set nodes [dict create]
+    set ties [dict create]
+    foreach element $elements {
+        dict set nodes [dict get $element name] [lrange [dict get $element nodes] 0 1]
+        if {[string match -nocase rfloat* [dict get $element name]]} {
+            dict set ties [lindex [dict get $element nodes] 0] 1
+        }
+    }
+    set ends [dict create]
+    dict for {net resistor} $bodies {
+        if {![dict exists $ties $net]} {
+            error "merge: rhigh body $net of $resistor has no tie-off in the netlist"
+        }
+        if {![dict exists $nodes $resistor]} {
+            error "merge: no resistor $resistor in the netlist"
+        }
+        dict set ends $net [dict get $nodes $resistor]
+    }
+    dict for {net unused} $ties {
+        if {![dict exists $ends $net]} {
+            error "merge: tie-off on $net, which is no rhigh body"
+        }
+    }
+    set result {}
+    foreach element $elements {
+        if {[string match -nocase rfloat* [dict get $element name]]} {
+            continue
+        }
+        if {[dict get $element model] eq "c"} {
+            lappend result {*}[spread $element $ends]
+        } else {
+            lappend result $element
+        }
+    }
+    return $result
+}
+
 # PARALLEL FINGERS
 
 # Fingers of one transistor share model, length, gate, body and the pair of
@@ -143,6 +249,38 @@ proc merge::fingers {elements} {
         lappend kept $first
     }
     return $kept
+}
+
+# Splits a capacitor whose end sits on a folded net evenly between the two
+# nets that ends gives for it, on either side.
+proc merge::spread {element ends} {
+    set pieces [list [list {*}[dict get $element nodes] [dict get $element parameters value]]]
+    foreach side {0 1} {
+        set split {}
+        foreach piece $pieces {
+            lassign $piece p q value
+            set node [lindex [list $p $q] $side]
+            if {[dict exists $ends $node]} {
+                foreach end [dict get $ends $node] {
+                    lappend split [lreplace [list $p $q [expr {$value / 2.0}]] $side $side $end]
+                }
+            } else {
+                lappend split $piece
+            }
+        }
+        set pieces $split
+    }
+    if {[llength $pieces] == 1} {
+        return [list $element]
+    }
+    set result {}
+    set count 0
+    foreach piece $pieces {
+        lassign $piece p q value
+        lappend result [dict create name [dict get $element name]_[incr count] nodes [list $p $q] \
+            model c parameters [dict create value $value]]
+    }
+    return $result
 }
 
 # SERIES RESISTORS
@@ -248,28 +386,7 @@ proc merge::segments {elements ports} {
                 lappend result $element
             }
         } elseif {$model eq "c"} {
-            set pieces [list [list {*}[dict get $element nodes] [dict get $element parameters value]]]
-            foreach side {0 1} {
-                set split {}
-                foreach piece $pieces {
-                    lassign $piece p q value
-                    set node [lindex [list $p $q] $side]
-                    if {[dict exists $ends $node]} {
-                        foreach end [dict get $ends $node] {
-                            lappend split [lreplace [list $p $q [expr {$value / 2.0}]] $side $side $end]
-                        }
-                    } else {
-                        lappend split $piece
-                    }
-                }
-                set pieces $split
-            }
-            set count 0
-            foreach piece $pieces {
-                lassign $piece p q value
-                lappend result [dict create name [dict get $element name]_[incr count] nodes [list $p $q] \
-                    model c parameters [dict create value $value]]
-            }
+            lappend result {*}[spread $element $ends]
         } else {
             lappend result $element
         }
@@ -314,6 +431,34 @@ proc merge::capacitors {elements} {
     return [list $kept $total $dropped]
 }
 
+# Wiring capacitance of each named net, to every other net
+proc merge::wiring {elements nets} {
+    set totals [dict create]
+    foreach net $nets {
+        dict set totals $net 0.0
+    }
+    set seen [dict create]
+    foreach element $elements {
+        foreach node [dict get $element nodes] {
+            dict set seen $node 1
+        }
+        if {[dict get $element model] ne "c"} {
+            continue
+        }
+        foreach node [lsort -unique [dict get $element nodes]] {
+            if {[dict exists $totals $node]} {
+                dict set totals $node [expr {[dict get $totals $node] + [dict get $element parameters value]}]
+            }
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $seen $net]} {
+            error "merge: no net $net in the netlist"
+        }
+    }
+    return $totals
+}
+
 # WRITING
 
 proc merge::line {element} {
@@ -329,33 +474,37 @@ proc merge::line {element} {
     return [join $words]
 }
 
-proc merge::run {input output} {
+proc merge::run {input folder output {nets {}}} {
     lassign [read $input] header elements
     set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
     set before [llength $elements]
+    set elements [fold_bodies $elements [bodies $folder]]
     set elements [segments [fingers $elements] $ports]
     lassign [capacitors $elements] elements total dropped
     set channel [open $output w]
-    puts $channel "* saverect, extracted by Magic, with parallel fingers and series resistor segments merged by layout/merge.tcl"
+    puts $channel "* saverect, extracted by Magic, with parallel fingers, series resistor segments and resistor bodies merged by layout/merge.tcl"
     puts $channel $header
     foreach element $elements {
         puts $channel [line $element]
     }
     puts $channel ".ends"
     close $channel
-    return [list $before [llength $elements] $total $dropped]
+    return [list $before [llength $elements] $total $dropped [wiring $elements $nets]]
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh layout/merge.tcl EXTRACTED MERGED"
+    if {[llength $argv] < 3} {
+        puts stderr "usage: tclsh layout/merge.tcl EXTRACTED EXTRACTION_FOLDER MERGED ?NET ...?"
         exit 2
     }
-    if {[catch {merge::run {*}$argv} result]} {
+    if {[catch {merge::run {*}[lrange $argv 0 2] [lrange $argv 3 end]} result]} {
         puts stderr $result
         exit 1
     }
-    lassign $result before after total dropped
+    lassign $result before after total dropped wiring
     puts [format "merge: %d elements to %d, %.4g F of wiring capacitance, %.3g F of it dropped" \
         $before $after $total $dropped]
+    dict for {net value} $wiring {
+        puts [format "merge: wiring on %s %.2f fF" $net [expr {$value * 1e15}]]
+    }
 }

@@ -13,5 +13,8 @@ C1 joint_2 RFP 2f
 C2 RFP RFN 3f
 C3 RFN RFP 1f
 C4 g_a VSS 0.05f
-Rfloat0 dangling 0 1e15
+C5 net_1_5_2 RFN 2f
+Rfloat0 net_1_5_2 0 1e15
+Rfloat1 net_3_2_5 0 1e15
+Rfloat2 net_n0_5_4 0 1e15
 .ends saverect
