@@ -4,7 +4,7 @@ CROSSINGS := benches/crossings.toml
 SIM := signoff sim $(CONFIG)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim startup test tests model sweeps plots plots_sweeps layout layout_png extract signoff devices cmp sup crossings clean
+.PHONY: sim startup test tests model sweeps plots plots_sweeps layout layout_png extract antenna signoff devices cmp sup crossings clean
 
 # MAIN BENCH AT TYPICAL
 sim: extract
@@ -14,7 +14,7 @@ startup: extract
 	$(SIM) startup --corner slow --samples 0
 
 # PROJECT TESTS, MODEL AND LAYOUT, THEN SIGN-OFF
-test: tests model extract signoff
+test: tests model extract antenna signoff
 
 tests:
 	tclsh tests/run.tcl
@@ -64,6 +64,10 @@ WIRING := $(foreach side,a b,$(foreach net,sense core x ref lead,xcmp_$(side)_$(
 extract: layout
 	signoff extract layout/extract.toml
 	tclsh layout/merge.tcl build/extracted/saverect.spice $(EXTRACTION) build/extracted/saverect_merged.spice $(WIRING)
+
+# The sign-off runs no antenna rules, so the kit's KLayout antenna deck runs here.
+antenna: layout
+	tclsh layout/antenna.tcl build/layout/saverect.gds saverect build/antenna/saverect.lyrdb
 
 layout_png: layout
 	$(PYTHON_EXE) layout/png.py
