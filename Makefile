@@ -1,6 +1,7 @@
 CONFIG := signoff/saverect.toml
 CORE := signoff/saverect_core.toml
 CROSSINGS := benches/crossings.toml
+COMMA := ,
 SIM := signoff sim $(CONFIG)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -90,13 +91,18 @@ cmp:
 sup:
 	for corner in typical slow fast; do $(SIM) sup --corner $$corner --samples 0 || exit 1; done
 
-# Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
-	for corner in slow_hot fast_cold fast_hot_low typical_wcs typical_bcs; do \
+# Each block's shortest bench at the crossings of the specification's ranges,
+# then the whole rectifier on the extracted core, at each crossing's own
+# amplitude and at 4.0 Vpp at ss and 85 C, outside CI
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,typical_wcs,typical_bcs
+crossings: extract
+	for corner in $(subst $(COMMA), ,$(CROSSING_CORNERS)); do \
 		for bench in devices cmp_delay sup; do \
 			signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done
+	signoff sim $(CROSSINGS) rect --corner $(CROSSING_CORNERS) --samples 0 -j 5 --out build/crossings/rect
+	signoff sim $(CROSSINGS) rect --corner slow_hot --at vdd=4.0 --samples 0 --out build/crossings/rect_4v0
 
 clean:
 	rm -rf build
