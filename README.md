@@ -87,7 +87,7 @@ Draw and extract the core, then run the main bench at typical on it and print it
 
     make sim
 
-Run the project's own tests, build the model, draw and extract the core, then `signoff run` whole on signoff/saverect_core.toml (DRC, LVS and the core's own row) and on signoff/saverect.toml (every locked row), then print signoff/pending:
+Run the project's own tests, build the model, draw and extract the core, run the kit's antenna deck on it, then `signoff run` whole on signoff/saverect_core.toml (DRC, LVS and the core's own row) and on signoff/saverect.toml (every locked row), then print signoff/pending:
 
     make test
 
@@ -96,6 +96,7 @@ Run the project's own tests, build the model, draw and extract the core, then `s
 | `make model` | model/saverect.va through OpenVAF, into build/model |
 | `make layout` | layout/saverect.tcl in Magic, into build/layout |
 | `make extract` | Magic's extraction through signoff, then layout/merge.tcl, into build/extracted |
+| `make antenna` | the kit's KLayout antenna deck on the core, one thread, into build/antenna |
 | `make layout_png` | doc/layout.png from the GDS, through KLayout's Python module |
 | `make startup` | the start-up bench at the slow corner |
 | `make cmp` | the comparator block benches at typical and slow |
