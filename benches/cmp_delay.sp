@@ -28,13 +28,44 @@ xbbs rf dcout nw saverect_bbs
 Cwire_g g 0 50f
 Cwire_rf rf 0 150f
 
+* ESTIMATED WIRING
+* Estimated wiring of the hand-placed comparator: 4 fF on each node of the input cluster, about 10 fF
+* on the other inner nodes. G carries 50 fF above.
+Cwire_sense xcmp.sense 0 4f
+Cwire_core xcmp.core 0 4f
+Cwire_x xcmp.x 0 4f
+Cwire_ref xcmp.ref 0 4f
+Cwire_lead xcmp.lead 0 4f
+Cwire_bias xcmp.bias 0 10f
+Cwire_source xcmp.source 0 10f
+Cwire_arm xcmp.arm 0 10f
+Cwire_delay xcmp.delay 0 10f
+Cwire_delay_b xcmp.delay_b 0 10f
+Cwire_d1 xcmp.d1 0 10f
+Cwire_hold xcmp.hold 0 10f
+Cwire_hold_b xcmp.hold_b 0 10f
+Cwire_set xcmp.set 0 10f
+Cwire_s1 xcmp.s1 0 10f
+Cwire_stage1 xcmp.stage1 0 10f
+Cwire_s2n xcmp.s2n 0 10f
+Cwire_stage2n xcmp.stage2n 0 10f
+Cwire_stage2p xcmp.stage2p 0 10f
+Cwire_drive_p xcmp.drive_p 0 10f
+Cwire_drive_n xcmp.drive_n 0 10f
+Cwire_pull xcmp.pull 0 10f
+Cwire_force xcmp.force 0 10f
+Cwire_shift xcmp.shift 0 10f
+Cwire_shift_sink xcmp.shift_sink 0 10f
+Cwire_detect xcmp.detect 0 10f
+Cwire_up xcmp.up 0 10f
+
 .control
 set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 save v(rf) v(dcout) v(g) v(free_rf) i(Vsense) i(Vgate) @n.xhsw.xm1.nsg13_hv_pmos[ids]
 
 * A failed meas keeps the value it had before, so every measure starts out of range and is checked.
-set measures = ( t_cross t_on t_zero t_off over_a over_b drop_a drop_b closed supply_mean gate_mean open_current )
+set measures = ( t_cross t_free t_on t_zero t_off over_a over_b drop_a drop_b closed supply_mean gate_mean open_current )
 foreach m $measures
   let $m = 1e30
 end
@@ -57,8 +88,9 @@ let ton_ns = (t_on - t_cross)*1e9
 let toff_late_ns = (t_off - t_zero)*1e9
 
 * BENCH CONDITIONS
-meas tran over_a find over at=t_cross-0.2n
-meas tran over_b find over at=t_cross+0.2n
+meas tran t_free when free=0 rise=1 td=100n
+meas tran over_a find free at=t_free-0.2n
+meas tran over_b find free at=t_free+0.2n
 meas tran drop_a find over at=t_zero-1.5n
 meas tran drop_b find over at=t_zero-0.75n
 meas tran closed find share at=t_zero-0.75n
@@ -96,7 +128,8 @@ foreach m $measures
   end
 end
 
-* A run whose edges or source slopes are off measures nothing that the definitions cover. The drop
+* A run whose edges or source slopes are off measures nothing that the definitions cover. The rise
+* slope is read on the free source, since a fast comparator clamps RF near its crossing. The drop
 * slope is read from 1.5 to 0.75 ns before the zero instant, where the switch must still be closed.
 let fall_bad = (fall_slope_mv_ns lt 30) + (fall_slope_mv_ns gt 45) + (closed gt 0.1)
 let rise_bad = (rise_slope_mv_ns lt 80) + (rise_slope_mv_ns gt 120)

@@ -26,13 +26,44 @@ xbbs rf dcout nw saverect_bbs
 Cwire_g g 0 50f
 Cwire_rf rf 0 150f
 
+* ESTIMATED WIRING
+* Estimated wiring of the hand-placed comparator: 4 fF on each node of the input cluster, about 10 fF
+* on the other inner nodes. G carries 50 fF above.
+Cwire_sense xcmp.sense 0 4f
+Cwire_core xcmp.core 0 4f
+Cwire_x xcmp.x 0 4f
+Cwire_ref xcmp.ref 0 4f
+Cwire_lead xcmp.lead 0 4f
+Cwire_bias xcmp.bias 0 10f
+Cwire_source xcmp.source 0 10f
+Cwire_arm xcmp.arm 0 10f
+Cwire_delay xcmp.delay 0 10f
+Cwire_delay_b xcmp.delay_b 0 10f
+Cwire_d1 xcmp.d1 0 10f
+Cwire_hold xcmp.hold 0 10f
+Cwire_hold_b xcmp.hold_b 0 10f
+Cwire_set xcmp.set 0 10f
+Cwire_s1 xcmp.s1 0 10f
+Cwire_stage1 xcmp.stage1 0 10f
+Cwire_s2n xcmp.s2n 0 10f
+Cwire_stage2n xcmp.stage2n 0 10f
+Cwire_stage2p xcmp.stage2p 0 10f
+Cwire_drive_p xcmp.drive_p 0 10f
+Cwire_drive_n xcmp.drive_n 0 10f
+Cwire_pull xcmp.pull 0 10f
+Cwire_force xcmp.force 0 10f
+Cwire_shift xcmp.shift 0 10f
+Cwire_shift_sink xcmp.shift_sink 0 10f
+Cwire_detect xcmp.detect 0 10f
+Cwire_up xcmp.up 0 10f
+
 .control
 set num_threads=1
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-save v(rf) v(rfother) v(dcout) v(g) v(free_rf) i(Vsense) @n.xhsw.xm1.nsg13_hv_pmos[ids] v(xcmp.gw) v(xcmp.force) v(xcmp.up) v(xcmp.drive_p) v(xcmp.drive_n) v(xcmp.hold) v(xcmp.arm)
+save v(rf) v(rfother) v(dcout) v(g) v(free_rf) i(Vsense) @n.xhsw.xm1.nsg13_hv_pmos[ids] v(xcmp.force) v(xcmp.up) v(xcmp.drive_p) v(xcmp.drive_n) v(xcmp.hold) v(xcmp.arm)
 
 * A failed meas keeps the value it had before, so every measure starts out of range and is checked.
-set measures = ( g_low g_high t_cross t_on t_zero t_off g_least g_above_most forward_most charge_forward charge_reverse supply_mean drive_p_least drive_n_most hold_most arm_most )
+set measures = ( g_low g_high t_cross t_on t_zero t_off g_least g_above_most g_below_most forward_most charge_forward charge_reverse supply_mean drive_p_least drive_n_most hold_most arm_most )
 foreach m $measures
   let $m = 1e30
 end
@@ -66,18 +97,18 @@ meas tran charge_forward integ forward_current from=110.6n to=184.4n
 meas tran charge_reverse integ reverse_current from=110.6n to=184.4n
 
 * JUNCTIONS
-* Forward is the largest excess of any p+ node of the gate well (G, RFOTHER, DCOUT, FORCE, UP) over
-* the well. G below VSS forward biases the n+ drains on G.
+* The PMOS on G sit in a well on DCOUT, so their p+ nodes (G, FORCE, UP) are forward biased by their
+* excess over DCOUT. The n+ drains on G are forward biased by G below VSS.
 let top = v(g)
-let top = top*(top ge v(rfother)) + v(rfother)*(top lt v(rfother))
-let top = top*(top ge v(dcout)) + v(dcout)*(top lt v(dcout))
 let top = top*(top ge v(xcmp.force)) + v(xcmp.force)*(top lt v(xcmp.force))
 let top = top*(top ge v(xcmp.up)) + v(xcmp.up)*(top lt v(xcmp.up))
-let excess = top - v(xcmp.gw)
+let excess = top - v(dcout)
 let g_over = v(g) - v(dcout)
+let g_under = -v(g)
 meas tran forward_most max excess from=110.6n to=184.4n
 meas tran g_least min v(g) from=110.6n to=184.4n
 meas tran g_above_most max g_over from=110.6n to=184.4n
+meas tran g_below_most max g_under from=110.6n to=184.4n
 
 * OUTPUT STAGE AND STATE
 meas tran drive_p_least min v(xcmp.drive_p) from=110.6n to=184.4n
@@ -105,13 +136,13 @@ end
 let reverse_pct = charge_reverse/charge_forward*100
 let g_low_v = g_low
 let g_high_v = g_high
-let g_min_v = g_least
-let g_above_v = g_above_most
 let forward_v = forward_most
+let g_pplus_v = g_above_most
+let g_nplus_v = g_below_most
 let drive_p_min_v = drive_p_least
 let drive_n_max_v = drive_n_most
 let hold_max_v = hold_most
 let arm_max_v = arm_most
-print g_low_v g_high_v on_ns late_ns reverse_pct g_min_v g_above_v forward_v supply_ua drive_p_min_v drive_n_max_v hold_max_v arm_max_v
+print g_low_v g_high_v on_ns late_ns reverse_pct forward_v g_pplus_v g_nplus_v supply_ua drive_p_min_v drive_n_max_v hold_max_v arm_max_v
 .endc
 .end

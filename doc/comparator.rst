@@ -41,8 +41,8 @@ feedback around the pair.
 
 Each bias branch holds one threshold between DCOUT and VSS. XR_BIAS feeds the NMOS diode MN_BIAS, and
 every sink mirrors it. The sense branch draws its 30 uA from RF, and the X branch only conducts near
-and above the crossing, so most of the bias current is not drawn from DCOUT. The REF branch was cut
-from 6 uA to 3 uA with MP_X at eight times MP_REF, so X carries the same current and DCOUT pays less.
+and above the crossing, so most of the bias current is not drawn from DCOUT. The REF branch carries
+4.5 uA at typical (MN_REF at 2.25 times MN_BIAS), and MP_X copies it eight times from RF.
 
 The driver has four inverting stages (STAGE1, STAGE2N and STAGE2P, DRIVE_N and DRIVE_P, and the output
 pair). The second stage is split, so that each output device has its own predriver. The turn-on edge
@@ -59,20 +59,37 @@ early trip below pays for it.
 The PMOS devices that see RF (MP_SHORT, MP_SENSE, MP_X) sit in NW. MP_CORE, MP_REF and MP_LEAD are
 also in NW, because NW floats by 0.2 to 0.3 V around the higher of RF and DCOUT near the crossings.
 With each pair in one well, that shift moves both devices of the pair alike instead of adding an
-offset. Every PMOS with a drain on G sits in the gate well GW (see Start-up mode). All other PMOS
-bodies are on DCOUT.
+offset. All other PMOS bodies are on DCOUT, those with a drain on G included, so no junction on G
+needs a well of its own (see Start-up mode).
 
 Turn-on lead
 ------------
 
 The engage figure scores G's travel from 3 ns before to 3 ns after the crossing, so a turn-on that
 starts early counts as much as a fast one. XR_LEAD sits between DCOUT and the source of MP_REF. While
-the comparator is disarmed, the REF current through it lowers REF (by 0.27 V at the crossing at
-typical, scratch run of the delay bench), MP_X conducts before RF reaches DCOUT, and X rises early.
+the comparator is disarmed, the REF current through it lowers REF, MP_X conducts before RF reaches
+DCOUT, and X rises early. The lead was 0.27 V at typical with 3 uA through 16 um of rhigh (scratch run
+of the delay bench). With 4.5 uA through 24 um it is 2.25 times that, about 0.6 V.
 MP_LEAD, gated by DELAY, shorts XR_LEAD once the arming delay has run out after turn-on (27 mV is left
 10 ns later), so the turn-off threshold is that of the early trip alone. The lead is the REF
 current times a rhigh resistor, and the REF current is the bias current times a mirror ratio, so the
 lead is a ratio of rhigh values and holds across corners like the early trip.
+
+Speed at low DCOUT
+~~~~~~~~~~~~~~~~~~
+
+At the slow corner, with 1.36 to 1.5 V of DCOUT, the comparator was about 1 ns too slow for the engage
+figure. In the turn-on split below, X to CORE took 1.2 to 1.4 ns, since CORE falls only as fast as
+the X current exceeds the pull-up of MP_CORE, and the X current near the crossing is set by the REF
+current and the lead. We therefore raised the REF current by half and the lead resistor by half,
+and left the bias of the sense branch alone. The sense branch draws 15 times the bias from RF, which
+is why doubling XR_BIAS's current cost 2.3 points of PCE at typical (design review, finding D3). The REF branch draws from DCOUT,
+but only in the own half-cycle.
+
+The stronger X current holds CORE lower while the switch conducts, which made turn-off later (2.28 ns
+against 1.62 ns at ss, 85 C in the delay bench with MN_REF at 3 um). XR_OFF went from 22 um to 44 um to pay for it. The
+options we ran are listed under Results. A wider MP_X (8 um) was slower, since it loads REF and X
+with its own gate and drain, and a wider MN_S1 for the turn-off edge slowed turn-on by 0.07 ns.
 
 Early trip and hold
 -------------------
@@ -96,7 +113,8 @@ while RF is still above DCOUT. We handle this with two pieces of state.
   holds CORE high and X low, so the switch stays open whatever RF does, until RFOTHER rises in the
   other half-cycle and resets it.
 
-XR_OFF grew from 12 um to 22 um, because the skewed driver delays the turn-off edge. The armed offset also raises the current of MP_CORE while CORE is held low during
+XR_OFF grew from 12 um to 22 um, because the skewed driver delays the turn-off edge, and then to 44 um
+with the stronger X branch (see Speed at low DCOUT). The armed offset also raises the current of MP_CORE while CORE is held low during
 conduction, which is where a larger XR_OFF costs Iq. The static thresholds and their mismatch were
 measured on the first design only (plain trip 27.5 mV below DCOUT, armed trip 110.5 mV above it,
 sigma 7 mV and 17 mV over 12 seeds, typical, scratch dc sweeps). They have not been re-measured.
@@ -144,16 +162,14 @@ When START falls, DETECT is grounded at once and MP_UP_ON opens, while the outpu
 STAGE1 and the second stage to follow the comparator, so the mode drive lets go before the driver
 drives.
 
-Every PMOS with a drain on G, MP_UP and MP_UP_ON included, sits in its own well GW. In normal
-operation MP_TIE holds GW at DCOUT. In the mode TIE_B is lifted to GW, so MP_TIE is off, MP_WELL (gate
-RFOTHER) holds GW at DCOUT while RFOTHER is low, and MP_FOLLOW with MP_FOLLOW_MODE lets GW follow
-RFOTHER while the own RF pin is low. The well was made for the earlier pass path, which lifted G to
-RFOTHER's peak. The mode drive keeps G within 0.04 V of DCOUT at 1.3 V and 0.28 V at 0.6 V, slow, so
-the well is no longer needed for G. It now costs a forward bias instead. The FOLLOW pair lags RFOTHER,
-and the p+ source of MP_FOLLOW on RFOTHER rises 0.51 V above GW at 0.6 V of DCOUT, slow and fast (mode
-bench runs under Results, schematic). Run H1 below put those bodies on DCOUT and dropped the six well devices,
-which brought the largest forward bias down to 0.24 V at 0.6 V, slow (scratch run of the mode bench,
-schematic), but with the supervisor in place it stalled (see Results), so the well stays.
+Every PMOS with a drain on G (MP_OUT, MP_WEAK, MP_FORCE, MP_FORCE_MODE, MP_UP and MP_UP_ON) sits in
+a well tied to DCOUT. An earlier version had a gate well GW of its own for these devices, made for the
+pass path described below, which lifted G to RFOTHER's peak. The mode drive keeps G within 0.24 V of
+DCOUT at 0.6 V and within 0.04 V at 1.3 V, slow, so that well was no longer needed for G and cost a
+forward bias instead. Its FOLLOW pair lagged RFOTHER, and the p+ source of MP_FOLLOW rose 0.51 V above
+GW at 0.6 V of DCOUT, slow and fast. The well and its six devices (MP_TIE, MP_TIE_OFF, MN_TIE_ON,
+MP_WELL, MP_FOLLOW and MP_FOLLOW_MODE) are gone. The mode bench prints the largest forward bias of the
+p+ nodes on G over DCOUT and of the n+ drains on G below VSS (Results).
 
 Why the pass path failed
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -203,9 +219,9 @@ and off later, and E1 sits where the reverse charge dropped from 44% to 28%. A s
 DCOUT near 0.55 V for 50 periods (E2). The feedback NMOS of C1 gave nothing. In E1 MP_UP sat on G and
 its enable behind it, so in normal operation G carried the whole on pull-up, and the typical delay bench
 gave 0.89 ns of turn-on and 50.8 uA of Iq against 0.86 ns and 48.4 uA. F1 reverses the pair. H1 drops
-the gate well, as described above, and is not drawn.
+the gate well, as described above, and is the mode drive as it now stands.
 
-With the drawn drive (F1) the mode reaches the hand-over levels at every corner (coil test circuit,
+With drive F1, which still had the gate well, the mode reaches the hand-over levels at every corner (coil test circuit,
 mode held, 60 periods from rest, schematic).
 
 =================== ======= ======= ===== ========= ===== ========================
@@ -228,17 +244,17 @@ Device          Size (W/L, um)       Reason
 =============== ==================== ================================================================
 XR_BIAS         rhigh 0.5/200        2 uA at 1.84 V and about 0.35 uA at 0.95 V, slow corner
 MN_BIAS         1/0.5                unit of every sink mirror
-XR_OFF          rhigh 1/22           early-trip offset, set for 0.7 ns late at slow and 0.8 mA at fast
+XR_OFF          rhigh 1/44           early-trip offset, 1.05 ns late at slow and 85 C, 0.6 mA at fast
 MP_SHORT        16/0.45, 2 f         shorts XR_OFF until armed, drop near 15 mV
 MP_SENSE        4/0.5                30 uA in 2 um2 for speed, 3 mV threshold sigma
 MN_SENSE        15/0.5, 3 f          15 times the bias
 MP_CORE         2/0.5                pull-up, half the sense current
 MN_CORE         1.75/0.5             pull-down mirror of X, 1.4 times the pull-up at the crossing
-XR_LEAD         rhigh 0.5/16         turn-on lead, 0.27 V on REF at typical
+XR_LEAD         rhigh 0.5/24         turn-on lead, about 0.6 V on REF at typical
 MP_LEAD         2/0.45               shorts XR_LEAD while armed
 MP_REF          0.5/0.5              DCOUT diode at the density of MP_X
-MN_REF          1.5/0.5              3 uA, source on RFOTHER
-MP_X            4/0.5                8 times MP_REF, its current is drawn from RF
+MN_REF          2.25/0.5             4.5 uA at typical, source on RFOTHER
+MP_X            4/0.5                8 times MP_REF, its current is drawn from RF, 8 um was slower
 MN_XD           2/0.5                diode load of X, fast enough to let X fall at turn-off
 XC_XS, XC_CR    cmim 1.6/1.6         4 fF latch feedback between the halves
 MN_RESET        1/0.45               clears the hold latch when RFOTHER rises
@@ -271,154 +287,180 @@ MP_DETECT       8/0.45               eight times the reference, sets the detect 
 XR_DETECT       rhigh 0.5/4          detect threshold, 0.5/3 starts slowly and 0.5/6 turns off later
 MN_DETECT_OFF   1/0.45               holds the mode drive off in normal operation
 MN_DOWN         20/0.45, 2 f         G to VSS while RF is above DCOUT, 40 um with MP_UP at 80 um no faster
-MP_UP           40/0.45, 4 f         G to DCOUT once DETECT falls, in GW
-MP_UP_ON        40/0.45, 4 f         on in the mode only, on G so normal operation sees one drain, in GW
+MP_UP           40/0.45, 4 f         G to DCOUT once DETECT falls
+MP_UP_ON        40/0.45, 4 f         on in the mode only, on G so normal operation sees one drain
 MN_LIFT         20/0.45, 2 f         G to DCOUT while RFOTHER is high, so G is not coupled below VSS
-MP_TIE          10/0.45              holds GW at DCOUT in normal operation
-MP_TIE_OFF      1/0.45               lifts MP_TIE's gate to GW in start-up mode
-MN_TIE_ON       1/0.45               grounds MP_TIE's gate in normal operation
-MP_WELL         8/0.45               GW to DCOUT while RFOTHER is low
-MP_FOLLOW pair  1/0.45 each          GW follows RFOTHER while the own RF pin is low, mode only
 =============== ==================== ================================================================
 
 Results
 -------
 
-The block benches are cmp_delay, cmp_lowsupply and cmp_mode. The delay bench drives one comparator with
-one saverect_hsw and one saverect_bbs as in the rectifier. The free RF source is a half sine that
-rises through DCOUT at about 100 mV/ns, 10 ohm of source and a 12 ohm low side give a switch drop that
-falls at 30 to 45 mV/ns, and DCOUT is 0.46 times the amplitude, fed through 10 ohm with 1 nF. START is
-tied to VSS and START_B to the DCOUT source. The drop slope is read from 1.5 to 0.75 ns before the zero
-instant, and the bench fails unless the switch is still closed at the end of that window, so it reads
-33 to 36 mV/ns where the first design's window, 1 to 0.25 ns before the zero, read 36 to 39 mV/ns. It
-also fails when the source slopes or the count of two gate edges per period are out of range, or when
-any measure fails.
+All figures in this section are from the schematic. The three block benches (cmp_delay, cmp_lowsupply
+and cmp_mode) carry estimated wiring for the hand-placed comparator: 4 fF to VSS on each of SENSE,
+CORE, X, REF and LEAD, 10 fF on every other inner node and 50 fF on G. The whole-rectifier benches
+(rect and startup) simulate cells/saverect.spice without wiring. "Before" is the comparator as it was
+before the change above, with the same wiring estimate.
+
+Block benches
+~~~~~~~~~~~~~
+
+The delay bench drives one comparator with one saverect_hsw and one saverect_bbs as in the rectifier.
+The free RF source is a half sine that rises through DCOUT at about 100 mV/ns, 10 ohm of source and a
+12 ohm low side give a switch drop that falls at 30 to 45 mV/ns, and DCOUT is 0.46 times the
+amplitude, fed through 10 ohm with 1 nF. START is tied to VSS and START_B to the DCOUT source. The rise
+slope is read on the free source, because the comparator now turns on within 0.3 ns of the crossing
+and the switch clamps RF there. The drop slope is read from 1.5 to 0.75 ns before the zero instant,
+and the bench fails unless the switch is still closed at the end of that window. It also fails when
+the source slopes or the count of two gate edges per period are out of range, or when any measure
+fails.
 
 Turn-on delay is the time G falls through half of DCOUT less the time RF rises through DCOUT. Net
 lateness of turn-off is the time G rises through half of DCOUT less the time the free RF source falls
 through DCOUT, which is where the current of a closed switch reaches zero. It is negative when the
 switch opens early. The opening current is the switch's channel current when G passes half of DCOUT,
-signed by RF less DCOUT, so it is positive when the switch opens on forward current. Iq is the mean
-current from DCOUT over one period, the switch gate charge included.
+signed by RF less DCOUT, so it is negative when the switch still carries reverse current there. Iq is
+the mean current from DCOUT over one period, the switch gate charge included.
 
-====================================================== ========== =========== ========= ================= ========== ==========
-Run (``signoff sim signoff/saverect.toml``, schematic) Turn-on ns Lateness ns Opens, mA Iq uA (gate part) Drop mV/ns Rise mV/ns
-====================================================== ========== =========== ========= ================= ========== ==========
-``cmp_delay --corner typical --samples 0``             0.87       0.17        0.26      49.0 (25.0)       33.5       97.0
-``cmp_delay --corner slow --at vdd=4.0 --samples 0``   1.12       0.71        -0.44     43.4 (23.7)       35.5       97.0
-``cmp_delay --corner fast --at vdd=4.0 --samples 0``   0.80       -0.11       0.72      57.6 (26.6)       33.1       97.7
-====================================================== ========== =========== ========= ================= ========== ==========
+Runs: ``signoff sim signoff/saverect.toml cmp_delay --corner CORNER --schematic --samples 0 --at vdd=4.0``,
+and ``benches/crossings.toml`` in place of ``signoff/saverect.toml`` for the ss, 85 C and ff, 0 C rows.
 
-With the pass path in place of the mode drive the same runs gave 0.86, 1.12 and 0.79 ns of turn-on,
-0.16, 0.70 and -0.12 ns of lateness and 48.4, 42.8 and 56.9 uA of Iq. The extra load is the drains of the mode
-drive on G. Leaving out MN_DOWN or MN_LIFT alone gave 0.23 uA less Iq each (scratch runs of the delay
-bench, schematic). The first design gave 1.93, 2.13 and 1.84 ns of turn-on, 0.81, 1.20 and 0.51 ns of lateness and 47.9,
-42.4 and 56.5 uA of Iq in the same three runs.
+================= ========== =========== ========= ================= ========== ===========
+Corner            Turn-on ns Lateness ns Opens, mA Iq uA (gate part) Drop mV/ns Before: on,
+                                                                                late, Iq
+================= ========== =========== ========= ================= ========== ===========
+typical           0.31       0.32        0.05      56.1 (25.1)       33.5       1.38, 0.88,
+                                                                                51.2
+slow (ss, 0 C)    0.65       0.93        -0.67     49.2 (23.8)       35.5       1.75, 1.54,
+                                                                                45.8
+fast (ff, 85 C)   -0.16      0.79        -0.60     66.0 (26.6)       32.8       not run
+ss, 85 C          0.94       1.05        -0.85     50.3 (24.3)       38.9       2.02, 1.62,
+                                                                                47.0
+ff, 0 C           -0.35      0.07        0.58      64.8              29.4       not run
+================= ========== =========== ========= ================= ========== ===========
 
-The low-supply bench holds DCOUT at dcout_v (1.48 V unless ``--at dcout_v`` sets it) and lets RF peak
-at half the amplitude. It prints the turn-on and lateness as above, and the share of DCOUT that G
-covers from 3 ns before to 3 ns after each crossing of its RF pin, as the startup bench scores it.
+Every run gave two gate edges a period. At ff, 0 C the bench rejects the run, because the drop slope
+reads 29.4 mV/ns against its 30 mV/ns bound. The switch already starts to open inside the slope
+window there, so the row gives the figures of the same deck rerun by hand with the check printed
+instead of enforced. At fast the comparator turns on 0.16 ns before RF reaches DCOUT, which is the
+lead at work. The whole-rectifier runs below show what that costs in reverse charge.
 
-================================================================================== ========== =========== ======== =========
-Run (``signoff sim signoff/saverect.toml cmp_lowsupply --corner slow``, schematic) Turn-on ns Lateness ns On share Off share
-================================================================================== ========== =========== ======== =========
-``--samples 0`` (DCOUT 1.48 V)                                                     2.43       2.44        94.2%    99.3%
-``--at dcout_v=1.4 --samples 0``                                                   3.06       3.12        43.8%    40.3%
-``--at dcout_v=1.3 --samples 0``                                                   3.93       4.10        0.2%     -0.5%
-``--at dcout_v=1.2 --samples 0``                                                   5.06       5.45        0.1%     -0.4%
-``--at dcout_v=1.1 --samples 0``                                                   6.90       7.70        0.1%     -0.7%
-================================================================================== ========== =========== ======== =========
+The low-supply bench holds DCOUT at dcout_v and lets RF peak at half the amplitude, so at 3.4 Vpp and
+1.49 V RF rises through DCOUT at about 70 mV/ns. It prints the turn-on split, the times after RF rises
+through DCOUT at which each node of the turn-on path passes the middle of its own swing, followed by
+the lateness and the shares of DCOUT that G covers from 3 ns before to 3 ns after each crossing of its
+RF pin, as the startup bench scores them.
 
-At 1.48 V G sits at 100.2% of DCOUT 1 ns before RF rises through DCOUT, reaches -0.2% inside the pulse
-and is back at 100.0% half a period later. Of the time the gate is below half of DCOUT, 79.3% falls
-while the free RF source is above DCOUT. The first design took 3.18 ns to turn on and was 2.57 ns late
-there, with an on share of 31.9% (scratch run of the same circuit). It gave 6.6, 5.1, 4.2 and 3.5 ns
-of turn-on and 5.9, 4.5, 3.6 and 3.0 ns of lateness at 1.1 to 1.4 V. The new design turns on sooner
-from 1.3 V up and slightly later below, and it turns off later than the first one from 1.4 V down. We
-take the skewed driver to be the cause, since it slows the turn-off edge most where the devices have
-the least overdrive, but this was not separated by a run.
+Run: ``signoff sim signoff/saverect.toml cmp_lowsupply --corner slow --schematic --samples 0 --at dcout_v=1.36,1.49``
+
+============== ====== ===== ====== ======= ======= ===== =========== ======== =========
+DCOUT, version X ns   CORE  STAGE1 STAGE2N DRIVE_N G ns  Lateness ns On share Off share
+============== ====== ===== ====== ======= ======= ===== =========== ======== =========
+1.36 V, before 0.49   1.67  2.65   3.27    3.73    4.35  5.01        0.2%     -0.3%
+1.36 V, now    -0.42  0.74  1.74   2.37    2.83    3.43  4.52        -2.8%    -0.3%
+1.49 V, before -0.32  1.07  1.93   2.41    2.77    3.24  4.03        12.3%    -0.2%
+1.49 V, now    -1.49  -0.13 0.76   1.24    1.60    2.06  3.44        99.1%    9.9%
+============== ====== ===== ====== ======= ======= ===== =========== ======== =========
+
+The change gains 0.92 ns at 1.36 V and 1.18 ns at 1.49 V, all of it before CORE. The driver's share,
+CORE to G, is unchanged at 2.2 to 2.7 ns. The off share stays low in this bench at both supplies,
+since with the wiring estimate the comparator is 3.4 ns or more late at 1.49 V. The startup bench,
+which scores both edges without wiring, gives 99.7% (below).
+
+We ran these options in scratch copies of the project, with the same commands as above. The delay
+column is the ss, 85 C lateness and the Iq column the typical Iq of the delay bench, per comparator.
+
+====================================================== ========= ========= =========== ===========
+Option                                                 G at 1.36 G at 1.49 Late, 85 C  Iq, typical
+====================================================== ========= ========= =========== ===========
+before                                                 4.35      3.24      1.62        51.2
+XR_BIAS 0.5/100                                        3.46      2.27      1.12        60.7
+MN_REF 3u                                              3.40      2.07      2.28        failed (1)
+MN_REF 3u, XR_OFF 33u                                  3.40      2.08      1.73        56.3
+MN_REF 3u, XR_OFF 33u, MN_S1 2u with its stack at 4u   3.47      2.15      1.43        56.1
+MN_REF 3u, XR_OFF 44u                                  3.40      2.08      1.43        57.0
+MP_X 8u, XR_OFF 44u                                    4.28      3.08      2.08        54.0
+MP_X 8u, XR_OFF 44u, MN_S1 2u with its stack at 4u     4.35      3.15      1.80        53.8
+XR_LEAD 32u, XR_OFF 44u                                4.14      2.85      0.58        failed (2)
+MN_REF 2.25u, XR_LEAD 24u, XR_OFF 44u (drawn)          3.43      2.06      1.05        56.1
+====================================================== ========= ========= =========== ===========
+
+(1) The rise slope was then read on RF from 0.2 ns before to 0.2 ns after the crossing, and the fast
+turn-on clamped it to 48 mV/ns. The bench now reads it on the free source. (2) The switch opened
+0.40 ns early on 1.01 mA at typical, and the drop slope read 29.5 mV/ns. In the whole rectifier at
+typical the option with MN_REF at 3u and XR_OFF at 44u gave 81.04% PCE and 96.3 uA of Iq, against
+81.17% and 94.2 uA for the drawn sizes (``rect --corner typical --schematic --samples 0 --at vdd=4.0``
+in the scratch copy and in the project).
 
 The mode bench holds START at the DCOUT source and START_B at VSS. It prints G at the peak of the own
 RF pin (low) and at the peak of RFOTHER (high), turn-on and lateness as in the delay bench, the reverse
-charge of the switch as a share of its forward charge over the second period, the lowest G, the most
-G rises above DCOUT, the largest forward bias of any p+ node of GW over the well, the mean current that
-the comparator draws from DCOUT, and the levels that show the output stage, the arming chain and the
-hold latch held off.
+charge of the switch as a share of its forward charge over the second period, the largest forward
+bias of a p+ node on G (G, FORCE or UP) over its well at DCOUT, that of G alone (p+ on G), that of the
+n+ drains on G below VSS (n+ on G), the mean current that the comparator draws from DCOUT, and the
+levels that show the output stage, the arming chain and the hold latch held off.
 
-=========================================================================== ===== ====== ===== ======= ========= ===== ======= ======= ======== =====
-Run (``signoff sim signoff/saverect.toml cmp_mode --samples 0``, schematic) G low G high On ns Late ns Reverse % G min G above Forward DCOUT uA ARM
-=========================================================================== ===== ====== ===== ======= ========= ===== ======= ======= ======== =====
-``--corner slow`` (3.4 Vpp, DCOUT 1.3 V)                                    0.002 1.304  5.97  6.05    32.3      -0.06 0.04    0.25    18.9     0.014
-``--corner slow --at dcout_v=0.9``                                          0.001 0.805  5.34  17.23   25.7      -0.19 0.11    0.33    10.4     0.048
-``--corner slow --at dcout_v=0.6``                                          0.001 0.601  6.74  13.60   9.8       -0.47 0.28    0.51    7.3      0.74
-``--corner typical`` (DCOUT 1.3 V)                                          0.001 1.308  4.30  4.53    9.5       -0.04 0.04    0.33    22.4     0.018
-``--corner fast`` (4.6 Vpp, DCOUT 1.3 V)                                    0.002 1.309  3.83  2.53    2.1       -0.02 0.03    0.39    29.2     0.025
-``--corner fast --at dcout_v=0.6``                                          0.001 0.610  4.79  9.33    3.9       -0.33 0.19    0.52    10.8     0.36
-=========================================================================== ===== ====== ===== ======= ========= ===== ======= ======= ======== =====
+Run: ``signoff sim signoff/saverect.toml cmp_mode --corner slow,fast --schematic --samples 0 --at dcout_v=0.6,0.9,1.2,1.3``
 
-All levels are in volts. DRIVE_N stayed at 0.12 V or below and the hold latch at 0.04 V or below in
-every run. The lateness is read where G crosses half of DCOUT. At low DCOUT the switch is off well below
-that, once G is a PMOS threshold under DCOUT, so the reverse share is the better figure there. The bench
-source is stiff, so the reverse share is higher than in the coil test circuit at the same DCOUT.
+================ ===== ====== ===== ======= ========= ======= ======= ======= ======== =====
+Corner, DCOUT    G low G high On ns Late ns Reverse % p+ node p+ on G n+ on G DCOUT uA ARM
+================ ===== ====== ===== ======= ========= ======= ======= ======= ======== =====
+slow, 0.6 V      0.001 0.601  6.74  13.63   9.5       0.24    0.24    0.46    8.8      0.59
+slow, 0.9 V      0.001 0.868  5.31  16.99   26.9      0.13    0.10    0.19    11.0     0.05
+slow, 1.2 V      0.001 1.200  5.63  7.33    27.4      0.11    0.05    0.09    16.2     0.02
+slow, 1.3 V      0.002 1.300  6.11  6.22    35.1      0.10    0.04    0.06    18.2     0.02
+fast, 0.6 V      0.001 0.609  4.79  9.29    3.9       0.18    0.18    0.33    12.3     0.34
+fast, 0.9 V      0.002 0.910  4.10  5.08    1.6       0.13    0.09    0.12    18.4     0.06
+fast, 1.2 V      0.002 1.208  3.90  2.69    1.7       0.11    0.04    0.03    25.5     0.03
+fast, 1.3 V      0.002 1.307  3.90  2.59    2.2       0.11    0.03    0.02    28.4     0.03
+================ ===== ====== ===== ======= ========= ======= ======= ======= ======== =====
 
-Two limits of the specification are broken at 0.6 V of DCOUT in this bench. The source of MP_FOLLOW is
-forward biased by 0.51 V over GW (see Start-up mode), and G falls to -0.47 V, which forward biases the
-n+ drains on G by as much. The switch couples the fall of the own RF pin into G while RFOTHER is still
-low, so MN_LIFT is off, and at 0.6 V MP_UP has no gate drive.
+All levels are in volts. DRIVE_N stayed at 0.10 V or below and the hold latch at 0.02 V or below in
+every run. No p+ junction on the gate side passes 0.24 V. At 1.5 V, slow, the mode bench fails its
+t_on measure, because G does not fall through half of DCOUT. The mode's own DCOUT at 3.4 Vpp, slow, is
+1.338 V, so the drive is not meant to work there. With the gate well the same bench gave 0.51 V of
+forward bias on the source of MP_FOLLOW at 0.6 V, slow and fast, and the same n+ figures within 0.01 V.
 
-The hand-over at eight phases of the RF period was checked on the earlier pass path only, in a scratch
-copy of the low-supply circuit (schematic), and has not been repeated with the mode drive. The whole
-rectifier with the supervisor in place hands over at all three corners (below).
+One limit is still broken. At 0.6 V of DCOUT, slow, G falls to -0.46 V, which forward biases the n+
+drains on G by as much. The switch couples the fall of the own RF pin into G after DETECT has let go
+of MN_DOWN and before RFOTHER turns MN_LIFT on, and at 0.6 V MP_UP has no gate drive. The other
+supplies and the fast corner stay below 0.34 V.
 
-The whole rectifier with both comparators, START tied to VSS and START_B to DCOUT, was run once at
-typical in a scratch copy of the coil test circuit (schematic, not the rect bench). DCOUT was preset to
-1.81 V, the EMF was set by hand to 0.54 V and the figures are means over the last 10 of 54 periods,
-with PCE taken as in the rect bench. The amplitude came out at 4.16 Vpp, 4% above the corner's, and
-DCOUT at 1.911 V with 0.09% drift over the window. PCE was 82.0%, the reverse charge below 0.01% on
-each side, and Iq, taken as in the rect bench, 93.6 uA for the macro without the supervisor.
-The first design gave 87.3 uA in the rect bench at 3.99 Vpp and 1.810 V. Scaled linearly to that
-DCOUT, the new figure would be about 89 uA, which with the supervisor's 5 uA stays under the plan's
-109 uA. This is an estimate until the rect bench runs.
+Whole rectifier
+~~~~~~~~~~~~~~~
 
-The whole rectifier was also started from rest with saverect_sup driving START and START_B of both
-comparators, in the coil test circuit with the terminals clamped at the corner's amplitude by 10 S
-(120 periods, figures over the last 10, schematic).
+Runs: ``signoff sim signoff/saverect.toml rect --corner CORNER --schematic --samples 0 --at vdd=4.0``,
+with ``benches/crossings.toml`` for ss, 85 C and for ff, 0 C (``--corner fast_cold --at vdd=4.6``).
 
-=================== ======= ======= ===== ========= ===== ===============
-Corner              EMF V   DCOUT V Vpp   Reverse % PCE % Edges a period
-=================== ======= ======= ===== ========= ===== ===============
-slow, 3.4 Vpp       0.8618  1.498   3.403 8.3       79.6  2 on each side
-typical, 4.0 Vpp    1.0     1.773   3.872 0.0       82.2  2 on each side
-fast, 4.6 Vpp       1.2106  2.108   4.584 0.0       79.2  2 on each side
-=================== ======= ======= ===== ========= ===== ===============
+================== ===== ========= ===== ======= ================================
+Corner             PCE % Reverse % Iq uA DCOUT V Before: PCE %, reverse %, Iq uA
+================== ===== ========= ===== ======= ================================
+typical, 4.0 Vpp   81.17 0.23      94.2  1.830   82.27, 0.00, 88.1
+slow, 4.0 Vpp      82.71 0.00      83.3  1.828   not run
+fast, 4.0 Vpp      78.75 0.48      114.4 1.828   not run
+ss, 85 C, 4.0 Vpp  81.03 0.00      86.4  1.802   81.02, 0.23, 80.7
+ff, 0 C, 4.6 Vpp   77.25 4.51      132.4 2.122   80.85, 0.02, 120.7
+================== ===== ========= ===== ======= ================================
 
-At slow DCOUT climbs through the trip in the mode, rises faster from about period 60, once the
-comparators are in control, and settles at 1.50 V, against a stall at 0.63 V with the pass path. At typical the EMF of 1.0 V gives only
-3.87 Vpp once the comparators are in control, so that run is below the corner's amplitude. Run H1,
-without the gate well, stalled near 0.6 V at slow with the supervisor in place (0.68 V after 84
-periods). At 0.6 V the supervisor alone gave START 0.14 V and START_B 0.05 V (earlier scratch run, DCOUT
-ramped, slow, schematic), so neither mode is fully on there. We have not found why the well makes
-the difference.
+Reverse is the larger of the two sides, which differ by 0.01 points or less. Iq is judged at typical
+only.
+
+From rest at the slow corner (``signoff sim signoff/saverect.toml startup --corner slow --schematic
+--samples 0``) the rectifier hands over in period 90, settles at 1.522 V and 3.390 Vpp, and scores
+99.68% on the engage figure, against 86.08% at 1.49 V before the change (schematic run quoted from
+the review of the drawn core, not repeated here).
 
 Open items
 ----------
 
-- At 0.6 V of DCOUT the mode bench breaks the 0.4 V forward bias limit twice, on the source of
-  MP_FOLLOW over GW and on the n+ drains on G below VSS (Results). Both need the drive of G and of GW
-  to be fixed at low DCOUT, and the coil test circuit has not been probed for them.
-- The EMF for 4.0 Vpp at typical is taken as 1.0 V until the startup bench gives it.
-- MP_UP_ON puts 40 um of PMOS gate on START_B in each comparator, where MP_PASS had 8 um, and the
-  supervisor's load estimate has not been updated.
-- The mode drive has had no mismatch run and no extracted run.
-
-- At 1.4 V of DCOUT and below, slow, the turn-off is later than the first design's. The
-  climb runs of the plan's Start-up section (DCOUT held at 1.25 to 1.45 V in the whole rectifier at
-  slow, 3.4 Vpp) have to be repeated with this comparator before the hand-over level is set.
-- The on share at 1.48 V, slow, is 94.2% against the 90% of the engage figure, on one bench and one
-  sample. The startup bench with the supervisor wired in has not been run.
-- Iq at typical is 49.0 uA per comparator in the delay bench, 1.1 uA above the first design. The rect
-  bench has not been run, because the top cell does not wire START yet.
+- At 0.6 V of DCOUT, slow, the mode bench puts the n+ drains on G 0.46 V below VSS (Results).
+- The extracted comparator has not been run with the new sizes. The layout is being redrawn, and its
+  wiring on the input cluster is expected to be 4 fF or less, as in the block benches.
+- The ss, 85 C reverse charge of 6.79% came from the extracted core. The schematic, without wiring,
+  gives 0.23% before the change and cannot show that miss. The delay bench with the wiring estimate
+  shows the lateness there falling from 1.62 to 1.05 ns.
+- At ff, 0 C and 4.6 Vpp the reverse charge rose from 0.02% to 4.51% and PCE fell from 80.85% to
+  77.25%, because the larger lead turns the switch on before RF reaches DCOUT at the fast corner. The
+  specification judges reverse charge at 4.0 Vpp, where fast gives 0.48%, but the margin at 4.6 Vpp is
+  small.
 - The static thresholds and their mismatch have not been re-measured, and no mismatch run of the
   delay or low-supply bench has been made.
-- Not run: extraction, and the cross corners (slow and hot, fast and cold, passives at the other
-  extreme).
+- The hand-over at several RF phases was checked on the earlier pass path only.
