@@ -382,6 +382,7 @@ MP_X 8u, XR_OFF 44u                                    4.28      3.08      2.08 
 MP_X 8u, XR_OFF 44u, MN_S1 2u with its stack at 4u     4.35      3.15      1.80        53.8
 XR_LEAD 32u, XR_OFF 44u                                4.14      2.85      0.58        failed (2)
 MN_REF 2.25u, XR_LEAD 24u, XR_OFF 44u (drawn)          3.43      2.06      1.05        56.1
+MN_REF 2.25u, XR_OFF 44u, lead resistor left at 16u     3.60      2.33      1.10        55.4
 ====================================================== ========= ========= =========== ===========
 
 (1) The rise slope was then read on RF from 0.2 ns before to 0.2 ns after the crossing, and the fast
@@ -460,7 +461,9 @@ Open items
 - At ff, 0 C and 4.6 Vpp the reverse charge rose from 0.02% to 4.51% and PCE fell from 80.85% to
   77.25%, because the larger lead turns the switch on before RF reaches DCOUT at the fast corner. The
   specification judges reverse charge at 4.0 Vpp, where fast gives 0.48%, but the margin at 4.6 Vpp is
-  small.
+  small. With the lead resistor left at 16 um the same run gave 1.93% and 78.25% (scratch copy), at
+  0.17 to 0.27 ns less speed at 1.36 to 1.49 V, slow (options table). That option has had no other
+  whole-rectifier run.
 - The static thresholds and their mismatch have not been re-measured, and no mismatch run of the
   delay or low-supply bench has been made.
 - The hand-over at several RF phases was checked on the earlier pass path only.
