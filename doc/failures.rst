@@ -67,6 +67,9 @@ Layout
 - **Wide Metal5 plates 0.5 um apart failed M5.f.** They are now 0.7 um apart.
 - **The first drawn comparator was slow on the extracted core.** Each net had its own track across the whole comparator, so CORE carried 35 fF of wiring and REF, SENSE and the driver nodes 20 to 43 fF, against about 10 to 15 fF of devices. At typical PCE fell to 74.5% with 21% reverse charge, and at slow with DCOUT held at 1.5 V the switch turned on about 10 ns late (rect bench and climb run, extracted). Removing the comparators' wiring capacitors from the netlist restored it, and most of the damage on X, REF and CORE was coupling to the RF nets and to each other. The comparator is now drawn in five rows that follow the signal, with each net's devices side by side and the slow nets on the tracks nearest the rows. CORE is now 12.9 fF and REF 10.5 fF, and the rect bench gives 81.76% PCE with 0.13% reverse charge at typical (signoff run, extracted). At slow the extracted core still hands over late and scores 0 on engage, which stands in the pending list.
 
+- **The rhigh bodies floated in the extraction.** Magic extracts each rhigh body as a net of its own, and signoff ties it off through a 1e15 ohm resistor, so 165 nets holding 258 fF never reached the resistors, 200 fF of it on the supervisor's divider, and the supervisor's timing came out optimistic. layout/merge.tcl now finds each body's resistor through Magic's own device list (flat.ext and flat.spice of the extraction) and moves the body's capacitance half to each end of its segment, and from there along the chain. It fails when a tie-off names no body or a body has no tie-off.
+- **KLayout exited with 0 when the antenna deck could not write its report.** A report path relative to the working folder was taken relative to the GDS, the deck stopped with an error, and the exit status said nothing. layout/antenna.tcl passes absolute paths and counts only what the report holds, so a missing or cut report fails.
+
 Benches
 -------
 
