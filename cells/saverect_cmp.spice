@@ -98,6 +98,7 @@ XMN_DOWN G DETECT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ pulls G to VSS, 40u 
 * the order reversed the pair added 2.3 uA of Iq and 0.03 ns of turn-on at typical.
 XMP_UP UP DETECT DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ lifts G past DCOUT less a threshold as DETECT falls
 XMP_UP_ON G START_B UP DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ off in normal operation, as wide as MP_UP
+XMN_UP_ON UP START G VSS sg13_hv_nmos w=40u l=0.45u ng=4 $ takes G from UP once G falls toward VSS, 20u left G at -0.40 V at 0.6 V slow
 XMN_LIFT G RFOTHER DCOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ G to DCOUT while RFOTHER is high, so RF cannot couple G below VSS
 
 .ends saverect_cmp

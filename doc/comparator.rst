@@ -141,6 +141,8 @@ rectifier starts in a mode in which a small, fast drive sets each gate. While ST
   DETECT therefore rises only while the switch should conduct.
 - DETECT high turns MN_DOWN on and takes G to VSS. DETECT low turns MP_UP on, and MP_UP with MP_UP_ON
   lifts G to DCOUT. MN_LIFT also takes G to DCOUT while RFOTHER is high.
+- MN_UP_ON, gated by START, joins UP to G once G falls an NMOS threshold below UP, so the pull-up
+  holds G near VSS where MP_UP_ON has no gate drive left.
 - STAGE1 is held high through its NAND with START_B, so STAGE2P holds MP_OUT off, and STAGE2N, also a
   NAND with START_B, holds MN_OUT off. MP_FORCE_MODE turns the phase guard off.
 - The first arming inverter is a NOR with START, so DELAY stays high and the chain is disarmed, and
@@ -157,6 +159,7 @@ In normal operation MN_DETECT_OFF holds DETECT at VSS, so MN_DOWN is off, MP_UP_
 cuts the reference current and MP_SHIFT_OFF lifts SHIFT to DCOUT, which keeps MP_DETECT off. MP_UP_ON
 sits on G and MP_UP behind it, so that G carries one 40 um drain and not the whole pull-up. MN_LIFT
 stays connected. It only conducts while RFOTHER is high, when the comparator holds G at DCOUT too.
+MN_UP_ON is off, since its gate and G both sit at or above VSS.
 
 When START falls, DETECT is grounded at once and MP_UP_ON opens, while the output stage waits for
 STAGE1 and the second stage to follow the comparator, so the mode drive lets go before the driver
@@ -170,6 +173,35 @@ forward bias instead. Its FOLLOW pair lagged RFOTHER, and the p+ source of MP_FO
 GW at 0.6 V of DCOUT, slow and fast. The well and its six devices (MP_TIE, MP_TIE_OFF, MN_TIE_ON,
 MP_WELL, MP_FOLLOW and MP_FOLLOW_MODE) are gone. The mode bench prints the largest forward bias of the
 p+ nodes on G over DCOUT and of the n+ drains on G below VSS (Results).
+
+The n+ side needs its own clamp. While RF falls from its peak to VSS with DCOUT at 0.6 V, DETECT
+lets go of MN_DOWN and the switch couples the fall into G through its gate capacitance. MP_UP and
+MP_UP_ON are then two PMOS below threshold in series, UP sits near 0.45 V, and MN_LIFT only conducts
+once RFOTHER rises, so G fell to -0.46 V at the slow corner. MN_UP_ON is an NMOS from UP to G,
+gated by START. It conducts once G is an NMOS threshold below UP, and its source on G below VSS
+lowers that threshold, so UP's charge and MP_UP's current reach G near VSS. It draws nothing while
+MN_DOWN holds G low, because MP_UP is off then, and in normal operation START holds it off. We ran
+these options at 0.6 V of DCOUT (mode bench, schematic, scratch copies).
+
+========================================================= ========== ========== ============ =====
+Option                                                    n+ on G,   n+ on G,   Mode DCOUT   Iq uA
+                                                          slow       fast       uA, slow 1.3
+========================================================= ========== ========== ============ =====
+none                                                      0.46       0.33       18.2         94.2
+MN_LIFT 80u                                               0.44       not run    not run      not run
+MN_UP_ON 20u                                              0.40       not run    19.2         not run
+MN_UP_ON 40u (drawn)                                      0.38       0.26       19.8         95.2
+MN_UP_ON 40u, MP_UP 80u                                   0.36       not run    not run      not run
+NMOS 2u from DCOUT to G, gated by START                   0.30       0.23       29.5         not run
+NMOS 4u from DCOUT to G, gated by START                   0.27       not run    37.1         not run
+NMOS 2u/0.5 from VSS to G, gated by BIAS                  0.32       0.28       not run      102.7
+NMOS 4u/0.5 from VSS to G, gated by BIAS                  0.30       0.26       20.2         not run
+========================================================= ========== ========== ============ =====
+
+The NMOS from DCOUT fights MN_DOWN at higher DCOUT. At 1.3 V it held G low at 0.03 V and drew 11 uA
+more from DCOUT at slow with 2 um, and 31 uA more at fast. The NMOS gated by BIAS mirrors the bias
+current while G is high in normal operation and added 8.5 uA to the typical Iq. The Iq column is the
+whole rectifier at typical (``rect --corner typical --schematic --samples 0 --at vdd=4.0``).
 
 Why the pass path failed
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -290,6 +322,7 @@ MN_DOWN         20/0.45, 2 f         G to VSS while RF is above DCOUT, 40 um wit
 MP_UP           40/0.45, 4 f         G to DCOUT once DETECT falls
 MP_UP_ON        40/0.45, 4 f         on in the mode only, on G so normal operation sees one drain
 MN_LIFT         20/0.45, 2 f         G to DCOUT while RFOTHER is high, so G is not coupled below VSS
+MN_UP_ON        40/0.45, 4 f         UP to G once G falls toward VSS, 20 um left G at -0.40 V, slow
 =============== ==================== ================================================================
 
 Results
@@ -366,6 +399,10 @@ CORE to G, is unchanged at 2.2 to 2.7 ns. The off share stays low in this bench 
 since with the wiring estimate the comparator is 3.4 ns or more late at 1.49 V. The startup bench,
 which scores both edges without wiring, gives 99.7% (below).
 
+The rows above were run before MN_UP_ON was added. With it, the same run gives G at 3.44 ns and
+2.07 ns, lateness 4.54 ns and 3.45 ns, on shares of -2.8% and 99.0% and off shares of -0.3% and 10.6%
+at 1.36 V and 1.49 V, so its drain on G costs 0.01 ns.
+
 We ran these options in scratch copies of the project, with the same commands as above. The delay
 column is the ss, 85 C lateness and the Iq column the typical Iq of the delay bench, per comparator.
 
@@ -404,26 +441,25 @@ Run: ``signoff sim signoff/saverect.toml cmp_mode --corner slow,fast --schematic
 ================ ===== ====== ===== ======= ========= ======= ======= ======= ======== =====
 Corner, DCOUT    G low G high On ns Late ns Reverse % p+ node p+ on G n+ on G DCOUT uA ARM
 ================ ===== ====== ===== ======= ========= ======= ======= ======= ======== =====
-slow, 0.6 V      0.001 0.601  6.74  13.63   9.5       0.24    0.24    0.46    8.8      0.59
-slow, 0.9 V      0.001 0.868  5.31  16.99   26.9      0.13    0.10    0.19    11.0     0.05
-slow, 1.2 V      0.001 1.200  5.63  7.33    27.4      0.11    0.05    0.09    16.2     0.02
-slow, 1.3 V      0.002 1.300  6.11  6.22    35.1      0.10    0.04    0.06    18.2     0.02
-fast, 0.6 V      0.001 0.609  4.79  9.29    3.9       0.18    0.18    0.33    12.3     0.34
-fast, 0.9 V      0.002 0.910  4.10  5.08    1.6       0.13    0.09    0.12    18.4     0.06
-fast, 1.2 V      0.002 1.208  3.90  2.69    1.7       0.11    0.04    0.03    25.5     0.03
-fast, 1.3 V      0.002 1.307  3.90  2.59    2.2       0.11    0.03    0.02    28.4     0.03
+slow, 0.6 V      0.002 0.601  6.74  13.68   6.9       0.23    0.23    0.38    9.2      0.59
+slow, 0.9 V      0.001 0.883  5.32  14.68   16.5      0.13    0.10    0.15    12.0     0.05
+slow, 1.2 V      0.001 1.201  5.65  6.85    21.8      0.11    0.05    0.07    17.7     0.02
+slow, 1.3 V      0.004 1.300  6.14  5.95    29.9      0.10    0.03    0.05    19.8     0.02
+fast, 0.6 V      0.001 0.610  4.80  9.35    2.5       0.18    0.18    0.26    13.3     0.34
+fast, 0.9 V      0.002 0.910  4.12  3.92    0.8       0.13    0.08    0.09    19.5     0.06
+fast, 1.2 V      0.002 1.208  3.91  2.55    1.4       0.11    0.04    0.02    27.2     0.03
+fast, 1.3 V      0.002 1.307  3.91  2.52    2.0       0.11    0.03    0.01    30.3     0.03
 ================ ===== ====== ===== ======= ========= ======= ======= ======= ======== =====
 
 All levels are in volts. DRIVE_N stayed at 0.10 V or below and the hold latch at 0.02 V or below in
-every run. No p+ junction on the gate side passes 0.24 V. At 1.5 V, slow, the mode bench fails its
+every run. No p+ junction on the gate side passes 0.23 V, and no n+ drain on G passes 0.38 V. At 1.5 V, slow, the mode bench fails its
 t_on measure, because G does not fall through half of DCOUT. The mode's own DCOUT at 3.4 Vpp, slow, is
 1.338 V, so the drive is not meant to work there. With the gate well the same bench gave 0.51 V of
-forward bias on the source of MP_FOLLOW at 0.6 V, slow and fast, and the same n+ figures within 0.01 V.
+forward bias on the source of MP_FOLLOW at 0.6 V, slow and fast.
 
-One limit is still broken. At 0.6 V of DCOUT, slow, G falls to -0.46 V, which forward biases the n+
-drains on G by as much. The switch couples the fall of the own RF pin into G after DETECT has let go
-of MN_DOWN and before RFOTHER turns MN_LIFT on, and at 0.6 V MP_UP has no gate drive. The other
-supplies and the fast corner stay below 0.34 V.
+Before MN_UP_ON, G fell to -0.46 V at 0.6 V, slow, and the n+ figures were 0.19, 0.09 and 0.06 V at
+0.9, 1.2 and 1.3 V, slow, and 0.33 V at 0.6 V, fast. MN_UP_ON also lifts G sooner as RF falls, so the
+reverse charge at slow fell from 26.9% to 16.5% at 0.9 V and from 35.1% to 29.9% at 1.3 V.
 
 Whole rectifier
 ~~~~~~~~~~~~~~~
@@ -442,7 +478,9 @@ ff, 0 C, 4.6 Vpp   77.25 4.51      132.4 2.122   80.85, 0.02, 120.7
 ================== ===== ========= ===== ======= ================================
 
 Reverse is the larger of the two sides, which differ by 0.01 points or less. Iq is judged at typical
-only.
+only. The table was run before MN_UP_ON was added. With it, the typical row gives 81.09% PCE, 0.22%
+reverse, 95.2 uA of Iq and 1.830 V, since its junctions add to the charge of G. The other rows were
+not rerun.
 
 From rest at the slow corner (``signoff sim signoff/saverect.toml startup --corner slow --schematic
 --samples 0``) the rectifier hands over in period 90, settles at 1.522 V and 3.390 Vpp, and scores
@@ -452,7 +490,8 @@ the review of the drawn core, not repeated here).
 Open items
 ----------
 
-- At 0.6 V of DCOUT, slow, the mode bench puts the n+ drains on G 0.46 V below VSS (Results).
+- The n+ drains on G come within 0.02 V of the 0.4 V limit at 0.6 V, slow. MN_UP_ON has not been run
+  in the startup bench or at other corners of the whole rectifier.
 - The extracted comparator has not been run with the new sizes. The layout is being redrawn, and its
   wiring on the input cluster is expected to be 4 fF or less, as in the block benches.
 - The ss, 85 C reverse charge of 6.79% came from the extracted core. The schematic, without wiring,
