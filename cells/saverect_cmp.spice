@@ -7,10 +7,10 @@ XMN_BIAS BIAS BIAS VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 $ unit device of every 
 * MAIN STAGE
 * The sense diode and its mirror share the n-well so that a floating NW shifts both thresholds alike.
 XR_OFF RF SOURCE VSS rhigh w=1u l=22u $ early trip, sized with the lead resistor and the driver for 0.7 ns late at slow and 0.8 mA at fast
-XMP_SHORT SOURCE ARM RF NW sg13_hv_pmos w=16u l=0.45u ng=2 $ shorts XR_OFF until armed, 16u keeps its drop near 15 mV at 30 uA
-XMP_SENSE SENSE SENSE SOURCE NW sg13_hv_pmos w=4u l=0.5u ng=1 $ 30 uA in 2 um2, density for speed, 3 mV sigma
-XMN_SENSE SENSE BIAS VSS VSS sg13_hv_nmos w=15u l=0.5u ng=3 $ 15x bias, the sense current is drawn from RF only
-XMP_CORE CORE SENSE DCOUT NW sg13_hv_pmos w=2u l=0.5u ng=1 $ pull-up, half the sense current, falls as RF rises
+XMP_SHORT SOURCE ARM RF NW sg13_hv_pmos w=16u l=0.45u ng=4 $ shorts XR_OFF until armed, 16u keeps its drop near 15 mV at 30 uA
+XMP_SENSE SENSE SENSE SOURCE NW sg13_hv_pmos w=4u l=0.5u ng=4 $ 30 uA in 2 um2, density for speed, 3 mV sigma
+XMN_SENSE SENSE BIAS VSS VSS sg13_hv_nmos w=15u l=0.5u ng=6 $ 15x bias, the sense current is drawn from RF only
+XMP_CORE CORE SENSE DCOUT NW sg13_hv_pmos w=2u l=0.5u ng=2 $ pull-up, half the sense current, falls as RF rises
 XMN_CORE CORE X RFOTHER VSS sg13_hv_nmos w=1.75u l=0.5u ng=1 $ pull-down mirror of the X branch, 1.4x the pull-up at the crossing
 
 * SPEED-UP HALF
@@ -21,7 +21,7 @@ XR_LEAD DCOUT LEAD VSS rhigh w=0.5u l=16u $ turn-on lead, a ratio of rhigh like 
 XMP_LEAD LEAD DELAY DCOUT NW sg13_hv_pmos w=2u l=0.45u ng=1 $ shorts XR_LEAD while armed
 XMP_REF REF REF LEAD NW sg13_hv_pmos w=0.5u l=0.5u ng=1 $ DCOUT diode at the density of MP_X
 XMN_REF REF BIAS RFOTHER VSS sg13_hv_nmos w=1.5u l=0.5u ng=1 $ 3 uA, source on RFOTHER so the branch is off in the other half-cycle
-XMP_X X REF RF NW sg13_hv_pmos w=4u l=0.5u ng=1 $ 8x MP_REF, its current is drawn from RF
+XMP_X X REF RF NW sg13_hv_pmos w=4u l=0.5u ng=8 $ 8x MP_REF, its current is drawn from RF
 XMN_XD X X VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 $ diode load keeps X a low-impedance node that follows the X current
 XC_XS X SENSE cap_cmim w=1.6u l=1.6u $ 4 fF, X rising lifts SENSE and cuts the pull-up, latch feedback
 XC_CR CORE REF cap_cmim w=1.6u l=1.6u $ 4 fF, CORE falling pulls REF down and speeds MP_X, latch feedback
@@ -68,9 +68,9 @@ XMP_PRE_P DRIVE_P STAGE2P DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ turns MP
 XMN_PRE_P DRIVE_P STAGE2P VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ turns MP_OUT on
 XMP_PRE_N DRIVE_N STAGE2N DCOUT DCOUT sg13_hv_pmos w=10u l=0.45u ng=1 $ turns MN_OUT on, after the stack in STAGE2N
 XMN_PRE_N DRIVE_N STAGE2N VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ turns MN_OUT off before MP_OUT turns on
-XMP_OUT G DRIVE_P DCOUT GW sg13_hv_pmos w=70u l=0.45u ng=7 $ lifts 1.2 pF of switch gate, 70u leaves driver charge for the turn-on edge
+XMP_OUT G DRIVE_P DCOUT DCOUT sg13_hv_pmos w=70u l=0.45u ng=7 $ lifts 1.2 pF of switch gate, 70u leaves driver charge for the turn-on edge
 XMN_OUT G DRIVE_N PULL VSS sg13_hv_nmos w=26u l=0.45u ng=3 $ in series with MN_ENABLE, sized for the turn-on edge at 1.48 V slow
-XMP_WEAK G VSS DCOUT GW sg13_hv_pmos w=0.5u l=10u ng=1 $ holds G at DCOUT while the comparator is unpowered, about 1 uA
+XMP_WEAK G VSS DCOUT DCOUT sg13_hv_pmos w=0.5u l=10u ng=1 $ holds G at DCOUT while the comparator is unpowered, about 1 uA
 
 * PHASE GUARD
 * Near 1 V of DCOUT at the slow corner the driver takes about 9 ns, so it would hold the switch on while
@@ -78,8 +78,8 @@ XMP_WEAK G VSS DCOUT GW sg13_hv_pmos w=0.5u l=10u ng=1 $ holds G at DCOUT while 
 * force G high while RF is low, so that a late driver cannot hold the switch on. MP_FORCE_MODE turns the
 * guard off in start-up mode, where the mode drive lifts G itself.
 XMN_ENABLE PULL RF VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 $ 3x MN_OUT, gate charge comes from RF, off once RF is below an NMOS threshold
-XMP_FORCE G RF FORCE GW sg13_hv_pmos w=12u l=0.45u ng=2 $ pulls G to DCOUT once RF is a PMOS threshold below it, against the switch's Miller charge
-XMP_FORCE_MODE FORCE START DCOUT GW sg13_hv_pmos w=24u l=0.45u ng=3 $ 2x MP_FORCE for the series pair
+XMP_FORCE G RF FORCE DCOUT sg13_hv_pmos w=12u l=0.45u ng=2 $ pulls G to DCOUT once RF is a PMOS threshold below it, against the switch's Miller charge
+XMP_FORCE_MODE FORCE START DCOUT DCOUT sg13_hv_pmos w=24u l=0.45u ng=3 $ 2x MP_FORCE for the series pair
 
 * MODE DRIVE
 * In start-up mode G is pulled to VSS while the own RF pin is above DCOUT and lifted to DCOUT once it
@@ -90,27 +90,14 @@ XR_SHIFT SHIFT SHIFT_SINK VSS rhigh w=0.5u l=60u $ sink of the reference, holds 
 XMN_SHIFT_ON SHIFT_SINK START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ no reference current in normal operation, minimum
 XMP_SHIFT_OFF SHIFT START DCOUT DCOUT sg13_hv_pmos w=1u l=0.45u ng=1 $ SHIFT at DCOUT in normal operation, so MP_DETECT is off
 XC_SHIFT SHIFT DCOUT cap_cmim w=12u l=12u $ 0.2 pF, ten times the gate of MP_DETECT, so RF cannot couple SHIFT up
-XMP_DETECT DETECT SHIFT RF NW sg13_hv_pmos w=8u l=0.45u ng=1 $ 8x the reference, 16u turns on sooner and off later
+XMP_DETECT DETECT SHIFT RF NW sg13_hv_pmos w=8u l=0.45u ng=2 $ 8x the reference, 16u turns on sooner and off later
 XR_DETECT DETECT VSS VSS rhigh w=0.5u l=4u $ detect threshold, 3u starts slowly from rest and 6u turns off later
 XMN_DETECT_OFF DETECT START_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the drive off in normal operation, minimum
 XMN_DOWN G DETECT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ pulls G to VSS, 40u with MP_UP at 80u was no faster
 * MP_UP_ON sits on G, so that in normal operation G carries one drain and not the whole pull-up. With
 * the order reversed the pair added 2.3 uA of Iq and 0.03 ns of turn-on at typical.
-XMP_UP UP DETECT DCOUT GW sg13_hv_pmos w=40u l=0.45u ng=4 $ lifts G past DCOUT less a threshold as DETECT falls
-XMP_UP_ON G START_B UP GW sg13_hv_pmos w=40u l=0.45u ng=4 $ off in normal operation, as wide as MP_UP
+XMP_UP UP DETECT DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ lifts G past DCOUT less a threshold as DETECT falls
+XMP_UP_ON G START_B UP DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ off in normal operation, as wide as MP_UP
 XMN_LIFT G RFOTHER DCOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ G to DCOUT while RFOTHER is high, so RF cannot couple G below VSS
-
-* GATE WELL
-* Every PMOS with a drain on G sits in its own well GW. MP_TIE holds GW at DCOUT in normal operation. In
-* start-up mode MP_TIE is off, MP_WELL holds GW at DCOUT while RFOTHER is low, and the FOLLOW pair lets
-* GW follow RFOTHER while the own RF pin is low. The well was made for a pass path that lifted G to
-* RFOTHER's peak. The mode drive keeps G near DCOUT, but the FOLLOW pair lags RFOTHER, and at 0.6 V of
-* DCOUT the source of MP_FOLLOW is forward biased by 0.5 V.
-XMP_TIE GW TIE_B DCOUT GW sg13_hv_pmos w=10u l=0.45u ng=1 $ carries the junction charge of G's drains each cycle
-XMP_TIE_OFF TIE_B START_B GW GW sg13_hv_pmos w=1u l=0.45u ng=1 $ lifts MP_TIE's gate to GW in start-up mode, minimum
-XMN_TIE_ON TIE_B START_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum
-XMP_WELL GW RFOTHER DCOUT GW sg13_hv_pmos w=8u l=0.45u ng=1 $ 8x the FOLLOW pair, so GW stays near DCOUT at the zero crossings
-XMP_FOLLOW FOLLOW RF RFOTHER GW sg13_hv_pmos w=1u l=0.45u ng=1 $ on while the own RF pin is low
-XMP_FOLLOW_MODE GW START_B FOLLOW GW sg13_hv_pmos w=1u l=0.45u ng=1 $ on in start-up mode only
 
 .ends saverect_cmp

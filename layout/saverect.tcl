@@ -189,12 +189,14 @@ proc move_to {name x y} {
 # finger. The generator's joined-gate option puts a metal2 bar 0.1 um from
 # the source and drain strips (M2.b), so the fingers are joined here on
 # metal1 instead.
-proc mos {cell name model w l nf} {
+proc mos {cell name model w l nf {vias 1}} {
     global dev
     set finger [expr {$w / double($nf)}]
-    generate $cell $name $model [list w $finger l $l nf $nf m 1 guard 0 \
-        conn_gates 0 topc 0 botc 1 full_metal 1]
+    set params [list w $finger l $l nf $nf m 1 guard 0 conn_gates 0 topc 0 botc 1 full_metal 1]
+    if {!$vias} {lappend params viasrc 0 viadrn 0 viagate 0}
+    generate $cell $name $model $params
     set dev($name,type) mos
+    set dev($name,model) $model
     set dev($name,w) $finger
     set dev($name,l) $l
     set dev($name,nf) $nf
@@ -400,436 +402,257 @@ proc write_marks {file structure boxes} {
     puts -nonewline $f $out
     close $f
 }
+# HAND-PLACED BLOCKS
+# The comparator, the supervisor and the selector are placed device by
+# device. Their devices are drawn without the generator's via1 and metal2,
+# so that metal2 tracks may cross them. Metal1 carries the source and
+# drain strips, the gate bars and short drops, metal2 the tracks, and
+# metal3 the few risers between tracks and the ports. A device's place
+# is the lower left corner of its diffusion.
 
-# ROW BLOCKS
-# A row block places its devices in rows. A row holds one or more groups
-# side by side, each in its own tap ring. An n group (NMOS and resistors)
-# sits in a p+ ring on VSS, a p group in an n-well with an n+ ring on the
-# well's net. Between rows runs a channel of metal4 tracks. Sources,
-# drains and top resistor ends rise on metal3 to the channel above their
-# row, gates and bottom resistor ends drop on metal2 to the channel below.
-# A net with tracks in more than one place has a metal5 spine, a port's at
-# the right edge, any other near its terminals.
-
-set track_pitch 0.5
-set spine_pitch 0.5
 set segment_max 20.0
 
-# Nets in the list wide get 1 um tracks and spines.
-set wide {}
-
-# Spines keep spine_clear to each other. A device of at most
-# ring_source_max um in all joins its terminals on its ring's net to the
-# ring straight up on metal2, so that they take no stub beside its drain.
-# The nets in critical take the channel tracks nearest their rows.
-set spine_clear 0.3
-set ring_source_max 0.0
-set critical {}
-
-proc extra {net} {
-    global wide
-    return [expr {[lsearch $wide $net] >= 0 ? 0.35 : 0.0}]
+# The generator draws the diffusion 0.095 um above the cell's origin.
+proc fet {name model w l {nf 1}} {
+    global block dev
+    mos $block $name $model $w $l $nf 0
+    set dev($name,cy) [expr {$dev($name,cy) + 0.095}]
 }
 
-proc span {net} {
-    return [expr {0.26 + 2.0 * [extra $net]}]
+# Half the width of a gate contact's metal1
+proc pad {name} {
+    global dev
+    return [expr {$dev($name,l) / 2.0 - 0.02}]
 }
 
-proc add_terminal {net channel half x y kind} {
-    global terminals
-    lappend terminals [list $net $channel $half $x $y $kind]
+proc half {name} {
+    global dev
+    return [expr {$dev($name,nf) * [pitch $name] / 2.0 + 0.15}]
 }
 
-# Notes net as one with a track in the given half of a channel.
-proc note {net channel half} {
-    upvar halves halves
-    if {[lsearch $halves($channel,$half) $net] < 0} {lappend halves($channel,$half) $net}
+proc edge {name side} {
+    global dev
+    lassign [origin $name] ox oy
+    switch $side {
+        left {return [expr {$ox - [half $name]}]}
+        right {return [expr {$ox + [half $name]}]}
+        bottom {return [expr {$oy - $dev($name,w) / 2.0}]}
+        top {return [expr {$oy + $dev($name,w) / 2.0}]}
+    }
 }
 
-# Ports are named as NAME for a pin at the top edge, NAME/bottom for one
-# at the bottom edge.
-proc draw_rows {cell table rows ports} {
-    global dev terminals track_pitch spine_pitch spine_clear ring_source_max critical
-    set terminals {}
-
-    # Devices
-    set caps {}
-    foreach entry $table {
-        lassign $entry name model w l nf nets place
-        switch $model {
-            sg13_hv_nmos - sg13_hv_pmos {mos $cell $name $model $w $l $nf}
-            rhigh {resistor $cell $name $w $l}
-            cap_cmim {capacitor $cell $name $w $l}
-        }
-        set dev($name,nets) $nets
-        set dev($name,place) $place
-        if {$model eq "cap_cmim"} {
-            lappend caps $name
-            continue
-        }
-        # A place of two numbers names the group too, else the first
-        # group of the device's kind takes it.
-        lassign $place row group
-        set kind [expr {$model eq "sg13_hv_pmos" ? [list p [lindex $nets 3]] : {n VSS}}]
-        set kinds [lindex $rows $row]
-        if {$group eq ""} {
-            set group [lsearch -exact $kinds $kind]
-        } elseif {[lindex $kinds $group] ne $kind} {
-            set group -1
-        }
-        if {$group < 0} {
-            error "$cell: row $place has no group for $name"
-        }
-        lappend members($row,$group) $name
-    }
-
-    # Row extents relative to the row base, the bottom of the diffusion.
-    # Groups of a row stand side by side, each in its own ring.
-    set width 0
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set x 0
-        set low 0
-        set high 0
-        set members($r) {}
-        for {set g 0} {$g < [llength [lindex $rows $r]]} {incr g} {
-            set ring_x1($r,$g) $x
-            set x [expr {$x + 1.0}]
-            foreach name $members($r,$g) {
-                set dev($name,ring) [lindex $rows $r $g 1]
-                if {$dev($name,type) eq "mos"} {
-                    set y [expr {$dev($name,w) / 2.0 - $dev($name,cy)}]
-                } else {
-                    set y -0.4
-                }
-                set dev($name,rx) $x
-                set dev($name,ry) $y
-                set x [expr {$x + $dev($name,width) + 1.0}]
-                set low [expr {min($low, $y)}]
-                set high [expr {max($high, $y + $dev($name,height))}]
-                lappend members($r) $name
-            }
-            set x [expr {$x + 1.0}]
-            set ring_x2($r,$g) $x
-            set x [expr {$x + 4.5}]
-        }
-        set row_low($r) $low
-        set row_high($r) $high
-        set width [expr {max($width, $x - 4.5)}]
-    }
-
-    # Channel contents
-    for {set r 0} {$r <= [llength $rows]} {incr r} {
-        set halves($r,lo) {}
-        set halves($r,hi) {}
-    }
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set up [expr {$r + 1}]
-        foreach group [lindex $rows $r] {
-            note [lindex $group 1] $up lo
-        }
-        foreach name $members($r) {
-            set nets $dev($name,nets)
-            if {$dev($name,type) eq "mos"} {
-                note [lindex $nets 0] $up lo
-                note [lindex $nets 2] $up lo
-                note [lindex $nets 1] $r hi
-            } elseif {$dev($name,segments) % 2 == 0} {
-                note [lindex $nets 0] $r hi
-                note [lindex $nets 1] $r hi
-            } else {
-                note [lindex $nets 0] $r hi
-                note [lindex $nets 1] $up lo
-            }
-        }
-    }
-
-    # In each channel the nets in the list critical take the tracks
-    # nearest the rows, then the other local nets with tracks in both
-    # halves, which cross the channel on their spines anyway, then the
-    # nets of one half. The ports take the middle, and a local stub
-    # crosses none of them.
-    set busy {}
-    foreach port $ports {lappend busy [lindex [split $port /] 0]}
-    for {set r 0} {$r <= [llength $rows]} {incr r} {
-        foreach half {lo hi} other {hi lo} {
-            set order($half) {}
-            set single {}
-            set ports_in($half) {}
-            foreach net $critical {
-                if {[lsearch $halves($r,$half) $net] >= 0} {lappend order($half) $net}
-            }
-            foreach net $halves($r,$half) {
-                if {[lsearch $critical $net] >= 0} {continue}
-                if {[lsearch $busy $net] >= 0} {
-                    lappend ports_in($half) $net
-                } elseif {[lsearch $halves($r,$other) $net] >= 0} {
-                    lappend order($half) $net
-                } else {
-                    lappend single $net
-                }
-            }
-            lappend order($half) {*}$single
-        }
-        set halves($r,lo) [concat $order(lo) $ports_in(lo)]
-        set halves($r,hi) [concat $ports_in(hi) [lreverse $order(hi)]]
-    }
-
-    # Row and channel heights. A channel keeps 0.4 um to the well or ring
-    # on each side. Its tracks are metal4, which no ring or well touches.
-    set y 0
-    for {set r 0} {$r <= [llength $rows]} {incr r} {
-        set channel_base($r) $y
-        set tracks [expr {[llength $halves($r,lo)] + [llength $halves($r,hi)]}]
-        set y [expr {$y + 1.0 + $track_pitch * max(0, $tracks - 1)}]
-        foreach net [concat $halves($r,lo) $halves($r,hi)] {
-            set y [expr {$y + 2.0 * [extra $net]}]
-        }
-        if {$r == [llength $rows]} {
-            set height $y
-            break
-        }
-        set margin [expr {[lsearch -index 0 [lindex $rows $r] p] >= 0 ? 0.9 : 0.2}]
-        set row_base($r) [expr {$y + $margin + 1.0 - $row_low($r)}]
-        set y [expr {$row_base($r) + $row_high($r) + 1.0 + $margin}]
-    }
-
-    # Placement
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        foreach name $members($r) {
-            move_to $name $dev($name,rx) [expr {$row_base($r) + $dev($name,ry)}]
-        }
-    }
-
-    # Terminals
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set y1 [expr {$row_base($r) + $row_low($r) - 1.0}]
-        set y2 [expr {$row_base($r) + $row_high($r) + 1.0}]
-        for {set g 0} {$g < [llength [lindex $rows $r]]} {incr g} {
-            lassign [lindex $rows $r $g] kind net
-            set x1 $ring_x1($r,$g)
-            set x2 $ring_x2($r,$g)
-            ring [expr {$kind eq "p" ? "n" : "p"}] $x1 $y1 $x2 $y2
-            if {$kind eq "p"} {
-                rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
-            }
-            set tie [expr {$x2 - 0.6}]
-            stack $tie $y2 1 3
-            add_terminal $net [expr {$r + 1}] lo $tie $y2 sd
-        }
-        foreach name $members($r) {
-            set nets $dev($name,nets)
-            if {$dev($name,type) eq "mos"} {
-                join_gates $name
-                for {set k 0} {$k <= $dev($name,nf)} {incr k} {
-                    set n [lindex $nets [expr {$k % 2 ? 2 : 0}]]
-                    set x [column_x $name $k]
-                    set top [strip_top $name]
-                    if {$n eq $dev($name,ring) && $dev($name,w) * $dev($name,nf) <= $ring_source_max} {
-                        rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] $y2
-                        via 1 $x $y2
-                        continue
-                    }
-                    set short [expr {0.9 - ($dev($name,w) - 0.06)}]
-                    if {$short > 0} {
-                        rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] [expr {$top + $short}]
-                    }
-                    via 2 $x [expr {$top - 0.145}]
-                    add_terminal $n [expr {$r + 1}] lo $x [expr {$top - 0.145}] sd
-                }
-                add_terminal [lindex $nets 1] $r hi [gate_x $name 0] [gate_y $name] gate
-            } else {
-                resistor_links $name
-                set first [lindex $dev($name,parts) 0]
-                set last [lindex $dev($name,parts) end]
-                set left [expr {$dev($first,x) + $dev($name,w) / 2.0}]
-                set right [expr {$dev($last,x) + $dev($name,w) / 2.0}]
-                set bottom [expr {$dev($first,y) + 0.19}]
-                via 1 $left $bottom
-                add_terminal [lindex $nets 0] $r hi $left $bottom gate
-                if {$dev($name,segments) % 2 == 0} {
-                    via 1 $right $bottom
-                    add_terminal [lindex $nets 1] $r hi $right $bottom gate
-                } else {
-                    set top [expr {$dev($last,y) + $dev($last,height) - 0.19}]
-                    via 1 $right $top
-                    rect metal2 [expr {$right - 0.1}] [expr {$top - 0.145}] [expr {$right + 0.1}] [expr {$top + 0.6}]
-                    via 2 $right $top
-                    add_terminal [lindex $nets 1] [expr {$r + 1}] lo $right $top sd
-                }
-            }
-        }
-    }
-
-    # Tracks, lower half first
-    for {set c 0} {$c <= [llength $rows]} {incr c} {
-        set y [expr {$channel_base($c) + 0.4}]
-        foreach half {lo hi} {
-            if {$half eq "hi"} {set y [expr {$y + 0.2}]}
-            foreach net $halves($c,$half) {
-                set y [expr {$y + [extra $net]}]
-                set track($c,$half,$net) $y
-                lappend places($net) $y
-                set y [expr {$y + $track_pitch + [extra $net]}]
-            }
-        }
-    }
-
-    # Capacitors stacked over the row that their place names, on metal5
-    # and TopMetal1 above the row's metal3, each centred on the terminals
-    # of its two nets, with a metal4 lead from each plate to its spine
-    foreach name $caps {
-        set r [string range $dev($name,place) 3 end]
-        if {![info exists cap_y($r)]} {set cap_y($r) [expr {$row_base($r) + $row_low($r)}]}
-        set y $cap_y($r)
-        set xs {}
-        foreach t $terminals {
-            if {[lsearch $dev($name,nets) [lindex $t 0]] >= 0} {lappend xs [lindex $t 3]}
-        }
-        set left 1.0
-        if {[llength $xs]} {
-            set xs [lsort -real $xs]
-            set left [expr {max(1.0, [lindex $xs [expr {[llength $xs] / 2}]] - $dev($name,width) / 2.0 - 0.9)}]
-        }
-        move_to $name $left $y
-        lassign $dev($name,nets) plate bottom
-        set cx [expr {$left + $dev($name,width) / 2.0}]
-        set cy [expr {$y + $dev($name,height) / 2.0}]
-        set right [expr {$left + $dev($name,width)}]
-        rect metal6 $cx [expr {$cy - 0.82}] [expr {$right + 1.65}] [expr {$cy + 0.82}]
-        rect via5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
-        rect metal5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
-        via 4 [expr {$right + 0.91}] [expr {$cy + 0.2}]
-        via 4 [expr {$left + 0.3}] [expr {$cy - 0.8}]
-        set track(cap,$name,$plate) [expr {$cy + 0.2}]
-        set track(cap,$name,$bottom) [expr {$cy - 0.8}]
-        lappend places($plate) [expr {$cy + 0.2}]
-        lappend places($bottom) [expr {$cy - 0.8}]
-        set capx($name,$plate) [expr {$right + 0.91}]
-        set capx($name,$bottom) [expr {$left + 0.3}]
-        set cap_y($r) [expr {$y + $dev($name,height) + 3.0}]
-    }
-
-    # Spines. A port's spine stands at the right edge, 0.8 um clear of the
-    # next, so that the 0.8 um pad of a TopVia1 or of a via4 array fits on
-    # its end in the top cell. Any other spine stands near its net's
-    # terminals, where metal5 is free of the capacitors and of the spines
-    # placed before it.
-    set side {}
-    foreach port $ports {
-        lassign [split $port /] net end
-        dict set side $net [expr {$end eq "" ? "top" : $end}]
-    }
-    set spine_x [expr {$width + 1.5}]
-    set spines {}
-    foreach net [lsort [array names places]] {
-        if {[dict exists $side $net]} {
-            set spine_x [expr {$spine_x + 0.4 + [extra $net]}]
-            set spine($net) $spine_x
-            set spine_x [expr {$spine_x + 0.8 + [extra $net]}]
-            lappend spines $net
-        }
-    }
-    set taken {}
-    foreach name $caps {
-        lappend taken [list [expr {$dev($name,x) - 1.0}] [expr {$dev($name,x) + $dev($name,width) + 1.8}] \
-            $dev($name,y) [expr {$dev($name,y) + $dev($name,height)}]]
-    }
-    foreach t $terminals {
-        lappend near([lindex $t 0]) [lindex $t 3]
-    }
-    foreach name $caps {
-        foreach net $dev($name,nets) {
-            lappend near($net) $capx($name,$net)
-        }
-    }
-    foreach net [lsort [array names places]] {
-        if {[info exists spine($net)] || [llength $places($net)] < 2} {continue}
-        set h [expr {[span $net] / 2.0 + $spine_clear}]
-        set low [expr {[tcl::mathfunc::min {*}$places($net)] - 0.8}]
-        set high [expr {[tcl::mathfunc::max {*}$places($net)] + 0.8}]
-        set xs [lsort -real $near($net)]
-        set middle [lindex $xs [expr {[llength $xs] / 2}]]
-        for {set step 0} {$step < 2.0 * $width} {incr step} {
-            set x [snap [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.5}]]
-            if {$x < 1.0 || $x > $width - 1.0} {continue}
-            set free 1
-            foreach box $taken {
-                lassign $box x1 x2 y1 y2
-                if {$x + $h > $x1 && $x - $h < $x2 && $high > $y1 && $low < $y2} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {break}
-        }
-        if {!$free} {
-            set x [expr {$spine_x + [extra $net]}]
-            set spine_x [expr {$spine_x + $spine_pitch + 2.0 * [extra $net]}]
-        }
-        set spine($net) $x
-        lappend spines $net
-        lappend taken [list [expr {$x - $h + $spine_clear}] [expr {$x + $h - $spine_clear}] $low $high]
-    }
-
-    # Stubs and tracks
-    foreach t $terminals {
-        lassign $t net c half x y kind
-        set ty $track($c,$half,$net)
-        lappend reach($c,$half,$net) $x
-        if {$kind eq "sd"} {
-            wire 3 $x $y $x $ty 0.2
-            track_via 3 $x $ty
-        } else {
-            wire 2 $x $y $x $ty 0.2
-            via 2 $x $ty
-            rect metal3 [expr {$x - 0.19}] [expr {$ty - 0.2}] [expr {$x + 0.19}] [expr {$ty + 0.2}]
-            track_via 3 $x $ty
-        }
-    }
-
-    # A track is at least 0.6 um long, for the minimum metal4 area.
-    foreach key [array names reach] {
-        lassign [split $key ,] c half net
-        set xs $reach($key)
-        if {[info exists spine($net)]} {lappend xs $spine($net)}
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
-        wire 4 $x1 $track($key) $x2 $track($key) [span $net]
-        if {![info exists spine($net)]} {continue}
-        if {[extra $net] > 0} {
-            set h [expr {[span $net] / 2.0 - 0.13}]
-            via_array 4 [expr {$spine($net) - $h - 0.1}] [expr {$track($key) - $h - 0.1}] \
-                [expr {$spine($net) + $h + 0.1}] [expr {$track($key) + $h + 0.1}]
-        } else {
-            track_via 4 $spine($net) $track($key) down
-        }
-    }
-    foreach name $caps {
-        foreach net $dev($name,nets) {
-            if {[info exists spine($net)]} {
-                wire 4 $capx($name,$net) $track(cap,$name,$net) $spine($net) $track(cap,$name,$net)
-                via 4 $spine($net) $track(cap,$name,$net)
-            }
-        }
-    }
-    foreach net $spines {
-        set low [tcl::mathfunc::min {*}$places($net)]
-        set high [tcl::mathfunc::max {*}$places($net)]
-        set x $spine($net)
-        if {[dict exists $side $net] && [dict get $side $net] eq "top"} {
-            set h [expr {[span $net] / 2.0}]
-            set high [expr {$height - $h}]
-            pin $net 5 [expr {$x - $h}] [expr {$height - 0.6}] [expr {$x + $h}] $height
-        } elseif {[dict exists $side $net]} {
-            set h [expr {[span $net] / 2.0}]
-            set low $h
-            pin $net 5 [expr {$x - $h}] 0 [expr {$x + $h}] 0.6
-        }
-        wire 5 $x $low $x $high [span $net]
-    }
-    return [list [expr {$spine_x + 0.5}] $height]
+# Places a device and joins its gate contacts on a metal1 bar.
+proc put {name x y} {
+    global dev
+    move_to $name [expr {$x + [half $name] - $dev($name,cx)}] [expr {$y + $dev($name,w) / 2.0 - $dev($name,cy)}]
+    set y [gate_y $name]
+    rect metal1 [expr {[gate_x $name 0] - [pad $name]}] [expr {$y - 0.08}] \
+        [expr {[gate_x $name [expr {$dev($name,nf) - 1}]] + [pad $name]}] [expr {$y + 0.08}]
 }
 
+# Places a device to the right of another, on the same diffusion bottom.
+proc after {name of {gap 1.0}} {
+    put $name [expr {[edge $of right] + $gap}] [edge $of bottom]
+}
+
+# Dummy finger abutted on the end strip of a device, of the same width
+# and length. Its gate and its far strip are tied to the shared strip, so
+# that LVS drops it.
+proc dummy {name of side} {
+    global dev
+    fet $name $dev($of,model) $dev($of,w) $dev($of,l)
+    if {$side eq "left"} {
+        put $name [expr {[edge $of left] - [pitch $of]}] [edge $of bottom]
+        set far 0
+    } else {
+        put $name [expr {[edge $of right] - 0.3}] [edge $of bottom]
+        set far 1
+    }
+    set xf [column_x $name $far]
+    set xs [column_x $name [expr {1 - $far}]]
+    set top [expr {[edge $name top] - 0.07}]
+    set gy [gate_y $name]
+    set gx [gate_x $name 0]
+    rect metal1 [expr {min($xf, $xs) - 0.13}] [expr {$top - 0.26}] [expr {max($xf, $xs) + 0.13}] $top
+    rect metal1 [expr {$xf - 0.13}] [expr {$gy - 0.08}] [expr {$xf + 0.13}] $top
+    rect metal1 [expr {min($xf - 0.13, $gx - [pad $name])}] [expr {$gy - 0.08}] [expr {max($xf + 0.13, $gx + [pad $name])}] [expr {$gy + 0.08}]
+}
+
+# Drain strip of a diode joined to its gate below it. With one finger the
+# strip turns along the gate contact's level to the contact.
+proc diode {name column} {
+    set x [column_x $name $column]
+    set gy [gate_y $name]
+    rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] [expr {[edge $name bottom] + 0.1}]
+    set gx [gate_x $name [expr {max($column - 1, 0)}]]
+    rect metal1 [expr {min($x, $gx) - 0.13}] [expr {$gy - 0.08}] [expr {max($x, $gx) + 0.13}] [expr {$gy + 0.08}]
+}
+
+# Columns of a device: e for the even ones, o for the odd ones, or a list.
+proc columns {name which} {
+    global dev
+    set list {}
+    if {$which eq "e" || $which eq "o"} {
+        for {set k [expr {$which eq "o"}]} {$k <= $dev($name,nf)} {incr k 2} {lappend list $k}
+        return $list
+    }
+    return $which
+}
+
+# Joins strips of a device to a metal2 track at height y, with a via on
+# the strip or on a metal1 extension above it. Returns the strips' x.
+proc strips {name which y} {
+    set low [expr {[edge $name bottom] + 0.07}]
+    set high [expr {[edge $name top] - 0.07}]
+    if {$y - 0.145 < $low} {error "$name: track at $y is below its strips"}
+    set xs {}
+    foreach k [columns $name $which] {
+        set x [column_x $name $k]
+        if {$y + 0.145 > $high} {
+            rect metal1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] [expr {$y + 0.145}]
+        }
+        via 1 $x $y
+        lappend xs $x
+    }
+    return $xs
+}
+
+# Drops the gate bar of a device at a finger to a metal2 track below,
+# shifted sideways along the gate contact's level where another drop or
+# strip stands in the way.
+proc gate {name y {finger 0} {shift 0}} {
+    set x [gate_x $name $finger]
+    set gy [gate_y $name]
+    rect metal1 [expr {min($x, $x + $shift) - 0.13}] [expr {$gy - 0.08}] [expr {max($x, $x + $shift) + 0.13}] [expr {$gy + 0.08}]
+    set x [expr {$x + $shift}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] $gy
+    via 1 $x $y
+    return $x
+}
+
+# End a or b of a segmented resistor, joined on metal1 to a track at y.
+proc end {name which y} {
+    global dev
+    set part [lindex $dev($name,parts) [expr {$which eq "a" ? 0 : "end"}]]
+    set x [expr {$dev($part,x) + $dev($name,w) / 2.0}]
+    if {$which eq "b" && $dev($name,segments) % 2} {
+        set head [expr {$dev($part,y) + $dev($part,height) - 0.19}]
+        if {$y < $head} {error "$name: end b is at the top"}
+    } else {
+        set head [expr {$dev($part,y) + 0.19}]
+    }
+    rect metal1 [expr {$x - 0.13}] [expr {min($head, $y) - 0.145}] [expr {$x + 0.13}] [expr {max($head, $y) + 0.145}]
+    via 1 $x $y
+    return $x
+}
+
+proc track {y args} {
+    set xs [concat {*}$args]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.1, $x1 + 0.8)}]
+    rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+# Metal3 riser between two tracks of one net
+proc riser {x y1 y2} {
+    via 2 $x $y1
+    via 2 $x $y2
+    rect metal3 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.145}]
+    return $x
+}
+
+# Metal1 jog between two tracks of one net, in a gap between devices
+proc jog {x y1 y2} {
+    via 1 $x $y1
+    via 1 $x $y2
+    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.145}]
+    return $x
+}
+
+# MIM with its lower left corner at x, y. The top plate leaves on
+# TopMetal1 to the right, the bottom plate at its lower left corner, and
+# both come down to metal3 pads. Returns the two pads, top plate first.
+proc mim {name x y} {
+    global dev
+    move_to $name $x $y
+    set cy [expr {$y + $dev($name,height) / 2.0}]
+    set right [expr {$x + $dev($name,width)}]
+    rect metal6 [expr {$x + $dev($name,width) / 2.0}] [expr {$cy - 0.82}] [expr {$right + 1.65}] [expr {$cy + 0.82}]
+    rect via5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
+    rect metal5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
+    set top [list [expr {$right + 0.91}] [expr {$cy + 0.2}]]
+    set bottom [list [expr {$x + 0.3}] [expr {$cy - 0.8}]]
+    foreach point [list $top $bottom] {
+        lassign $point px py
+        via 4 $px $py
+        stack $px $py 3 4
+        rect metal4 [expr {$px - 0.15}] [expr {$py - 0.25}] [expr {$px + 0.15}] [expr {$py + 0.25}]
+    }
+    return [list {*}$top {*}$bottom]
+}
+
+# Metal3 from a pad down or up to a track at y
+proc lead {x y1 y} {
+    via 2 $x $y
+    set low [expr {min($y1, $y) - 0.145}]
+    rect metal3 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {max(max($y1, $y) + 0.145, $low + 0.75)}]
+    return $x
+}
+
+# Tap ring with only the given sides, of b r t l
+proc tap {kind x1 y1 x2 y2 sides} {
+    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
+    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
+    foreach {layer h} [list $diff 0.2 metal1 0.13 $contact 0.08] {
+        foreach side $sides {
+            switch $side {
+                b {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]}
+                t {rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
+                l {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]}
+                r {rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
+            }
+        }
+    }
+}
+
+# Strips of a device on its tap's net, run on metal1 up to the tap at y
+proc tie {name which y} {
+    foreach k [columns $name $which] {
+        set x [column_x $name $k]
+        rect metal1 [expr {$x - 0.13}] [expr {[edge $name top] - 0.3}] [expr {$x + 0.13}] $y
+    }
+}
+
+# Spine of a port net on metal3, from its lowest hook up to the top edge,
+# where the pin is a metal5 pad of the spine's width.
+proc spine_pin {net width top} {
+    global spine reach
+    set x $spine($net)
+    set h [expr {$width / 2.0}]
+    rect metal3 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] [expr {$x + $h}] $top
+    if {$width > 0.5} {
+        via_array 3 [expr {$x - $h + 0.1}] [expr {$top - 1.1}] [expr {$x + $h - 0.1}] [expr {$top - 0.3}]
+        via_array 4 [expr {$x - $h + 0.1}] [expr {$top - 1.1}] [expr {$x + $h - 0.1}] [expr {$top - 0.3}]
+    } else {
+        stack $x [expr {$top - 0.6}] 3 5
+    }
+    set h [expr {max($h, 0.15)}]
+    rect metal4 [expr {$x - $h}] [expr {$top - 1.2}] [expr {$x + $h}] [expr {$top - 0.2}]
+    pin $net 5 [expr {$x - $h}] [expr {$top - 1.2}] [expr {$x + $h}] $top
+}
+
+# Metal2 track of two rows of vias, for the nets that carry the gate
+# charge of the switch and the driver's output stage
+proc wide {y args} {
+    set xs [concat {*}$args]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$y + 0.6}]
+}
+
+proc strips2 {name which y} {
+    strips $name $which [expr {$y + 0.5}]
+    return [strips $name $which $y]
+}
 # POWER ARRAYS
 # Drains join on plates of metal3 to metal5 on one side of the diffusion
 # centre and sources on the other, each plate running out to its limit.
@@ -929,7 +752,7 @@ proc draw_lsn {} {
     mos saverect_lsn XMN_B sg13_hv_nmos 200 0.45 20
     move_to XMN_A 1.0 4.0
     lassign [bbox_of XMN_A] ax1 ay1 ax2 ay2
-    move_to XMN_B [expr {$ax2 + 2.0}] 4.0
+    move_to XMN_B [expr {$ax2 + 7.0}] 4.0
     lassign [bbox_of XMN_B] bx1 by1 bx2 by2
     set ring_bottom [expr {[gate_y XMN_A] - 2.6}]
     set ring_top [expr {$ay2 + 0.6}]
@@ -965,15 +788,40 @@ proc draw_lsn {} {
 }
 
 # SAVERECT_BBS
-# Same columns as the comparator's table below.
-set bbs_table {
-    {MP_RF sg13_hv_pmos 10 0.45 1 {RF DCOUT NW NW} 0}
-    {MP_DC sg13_hv_pmos 10 0.45 1 {DCOUT RF NW NW} 0}
-}
-
+# The two selector devices in one n-well on NW. RF leaves at the top
+# edge, DCOUT and NW at the bottom edge.
 set block saverect_bbs
 load saverect_bbs
-set size(saverect_bbs) [draw_rows saverect_bbs $bbs_table {{{p NW}}} {RF DCOUT/bottom NW/bottom}]
+fet MP_RF sg13_hv_pmos 10 0.45
+put MP_RF 1.5 4.0
+fet MP_DC sg13_hv_pmos 10 0.45
+after MP_DC MP_RF
+set right [expr {[edge MP_DC right] + 1.0}]
+set top [expr {[edge MP_DC top] + 1.5}]
+tie MP_RF 1 $top
+tie MP_DC 0 $top
+set rf_x [column_x MP_RF 0]
+set dc_x [column_x MP_DC 1]
+track 3.2 [gate MP_RF 3.2] $dc_x
+track 2.7 [gate MP_DC 2.7] $rf_x
+track 4.25 [strips MP_RF 0 4.25]
+track 4.75 [strips MP_DC 1 4.75]
+riser $rf_x 2.7 4.25
+rect metal3 [expr {$rf_x - 0.1}] 4.0 [expr {$rf_x + 0.1}] [expr {$top + 1.5}]
+stack $rf_x [expr {$top + 1.0}] 3 5
+pin RF 5 [expr {$rf_x - 0.15}] [expr {$top + 0.9}] [expr {$rf_x + 0.15}] [expr {$top + 1.5}]
+via 2 $dc_x 3.2
+via 2 $dc_x 4.75
+rect metal3 [expr {$dc_x - 0.1}] 0.0 [expr {$dc_x + 0.1}] 4.9
+stack $dc_x 0.5 3 5
+pin DCOUT 5 [expr {$dc_x - 0.15}] 0.0 [expr {$dc_x + 0.15}] 0.6
+ring n 0.0 1.0 $right $top
+rect nwell -0.9 0.1 [expr {$right + 0.9}] [expr {$top + 0.9}]
+set nw_x [expr {$right / 2.0}]
+stack $nw_x 1.0 1 5
+rect metal5 [expr {$nw_x - 0.15}] 0.0 [expr {$nw_x + 0.15}] 1.0
+pin NW 5 [expr {$nw_x - 0.15}] 0.0 [expr {$nw_x + 0.15}] 0.6
+set size(saverect_bbs) [list [expr {$right + 0.9}] [expr {$top + 1.5}]]
 gds write $build/saverect_bbs.gds
 
 set block saverect_hsw
@@ -985,154 +833,573 @@ set size(saverect_lsn) [draw_lsn]
 gds write $build/saverect_lsn.gds
 
 # SAVERECT_CMP
-# One line a device: name, model, w and l in um, fingers, nets in the
-# netlist's order, place. The rows follow the signal upwards, since a
-# row's drains rise into the channel where the next row's gates drop. Row
-# 0 holds the input pairs in one n-well between their NMOS, row 1 the
-# first stage, the hold latch and the arming delay, row 2 the second
-# stage beside R_BIAS, row 3 the pre-drivers and the mode drive's
-# reference, row 4 the output devices. A place is a row, or a row and a
-# group. A device without a group goes into the row's first group of its
-# kind, a PMOS by its well net. A capacitor's place is capN, a stack over
-# row N. Dummies carry all four terminals on their well and are dropped
-# by LVS.
-set cmp_table {
-    {R_OFF          rhigh           1   22  1 {RF SOURCE VSS}                {0 0}}
-    {MN_BIAS        sg13_hv_nmos    1  0.5  1 {BIAS BIAS VSS VSS}            {0 0}}
-    {MN_SENSE       sg13_hv_nmos   15  0.5  3 {SENSE BIAS VSS VSS}           {0 0}}
-    {MP_SHORT       sg13_hv_pmos   16 0.45  2 {SOURCE ARM RF NW}             0}
-    {DUMMY_1        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
-    {MP_SENSE       sg13_hv_pmos    4  0.5  1 {SENSE SENSE SOURCE NW}        0}
-    {MP_CORE        sg13_hv_pmos    2  0.5  1 {CORE SENSE DCOUT NW}          0}
-    {DUMMY_2        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
-    {MP_X           sg13_hv_pmos    4  0.5  1 {X REF RF NW}                  0}
-    {MP_REF         sg13_hv_pmos  0.5  0.5  1 {REF REF LEAD NW}              0}
-    {DUMMY_3        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
-    {MP_LEAD        sg13_hv_pmos    2 0.45  1 {LEAD DELAY DCOUT NW}          0}
-    {MN_CORE        sg13_hv_nmos 1.75  0.5  1 {CORE X RFOTHER VSS}           {0 2}}
-    {MN_XD          sg13_hv_nmos    2  0.5  1 {X X VSS VSS}                  {0 2}}
-    {MN_HOLD        sg13_hv_nmos    2 0.45  1 {X HOLD VSS VSS}               {0 2}}
-    {MN_REF         sg13_hv_nmos  1.5  0.5  1 {REF BIAS RFOTHER VSS}         {0 2}}
-    {R_LEAD         rhigh         0.5   16  1 {DCOUT LEAD VSS}               {0 2}}
-    {C_XS           cap_cmim      1.6  1.6  1 {X SENSE}                      cap0}
-    {C_CR           cap_cmim      1.6  1.6  1 {CORE REF}                     cap0}
-    {MN_D1_MODE     sg13_hv_nmos    1 0.45  1 {DELAY_B START VSS VSS}        {1 0}}
-    {MN_D1          sg13_hv_nmos    1 0.45  1 {DELAY_B G VSS VSS}            {1 0}}
-    {MN_D2          sg13_hv_nmos  0.5    2  1 {DELAY DELAY_B VSS VSS}        {1 0}}
-    {MN_D3          sg13_hv_nmos    1 0.45  1 {ARM DELAY VSS VSS}            {1 0}}
-    {MP_D3          sg13_hv_pmos    1 0.45  1 {ARM DELAY DCOUT DCOUT}        {1 1}}
-    {MP_D2          sg13_hv_pmos  0.5    2  1 {DELAY DELAY_B DCOUT DCOUT}    {1 1}}
-    {MP_D1          sg13_hv_pmos    2 0.45  1 {DELAY_B G D1 DCOUT}           {1 1}}
-    {MP_D1_MODE     sg13_hv_pmos    2 0.45  1 {D1 START DCOUT DCOUT}         {1 1}}
-    {MP_SET1        sg13_hv_pmos    2 0.45  1 {SET DELAY DCOUT DCOUT}        {1 1}}
-    {MN_RESET       sg13_hv_nmos    1 0.45  1 {HOLD RFOTHER VSS VSS}         {1 2}}
-    {MN_CLEAR       sg13_hv_nmos    1 0.45  1 {HOLD START VSS VSS}           {1 2}}
-    {MN_HKEEP       sg13_hv_nmos  0.5    2  1 {HOLD HOLD_B VSS VSS}          {1 2}}
-    {MN_HINV        sg13_hv_nmos    1 0.45  1 {HOLD_B HOLD VSS VSS}          {1 2}}
-    {MN_S1_MODE     sg13_hv_nmos  2.5 0.45  1 {S1 START_B VSS VSS}           {1 2}}
-    {MN_S1          sg13_hv_nmos 1.25 0.45  1 {STAGE1 CORE S1 VSS}           {1 2}}
-    {MP_S1          sg13_hv_pmos    3 0.45  1 {STAGE1 CORE DCOUT DCOUT}      {1 3}}
-    {MP_HOLD        sg13_hv_pmos    2 0.45  1 {CORE HOLD_B DCOUT DCOUT}      {1 3}}
-    {MP_SET2        sg13_hv_pmos    2 0.45  1 {HOLD STAGE1 SET DCOUT}        {1 3}}
-    {MP_HINV        sg13_hv_pmos    1 0.45  1 {HOLD_B HOLD DCOUT DCOUT}      {1 3}}
-    {MP_HKEEP       sg13_hv_pmos  0.5    2  1 {HOLD HOLD_B DCOUT DCOUT}      {1 3}}
-    {MP_S1_MODE     sg13_hv_pmos  0.5 0.45  1 {STAGE1 START_B DCOUT DCOUT}   {1 3}}
-    {R_BIAS         rhigh         0.5  200  1 {DCOUT BIAS VSS}               2}
-    {MN_S2N_MODE    sg13_hv_nmos    8 0.45  1 {S2N START_B VSS VSS}          2}
-    {MN_S2N         sg13_hv_nmos    4 0.45  1 {STAGE2N STAGE1 S2N VSS}       2}
-    {MN_S2P         sg13_hv_nmos    8 0.45  1 {STAGE2P STAGE1 VSS VSS}       2}
-    {MP_S2P         sg13_hv_pmos    8 0.45  1 {STAGE2P STAGE1 DCOUT DCOUT}   2}
-    {MP_S2N         sg13_hv_pmos    2 0.45  1 {STAGE2N STAGE1 DCOUT DCOUT}   2}
-    {MP_S2N_MODE    sg13_hv_pmos    1 0.45  1 {STAGE2N START_B DCOUT DCOUT}  2}
-    {R_SHIFT        rhigh         0.5   60  1 {SHIFT SHIFT_SINK VSS}         {3 0}}
-    {MN_SHIFT_ON    sg13_hv_nmos    1 0.45  1 {SHIFT_SINK START VSS VSS}     {3 0}}
-    {R_DETECT       rhigh         0.5    4  1 {DETECT VSS VSS}               {3 0}}
-    {MN_DETECT_OFF  sg13_hv_nmos    1 0.45  1 {DETECT START_B VSS VSS}       {3 0}}
-    {MP_DETECT      sg13_hv_pmos    8 0.45  1 {DETECT SHIFT RF NW}           3}
-    {MP_SHIFT       sg13_hv_pmos    1 0.45  1 {SHIFT SHIFT DCOUT DCOUT}      3}
-    {MP_SHIFT_OFF   sg13_hv_pmos    1 0.45  1 {SHIFT START DCOUT DCOUT}      3}
-    {MP_PRE_N       sg13_hv_pmos   10 0.45  1 {DRIVE_N STAGE2N DCOUT DCOUT}  3}
-    {MP_PRE_P       sg13_hv_pmos   40 0.45  4 {DRIVE_P STAGE2P DCOUT DCOUT}  3}
-    {MN_PRE_P       sg13_hv_nmos   12 0.45  2 {DRIVE_P STAGE2P VSS VSS}      {3 3}}
-    {MN_PRE_N       sg13_hv_nmos    8 0.45  1 {DRIVE_N STAGE2N VSS VSS}      {3 3}}
-    {C_SHIFT        cap_cmim       12   12  1 {SHIFT DCOUT}                  cap3}
-    {MP_TIE         sg13_hv_pmos   10 0.45  1 {GW TIE_B DCOUT GW}            4}
-    {MP_TIE_OFF     sg13_hv_pmos    1 0.45  1 {TIE_B START_B GW GW}          4}
-    {MP_WELL        sg13_hv_pmos    8 0.45  1 {GW RFOTHER DCOUT GW}          4}
-    {MP_FOLLOW      sg13_hv_pmos    1 0.45  1 {FOLLOW RF RFOTHER GW}         4}
-    {MP_FOLLOW_MODE sg13_hv_pmos    1 0.45  1 {GW START_B FOLLOW GW}         4}
-    {MP_WEAK        sg13_hv_pmos  0.5   10  1 {G VSS DCOUT GW}               4}
-    {MP_FORCE_MODE  sg13_hv_pmos   24 0.45  3 {FORCE START DCOUT GW}         4}
-    {MP_FORCE       sg13_hv_pmos   12 0.45  2 {G RF FORCE GW}                4}
-    {MP_UP_ON       sg13_hv_pmos   40 0.45  4 {G START_B UP GW}              4}
-    {MP_UP          sg13_hv_pmos   40 0.45  4 {UP DETECT DCOUT GW}           4}
-    {MP_OUT         sg13_hv_pmos   70 0.45  7 {G DRIVE_P DCOUT GW}           4}
-    {MN_OUT         sg13_hv_nmos   26 0.45  3 {G DRIVE_N PULL VSS}           4}
-    {MN_ENABLE      sg13_hv_nmos   80 0.45  8 {PULL RF VSS VSS}              4}
-    {MN_DOWN        sg13_hv_nmos   20 0.45  2 {G DETECT VSS VSS}             4}
-    {MN_LIFT        sg13_hv_nmos   20 0.45  2 {G RFOTHER DCOUT VSS}          4}
-    {MN_TIE_ON      sg13_hv_nmos    1 0.45  1 {TIE_B START_B VSS VSS}        4}
-}
-set cmp_rows {
-    {{n VSS} {p NW} {n VSS}}
-    {{n VSS} {p DCOUT} {n VSS} {p DCOUT}}
-    {{n VSS} {p DCOUT}}
-    {{n VSS} {p NW} {p DCOUT} {n VSS}}
-    {{p GW} {n VSS}}
-}
-set cmp_ports {RF RFOTHER DCOUT VSS G NW START START_B}
+# Four bands from the bottom up, in signal order: the input stage, the
+# hold latch with the arming delay and the first stage, the second stage
+# with the pre-drivers and the mode reference, and the output devices.
+# RF and RFOTHER run on metal3 spines at the left edge, DCOUT and VSS at
+# the right edge, and every port rises to the top edge.
 
-# The nodes of the input pairs and of the speed-up half carry a few uA
-# and slow the comparator by every fF of wire, so they take the tracks
-# nearest the rows, and the channels are spaced wider than the minimum.
-# X and REF are kept apart, since MP_X amplifies their coupling.
 set block saverect_cmp
 load saverect_cmp
-set segment_max 5.0
-set track_pitch 0.75
-set spine_clear 0.8
-set ring_source_max 10.0
-set critical {X LEAD REF CORE}
-set wide {DCOUT VSS G DRIVE_P DRIVE_N PULL}
-set size(saverect_cmp) [draw_rows saverect_cmp $cmp_table $cmp_rows $cmp_ports]
+set right_x 47.0
+set spine(RF) 0.6
+set spine(RFOTHER) 1.2
+set spine(START) [expr {$right_x + 0.6}]
+set spine(START_B) [expr {$right_x + 1.2}]
+set spine(G) [expr {$right_x + 2.2}]
+set spine(VSS) [expr {$right_x + 3.6}]
+set spine(DCOUT) [expr {$right_x + 5.0}]
+set spine(NW) [expr {$right_x + 6.1}]
+
+# Joins a track at y to the spine of a port net, and returns its x.
+proc hook {net y} {
+    global spine reach
+    via 2 $spine($net) $y
+    lappend reach($net) $y
+    return $spine($net)
+}
+
+# INPUT STAGE
+# One n-well row: MP_SHORT, the sense pair with MP_CORE between the two
+# halves of MP_SENSE, the X pair with MP_REF between the two halves of
+# MP_X, then MP_LEAD and MP_DETECT. Each pair is built from unit fingers
+# with an abutted dummy at each end of each diffusion. The NMOS row
+# below shares a channel of metal2 tracks with the PMOS gates, so that
+# SENSE and REF are each one track.
+set p1 8.0
+set n1 [expr {$p1 - 4.6}]
+proc t1 {j} {global p1; return [expr {$p1 + 0.25 + 0.5 * $j}]}
+proc c1 {k} {global p1; return [expr {$p1 - 0.8 - 0.5 * $k}]}
+proc m1 {j} {global n1; return [expr {$n1 + 0.25 + 0.5 * $j}]}
+proc g1 {k} {global n1; return [expr {$n1 - 0.8 - 0.5 * $k}]}
+
+proc island {name of w l nf} {
+    fet $name sg13_hv_pmos $w $l $nf
+    after $name $of [expr {1.0 + [pitch $of]}]
+    dummy ${name}_DL $name left
+    dummy ${name}_DR $name right
+    return ${name}_DR
+}
+
+fet MP_SHORT sg13_hv_pmos 16 0.45 4
+put MP_SHORT 4.0 $p1
+set sense_half {2 0.5 2}
+set x_half {2 0.5 4}
+set right [island MP_SENSE_1 MP_SHORT {*}$sense_half]
+set right [island MP_CORE $right 2 0.5 2]
+set right [island MP_SENSE_2 $right {*}$sense_half]
+set right [island MP_X_1 $right {*}$x_half]
+set right [island MP_REF $right 0.5 0.5 1]
+set right [island MP_X_2 $right {*}$x_half]
+fet MP_LEAD sg13_hv_pmos 2 0.45
+after MP_LEAD $right
+fet MP_DETECT sg13_hv_pmos 8 0.45 2
+after MP_DETECT MP_LEAD
+
+diode MP_SENSE_1 1
+diode MP_SENSE_2 1
+track [t1 0] [strips MP_SHORT o [t1 0]] [strips MP_SENSE_1 e [t1 0]] [strips MP_SENSE_2 e [t1 0]]
+set x_riser [expr {[edge MP_X_1 left] + 0.6}]
+track [t1 0] $x_riser [strips MP_X_1 o [t1 0]] [strips MP_X_2 o [t1 0]]
+track [t1 1] [strips MP_CORE o [t1 1]]
+track [t1 1] [strips MP_REF 1 [t1 1]] [set ref_jog [expr {[edge MP_REF_DR right] + 0.5}]]
+jog $ref_jog [t1 1] [c1 0]
+track [t1 2] [strips MP_REF 0 [t1 2]] [strips MP_LEAD 0 [t1 2]]
+track [t1 1] [strips MP_DETECT o [t1 1]]
+track [t1 3] [hook RF [t1 3]] [strips MP_SHORT e [t1 3]] [strips MP_X_1 e [t1 3]] [strips MP_X_2 e [t1 3]] [strips MP_DETECT e [t1 3]]
+track [t1 4] [strips MP_CORE e [t1 4]] [strips MP_LEAD 1 [t1 4]] [hook DCOUT [t1 4]]
+
+set segment_max 7.5
+resistor $block R_OFF 1 22
+move_to R_OFF 4.0 [expr {$p1 - 2.3 - $dev(R_OFF,height)}]
+resistor_links R_OFF
+fet MN_BIAS sg13_hv_nmos 1 0.5
+put MN_BIAS [expr {max([edge MP_SENSE_1_DL left] + 0.5, $dev(R_OFF,x) + $dev(R_OFF,width) + 1.0)}] $n1
+fet MN_SENSE sg13_hv_nmos 15 0.5 6
+after MN_SENSE MN_BIAS
+fet MN_HOLD sg13_hv_nmos 2 0.45
+after MN_HOLD MN_SENSE
+fet MN_XD sg13_hv_nmos 2 0.5
+put MN_XD [edge MP_X_1 left] $n1
+fet MN_CORE sg13_hv_nmos 1.75 0.5
+after MN_CORE MN_XD
+fet MN_REF sg13_hv_nmos 1.5 0.5
+after MN_REF MN_CORE
+
+capacitor $block C_XS 1.6 1.6
+capacitor $block C_CR 1.6 1.6
+lassign [mim C_XS [expr {[edge MP_X_1_DL left] - 3.2}] [expr {$p1 - 0.4}]] xs_top_x xs_top_y xs_bottom_x xs_bottom_y
+lassign [mim C_CR [expr {[gate_x MP_X_1 0] + 0.2}] [expr {$p1 - 4.5}]] cr_top_x cr_top_y cr_bottom_x cr_bottom_y
+track [t1 0] [lead $xs_top_x $xs_top_y [t1 0]] $x_riser
+track [c1 0] [lead $xs_bottom_x $xs_bottom_y [c1 0]] [gate MP_SENSE_2 [c1 0]]
+track [c1 2] [lead $cr_top_x $cr_top_y [c1 2]] [strips MN_CORE 0 [c1 2]]
+track [c1 0] [lead $cr_bottom_x $cr_bottom_y [c1 0]] [gate MP_X_1 [c1 0]]
+
+diode MN_BIAS 0
+diode MN_XD 0
+rect metal1 [gate_x MN_BIAS 0] [expr {[gate_y MN_BIAS] - 0.08}] [gate_x MN_SENSE 0] [expr {[gate_y MN_BIAS] + 0.08}]
+rect metal1 [gate_x MN_XD 0] [expr {[gate_y MN_XD] - 0.08}] [gate_x MN_CORE 0] [expr {[gate_y MN_XD] + 0.08}]
+track [c1 0] [gate MP_SHORT [c1 0]] [gate MP_SHORT [c1 0] 1]
+track [c1 0] [gate MP_SENSE_1 [c1 0]] [gate MP_CORE [c1 0] 1] [gate MP_SENSE_2 [c1 0]] [strips MN_SENSE o [c1 0]]
+track [c1 0] [gate MP_X_1 [c1 0]] [gate MP_REF [c1 0]] [gate MP_X_2 [c1 0]] [strips MN_REF 0 [c1 0]] $ref_jog
+track [c1 0] [gate MP_LEAD [c1 0]]
+track [c1 0] [gate MP_DETECT [c1 0]]
+track [c1 1] [strips MN_HOLD 0 [c1 1]] [strips MN_XD 0 [c1 1]] [riser $x_riser [c1 1] [t1 0]]
+set core_riser [column_x MP_CORE 1]
+track [c1 2] [strips MN_CORE 0 [c1 2]] [riser $core_riser [c1 2] [t1 1]]
+set segment_max 3.5
+resistor $block R_LEAD 0.5 16
+move_to R_LEAD [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3 - $dev(R_LEAD,height)}]
+resistor_links R_LEAD
+set segment_max 10.0
+resistor $block R_BIAS 0.5 200
+move_to R_BIAS [edge MN_BIAS left] [expr {min([g1 2], $dev(R_OFF,y)) - 1.6 - $dev(R_BIAS,height)}]
+resistor_links R_BIAS
+set y [expr {$dev(R_BIAS,y) - 0.5}]
+track $y [set bias_x [end R_BIAS a $y]]
+track [g1 0] [riser $bias_x $y [g1 0]] [gate MN_SENSE [g1 0]]
+track $y [end R_BIAS b $y] [hook DCOUT $y]
+set w1 [expr {[edge MP_DETECT right] + 1.0}]
+set low1 [expr {$dev(R_BIAS,y) - 1.2}]
+track [expr {$dev(R_OFF,y) - 0.5}] [end R_OFF a [expr {$dev(R_OFF,y) - 0.5}]] [hook RF [expr {$dev(R_OFF,y) - 0.5}]]
+track [c1 1] [riser [end R_OFF b [c1 1]] [c1 1] [t1 0]]
+track [expr {$dev(R_LEAD,y) - 0.5}] [end R_LEAD a [expr {$dev(R_LEAD,y) - 0.5}]] [hook DCOUT [expr {$dev(R_LEAD,y) - 0.5}]]
+track [c1 1] [riser [end R_LEAD b [c1 1]] [c1 1] [t1 2]]
+via 1 3.0 [m1 0]
+via 1 $w1 [m1 0]
+track [m1 0] 3.0 [hook VSS [m1 0]] [strips MN_BIAS 1 [m1 0]] [strips MN_SENSE e [m1 0]] [strips MN_HOLD 1 [m1 0]] [strips MN_XD 1 [m1 0]]
+track [m1 1] [hook RFOTHER [m1 1]] [strips MN_CORE 1 [m1 1]] [strips MN_REF 1 [m1 1]]
+track [g1 0] [gate MN_SENSE [g1 0]] [gate MN_REF [g1 0]]
+track [g1 1] [gate MN_HOLD [g1 1]]
+
+tap p 3.0 $low1 $w1 [expr {[c1 2] - 0.3}] {b l r}
+set top1 [expr {max([t1 5], [edge MP_SHORT top]) + 0.9}]
+rect nwell 2.1 [expr {$p1 - 1.0}] [expr {$w1 + 0.9}] [expr {$top1 + 0.9}]
+tap n 3.0 [expr {$p1 - 0.1}] $w1 $top1 {l t r}
+via 1 $w1 $top1
+track $top1 $w1 [hook NW $top1]
+
+# HOLD LATCH, ARMING DELAY AND FIRST STAGE
+# The NMOS row shares a channel with the PMOS gates above it, as in the
+# input stage. CORE comes up from MP_CORE on one riser to the gates of
+# the first stage and to MP_HOLD.
+set n2 [expr {$top1 + 0.9 + 1.0 + 0.6 + 0.8 + 4.0}]
+set p2 [expr {$n2 + 8.1}]
+proc g2 {k} {global n2; return [expr {$n2 - 0.8 - 0.5 * $k}]}
+proc m2 {j} {global n2; return [expr {$n2 + 0.25 + 0.5 * $j}]}
+proc c2 {k} {global p2; return [expr {$p2 - 0.8 - 0.5 * $k}]}
+proc t2 {j} {global p2; return [expr {$p2 + 0.25 + 0.5 * $j}]}
+
+fet MN_D3 sg13_hv_nmos 1 0.45
+put MN_D3 4.0 $n2
+fet MN_S1 sg13_hv_nmos 1.25 0.45
+after MN_S1 MN_D3
+fet MN_S1_MODE sg13_hv_nmos 2.5 0.45
+after MN_S1_MODE MN_S1
+fet MN_RESET sg13_hv_nmos 1 0.45
+after MN_RESET MN_S1_MODE
+fet MN_CLEAR sg13_hv_nmos 1 0.45
+after MN_CLEAR MN_RESET
+fet MN_HKEEP sg13_hv_nmos 0.5 2
+after MN_HKEEP MN_CLEAR
+fet MN_HINV sg13_hv_nmos 1 0.45
+after MN_HINV MN_HKEEP
+fet MN_D2 sg13_hv_nmos 0.5 2
+after MN_D2 MN_HINV
+fet MN_D1 sg13_hv_nmos 1 0.45
+after MN_D1 MN_D2
+fet MN_D1_MODE sg13_hv_nmos 1 0.45
+after MN_D1_MODE MN_D1
+
+fet MP_D3 sg13_hv_pmos 1 0.45
+put MP_D3 4.0 $p2
+fet MP_S1_MODE sg13_hv_pmos 0.5 0.45
+after MP_S1_MODE MP_D3
+fet MP_S1 sg13_hv_pmos 3 0.45
+after MP_S1 MP_S1_MODE
+fet MP_HOLD sg13_hv_pmos 2 0.45
+after MP_HOLD MP_S1
+fet MP_SET2 sg13_hv_pmos 2 0.45
+after MP_SET2 MP_HOLD
+fet MP_SET1 sg13_hv_pmos 2 0.45
+after MP_SET1 MP_SET2
+fet MP_HKEEP sg13_hv_pmos 0.5 2
+after MP_HKEEP MP_SET1
+fet MP_HINV sg13_hv_pmos 1 0.45
+after MP_HINV MP_HKEEP
+fet MP_D2 sg13_hv_pmos 0.5 2
+after MP_D2 MP_HINV
+fet MP_D1 sg13_hv_pmos 2 0.45
+after MP_D1 MP_D2
+fet MP_D1_MODE sg13_hv_pmos 2 0.45
+after MP_D1_MODE MP_D1
+
+set w2 [expr {max([edge MN_D1_MODE right], [edge MP_D1_MODE right]) + 1.0}]
+set top2 [expr {max([t2 3], [edge MP_S1 top]) + 0.9}]
+foreach name {MP_D3 MP_S1_MODE MP_S1 MP_HOLD MP_SET1 MP_HKEEP MP_HINV MP_D2 MP_D1_MODE} {
+    tie $name 1 $top2
+}
+via 1 3.0 [m2 0]
+via 1 $w2 [m2 0]
+track [m2 0] 3.0 [hook VSS [m2 0]] [strips MN_D3 1 [m2 0]] [strips MN_S1_MODE 1 [m2 0]] [strips MN_RESET 1 [m2 0]] \
+    [strips MN_CLEAR 1 [m2 0]] [strips MN_HKEEP 1 [m2 0]] [strips MN_HINV 1 [m2 0]] [strips MN_D2 1 [m2 0]] \
+    [strips MN_D1 1 [m2 0]] [strips MN_D1_MODE 1 [m2 0]]
+track [m2 1] [strips MN_S1 1 [m2 1]] [strips MN_S1_MODE 0 [m2 1]]
+
+track [t2 0] [strips MP_SET2 1 [t2 0]] [strips MP_SET1 0 [t2 0]]
+track [t2 0] [strips MP_D1 1 [t2 0]] [strips MP_D1_MODE 0 [t2 0]]
+track [c2 9] [strips MN_D3 0 [c2 9]] [riser [gate_x MP_SHORT 1] [c1 0] [c2 9]] [riser [strips MP_D3 0 [t2 1]] [t2 1] [c2 9]]
+track [t2 1] [strips MP_D3 0 [t2 1]]
+track [t2 1] [strips MP_S1_MODE 0 [t2 1]] [set stage1_x [strips MP_S1 0 [t2 1]]]
+track [c2 2] [strips MN_S1 0 [c2 2]] [gate MP_SET2 [c2 2]] [riser $stage1_x [t2 1] [c2 2]]
+track [t2 1] [set core_x [strips MP_HOLD 0 [t2 1]]]
+track [c2 1] [gate MP_S1 [c2 1]] [riser $core_x [t2 1] [c2 1]] [riser $core_riser [t1 1] [c2 1]]
+track [g2 1] [gate MN_S1 [g2 1]] [via 2 $core_riser [g2 1]] $core_riser
+track [t2 1] [strips MP_SET2 0 [t2 1]] [set hold_x [strips MP_HKEEP 0 [t2 1]]]
+track [c2 4] [strips MN_RESET 0 [c2 4]] [strips MN_CLEAR 0 [c2 4]] [strips MN_HKEEP 0 [c2 4]] [gate MP_HINV [c2 4]] \
+    [riser $hold_x [t2 1] [c2 4]] [riser [gate MN_HINV [g2 6]] [g2 6] [c2 4]] [riser [gate MN_HOLD [g1 1]] [g1 1] [c2 4]]
+track [g2 6] [gate MN_HINV [g2 6]]
+track [t2 2] [set hold_b_x [strips MP_HINV 0 [t2 2]]]
+track [c2 3] [strips MN_HINV 0 [c2 3]] [gate MP_HOLD [c2 3]] [gate MP_HKEEP [c2 3] 0 -0.6] [riser $hold_b_x [t2 2] [c2 3]] \
+    [riser [gate MN_HKEEP [g2 5]] [g2 5] [c2 3]]
+track [g2 5] [gate MN_HKEEP [g2 5]]
+track [t2 1] [set delay_x [strips MP_D2 0 [t2 1]]]
+track [c2 6] [strips MN_D2 0 [c2 6]] [gate MP_D3 [c2 6]] [gate MP_SET1 [c2 6] 0 0.5] [riser $delay_x [t2 1] [c2 6]] \
+    [riser [gate MN_D3 [g2 0]] [g2 0] [c2 6]] [riser [gate MP_LEAD [c1 0]] [c1 0] [c2 6]]
+track [g2 0] [gate MN_D3 [g2 0]]
+track [t2 1] [set delay_b_x [strips MP_D1 0 [t2 1]]]
+track [c2 5] [strips MN_D1 0 [c2 5]] [strips MN_D1_MODE 0 [c2 5]] [gate MP_D2 [c2 5] 0 -0.6] [riser $delay_b_x [t2 1] [c2 5]] \
+    [riser [gate MN_D2 [g2 7]] [g2 7] [c2 5]]
+track [g2 7] [gate MN_D2 [g2 7]]
+track [c2 0] [gate MP_S1_MODE [c2 0]] [hook START_B [c2 0]]
+track [g2 2] [gate MN_S1_MODE [g2 2]] [hook START_B [g2 2]]
+track [g2 3] [hook RFOTHER [g2 3]] [gate MN_RESET [g2 3]]
+track [c2 4] [gate MP_D1 [c2 4]] [hook G [c2 4]]
+track [g2 8] [gate MN_D1 [g2 8]] [hook G [g2 8]]
+track [c2 8] [gate MP_D1_MODE [c2 8]] [hook START [c2 8]]
+track [g2 4] [gate MN_CLEAR [g2 4]] [gate MN_D1_MODE [g2 4]] [hook START [g2 4]]
+
+tap p 3.0 [expr {[g2 8] - 0.6}] $w2 [expr {[c2 9] - 0.3}] {b l r}
+rect nwell 2.1 [expr {$p2 - 1.0}] [expr {$w2 + 0.9}] [expr {$top2 + 0.9}]
+tap n 3.0 [expr {$p2 - 0.1}] $w2 $top2 {l t r}
+via 1 $w2 $top2
+track $top2 $w2 [hook DCOUT $top2]
+
+# SECOND STAGE, PRE-DRIVERS AND MODE REFERENCE
+set n3 [expr {$top2 + 0.9 + 1.0 + 0.6 + 0.8 + 3.0}]
+set p3 [expr {$n3 + 8.0 + 0.3 + 0.8 + 3.5}]
+proc g3 {k} {global n3; return [expr {$n3 - 0.8 - 0.5 * $k}]}
+proc m3 {j} {global n3; return [expr {$n3 + 0.25 + 0.5 * $j}]}
+proc c3 {k} {global p3; return [expr {$p3 - 0.8 - 0.5 * $k}]}
+proc t3 {j} {global p3; return [expr {$p3 + 0.25 + 0.5 * $j}]}
+
+fet MN_S2N_MODE sg13_hv_nmos 8 0.45 2
+put MN_S2N_MODE 4.0 $n3
+fet MN_S2N sg13_hv_nmos 4 0.45
+after MN_S2N MN_S2N_MODE
+fet MN_S2P sg13_hv_nmos 8 0.45 2
+after MN_S2P MN_S2N
+fet MN_PRE_N sg13_hv_nmos 8 0.45 2
+after MN_PRE_N MN_S2P
+fet MN_PRE_P sg13_hv_nmos 12 0.45 3
+after MN_PRE_P MN_PRE_N
+fet MN_DETECT_OFF sg13_hv_nmos 1 0.45
+after MN_DETECT_OFF MN_PRE_P
+fet MN_SHIFT_ON sg13_hv_nmos 1 0.45
+after MN_SHIFT_ON MN_DETECT_OFF
+set segment_max 8.0
+resistor $block R_SHIFT 0.5 60
+move_to R_SHIFT [expr {[edge MN_SHIFT_ON right] + 1.0}] $n3
+resistor_links R_SHIFT
+resistor $block R_DETECT 0.5 4
+move_to R_DETECT [expr {$dev(R_SHIFT,x) + $dev(R_SHIFT,width) + 1.0}] $n3
+
+fet MP_S2N_MODE sg13_hv_pmos 1 0.45
+put MP_S2N_MODE 4.0 $p3
+fet MP_S2N sg13_hv_pmos 2 0.45
+after MP_S2N MP_S2N_MODE
+fet MP_S2P sg13_hv_pmos 8 0.45 2
+after MP_S2P MP_S2N
+fet MP_PRE_N sg13_hv_pmos 10 0.45 2
+after MP_PRE_N MP_S2P
+fet MP_PRE_P sg13_hv_pmos 40 0.45 8
+after MP_PRE_P MP_PRE_N
+fet MP_SHIFT_OFF sg13_hv_pmos 1 0.45
+after MP_SHIFT_OFF MP_PRE_P
+fet MP_SHIFT sg13_hv_pmos 1 0.45
+after MP_SHIFT MP_SHIFT_OFF
+diode MP_SHIFT 0
+
+set w3 [expr {max($dev(R_DETECT,x) + $dev(R_DETECT,width), [edge MP_SHIFT right]) + 1.0}]
+set top3 [expr {[edge MP_PRE_P top] + 0.9}]
+tie MP_S2N_MODE 1 $top3
+tie MP_S2N 1 $top3
+tie MP_S2P e $top3
+tie MP_PRE_N e $top3
+tie MP_PRE_P e $top3
+tie MP_SHIFT_OFF 1 $top3
+tie MP_SHIFT 1 $top3
+via 1 3.0 [m3 0]
+via 1 $w3 [m3 0]
+track [m3 0] 3.0 [hook VSS [m3 0]] [strips MN_S2N_MODE e [m3 0]] [strips MN_S2P e [m3 0]] [strips MN_PRE_N e [m3 0]] \
+    [strips MN_PRE_P e [m3 0]] [strips MN_DETECT_OFF 1 [m3 0]] [strips MN_SHIFT_ON 1 [m3 0]] [end R_DETECT a [m3 0]]
+track [m3 1] [strips MN_S2N_MODE o [m3 1]] [strips MN_S2N 1 [m3 1]]
+
+track [t3 0] [strips MP_S2N_MODE 0 [t3 0]] [set stage2n_x [strips MP_S2N 0 [t3 0]]]
+track [t3 0] [set stage2p_x [lindex [strips MP_S2P o [t3 0]] 0]]
+track [t3 0] [set drive_n_x [strips MP_PRE_N o [t3 0]]]
+track [t3 0] [set drive_p_x [strips MP_PRE_P o [t3 0]]]
+track [t3 0] [strips MP_SHIFT_OFF 0 [t3 0]] [set shift_x [strips MP_SHIFT 0 [t3 0]]]
+track [c3 0] [gate MP_S2N_MODE [c3 0]] [hook START_B [c3 0]]
+track [c3 1] [gate MP_S2N [c3 1]] [gate MP_S2P [c3 1]] [riser $stage1_x [t2 1] [c3 1]]
+track [g3 1] [gate MN_S2N [g3 1]] [gate MN_S2P [g3 1]] [via 2 $stage1_x [g3 1]] $stage1_x
+track [c3 2] [strips MN_S2N 0 [c3 2]] [gate MP_PRE_N [c3 2]] [riser $stage2n_x [t3 0] [c3 2]] \
+    [riser [gate MN_PRE_N [g3 2]] [g3 2] [c3 2]]
+track [g3 2] [gate MN_PRE_N [g3 2]]
+track [c3 3] [strips MN_S2P o [c3 3]] [gate MP_PRE_P [c3 3]] [riser $stage2p_x [t3 0] [c3 3]] \
+    [riser [gate MN_PRE_P [g3 3]] [g3 3] [c3 3]]
+track [g3 3] [gate MN_PRE_P [g3 3]]
+track [c3 4] [set drive_n [strips MN_PRE_N o [c3 4]]] [riser [lindex $drive_n_x 0] [t3 0] [c3 4]]
+track [c3 5] [set drive_p [strips MN_PRE_P o [c3 5]]] [riser [lindex $drive_p_x 0] [t3 0] [c3 5]]
+track [g3 0] [gate MN_S2N_MODE [g3 0]] [gate MN_DETECT_OFF [g3 0]] [hook START_B [g3 0]]
+track [g3 4] [gate MN_SHIFT_ON [g3 4]] [hook START [g3 4]]
+track [c3 9] [gate MP_SHIFT_OFF [c3 9]] [hook START [c3 9]]
+track [c3 6] [strips MN_DETECT_OFF 0 [c3 6]] [end R_DETECT b [c3 6]] \
+    [set detect_x [riser [lindex [strips MP_DETECT o [t1 1]] 0] [t1 1] [c3 6]]]
+track [g3 5] [set sink_x [end R_SHIFT a [g3 5]]]
+track [c3 7] [strips MN_SHIFT_ON 0 [c3 7]] [riser $sink_x [g3 5] [c3 7]]
+track [g3 6] [set shift_end [end R_SHIFT b [g3 6]]]
+track [c3 8] [riser $shift_end [g3 6] [c3 8]] [riser $shift_x [t3 0] [c3 8]] [riser [gate MP_DETECT [c1 0]] [c1 0] [c3 8]]
+
+tap p 3.0 [expr {[g3 6] - 0.6}] $w3 [expr {[c3 8] - 0.3}] {b l r}
+rect nwell 2.1 [expr {$p3 - 1.0}] [expr {$w3 + 0.9}] [expr {$top3 + 0.9}]
+tap n 3.0 [expr {$p3 - 0.1}] $w3 $top3 {l t r}
+via 1 $w3 $top3
+track $top3 $w3 [hook DCOUT $top3]
+
+capacitor $block C_SHIFT 12 12
+lassign [mim C_SHIFT [expr {$shift_x - 0.91 - $dev(C_SHIFT,width)}] [expr {$top3 - 6.0}]] shift_top_x shift_top_y dc_x dc_y
+lead $shift_top_x $shift_top_y [t3 0]
+via 1 $dc_x $top3
+track $top3 [lead $dc_x $dc_y $top3]
+
+# OUTPUT DEVICES
+set n4 [expr {$top3 + 0.9 + 1.0 + 0.6 + 0.8 + 2.5}]
+set p4 [expr {$n4 + 10.0 + 0.3 + 0.8 + 3.5}]
+proc g4 {k} {global n4; return [expr {$n4 - 0.8 - 0.5 * $k}]}
+proc m4 {j} {global n4; return [expr {$n4 + 0.25 + 0.5 * $j}]}
+proc c4 {k} {global p4; return [expr {$p4 - 0.8 - 0.5 * $k}]}
+proc t4 {j} {global p4; return [expr {$p4 + 0.25 + 0.5 * $j}]}
+
+fet MN_ENABLE sg13_hv_nmos 80 0.45 8
+put MN_ENABLE 4.0 $n4
+fet MN_OUT sg13_hv_nmos 26 0.45 3
+after MN_OUT MN_ENABLE
+fet MN_DOWN sg13_hv_nmos 20 0.45 2
+after MN_DOWN MN_OUT
+fet MN_LIFT sg13_hv_nmos 20 0.45 2
+after MN_LIFT MN_DOWN
+
+fet MP_FORCE_MODE sg13_hv_pmos 24 0.45 3
+put MP_FORCE_MODE 4.0 $p4
+fet MP_FORCE sg13_hv_pmos 12 0.45 2
+after MP_FORCE MP_FORCE_MODE
+fet MP_OUT sg13_hv_pmos 70 0.45 7
+after MP_OUT MP_FORCE
+fet MP_UP_ON sg13_hv_pmos 40 0.45 4
+after MP_UP_ON MP_OUT
+fet MP_UP sg13_hv_pmos 40 0.45 4
+after MP_UP MP_UP_ON
+fet MP_WEAK sg13_hv_pmos 0.5 10
+after MP_WEAK MP_UP
+
+set w4 [expr {max([edge MN_LIFT right], [edge MP_WEAK right]) + 1.0}]
+set top4 [expr {[edge MP_OUT top] + 0.9}]
+tie MP_FORCE_MODE e $top4
+tie MP_OUT e $top4
+tie MP_UP e $top4
+tie MP_WEAK 1 $top4
+via 1 3.0 [m4 0]
+via 1 $w4 [m4 0]
+track [m4 0] 3.0 [hook VSS [m4 0]] [strips MN_ENABLE e [m4 0]] [strips MN_DOWN e [m4 0]]
+wide [m4 1] [strips2 MN_ENABLE o [m4 1]] [strips2 MN_OUT e [m4 1]]
+track [m4 3] [strips MN_LIFT e [m4 3]] [hook DCOUT [m4 3]]
+
+wide [t4 0] [strips2 MP_FORCE o [t4 0]] [strips2 MP_OUT o [t4 0]] [strips2 MP_UP_ON o [t4 0]] [set g_x [hook G [t4 0]]]
+track [t4 2] [strips MP_FORCE_MODE o [t4 2]] [strips MP_FORCE e [t4 2]]
+track [t4 2] [strips MP_UP_ON e [t4 2]] [strips MP_UP o [t4 2]]
+track [t4 3] [strips MP_WEAK 0 [t4 3]] [hook G [t4 3]]
+wide [c4 1] [set g_low [strips MN_OUT o [c4 1]]] [strips MN_DOWN o [c4 1]] [strips MN_LIFT o [c4 1]] [hook G [c4 1]] [hook G [c4 0]]
+foreach x [lrange $g_low 0 end] {
+    riser $x [c4 1] [t4 0]
+}
+track [c4 2] [gate MP_FORCE_MODE [c4 2]] [hook START [c4 2]]
+track [c4 3] [gate MP_FORCE [c4 3]] [gate MP_FORCE [c4 3] 1] [hook RF [c4 3]]
+track [c4 4] [gate MP_OUT [c4 4]] [gate MP_OUT [c4 4] 5] [riser [lindex $drive_p 0] [c3 5] [c4 4]]
+track [c4 5] [gate MP_UP_ON [c4 5]] [hook START_B [c4 5]]
+track [c4 6] [gate MP_UP [c4 6]] [riser $detect_x [c3 6] [c4 6]]
+track [c4 7] [gate MP_WEAK [c4 7]] [hook VSS [c4 7]]
+track [g4 0] [gate MN_ENABLE [g4 0]] [gate MN_ENABLE [g4 0] 7] [hook RF [g4 0]]
+track [g4 1] [gate MN_OUT [g4 1]] [riser [lindex $drive_n 0] [c3 4] [g4 1]]
+track [g4 2] [gate MN_DOWN [g4 2]] [riser $detect_x [c3 6] [g4 2]]
+track [g4 3] [hook RFOTHER [g4 3]] [gate MN_LIFT [g4 3]]
+
+tap p 3.0 [expr {[g4 3] - 0.6}] $w4 [expr {[c4 7] - 0.3}] {b l r}
+rect nwell 2.1 [expr {$p4 - 1.0}] [expr {$w4 + 0.9}] [expr {$top4 + 0.9}]
+tap n 3.0 [expr {$p4 - 0.1}] $w4 $top4 {l t r}
+via 1 $w4 $top4
+track $top4 $w4 [hook DCOUT $top4]
+
+# PORTS
+# Each port's spine runs from its lowest track to the top edge. G, VSS
+# and DCOUT are 1 um wide.
+set top_edge [expr {$top4 + 2.5}]
+foreach net {RF RFOTHER START START_B NW} {
+    spine_pin $net 0.2 $top_edge
+}
+foreach net {G VSS DCOUT} {
+    spine_pin $net 1.0 $top_edge
+}
 gds write $build/saverect_cmp.gds
+set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 0.4}]]
 
 # SAVERECT_SUP
-# Same columns as the comparator's table. Row 0 holds the resistors, rows 1
-# and 2 the NMOS, row 3 the PMOS on DCOUT.
-set sup_table {
-    {R_HYST    rhigh         0.5  180  1 {DCOUT H VSS}              0}
-    {R_UPPER   rhigh         0.5 1005  1 {H TAP VSS}                0}
-    {R_PTAT    rhigh         0.5  345  1 {TAP D VSS}                0}
-    {MN_DIODE  sg13_hv_nmos   32    4  8 {D D VSS VSS}              1}
-    {MN_SENSE  sg13_hv_nmos    4    4  1 {SENSE TAP VSS VSS}        1}
-    {MN_INV1   sg13_hv_nmos    1    1  1 {SENSE_B SENSE VSS VSS}    1}
-    {MN_MIRROR sg13_hv_nmos   32    4  8 {PG D VSS VSS}             2}
-    {MN_INV2   sg13_hv_nmos    2 0.45  1 {START SENSE_B VSS VSS}    2}
-    {MN_INV3   sg13_hv_nmos    2 0.45  1 {START_B START VSS VSS}    2}
-    {MP_HYST   sg13_hv_pmos    2 0.45  1 {H START DCOUT DCOUT}      3}
-    {MP_DIODE  sg13_hv_pmos    8    2  1 {PG PG DCOUT DCOUT}        3}
-    {MP_LOAD   sg13_hv_pmos   32    2  4 {SENSE PG DCOUT DCOUT}     3}
-    {MP_INV1   sg13_hv_pmos    1    1  1 {SENSE_B SENSE DCOUT DCOUT} 3}
-    {MP_INV2   sg13_hv_pmos    4 0.45  1 {START SENSE_B DCOUT DCOUT} 3}
-    {MP_INV3   sg13_hv_pmos    4 0.45  1 {START_B START DCOUT DCOUT} 3}
-    {C_LEAD    cap_cmim        8    8  1 {DCOUT D}                  cap0}
-    {C_HOLD    cap_cmim       16   16  1 {PG VSS}                   cap0}
-}
-set sup_rows {{{n VSS}} {{n VSS}} {{n VSS}} {{p DCOUT}}}
-set sup_ports {DCOUT VSS START START_B}
-
+# The divider at the bottom, then two NMOS rows and the PMOS row with the
+# output inverters next to the START and START_B pins. MN_DIODE and
+# MN_MIRROR share two diffusions of eight fingers each, with the drains in
+# the order D, PG, PG, D, so that each row is common-centroid. MP_LOAD
+# and MP_DIODE share one diffusion, the diode finger at its end.
 set block saverect_sup
 load saverect_sup
+array unset reach
+set segment_max 30.0
+resistor $block R_HYST 0.5 180
+move_to R_HYST 4.0 2.0
+resistor_links R_HYST
 set segment_max 40.0
-set track_pitch 0.75
-set spine_clear 0.8
-set ring_source_max 10.0
-set critical {TAP SENSE SENSE_B H}
-set wide {DCOUT VSS}
-set size(saverect_sup) [draw_rows saverect_sup $sup_table $sup_rows $sup_ports]
-gds write $build/saverect_sup.gds
+resistor $block R_UPPER 0.5 1005
+move_to R_UPPER [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
+resistor_links R_UPPER
+resistor $block R_PTAT 0.5 345
+move_to R_PTAT [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
+resistor_links R_PTAT
+set rtop [expr {2.0 + max($dev(R_UPPER,height), $dev(R_PTAT,height))}]
+set right_x [expr {$dev(R_PTAT,x) + $dev(R_PTAT,width) + 1.5}]
+set spine(START) [expr {$right_x + 0.6}]
+set spine(START_B) [expr {$right_x + 1.2}]
+set spine(VSS) [expr {$right_x + 2.4}]
+set spine(DCOUT) [expr {$right_x + 3.8}]
 
+set na [expr {$rtop + 0.6 + 2.5}]
+set nb [expr {$na + 4.0 + 0.3 + 3.0}]
+set ps [expr {$nb + 4.0 + 0.3 + 3.5}]
+proc ga {k} {global na; return [expr {$na - 0.8 - 0.5 * $k}]}
+proc ma {j} {global na; return [expr {$na + 0.25 + 0.5 * $j}]}
+proc gb {k} {global nb; return [expr {$nb - 0.8 - 0.5 * $k}]}
+proc mb {j} {global nb; return [expr {$nb + 0.25 + 0.5 * $j}]}
+proc gp {k} {global ps; return [expr {$ps - 0.8 - 0.5 * $k}]}
+proc tp {j} {global ps; return [expr {$ps + 0.25 + 0.5 * $j}]}
+
+fet MN_PAIR_1 sg13_hv_nmos 32 4 8
+put MN_PAIR_1 4.0 $na
+fet MN_SENSE sg13_hv_nmos 4 4
+after MN_SENSE MN_PAIR_1
+fet MN_PAIR_2 sg13_hv_nmos 32 4 8
+put MN_PAIR_2 4.0 $nb
+fet MN_INV1 sg13_hv_nmos 1 1
+after MN_INV1 MN_PAIR_2
+fet MN_INV2 sg13_hv_nmos 2 0.45
+after MN_INV2 MN_INV1
+fet MN_INV3 sg13_hv_nmos 2 0.45
+after MN_INV3 MN_INV2
+fet MP_LOAD sg13_hv_pmos 40 2 5
+put MP_LOAD 4.0 $ps
+fet MP_HYST sg13_hv_pmos 2 0.45
+after MP_HYST MP_LOAD
+fet MP_INV1 sg13_hv_pmos 1 1
+after MP_INV1 MP_HYST
+fet MP_INV2 sg13_hv_pmos 4 0.45
+after MP_INV2 MP_INV1
+fet MP_INV3 sg13_hv_pmos 4 0.45
+after MP_INV3 MP_INV2
+
+foreach name {MN_PAIR_1 MN_PAIR_2} {
+    diode $name 1
+    diode $name 7
+}
+diode MP_LOAD 5
+set ws $right_x
+set tops [expr {[edge MP_LOAD top] + 0.9}]
+tie MP_LOAD e $tops
+tie MP_HYST 1 $tops
+tie MP_INV1 1 $tops
+tie MP_INV2 1 $tops
+tie MP_INV3 1 $tops
+
+# Divider
+set y [expr {2.0 - 0.6}]
+track $y [end R_HYST a $y] [hook DCOUT $y]
+set y [expr {2.0 - 1.1}]
+track $y [end R_HYST b $y] [end R_UPPER a $y] [column_x MP_HYST 0]
+set y [expr {$rtop + 0.6}]
+track $y [end R_UPPER b $y] [end R_PTAT b $y] [set tap_x [gate MN_SENSE $y]]
+set y [expr {2.0 - 1.1}]
+track $y [set d_x [end R_PTAT a $y]]
+track [ga 1] [gate MN_PAIR_1 [ga 1]] [riser $d_x $y [ga 1]]
+track [gb 2] [gate MN_PAIR_2 [gb 2]] [riser [gate_x MN_PAIR_1 0] [ga 1] [gb 2]]
+
+# Mirror and load
+foreach {row m} {MN_PAIR_1 ma MN_PAIR_2 mb} {
+    via 1 3.0 [$m 0]
+    via 1 $ws [$m 0]
+    track [$m 0] 3.0 [strips $row e [$m 0]] [hook VSS [$m 0]]
+}
+track [ma 0] [strips MN_SENSE 1 [ma 0]]
+track [gb 0] [strips MN_PAIR_1 {3 5} [gb 0]] [set pg_x [riser [column_x MN_PAIR_1 5] [gb 0] [gp 0]]]
+track [gp 0] [gate MP_LOAD [gp 0]] [strips MN_PAIR_2 {3 5} [gp 0]] $pg_x
+track [gb 1] [strips MN_SENSE 0 [gb 1]] [gate MN_INV1 [gb 1]] [set sense_x [riser [column_x MN_SENSE 0] [gb 1] [gp 1]]]
+track [tp 0] [strips MP_LOAD {1 3} [tp 0]]
+track [gp 1] [gate MP_INV1 [gp 1]] $sense_x [riser [column_x MP_LOAD 3] [tp 0] [gp 1]]
+
+# Output inverters
+track [mb 0] [strips MN_INV1 1 [mb 0]] [strips MN_INV2 1 [mb 0]] [strips MN_INV3 1 [mb 0]]
+track [gp 2] [strips MN_INV1 0 [gp 2]] [gate MP_INV2 [gp 2]] [riser [set sb_x [strips MP_INV1 0 [tp 1]]] [tp 1] [gp 2]] \
+    [riser [gate MN_INV2 [gb 3]] [gb 3] [gp 2]]
+track [tp 1] $sb_x
+track [gb 3] [gate MN_INV2 [gb 3]]
+track [gp 3] [strips MN_INV2 0 [gp 3]] [gate MP_INV3 [gp 3]] [gate MP_HYST [gp 3]] [riser [strips MP_INV2 0 [tp 1]] [tp 1] [gp 3]] \
+    [riser [gate MN_INV3 [gb 4]] [gb 4] [gp 3]] [hook START [gp 3]]
+track [gb 4] [gate MN_INV3 [gb 4]]
+track [tp 1] [strips MP_INV2 0 [tp 1]]
+track [gp 4] [strips MN_INV3 0 [gp 4]] [riser [strips MP_INV3 0 [tp 1]] [tp 1] [gp 4]] [hook START_B [gp 4]]
+track [tp 1] [strips MP_INV3 0 [tp 1]]
+track [tp 2] [strips MP_HYST 0 [tp 2]] [riser [strips MP_HYST 0 [tp 2]] [tp 2] [expr {2.0 - 1.1}]]
+
+# Capacitors over the divider
+capacitor $block C_HOLD 16 16
+capacitor $block C_LEAD 8 8
+lassign [mim C_HOLD 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
+track [gb 0] [lead $x1 $y1 [gb 0]] $pg_x
+track [ga 0] [lead $x2 $y2 [ga 0]] [hook VSS [ga 0]]
+lassign [mim C_LEAD 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
+track [ga 2] [lead $x1 $y1 [ga 2]] [hook DCOUT [ga 2]]
+track [ga 1] [lead $x2 $y2 [ga 1]] [gate_x MN_PAIR_1 0]
+
+# Taps and ports
+tap p 3.0 0.0 $ws [expr {[gp 4] - 0.3}] {b l r}
+rect nwell 2.1 [expr {$ps - 1.0}] [expr {$ws + 0.9}] [expr {$tops + 0.9}]
+tap n 3.0 [expr {$ps - 0.1}] $ws $tops {l t r}
+via 1 $ws $tops
+track $tops $ws [hook DCOUT $tops]
+set top_edge [expr {$tops + 2.5}]
+foreach net {START START_B} {
+    spine_pin $net 0.2 $top_edge
+}
+foreach net {VSS DCOUT} {
+    spine_pin $net 1.0 $top_edge
+}
+set size(saverect_sup) [list [expr {$spine(DCOUT) + 1.0}] $top_edge -0.4]
+gds write $build/saverect_sup.gds
 # SAVERECT
 # Side A on the left, side B its mirror image on the right. The two
 # comparators and the supervisor between them stand at the bottom with
@@ -1203,14 +1470,24 @@ proc rise_to_bus {name} {
 
 set block saverect
 load saverect
-lassign $size(saverect_cmp) cmp_width cmp_height
-lassign $size(saverect_sup) sup_width sup_height
-set width [expr {2 * $cmp_width + $sup_width + 8.0}]
+array unset reach
+lassign $size(saverect_cmp) cmp_width cmp_top cmp_bottom
+lassign $size(saverect_sup) sup_width sup_top sup_bottom
+lassign $size(saverect_bbs) bbs_width bbs_height
+lassign $size(saverect_hsw) hsw_left hsw_bottom hsw_right hsw_height
+lassign $size(saverect_lsn) lsn_left lsn_bottom lsn_right lsn_height
+set hsw_x [expr {5.5 - $hsw_left}]
+set bbs_x [expr {$hsw_x + $hsw_right - 0.1}]
+set width [expr {max(2 * $cmp_width + $sup_width + 14.0, 2 * ($bbs_x + $bbs_width + 1.5) + $lsn_right)}]
 set middle [expr {$width / 2.0}]
+set cmp_height [expr {$cmp_top - $cmp_bottom}]
 
-place saverect_cmp xcmp_a 0 0
-place saverect_cmp xcmp_b $width 0 h
-place saverect_sup xsup [expr {$middle - $sup_width / 2.0}] [expr {$cmp_height - $sup_height}]
+# The comparators stand beside the supervisor, so that START and
+# START_B are short, and RF reaches them along the channel.
+set cmp_x [expr {$middle - $sup_width / 2.0 - 4.0 - $cmp_width}]
+place saverect_cmp xcmp_a $cmp_x [expr {-$cmp_bottom}]
+place saverect_cmp xcmp_b [expr {$width - $cmp_x}] [expr {-$cmp_bottom}] h
+place saverect_sup xsup [expr {$middle - $sup_width / 2.0}] [expr {$cmp_height - $sup_top}]
 
 # CHANNEL LINES
 # The gate and VSS lines are 1 um wide, the others 0.4 um.
@@ -1225,13 +1502,8 @@ set bus_bottom [expr {$line_y + 1.0}]
 set band [expr {$bus_bottom + 6.0}]
 
 # POWER BAND
-lassign $size(saverect_bbs) bbs_width bbs_height
-lassign $size(saverect_hsw) hsw_left hsw_bottom hsw_right hsw_height
-lassign $size(saverect_lsn) lsn_left lsn_bottom lsn_right lsn_height
 # The selector stands beside its switch with the two n-wells overlapping
 # by 1 um, so that the side has one n-well for both.
-set hsw_x [expr {5.5 - $hsw_left}]
-set bbs_x [expr {$hsw_x + $hsw_right - 0.1}]
 place saverect_bbs xbbs_a $bbs_x $band
 place saverect_bbs xbbs_b [expr {$width - $bbs_x}] $band h
 place saverect_hsw xhsw_a $hsw_x $band
@@ -1299,11 +1571,9 @@ foreach side {a b} rf {RFP RFN} other {RFN RFP} {
             [expr {$x + $h - 0.1}] [expr {$line(${net}_$up) + $h - 0.1}]
         lappend reach(${net}_$up) $x
     }
-    lassign [pin_of xbbs_$side NW] n x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    wire 5 $x $y1 $x $line(NW_$up) 0.3
-    via 4 $x $line(NW_$up)
-    lappend reach(NW_$up) $x
+    set x1 [expr {$origin + ($hsw_x + $hsw_right - 1.0) * $mirror}]
+    set x2 [expr {$origin + ($bbs_x + 0.1) * $mirror}]
+    rect metal1 $x1 [expr {$band + 7.85}] $x2 [expr {$band + 8.15}]
 
     # Comparator ports up to their lines, DCOUT past them to the bus
     foreach port {RF RFOTHER VSS G NW START START_B} net [list $rf $other VSS G_$up NW_$up START START_B] {
@@ -1331,8 +1601,13 @@ pin DCOUT 6 [expr {$middle - 1.0}] $bus_bottom [expr {$middle + 1.0}] [expr {$ba
 lassign [pin_of xlsn VSS] n x1 y1 x2 y2
 rect metal5 [expr {$middle - 3.0}] [expr {$line(VSS) - 0.5}] [expr {$middle + 3.0}] $y2
 via_array 4 [expr {$middle - 2.8}] [expr {$line(VSS) - 0.3}] [expr {$middle + 2.8}] [expr {$line(VSS) + 0.3}]
-pin VSS 5 [expr {$middle - 3.0}] [expr {$bus_bottom + 1.0}] [expr {$middle + 3.0}] [expr {$bus_bottom + 3.0}]
 lappend reach(VSS) $middle
+
+# VSS up to the top edge on metal5, between the RF buses
+set left [expr {[lindex [pin_of xlsn RFP] 3] + 0.6}]
+set right [expr {[lindex [pin_of xlsn RFN] 1] - 0.6}]
+rect metal5 $left [expr {$band + 1.0}] $right $bus_top
+pin VSS 5 $left [expr {$bus_top - 2.0}] $right $bus_top
 
 foreach net [array names reach] {
     wire 4 [tcl::mathfunc::min {*}$reach($net)] $line($net) [tcl::mathfunc::max {*}$reach($net)] $line($net) $line_width($net)
