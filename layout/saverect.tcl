@@ -455,6 +455,25 @@ proc after {name of {gap 1.0}} {
     put $name [expr {[edge $of right] + $gap}] [edge $of bottom]
 }
 
+proc first {name model w l nf x y} {
+    fet $name $model $w $l $nf
+    put $name $x $y
+}
+
+proc beside {name of model w l {nf 1} {gap 1.0}} {
+    fet $name $model $w $l $nf
+    after $name $of $gap
+}
+
+# Track heights over a row from its diffusion bottom, and below it
+proc up {y k} {
+    return [expr {$y + 0.25 + 0.5 * $k}]
+}
+
+proc down {y k} {
+    return [expr {$y - 0.8 - 0.5 * $k}]
+}
+
 # Dummy finger abutted on the end strip of a device, of the same width
 # and length. Its gate and its far strip are tied to the shared strip, so
 # that LVS drops it.
@@ -792,10 +811,8 @@ proc draw_lsn {} {
 # edge, DCOUT and NW at the bottom edge.
 set block saverect_bbs
 load saverect_bbs
-fet MP_RF sg13_hv_pmos 10 0.45
-put MP_RF 1.5 4.0
-fet MP_DC sg13_hv_pmos 10 0.45
-after MP_DC MP_RF
+first MP_RF sg13_hv_pmos 10 0.45 1 1.5 4.0
+beside MP_DC MP_RF sg13_hv_pmos 10 0.45 1
 set right [expr {[edge MP_DC right] + 1.0}]
 set top [expr {[edge MP_DC top] + 1.5}]
 tie MP_RF 1 $top
@@ -845,11 +862,11 @@ set right_x 47.0
 set spine(RF) 0.6
 set spine(RFOTHER) 1.2
 set spine(START) [expr {$right_x + 0.6}]
-set spine(START_B) [expr {$right_x + 1.2}]
-set spine(G) [expr {$right_x + 2.2}]
-set spine(VSS) [expr {$right_x + 3.6}]
-set spine(DCOUT) [expr {$right_x + 5.0}]
-set spine(NW) [expr {$right_x + 6.1}]
+set spine(VSS) [expr {$right_x + 1.7}]
+set spine(START_B) [expr {$right_x + 2.8}]
+set spine(DCOUT) [expr {$right_x + 3.9}]
+set spine(G) [expr {$right_x + 5.4}]
+set spine(NW) [expr {$right_x + 6.5}]
 
 # Joins a track at y to the spine of a port net, and returns its x.
 proc hook {net y} {
@@ -868,10 +885,6 @@ proc hook {net y} {
 # SENSE and REF are each one track.
 set p1 8.0
 set n1 [expr {$p1 - 4.6}]
-proc t1 {j} {global p1; return [expr {$p1 + 0.25 + 0.5 * $j}]}
-proc c1 {k} {global p1; return [expr {$p1 - 0.8 - 0.5 * $k}]}
-proc m1 {j} {global n1; return [expr {$n1 + 0.25 + 0.5 * $j}]}
-proc g1 {k} {global n1; return [expr {$n1 - 0.8 - 0.5 * $k}]}
 
 proc island {name of w l nf} {
     fet $name sg13_hv_pmos $w $l $nf
@@ -881,8 +894,7 @@ proc island {name of w l nf} {
     return ${name}_DR
 }
 
-fet MP_SHORT sg13_hv_pmos 16 0.45 4
-put MP_SHORT 4.0 $p1
+first MP_SHORT sg13_hv_pmos 16 0.45 4 4.0 $p1
 set sense_half {2 0.5 2}
 set x_half {2 0.5 4}
 set right [island MP_SENSE_1 MP_SHORT {*}$sense_half]
@@ -891,93 +903,86 @@ set right [island MP_SENSE_2 $right {*}$sense_half]
 set right [island MP_X_1 $right {*}$x_half]
 set right [island MP_REF $right 0.5 0.5 1]
 set right [island MP_X_2 $right {*}$x_half]
-fet MP_LEAD sg13_hv_pmos 2 0.45
-after MP_LEAD $right
-fet MP_DETECT sg13_hv_pmos 8 0.45 2
-after MP_DETECT MP_LEAD
+beside MP_LEAD $right sg13_hv_pmos 2 0.45 1
+beside MP_DETECT MP_LEAD sg13_hv_pmos 8 0.45 2
 
 diode MP_SENSE_1 1
 diode MP_SENSE_2 1
-track [t1 0] [strips MP_SHORT o [t1 0]] [strips MP_SENSE_1 e [t1 0]] [strips MP_SENSE_2 e [t1 0]]
+track [up $p1 0] [strips MP_SHORT o [up $p1 0]] [strips MP_SENSE_1 e [up $p1 0]] [strips MP_SENSE_2 e [up $p1 0]]
 set x_riser [expr {[edge MP_X_1 left] + 0.6}]
-track [t1 0] $x_riser [strips MP_X_1 o [t1 0]] [strips MP_X_2 o [t1 0]]
-track [t1 1] [strips MP_CORE o [t1 1]]
-track [t1 1] [strips MP_REF 1 [t1 1]] [set ref_jog [expr {[edge MP_REF_DR right] + 0.5}]]
-jog $ref_jog [t1 1] [c1 0]
-track [t1 2] [strips MP_REF 0 [t1 2]] [strips MP_LEAD 0 [t1 2]]
-track [t1 1] [strips MP_DETECT o [t1 1]]
-track [t1 3] [hook RF [t1 3]] [strips MP_SHORT e [t1 3]] [strips MP_X_1 e [t1 3]] [strips MP_X_2 e [t1 3]] [strips MP_DETECT e [t1 3]]
-track [t1 4] [strips MP_CORE e [t1 4]] [strips MP_LEAD 1 [t1 4]] [hook DCOUT [t1 4]]
+track [up $p1 0] $x_riser [strips MP_X_1 o [up $p1 0]] [strips MP_X_2 o [up $p1 0]]
+track [up $p1 1] [strips MP_CORE o [up $p1 1]]
+track [up $p1 1] [strips MP_REF 1 [up $p1 1]] [set ref_jog [expr {[edge MP_REF_DR right] + 0.5}]]
+jog $ref_jog [up $p1 1] [down $p1 0]
+track [up $p1 2] [strips MP_REF 0 [up $p1 2]] [strips MP_LEAD 0 [up $p1 2]]
+track [up $p1 1] [strips MP_DETECT o [up $p1 1]]
+track [up $p1 3] [hook RF [up $p1 3]] [strips MP_SHORT e [up $p1 3]] [strips MP_X_1 e [up $p1 3]] [strips MP_X_2 e [up $p1 3]] [strips MP_DETECT e [up $p1 3]]
+track [up $p1 4] [strips MP_CORE e [up $p1 4]] [strips MP_LEAD 1 [up $p1 4]] [hook DCOUT [up $p1 4]]
 
 set segment_max 7.5
 resistor $block R_OFF 1 22
 move_to R_OFF 4.0 [expr {$p1 - 2.3 - $dev(R_OFF,height)}]
 resistor_links R_OFF
-fet MN_BIAS sg13_hv_nmos 1 0.5
-put MN_BIAS [expr {max([edge MP_SENSE_1_DL left] + 0.5, $dev(R_OFF,x) + $dev(R_OFF,width) + 1.0)}] $n1
-fet MN_SENSE sg13_hv_nmos 15 0.5 6
-after MN_SENSE MN_BIAS
-fet MN_HOLD sg13_hv_nmos 2 0.45
-after MN_HOLD MN_SENSE
-fet MN_XD sg13_hv_nmos 2 0.5
-put MN_XD [edge MP_X_1 left] $n1
-fet MN_CORE sg13_hv_nmos 1.75 0.5
-after MN_CORE MN_XD
-fet MN_REF sg13_hv_nmos 1.5 0.5
-after MN_REF MN_CORE
+first MN_BIAS sg13_hv_nmos 1 0.5 1 [expr {max([edge MP_SENSE_1_DL left] + 0.5, $dev(R_OFF,x) + $dev(R_OFF,width) + 1.0)}] $n1
+beside MN_SENSE MN_BIAS sg13_hv_nmos 15 0.5 6
+beside MN_HOLD MN_SENSE sg13_hv_nmos 2 0.45 1
+first MN_XD sg13_hv_nmos 2 0.5 1 [edge MP_X_1 left] $n1
+beside MN_CORE MN_XD sg13_hv_nmos 1.75 0.5 1
+beside MN_REF MN_CORE sg13_hv_nmos 1.5 0.5 1
 
 capacitor $block C_XS 1.6 1.6
 capacitor $block C_CR 1.6 1.6
 lassign [mim C_XS [expr {[edge MP_X_1_DL left] - 3.2}] [expr {$p1 - 0.4}]] xs_top_x xs_top_y xs_bottom_x xs_bottom_y
 lassign [mim C_CR [expr {[gate_x MP_X_1 0] + 0.2}] [expr {$p1 - 4.5}]] cr_top_x cr_top_y cr_bottom_x cr_bottom_y
-track [t1 0] [lead $xs_top_x $xs_top_y [t1 0]] $x_riser
-track [c1 0] [lead $xs_bottom_x $xs_bottom_y [c1 0]] [gate MP_SENSE_2 [c1 0]]
-track [c1 2] [lead $cr_top_x $cr_top_y [c1 2]] [strips MN_CORE 0 [c1 2]]
-track [c1 0] [lead $cr_bottom_x $cr_bottom_y [c1 0]] [gate MP_X_1 [c1 0]]
+track [up $p1 0] [lead $xs_top_x $xs_top_y [up $p1 0]] $x_riser
+track [down $p1 0] [lead $xs_bottom_x $xs_bottom_y [down $p1 0]] [gate MP_SENSE_2 [down $p1 0]]
+track [down $p1 2] [lead $cr_top_x $cr_top_y [down $p1 2]] [strips MN_CORE 0 [down $p1 2]]
+track [down $p1 0] [lead $cr_bottom_x $cr_bottom_y [down $p1 0]] [gate MP_X_1 [down $p1 0]]
 
 diode MN_BIAS 0
 diode MN_XD 0
 rect metal1 [gate_x MN_BIAS 0] [expr {[gate_y MN_BIAS] - 0.08}] [gate_x MN_SENSE 0] [expr {[gate_y MN_BIAS] + 0.08}]
 rect metal1 [gate_x MN_XD 0] [expr {[gate_y MN_XD] - 0.08}] [gate_x MN_CORE 0] [expr {[gate_y MN_XD] + 0.08}]
-track [c1 0] [gate MP_SHORT [c1 0]] [gate MP_SHORT [c1 0] 1]
-track [c1 0] [gate MP_SENSE_1 [c1 0]] [gate MP_CORE [c1 0] 1] [gate MP_SENSE_2 [c1 0]] [strips MN_SENSE o [c1 0]]
-track [c1 0] [gate MP_X_1 [c1 0]] [gate MP_REF [c1 0]] [gate MP_X_2 [c1 0]] [strips MN_REF 0 [c1 0]] $ref_jog
-track [c1 0] [gate MP_LEAD [c1 0]]
-track [c1 0] [gate MP_DETECT [c1 0]]
-track [c1 1] [strips MN_HOLD 0 [c1 1]] [strips MN_XD 0 [c1 1]] [riser $x_riser [c1 1] [t1 0]]
+track [down $p1 0] [gate MP_SHORT [down $p1 0]] [gate MP_SHORT [down $p1 0] 1]
+track [down $p1 0] [gate MP_SENSE_1 [down $p1 0]] [gate MP_CORE [down $p1 0] 1] [gate MP_SENSE_2 [down $p1 0]] [strips MN_SENSE o [down $p1 0]]
+track [down $p1 0] [gate MP_X_1 [down $p1 0]] [gate MP_REF [down $p1 0]] [gate MP_X_2 [down $p1 0]] [strips MN_REF 0 [down $p1 0]] $ref_jog
+track [down $p1 0] [gate MP_LEAD [down $p1 0]]
+track [down $p1 0] [gate MP_DETECT [down $p1 0]]
+track [down $p1 1] [strips MN_HOLD 0 [down $p1 1]] [strips MN_XD 0 [down $p1 1]] [riser $x_riser [down $p1 1] [up $p1 0]]
 set core_riser [column_x MP_CORE 1]
-track [c1 2] [strips MN_CORE 0 [c1 2]] [riser $core_riser [c1 2] [t1 1]]
+track [down $p1 2] [strips MN_CORE 0 [down $p1 2]] [riser $core_riser [down $p1 2] [up $p1 1]]
 set segment_max 3.5
 resistor $block R_LEAD 0.5 16
 move_to R_LEAD [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3 - $dev(R_LEAD,height)}]
 resistor_links R_LEAD
-set segment_max 10.0
-resistor $block R_BIAS 0.5 200
-move_to R_BIAS [edge MN_BIAS left] [expr {min([g1 2], $dev(R_OFF,y)) - 1.6 - $dev(R_BIAS,height)}]
-resistor_links R_BIAS
-set y [expr {$dev(R_BIAS,y) - 0.5}]
-track $y [set bias_x [end R_BIAS a $y]]
-track [g1 0] [riser $bias_x $y [g1 0]] [gate MN_SENSE [g1 0]]
-track $y [end R_BIAS b $y] [hook DCOUT $y]
 set w1 [expr {[edge MP_DETECT right] + 1.0}]
-set low1 [expr {$dev(R_BIAS,y) - 1.2}]
+set low1 [expr {min([down $n1 2] - 0.6, $dev(R_OFF,y) - 1.2, $dev(R_LEAD,y) - 1.2)}]
 track [expr {$dev(R_OFF,y) - 0.5}] [end R_OFF a [expr {$dev(R_OFF,y) - 0.5}]] [hook RF [expr {$dev(R_OFF,y) - 0.5}]]
-track [c1 1] [riser [end R_OFF b [c1 1]] [c1 1] [t1 0]]
+track [down $p1 1] [riser [end R_OFF b [down $p1 1]] [down $p1 1] [up $p1 0]]
 track [expr {$dev(R_LEAD,y) - 0.5}] [end R_LEAD a [expr {$dev(R_LEAD,y) - 0.5}]] [hook DCOUT [expr {$dev(R_LEAD,y) - 0.5}]]
-track [c1 1] [riser [end R_LEAD b [c1 1]] [c1 1] [t1 2]]
-via 1 3.0 [m1 0]
-via 1 $w1 [m1 0]
-track [m1 0] 3.0 [hook VSS [m1 0]] [strips MN_BIAS 1 [m1 0]] [strips MN_SENSE e [m1 0]] [strips MN_HOLD 1 [m1 0]] [strips MN_XD 1 [m1 0]]
-track [m1 1] [hook RFOTHER [m1 1]] [strips MN_CORE 1 [m1 1]] [strips MN_REF 1 [m1 1]]
-track [g1 0] [gate MN_SENSE [g1 0]] [gate MN_REF [g1 0]]
-track [g1 1] [gate MN_HOLD [g1 1]]
+track [down $p1 1] [riser [end R_LEAD b [down $p1 1]] [down $p1 1] [up $p1 2]]
+via 1 3.0 [up $n1 0]
+via 1 $w1 [up $n1 0]
+track [up $n1 0] 3.0 [hook VSS [up $n1 0]] [strips MN_BIAS 1 [up $n1 0]] [strips MN_SENSE e [up $n1 0]] [strips MN_HOLD 1 [up $n1 0]] [strips MN_XD 1 [up $n1 0]]
+track [up $n1 1] [hook RFOTHER [up $n1 1]] [strips MN_CORE 1 [up $n1 1]] [strips MN_REF 1 [up $n1 1]]
+track [down $n1 0] [gate MN_SENSE [down $n1 0]] [gate MN_REF [down $n1 0]]
+track [down $n1 1] [gate MN_HOLD [down $n1 1]]
 
-tap p 3.0 $low1 $w1 [expr {[c1 2] - 0.3}] {b l r}
-set top1 [expr {max([t1 5], [edge MP_SHORT top]) + 0.9}]
+tap p 3.0 $low1 $w1 [expr {[down $p1 2] - 0.3}] {b l r}
+set top1 [expr {max([up $p1 5], [edge MP_SHORT top]) + 0.9}]
 rect nwell 2.1 [expr {$p1 - 1.0}] [expr {$w1 + 0.9}] [expr {$top1 + 0.9}]
 tap n 3.0 [expr {$p1 - 0.1}] $w1 $top1 {l t r}
 via 1 $w1 $top1
 track $top1 $w1 [hook NW $top1]
+
+# R_BIAS stands right of the second and third bands, outside their wells.
+set segment_max 30.0
+resistor $block R_BIAS 0.5 200
+move_to R_BIAS [expr {$w1 - 7.5}] [expr {$top1 + 2.6}]
+resistor_links R_BIAS
+set y [expr {$top1 + 1.6}]
+track $y [set bias_x [end R_BIAS a $y]]
+track [down $n1 0] [riser $bias_x $y [down $n1 0]] [gate MN_SENSE [down $n1 0]]
 
 # HOLD LATCH, ARMING DELAY AND FIRST STAGE
 # The NMOS row shares a channel with the PMOS gates above it, as in the
@@ -985,101 +990,76 @@ track $top1 $w1 [hook NW $top1]
 # the first stage and to MP_HOLD.
 set n2 [expr {$top1 + 0.9 + 1.0 + 0.6 + 0.8 + 4.0}]
 set p2 [expr {$n2 + 8.1}]
-proc g2 {k} {global n2; return [expr {$n2 - 0.8 - 0.5 * $k}]}
-proc m2 {j} {global n2; return [expr {$n2 + 0.25 + 0.5 * $j}]}
-proc c2 {k} {global p2; return [expr {$p2 - 0.8 - 0.5 * $k}]}
-proc t2 {j} {global p2; return [expr {$p2 + 0.25 + 0.5 * $j}]}
 
-fet MN_D3 sg13_hv_nmos 1 0.45
-put MN_D3 4.0 $n2
-fet MN_S1 sg13_hv_nmos 1.25 0.45
-after MN_S1 MN_D3
-fet MN_S1_MODE sg13_hv_nmos 2.5 0.45
-after MN_S1_MODE MN_S1
-fet MN_RESET sg13_hv_nmos 1 0.45
-after MN_RESET MN_S1_MODE
-fet MN_CLEAR sg13_hv_nmos 1 0.45
-after MN_CLEAR MN_RESET
-fet MN_HKEEP sg13_hv_nmos 0.5 2
-after MN_HKEEP MN_CLEAR
-fet MN_HINV sg13_hv_nmos 1 0.45
-after MN_HINV MN_HKEEP
-fet MN_D2 sg13_hv_nmos 0.5 2
-after MN_D2 MN_HINV
-fet MN_D1 sg13_hv_nmos 1 0.45
-after MN_D1 MN_D2
-fet MN_D1_MODE sg13_hv_nmos 1 0.45
-after MN_D1_MODE MN_D1
+first MN_D3 sg13_hv_nmos 1 0.45 1 4.0 $n2
+beside MN_S1 MN_D3 sg13_hv_nmos 1.25 0.45 1
+beside MN_S1_MODE MN_S1 sg13_hv_nmos 2.5 0.45 1
+beside MN_RESET MN_S1_MODE sg13_hv_nmos 1 0.45 1
+beside MN_CLEAR MN_RESET sg13_hv_nmos 1 0.45 1
+beside MN_HKEEP MN_CLEAR sg13_hv_nmos 0.5 2 1
+beside MN_HINV MN_HKEEP sg13_hv_nmos 1 0.45 1
+beside MN_D2 MN_HINV sg13_hv_nmos 0.5 2 1
+beside MN_D1 MN_D2 sg13_hv_nmos 1 0.45 1
+beside MN_D1_MODE MN_D1 sg13_hv_nmos 1 0.45 1
 
-fet MP_D3 sg13_hv_pmos 1 0.45
-put MP_D3 4.0 $p2
-fet MP_S1_MODE sg13_hv_pmos 0.5 0.45
-after MP_S1_MODE MP_D3
-fet MP_S1 sg13_hv_pmos 3 0.45
-after MP_S1 MP_S1_MODE
-fet MP_HOLD sg13_hv_pmos 2 0.45
-after MP_HOLD MP_S1
-fet MP_SET2 sg13_hv_pmos 2 0.45
-after MP_SET2 MP_HOLD
-fet MP_SET1 sg13_hv_pmos 2 0.45
-after MP_SET1 MP_SET2
-fet MP_HKEEP sg13_hv_pmos 0.5 2
-after MP_HKEEP MP_SET1
-fet MP_HINV sg13_hv_pmos 1 0.45
-after MP_HINV MP_HKEEP
-fet MP_D2 sg13_hv_pmos 0.5 2
-after MP_D2 MP_HINV
-fet MP_D1 sg13_hv_pmos 2 0.45
-after MP_D1 MP_D2
-fet MP_D1_MODE sg13_hv_pmos 2 0.45
-after MP_D1_MODE MP_D1
+first MP_D3 sg13_hv_pmos 1 0.45 1 4.0 $p2
+beside MP_S1_MODE MP_D3 sg13_hv_pmos 0.5 0.45 1
+beside MP_S1 MP_S1_MODE sg13_hv_pmos 3 0.45 1
+beside MP_HOLD MP_S1 sg13_hv_pmos 2 0.45 1
+beside MP_SET2 MP_HOLD sg13_hv_pmos 2 0.45 1
+beside MP_SET1 MP_SET2 sg13_hv_pmos 2 0.45 1
+beside MP_HKEEP MP_SET1 sg13_hv_pmos 0.5 2 1
+beside MP_HINV MP_HKEEP sg13_hv_pmos 1 0.45 1
+beside MP_D2 MP_HINV sg13_hv_pmos 0.5 2 1
+beside MP_D1 MP_D2 sg13_hv_pmos 2 0.45 1
+beside MP_D1_MODE MP_D1 sg13_hv_pmos 2 0.45 1
 
 set w2 [expr {max([edge MN_D1_MODE right], [edge MP_D1_MODE right]) + 1.0}]
-set top2 [expr {max([t2 3], [edge MP_S1 top]) + 0.9}]
+set top2 [expr {max([up $p2 3], [edge MP_S1 top]) + 0.9}]
 foreach name {MP_D3 MP_S1_MODE MP_S1 MP_HOLD MP_SET1 MP_HKEEP MP_HINV MP_D2 MP_D1_MODE} {
     tie $name 1 $top2
 }
-via 1 3.0 [m2 0]
-via 1 $w2 [m2 0]
-track [m2 0] 3.0 [hook VSS [m2 0]] [strips MN_D3 1 [m2 0]] [strips MN_S1_MODE 1 [m2 0]] [strips MN_RESET 1 [m2 0]] \
-    [strips MN_CLEAR 1 [m2 0]] [strips MN_HKEEP 1 [m2 0]] [strips MN_HINV 1 [m2 0]] [strips MN_D2 1 [m2 0]] \
-    [strips MN_D1 1 [m2 0]] [strips MN_D1_MODE 1 [m2 0]]
-track [m2 1] [strips MN_S1 1 [m2 1]] [strips MN_S1_MODE 0 [m2 1]]
+via 1 3.0 [up $n2 0]
+via 1 $w2 [up $n2 0]
+track [up $n2 0] 3.0 [hook VSS [up $n2 0]] [strips MN_D3 1 [up $n2 0]] [strips MN_S1_MODE 1 [up $n2 0]] [strips MN_RESET 1 [up $n2 0]] \
+    [strips MN_CLEAR 1 [up $n2 0]] [strips MN_HKEEP 1 [up $n2 0]] [strips MN_HINV 1 [up $n2 0]] [strips MN_D2 1 [up $n2 0]] \
+    [strips MN_D1 1 [up $n2 0]] [strips MN_D1_MODE 1 [up $n2 0]]
+track [up $n2 1] [strips MN_S1 1 [up $n2 1]] [strips MN_S1_MODE 0 [up $n2 1]]
 
-track [t2 0] [strips MP_SET2 1 [t2 0]] [strips MP_SET1 0 [t2 0]]
-track [t2 0] [strips MP_D1 1 [t2 0]] [strips MP_D1_MODE 0 [t2 0]]
-track [c2 9] [strips MN_D3 0 [c2 9]] [riser [gate_x MP_SHORT 1] [c1 0] [c2 9]] [riser [strips MP_D3 0 [t2 1]] [t2 1] [c2 9]]
-track [t2 1] [strips MP_D3 0 [t2 1]]
-track [t2 1] [strips MP_S1_MODE 0 [t2 1]] [set stage1_x [strips MP_S1 0 [t2 1]]]
-track [c2 2] [strips MN_S1 0 [c2 2]] [gate MP_SET2 [c2 2]] [riser $stage1_x [t2 1] [c2 2]]
-track [t2 1] [set core_x [strips MP_HOLD 0 [t2 1]]]
-track [c2 1] [gate MP_S1 [c2 1]] [riser $core_x [t2 1] [c2 1]] [riser $core_riser [t1 1] [c2 1]]
-track [g2 1] [gate MN_S1 [g2 1]] [via 2 $core_riser [g2 1]] $core_riser
-track [t2 1] [strips MP_SET2 0 [t2 1]] [set hold_x [strips MP_HKEEP 0 [t2 1]]]
-track [c2 4] [strips MN_RESET 0 [c2 4]] [strips MN_CLEAR 0 [c2 4]] [strips MN_HKEEP 0 [c2 4]] [gate MP_HINV [c2 4]] \
-    [riser $hold_x [t2 1] [c2 4]] [riser [gate MN_HINV [g2 6]] [g2 6] [c2 4]] [riser [gate MN_HOLD [g1 1]] [g1 1] [c2 4]]
-track [g2 6] [gate MN_HINV [g2 6]]
-track [t2 2] [set hold_b_x [strips MP_HINV 0 [t2 2]]]
-track [c2 3] [strips MN_HINV 0 [c2 3]] [gate MP_HOLD [c2 3]] [gate MP_HKEEP [c2 3] 0 -0.6] [riser $hold_b_x [t2 2] [c2 3]] \
-    [riser [gate MN_HKEEP [g2 5]] [g2 5] [c2 3]]
-track [g2 5] [gate MN_HKEEP [g2 5]]
-track [t2 1] [set delay_x [strips MP_D2 0 [t2 1]]]
-track [c2 6] [strips MN_D2 0 [c2 6]] [gate MP_D3 [c2 6]] [gate MP_SET1 [c2 6] 0 0.5] [riser $delay_x [t2 1] [c2 6]] \
-    [riser [gate MN_D3 [g2 0]] [g2 0] [c2 6]] [riser [gate MP_LEAD [c1 0]] [c1 0] [c2 6]]
-track [g2 0] [gate MN_D3 [g2 0]]
-track [t2 1] [set delay_b_x [strips MP_D1 0 [t2 1]]]
-track [c2 5] [strips MN_D1 0 [c2 5]] [strips MN_D1_MODE 0 [c2 5]] [gate MP_D2 [c2 5] 0 -0.6] [riser $delay_b_x [t2 1] [c2 5]] \
-    [riser [gate MN_D2 [g2 7]] [g2 7] [c2 5]]
-track [g2 7] [gate MN_D2 [g2 7]]
-track [c2 0] [gate MP_S1_MODE [c2 0]] [hook START_B [c2 0]]
-track [g2 2] [gate MN_S1_MODE [g2 2]] [hook START_B [g2 2]]
-track [g2 3] [hook RFOTHER [g2 3]] [gate MN_RESET [g2 3]]
-track [c2 4] [gate MP_D1 [c2 4]] [hook G [c2 4]]
-track [g2 8] [gate MN_D1 [g2 8]] [hook G [g2 8]]
-track [c2 8] [gate MP_D1_MODE [c2 8]] [hook START [c2 8]]
-track [g2 4] [gate MN_CLEAR [g2 4]] [gate MN_D1_MODE [g2 4]] [hook START [g2 4]]
+track [up $p2 0] [strips MP_SET2 1 [up $p2 0]] [strips MP_SET1 0 [up $p2 0]]
+track [up $p2 0] [strips MP_D1 1 [up $p2 0]] [strips MP_D1_MODE 0 [up $p2 0]]
+track [down $p2 9] [strips MN_D3 0 [down $p2 9]] [riser [gate_x MP_SHORT 1] [down $p1 0] [down $p2 9]] [riser [strips MP_D3 0 [up $p2 1]] [up $p2 1] [down $p2 9]]
+track [up $p2 1] [strips MP_D3 0 [up $p2 1]]
+track [up $p2 1] [strips MP_S1_MODE 0 [up $p2 1]] [set stage1_x [strips MP_S1 0 [up $p2 1]]]
+track [down $p2 2] [strips MN_S1 0 [down $p2 2]] [gate MP_SET2 [down $p2 2]] [riser $stage1_x [up $p2 1] [down $p2 2]]
+track [up $p2 1] [set core_x [strips MP_HOLD 0 [up $p2 1]]]
+track [down $p2 1] [gate MP_S1 [down $p2 1]] [riser $core_x [up $p2 1] [down $p2 1]] [riser $core_riser [up $p1 1] [down $p2 1]]
+track [down $n2 1] [gate MN_S1 [down $n2 1]] [via 2 $core_riser [down $n2 1]] $core_riser
+track [up $p2 1] [strips MP_SET2 0 [up $p2 1]] [set hold_x [strips MP_HKEEP 0 [up $p2 1]]]
+track [down $p2 4] [strips MN_RESET 0 [down $p2 4]] [strips MN_CLEAR 0 [down $p2 4]] [strips MN_HKEEP 0 [down $p2 4]] [gate MP_HINV [down $p2 4]] \
+    [riser $hold_x [up $p2 1] [down $p2 4]] [riser [gate MN_HINV [down $n2 6]] [down $n2 6] [down $p2 4]] [riser [gate MN_HOLD [down $n1 1]] [down $n1 1] [down $p2 4]]
+track [down $n2 6] [gate MN_HINV [down $n2 6]]
+track [up $p2 2] [set hold_b_x [strips MP_HINV 0 [up $p2 2]]]
+track [down $p2 3] [strips MN_HINV 0 [down $p2 3]] [gate MP_HOLD [down $p2 3]] [gate MP_HKEEP [down $p2 3] 0 -0.6] [riser $hold_b_x [up $p2 2] [down $p2 3]] \
+    [riser [gate MN_HKEEP [down $n2 5]] [down $n2 5] [down $p2 3]]
+track [down $n2 5] [gate MN_HKEEP [down $n2 5]]
+track [up $p2 1] [set delay_x [strips MP_D2 0 [up $p2 1]]]
+track [down $p2 6] [strips MN_D2 0 [down $p2 6]] [gate MP_D3 [down $p2 6]] [gate MP_SET1 [down $p2 6] 0 0.5] [riser $delay_x [up $p2 1] [down $p2 6]] \
+    [riser [gate MN_D3 [down $n2 0]] [down $n2 0] [down $p2 6]] [riser [gate MP_LEAD [down $p1 0]] [down $p1 0] [down $p2 6]]
+track [down $n2 0] [gate MN_D3 [down $n2 0]]
+track [up $p2 1] [set delay_b_x [strips MP_D1 0 [up $p2 1]]]
+track [down $p2 5] [strips MN_D1 0 [down $p2 5]] [strips MN_D1_MODE 0 [down $p2 5]] [gate MP_D2 [down $p2 5] 0 -0.6] [riser $delay_b_x [up $p2 1] [down $p2 5]] \
+    [riser [gate MN_D2 [down $n2 7]] [down $n2 7] [down $p2 5]]
+track [down $n2 7] [gate MN_D2 [down $n2 7]]
+track [down $p2 0] [gate MP_S1_MODE [down $p2 0]] [hook START_B [down $p2 0]]
+track [down $n2 2] [gate MN_S1_MODE [down $n2 2]] [hook START_B [down $n2 2]]
+track [down $n2 3] [hook RFOTHER [down $n2 3]] [gate MN_RESET [down $n2 3]]
+track [down $p2 4] [gate MP_D1 [down $p2 4]] [hook G [down $p2 4]]
+track [down $n2 8] [gate MN_D1 [down $n2 8]] [hook G [down $n2 8]]
+track [down $p2 8] [gate MP_D1_MODE [down $p2 8]] [hook START [down $p2 8]]
+track [down $n2 4] [gate MN_CLEAR [down $n2 4]] [gate MN_D1_MODE [down $n2 4]] [hook START [down $n2 4]]
 
-tap p 3.0 [expr {[g2 8] - 0.6}] $w2 [expr {[c2 9] - 0.3}] {b l r}
+tap p 3.0 [expr {[down $n2 8] - 0.6}] $w2 [expr {[down $p2 9] - 0.3}] {b l r}
 rect nwell 2.1 [expr {$p2 - 1.0}] [expr {$w2 + 0.9}] [expr {$top2 + 0.9}]
 tap n 3.0 [expr {$p2 - 0.1}] $w2 $top2 {l t r}
 via 1 $w2 $top2
@@ -1088,25 +1068,14 @@ track $top2 $w2 [hook DCOUT $top2]
 # SECOND STAGE, PRE-DRIVERS AND MODE REFERENCE
 set n3 [expr {$top2 + 0.9 + 1.0 + 0.6 + 0.8 + 3.0}]
 set p3 [expr {$n3 + 8.0 + 0.3 + 0.8 + 3.5}]
-proc g3 {k} {global n3; return [expr {$n3 - 0.8 - 0.5 * $k}]}
-proc m3 {j} {global n3; return [expr {$n3 + 0.25 + 0.5 * $j}]}
-proc c3 {k} {global p3; return [expr {$p3 - 0.8 - 0.5 * $k}]}
-proc t3 {j} {global p3; return [expr {$p3 + 0.25 + 0.5 * $j}]}
 
-fet MN_S2N_MODE sg13_hv_nmos 8 0.45 2
-put MN_S2N_MODE 4.0 $n3
-fet MN_S2N sg13_hv_nmos 4 0.45
-after MN_S2N MN_S2N_MODE
-fet MN_S2P sg13_hv_nmos 8 0.45 2
-after MN_S2P MN_S2N
-fet MN_PRE_N sg13_hv_nmos 8 0.45 2
-after MN_PRE_N MN_S2P
-fet MN_PRE_P sg13_hv_nmos 12 0.45 3
-after MN_PRE_P MN_PRE_N
-fet MN_DETECT_OFF sg13_hv_nmos 1 0.45
-after MN_DETECT_OFF MN_PRE_P
-fet MN_SHIFT_ON sg13_hv_nmos 1 0.45
-after MN_SHIFT_ON MN_DETECT_OFF
+first MN_S2N_MODE sg13_hv_nmos 8 0.45 2 4.0 $n3
+beside MN_S2N MN_S2N_MODE sg13_hv_nmos 4 0.45 1
+beside MN_S2P MN_S2N sg13_hv_nmos 8 0.45 2
+beside MN_PRE_N MN_S2P sg13_hv_nmos 8 0.45 2
+beside MN_PRE_P MN_PRE_N sg13_hv_nmos 12 0.45 3
+beside MN_DETECT_OFF MN_PRE_P sg13_hv_nmos 1 0.45 1
+beside MN_SHIFT_ON MN_DETECT_OFF sg13_hv_nmos 1 0.45 1
 set segment_max 8.0
 resistor $block R_SHIFT 0.5 60
 move_to R_SHIFT [expr {[edge MN_SHIFT_ON right] + 1.0}] $n3
@@ -1114,20 +1083,13 @@ resistor_links R_SHIFT
 resistor $block R_DETECT 0.5 4
 move_to R_DETECT [expr {$dev(R_SHIFT,x) + $dev(R_SHIFT,width) + 1.0}] $n3
 
-fet MP_S2N_MODE sg13_hv_pmos 1 0.45
-put MP_S2N_MODE 4.0 $p3
-fet MP_S2N sg13_hv_pmos 2 0.45
-after MP_S2N MP_S2N_MODE
-fet MP_S2P sg13_hv_pmos 8 0.45 2
-after MP_S2P MP_S2N
-fet MP_PRE_N sg13_hv_pmos 10 0.45 2
-after MP_PRE_N MP_S2P
-fet MP_PRE_P sg13_hv_pmos 40 0.45 8
-after MP_PRE_P MP_PRE_N
-fet MP_SHIFT_OFF sg13_hv_pmos 1 0.45
-after MP_SHIFT_OFF MP_PRE_P
-fet MP_SHIFT sg13_hv_pmos 1 0.45
-after MP_SHIFT MP_SHIFT_OFF
+first MP_S2N_MODE sg13_hv_pmos 1 0.45 1 4.0 $p3
+beside MP_S2N MP_S2N_MODE sg13_hv_pmos 2 0.45 1
+beside MP_S2P MP_S2N sg13_hv_pmos 8 0.45 2
+beside MP_PRE_N MP_S2P sg13_hv_pmos 10 0.45 2
+beside MP_PRE_P MP_PRE_N sg13_hv_pmos 40 0.45 8
+beside MP_SHIFT_OFF MP_PRE_P sg13_hv_pmos 1 0.45 1
+beside MP_SHIFT MP_SHIFT_OFF sg13_hv_pmos 1 0.45 1
 diode MP_SHIFT 0
 
 set w3 [expr {max($dev(R_DETECT,x) + $dev(R_DETECT,width), [edge MP_SHIFT right]) + 1.0}]
@@ -1139,79 +1101,65 @@ tie MP_PRE_N e $top3
 tie MP_PRE_P e $top3
 tie MP_SHIFT_OFF 1 $top3
 tie MP_SHIFT 1 $top3
-via 1 3.0 [m3 0]
-via 1 $w3 [m3 0]
-track [m3 0] 3.0 [hook VSS [m3 0]] [strips MN_S2N_MODE e [m3 0]] [strips MN_S2P e [m3 0]] [strips MN_PRE_N e [m3 0]] \
-    [strips MN_PRE_P e [m3 0]] [strips MN_DETECT_OFF 1 [m3 0]] [strips MN_SHIFT_ON 1 [m3 0]] [end R_DETECT a [m3 0]]
-track [m3 1] [strips MN_S2N_MODE o [m3 1]] [strips MN_S2N 1 [m3 1]]
+via 1 3.0 [up $n3 0]
+via 1 $w3 [up $n3 0]
+track [up $n3 0] 3.0 [hook VSS [up $n3 0]] [strips MN_S2N_MODE e [up $n3 0]] [strips MN_S2P e [up $n3 0]] [strips MN_PRE_N e [up $n3 0]] \
+    [strips MN_PRE_P e [up $n3 0]] [strips MN_DETECT_OFF 1 [up $n3 0]] [strips MN_SHIFT_ON 1 [up $n3 0]] [end R_DETECT a [up $n3 0]]
+track [up $n3 1] [strips MN_S2N_MODE o [up $n3 1]] [strips MN_S2N 1 [up $n3 1]]
 
-track [t3 0] [strips MP_S2N_MODE 0 [t3 0]] [set stage2n_x [strips MP_S2N 0 [t3 0]]]
-track [t3 0] [set stage2p_x [lindex [strips MP_S2P o [t3 0]] 0]]
-track [t3 0] [set drive_n_x [strips MP_PRE_N o [t3 0]]]
-track [t3 0] [set drive_p_x [strips MP_PRE_P o [t3 0]]]
-track [t3 0] [strips MP_SHIFT_OFF 0 [t3 0]] [set shift_x [strips MP_SHIFT 0 [t3 0]]]
-track [c3 0] [gate MP_S2N_MODE [c3 0]] [hook START_B [c3 0]]
-track [c3 1] [gate MP_S2N [c3 1]] [gate MP_S2P [c3 1]] [riser $stage1_x [t2 1] [c3 1]]
-track [g3 1] [gate MN_S2N [g3 1]] [gate MN_S2P [g3 1]] [via 2 $stage1_x [g3 1]] $stage1_x
-track [c3 2] [strips MN_S2N 0 [c3 2]] [gate MP_PRE_N [c3 2]] [riser $stage2n_x [t3 0] [c3 2]] \
-    [riser [gate MN_PRE_N [g3 2]] [g3 2] [c3 2]]
-track [g3 2] [gate MN_PRE_N [g3 2]]
-track [c3 3] [strips MN_S2P o [c3 3]] [gate MP_PRE_P [c3 3]] [riser $stage2p_x [t3 0] [c3 3]] \
-    [riser [gate MN_PRE_P [g3 3]] [g3 3] [c3 3]]
-track [g3 3] [gate MN_PRE_P [g3 3]]
-track [c3 4] [set drive_n [strips MN_PRE_N o [c3 4]]] [riser [lindex $drive_n_x 0] [t3 0] [c3 4]]
-track [c3 5] [set drive_p [strips MN_PRE_P o [c3 5]]] [riser [lindex $drive_p_x 0] [t3 0] [c3 5]]
-track [g3 0] [gate MN_S2N_MODE [g3 0]] [gate MN_DETECT_OFF [g3 0]] [hook START_B [g3 0]]
-track [g3 4] [gate MN_SHIFT_ON [g3 4]] [hook START [g3 4]]
-track [c3 9] [gate MP_SHIFT_OFF [c3 9]] [hook START [c3 9]]
-track [c3 6] [strips MN_DETECT_OFF 0 [c3 6]] [end R_DETECT b [c3 6]] \
-    [set detect_x [riser [lindex [strips MP_DETECT o [t1 1]] 0] [t1 1] [c3 6]]]
-track [g3 5] [set sink_x [end R_SHIFT a [g3 5]]]
-track [c3 7] [strips MN_SHIFT_ON 0 [c3 7]] [riser $sink_x [g3 5] [c3 7]]
-track [g3 6] [set shift_end [end R_SHIFT b [g3 6]]]
-track [c3 8] [riser $shift_end [g3 6] [c3 8]] [riser $shift_x [t3 0] [c3 8]] [riser [gate MP_DETECT [c1 0]] [c1 0] [c3 8]]
+track [up $p3 0] [strips MP_S2N_MODE 0 [up $p3 0]] [set stage2n_x [strips MP_S2N 0 [up $p3 0]]]
+track [up $p3 0] [set stage2p_x [lindex [strips MP_S2P o [up $p3 0]] 0]]
+track [up $p3 0] [set drive_n_x [strips MP_PRE_N o [up $p3 0]]]
+track [up $p3 0] [set drive_p_x [strips MP_PRE_P o [up $p3 0]]]
+track [up $p3 0] [strips MP_SHIFT_OFF 0 [up $p3 0]] [set shift_x [strips MP_SHIFT 0 [up $p3 0]]]
+track [down $p3 0] [gate MP_S2N_MODE [down $p3 0]] [hook START_B [down $p3 0]]
+track [down $p3 1] [gate MP_S2N [down $p3 1]] [gate MP_S2P [down $p3 1]] [riser $stage1_x [up $p2 1] [down $p3 1]]
+track [down $n3 1] [gate MN_S2N [down $n3 1]] [gate MN_S2P [down $n3 1]] [via 2 $stage1_x [down $n3 1]] $stage1_x
+track [down $p3 2] [strips MN_S2N 0 [down $p3 2]] [gate MP_PRE_N [down $p3 2]] [riser $stage2n_x [up $p3 0] [down $p3 2]] \
+    [riser [gate MN_PRE_N [down $n3 2]] [down $n3 2] [down $p3 2]]
+track [down $n3 2] [gate MN_PRE_N [down $n3 2]]
+track [down $p3 3] [strips MN_S2P o [down $p3 3]] [gate MP_PRE_P [down $p3 3]] [riser $stage2p_x [up $p3 0] [down $p3 3]] \
+    [riser [gate MN_PRE_P [down $n3 3]] [down $n3 3] [down $p3 3]]
+track [down $n3 3] [gate MN_PRE_P [down $n3 3]]
+track [down $p3 4] [set drive_n [strips MN_PRE_N o [down $p3 4]]] [riser [lindex $drive_n_x 0] [up $p3 0] [down $p3 4]]
+track [down $p3 5] [set drive_p [strips MN_PRE_P o [down $p3 5]]] [riser [lindex $drive_p_x 0] [up $p3 0] [down $p3 5]]
+track [down $n3 0] [gate MN_S2N_MODE [down $n3 0]] [gate MN_DETECT_OFF [down $n3 0]] [hook START_B [down $n3 0]]
+track [down $n3 4] [gate MN_SHIFT_ON [down $n3 4]] [hook START [down $n3 4]]
+track [down $p3 9] [gate MP_SHIFT_OFF [down $p3 9]] [hook START [down $p3 9]]
+track [down $p3 6] [strips MN_DETECT_OFF 0 [down $p3 6]] [end R_DETECT b [down $p3 6]] \
+    [set detect_x [riser [lindex [strips MP_DETECT o [up $p1 1]] 0] [up $p1 1] [down $p3 6]]]
+track [down $n3 5] [set sink_x [end R_SHIFT a [down $n3 5]]]
+track [down $p3 7] [strips MN_SHIFT_ON 0 [down $p3 7]] [riser $sink_x [down $n3 5] [down $p3 7]]
+track [down $n3 6] [set shift_end [end R_SHIFT b [down $n3 6]]]
+track [down $p3 8] [riser $shift_end [down $n3 6] [down $p3 8]] [riser $shift_x [up $p3 0] [down $p3 8]] [riser [gate MP_DETECT [down $p1 0]] [down $p1 0] [down $p3 8]]
 
-tap p 3.0 [expr {[g3 6] - 0.6}] $w3 [expr {[c3 8] - 0.3}] {b l r}
+tap p 3.0 [expr {[down $n3 6] - 0.6}] $w3 [expr {[down $p3 8] - 0.3}] {b l r}
 rect nwell 2.1 [expr {$p3 - 1.0}] [expr {$w3 + 0.9}] [expr {$top3 + 0.9}]
 tap n 3.0 [expr {$p3 - 0.1}] $w3 $top3 {l t r}
 via 1 $w3 $top3
-track $top3 $w3 [hook DCOUT $top3]
+track $top3 $w3 [hook DCOUT $top3] [end R_BIAS b $top3]
 
 capacitor $block C_SHIFT 12 12
 lassign [mim C_SHIFT [expr {$shift_x - 0.91 - $dev(C_SHIFT,width)}] [expr {$top3 - 6.0}]] shift_top_x shift_top_y dc_x dc_y
-lead $shift_top_x $shift_top_y [t3 0]
+lead $shift_top_x $shift_top_y [up $p3 0]
 via 1 $dc_x $top3
 track $top3 [lead $dc_x $dc_y $top3]
 
 # OUTPUT DEVICES
 set n4 [expr {$top3 + 0.9 + 1.0 + 0.6 + 0.8 + 2.5}]
 set p4 [expr {$n4 + 10.0 + 0.3 + 0.8 + 3.5}]
-proc g4 {k} {global n4; return [expr {$n4 - 0.8 - 0.5 * $k}]}
-proc m4 {j} {global n4; return [expr {$n4 + 0.25 + 0.5 * $j}]}
-proc c4 {k} {global p4; return [expr {$p4 - 0.8 - 0.5 * $k}]}
-proc t4 {j} {global p4; return [expr {$p4 + 0.25 + 0.5 * $j}]}
 
-fet MN_ENABLE sg13_hv_nmos 80 0.45 8
-put MN_ENABLE 4.0 $n4
-fet MN_OUT sg13_hv_nmos 26 0.45 3
-after MN_OUT MN_ENABLE
-fet MN_DOWN sg13_hv_nmos 20 0.45 2
-after MN_DOWN MN_OUT
-fet MN_LIFT sg13_hv_nmos 20 0.45 2
-after MN_LIFT MN_DOWN
+first MN_ENABLE sg13_hv_nmos 80 0.45 8 4.0 $n4
+beside MN_OUT MN_ENABLE sg13_hv_nmos 26 0.45 3
+beside MN_DOWN MN_OUT sg13_hv_nmos 20 0.45 2
+beside MN_LIFT MN_DOWN sg13_hv_nmos 20 0.45 2
 
-fet MP_FORCE_MODE sg13_hv_pmos 24 0.45 3
-put MP_FORCE_MODE 4.0 $p4
-fet MP_FORCE sg13_hv_pmos 12 0.45 2
-after MP_FORCE MP_FORCE_MODE
-fet MP_OUT sg13_hv_pmos 70 0.45 7
-after MP_OUT MP_FORCE
-fet MP_UP_ON sg13_hv_pmos 40 0.45 4
-after MP_UP_ON MP_OUT
-fet MP_UP sg13_hv_pmos 40 0.45 4
-after MP_UP MP_UP_ON
-fet MP_WEAK sg13_hv_pmos 0.5 10
-after MP_WEAK MP_UP
+first MP_FORCE_MODE sg13_hv_pmos 24 0.45 3 4.0 $p4
+beside MP_FORCE MP_FORCE_MODE sg13_hv_pmos 12 0.45 2
+beside MP_OUT MP_FORCE sg13_hv_pmos 70 0.45 7
+beside MP_UP_ON MP_OUT sg13_hv_pmos 40 0.45 4
+beside MP_UP MP_UP_ON sg13_hv_pmos 40 0.45 4
+beside MP_WEAK MP_UP sg13_hv_pmos 0.5 10 1
 
 set w4 [expr {max([edge MN_LIFT right], [edge MP_WEAK right]) + 1.0}]
 set top4 [expr {[edge MP_OUT top] + 0.9}]
@@ -1219,32 +1167,32 @@ tie MP_FORCE_MODE e $top4
 tie MP_OUT e $top4
 tie MP_UP e $top4
 tie MP_WEAK 1 $top4
-via 1 3.0 [m4 0]
-via 1 $w4 [m4 0]
-track [m4 0] 3.0 [hook VSS [m4 0]] [strips MN_ENABLE e [m4 0]] [strips MN_DOWN e [m4 0]]
-wide [m4 1] [strips2 MN_ENABLE o [m4 1]] [strips2 MN_OUT e [m4 1]]
-track [m4 3] [strips MN_LIFT e [m4 3]] [hook DCOUT [m4 3]]
+via 1 3.0 [up $n4 0]
+via 1 $w4 [up $n4 0]
+track [up $n4 0] 3.0 [hook VSS [up $n4 0]] [strips MN_ENABLE e [up $n4 0]] [strips MN_DOWN e [up $n4 0]]
+wide [up $n4 1] [strips2 MN_ENABLE o [up $n4 1]] [strips2 MN_OUT e [up $n4 1]]
+track [up $n4 3] [strips MN_LIFT e [up $n4 3]] [hook DCOUT [up $n4 3]]
 
-wide [t4 0] [strips2 MP_FORCE o [t4 0]] [strips2 MP_OUT o [t4 0]] [strips2 MP_UP_ON o [t4 0]] [set g_x [hook G [t4 0]]]
-track [t4 2] [strips MP_FORCE_MODE o [t4 2]] [strips MP_FORCE e [t4 2]]
-track [t4 2] [strips MP_UP_ON e [t4 2]] [strips MP_UP o [t4 2]]
-track [t4 3] [strips MP_WEAK 0 [t4 3]] [hook G [t4 3]]
-wide [c4 1] [set g_low [strips MN_OUT o [c4 1]]] [strips MN_DOWN o [c4 1]] [strips MN_LIFT o [c4 1]] [hook G [c4 1]] [hook G [c4 0]]
+wide [up $p4 0] [strips2 MP_FORCE o [up $p4 0]] [strips2 MP_OUT o [up $p4 0]] [strips2 MP_UP_ON o [up $p4 0]] [set g_x [hook G [up $p4 0]]]
+track [up $p4 2] [strips MP_FORCE_MODE o [up $p4 2]] [strips MP_FORCE e [up $p4 2]]
+track [up $p4 2] [strips MP_UP_ON e [up $p4 2]] [strips MP_UP o [up $p4 2]]
+track [up $p4 3] [strips MP_WEAK 0 [up $p4 3]] [hook G [up $p4 3]]
+wide [down $p4 1] [set g_low [strips MN_OUT o [down $p4 1]]] [strips MN_DOWN o [down $p4 1]] [strips MN_LIFT o [down $p4 1]] [hook G [down $p4 1]] [hook G [down $p4 0]]
 foreach x [lrange $g_low 0 end] {
-    riser $x [c4 1] [t4 0]
+    riser $x [down $p4 1] [up $p4 0]
 }
-track [c4 2] [gate MP_FORCE_MODE [c4 2]] [hook START [c4 2]]
-track [c4 3] [gate MP_FORCE [c4 3]] [gate MP_FORCE [c4 3] 1] [hook RF [c4 3]]
-track [c4 4] [gate MP_OUT [c4 4]] [gate MP_OUT [c4 4] 5] [riser [lindex $drive_p 0] [c3 5] [c4 4]]
-track [c4 5] [gate MP_UP_ON [c4 5]] [hook START_B [c4 5]]
-track [c4 6] [gate MP_UP [c4 6]] [riser $detect_x [c3 6] [c4 6]]
-track [c4 7] [gate MP_WEAK [c4 7]] [hook VSS [c4 7]]
-track [g4 0] [gate MN_ENABLE [g4 0]] [gate MN_ENABLE [g4 0] 7] [hook RF [g4 0]]
-track [g4 1] [gate MN_OUT [g4 1]] [riser [lindex $drive_n 0] [c3 4] [g4 1]]
-track [g4 2] [gate MN_DOWN [g4 2]] [riser $detect_x [c3 6] [g4 2]]
-track [g4 3] [hook RFOTHER [g4 3]] [gate MN_LIFT [g4 3]]
+track [down $p4 2] [gate MP_FORCE_MODE [down $p4 2]] [hook START [down $p4 2]]
+track [down $p4 3] [gate MP_FORCE [down $p4 3]] [gate MP_FORCE [down $p4 3] 1] [hook RF [down $p4 3]]
+track [down $p4 4] [gate MP_OUT [down $p4 4]] [gate MP_OUT [down $p4 4] 5] [riser [lindex $drive_p 0] [down $p3 5] [down $p4 4]]
+track [down $p4 5] [gate MP_UP_ON [down $p4 5]] [hook START_B [down $p4 5]]
+track [down $p4 6] [gate MP_UP [down $p4 6]] [riser $detect_x [down $p3 6] [down $p4 6]]
+track [down $p4 7] [gate MP_WEAK [down $p4 7]] [hook VSS [down $p4 7]]
+track [down $n4 0] [gate MN_ENABLE [down $n4 0]] [gate MN_ENABLE [down $n4 0] 7] [hook RF [down $n4 0]]
+track [down $n4 1] [gate MN_OUT [down $n4 1]] [riser [lindex $drive_n 0] [down $p3 4] [down $n4 1]]
+track [down $n4 2] [gate MN_DOWN [down $n4 2]] [riser $detect_x [down $p3 6] [down $n4 2]]
+track [down $n4 3] [hook RFOTHER [down $n4 3]] [gate MN_LIFT [down $n4 3]]
 
-tap p 3.0 [expr {[g4 3] - 0.6}] $w4 [expr {[c4 7] - 0.3}] {b l r}
+tap p 3.0 [expr {[down $n4 3] - 0.6}] $w4 [expr {[down $p4 7] - 0.3}] {b l r}
 rect nwell 2.1 [expr {$p4 - 1.0}] [expr {$w4 + 0.9}] [expr {$top4 + 0.9}]
 tap n 3.0 [expr {$p4 - 0.1}] $w4 $top4 {l t r}
 via 1 $w4 $top4
@@ -1272,11 +1220,11 @@ set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 
 set block saverect_sup
 load saverect_sup
 array unset reach
-set segment_max 30.0
+set segment_max 45.0
 resistor $block R_HYST 0.5 180
 move_to R_HYST 4.0 2.0
 resistor_links R_HYST
-set segment_max 40.0
+set segment_max 55.0
 resistor $block R_UPPER 0.5 1005
 move_to R_UPPER [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
 resistor_links R_UPPER
@@ -1284,51 +1232,33 @@ resistor $block R_PTAT 0.5 345
 move_to R_PTAT [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
 resistor_links R_PTAT
 set rtop [expr {2.0 + max($dev(R_UPPER,height), $dev(R_PTAT,height))}]
-set right_x [expr {$dev(R_PTAT,x) + $dev(R_PTAT,width) + 1.5}]
-set spine(START) [expr {$right_x + 0.6}]
-set spine(START_B) [expr {$right_x + 1.2}]
-set spine(VSS) [expr {$right_x + 2.4}]
-set spine(DCOUT) [expr {$right_x + 3.8}]
 
 set na [expr {$rtop + 0.6 + 2.5}]
 set nb [expr {$na + 4.0 + 0.3 + 3.0}]
 set ps [expr {$nb + 4.0 + 0.3 + 3.5}]
-proc ga {k} {global na; return [expr {$na - 0.8 - 0.5 * $k}]}
-proc ma {j} {global na; return [expr {$na + 0.25 + 0.5 * $j}]}
-proc gb {k} {global nb; return [expr {$nb - 0.8 - 0.5 * $k}]}
-proc mb {j} {global nb; return [expr {$nb + 0.25 + 0.5 * $j}]}
-proc gp {k} {global ps; return [expr {$ps - 0.8 - 0.5 * $k}]}
-proc tp {j} {global ps; return [expr {$ps + 0.25 + 0.5 * $j}]}
 
-fet MN_PAIR_1 sg13_hv_nmos 32 4 8
-put MN_PAIR_1 4.0 $na
-fet MN_SENSE sg13_hv_nmos 4 4
-after MN_SENSE MN_PAIR_1
-fet MN_PAIR_2 sg13_hv_nmos 32 4 8
-put MN_PAIR_2 4.0 $nb
-fet MN_INV1 sg13_hv_nmos 1 1
-after MN_INV1 MN_PAIR_2
-fet MN_INV2 sg13_hv_nmos 2 0.45
-after MN_INV2 MN_INV1
-fet MN_INV3 sg13_hv_nmos 2 0.45
-after MN_INV3 MN_INV2
-fet MP_LOAD sg13_hv_pmos 40 2 5
-put MP_LOAD 4.0 $ps
-fet MP_HYST sg13_hv_pmos 2 0.45
-after MP_HYST MP_LOAD
-fet MP_INV1 sg13_hv_pmos 1 1
-after MP_INV1 MP_HYST
-fet MP_INV2 sg13_hv_pmos 4 0.45
-after MP_INV2 MP_INV1
-fet MP_INV3 sg13_hv_pmos 4 0.45
-after MP_INV3 MP_INV2
+first MN_PAIR_1 sg13_hv_nmos 32 4 8 4.0 $na
+beside MN_SENSE MN_PAIR_1 sg13_hv_nmos 4 4 1
+first MN_PAIR_2 sg13_hv_nmos 32 4 8 4.0 $nb
+beside MN_INV1 MN_PAIR_2 sg13_hv_nmos 1 1 1
+beside MN_INV2 MN_INV1 sg13_hv_nmos 2 0.45 1
+beside MN_INV3 MN_INV2 sg13_hv_nmos 2 0.45 1
+first MP_LOAD sg13_hv_pmos 40 2 5 4.0 $ps
+beside MP_HYST MP_LOAD sg13_hv_pmos 2 0.45 1
+beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
+beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
+beside MP_INV3 MP_INV2 sg13_hv_pmos 4 0.45 1
 
 foreach name {MN_PAIR_1 MN_PAIR_2} {
     diode $name 1
     diode $name 7
 }
 diode MP_LOAD 5
-set ws $right_x
+set ws [expr {max($dev(R_PTAT,x) + $dev(R_PTAT,width), [edge MN_SENSE right], [edge MN_INV3 right], [edge MP_INV3 right]) + 1.0}]
+set spine(START) [expr {$ws + 0.6}]
+set spine(VSS) [expr {$ws + 1.7}]
+set spine(START_B) [expr {$ws + 2.8}]
+set spine(DCOUT) [expr {$ws + 3.9}]
 set tops [expr {[edge MP_LOAD top] + 0.9}]
 tie MP_LOAD e $tops
 tie MP_HYST 1 $tops
@@ -1345,48 +1275,48 @@ set y [expr {$rtop + 0.6}]
 track $y [end R_UPPER b $y] [end R_PTAT b $y] [set tap_x [gate MN_SENSE $y]]
 set y [expr {2.0 - 1.1}]
 track $y [set d_x [end R_PTAT a $y]]
-track [ga 1] [gate MN_PAIR_1 [ga 1]] [riser $d_x $y [ga 1]]
-track [gb 2] [gate MN_PAIR_2 [gb 2]] [riser [gate_x MN_PAIR_1 0] [ga 1] [gb 2]]
+track [down $na 1] [gate MN_PAIR_1 [down $na 1]] [riser $d_x $y [down $na 1]]
+track [down $nb 2] [gate MN_PAIR_2 [down $nb 2]] [riser [gate_x MN_PAIR_1 0] [down $na 1] [down $nb 2]]
 
 # Mirror and load
-foreach {row m} {MN_PAIR_1 ma MN_PAIR_2 mb} {
-    via 1 3.0 [$m 0]
-    via 1 $ws [$m 0]
-    track [$m 0] 3.0 [strips $row e [$m 0]] [hook VSS [$m 0]]
+foreach {row y} [list MN_PAIR_1 [up $na 0] MN_PAIR_2 [up $nb 0]] {
+    via 1 3.0 $y
+    via 1 $ws $y
+    track $y 3.0 [strips $row e $y] [hook VSS $y]
 }
-track [ma 0] [strips MN_SENSE 1 [ma 0]]
-track [gb 0] [strips MN_PAIR_1 {3 5} [gb 0]] [set pg_x [riser [column_x MN_PAIR_1 5] [gb 0] [gp 0]]]
-track [gp 0] [gate MP_LOAD [gp 0]] [strips MN_PAIR_2 {3 5} [gp 0]] $pg_x
-track [gb 1] [strips MN_SENSE 0 [gb 1]] [gate MN_INV1 [gb 1]] [set sense_x [riser [column_x MN_SENSE 0] [gb 1] [gp 1]]]
-track [tp 0] [strips MP_LOAD {1 3} [tp 0]]
-track [gp 1] [gate MP_INV1 [gp 1]] $sense_x [riser [column_x MP_LOAD 3] [tp 0] [gp 1]]
+track [up $na 0] [strips MN_SENSE 1 [up $na 0]]
+track [down $nb 0] [strips MN_PAIR_1 {3 5} [down $nb 0]] [set pg_x [riser [column_x MN_PAIR_1 5] [down $nb 0] [down $ps 0]]]
+track [down $ps 0] [gate MP_LOAD [down $ps 0]] [strips MN_PAIR_2 {3 5} [down $ps 0]] $pg_x
+track [down $nb 1] [strips MN_SENSE 0 [down $nb 1]] [gate MN_INV1 [down $nb 1]] [set sense_x [riser [column_x MN_SENSE 0] [down $nb 1] [down $ps 1]]]
+track [up $ps 0] [strips MP_LOAD {1 3} [up $ps 0]]
+track [down $ps 1] [gate MP_INV1 [down $ps 1]] $sense_x [riser [column_x MP_LOAD 3] [up $ps 0] [down $ps 1]]
 
 # Output inverters
-track [mb 0] [strips MN_INV1 1 [mb 0]] [strips MN_INV2 1 [mb 0]] [strips MN_INV3 1 [mb 0]]
-track [gp 2] [strips MN_INV1 0 [gp 2]] [gate MP_INV2 [gp 2]] [riser [set sb_x [strips MP_INV1 0 [tp 1]]] [tp 1] [gp 2]] \
-    [riser [gate MN_INV2 [gb 3]] [gb 3] [gp 2]]
-track [tp 1] $sb_x
-track [gb 3] [gate MN_INV2 [gb 3]]
-track [gp 3] [strips MN_INV2 0 [gp 3]] [gate MP_INV3 [gp 3]] [gate MP_HYST [gp 3]] [riser [strips MP_INV2 0 [tp 1]] [tp 1] [gp 3]] \
-    [riser [gate MN_INV3 [gb 4]] [gb 4] [gp 3]] [hook START [gp 3]]
-track [gb 4] [gate MN_INV3 [gb 4]]
-track [tp 1] [strips MP_INV2 0 [tp 1]]
-track [gp 4] [strips MN_INV3 0 [gp 4]] [riser [strips MP_INV3 0 [tp 1]] [tp 1] [gp 4]] [hook START_B [gp 4]]
-track [tp 1] [strips MP_INV3 0 [tp 1]]
-track [tp 2] [strips MP_HYST 0 [tp 2]] [riser [strips MP_HYST 0 [tp 2]] [tp 2] [expr {2.0 - 1.1}]]
+track [up $nb 0] [strips MN_INV1 1 [up $nb 0]] [strips MN_INV2 1 [up $nb 0]] [strips MN_INV3 1 [up $nb 0]]
+track [down $ps 2] [strips MN_INV1 0 [down $ps 2]] [gate MP_INV2 [down $ps 2]] [riser [set sb_x [strips MP_INV1 0 [up $ps 1]]] [up $ps 1] [down $ps 2]] \
+    [riser [gate MN_INV2 [down $nb 3]] [down $nb 3] [down $ps 2]]
+track [up $ps 1] $sb_x
+track [down $nb 3] [gate MN_INV2 [down $nb 3]]
+track [down $ps 3] [strips MN_INV2 0 [down $ps 3]] [gate MP_INV3 [down $ps 3]] [gate MP_HYST [down $ps 3]] [riser [strips MP_INV2 0 [up $ps 1]] [up $ps 1] [down $ps 3]] \
+    [riser [gate MN_INV3 [down $nb 4]] [down $nb 4] [down $ps 3]] [hook START [down $ps 3]]
+track [down $nb 4] [gate MN_INV3 [down $nb 4]]
+track [up $ps 1] [strips MP_INV2 0 [up $ps 1]]
+track [down $ps 4] [strips MN_INV3 0 [down $ps 4]] [riser [strips MP_INV3 0 [up $ps 1]] [up $ps 1] [down $ps 4]] [hook START_B [down $ps 4]]
+track [up $ps 1] [strips MP_INV3 0 [up $ps 1]]
+track [up $ps 2] [strips MP_HYST 0 [up $ps 2]] [riser [strips MP_HYST 0 [up $ps 2]] [up $ps 2] [expr {2.0 - 1.1}]]
 
 # Capacitors over the divider
 capacitor $block C_HOLD 16 16
 capacitor $block C_LEAD 8 8
 lassign [mim C_HOLD 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
-track [gb 0] [lead $x1 $y1 [gb 0]] $pg_x
-track [ga 0] [lead $x2 $y2 [ga 0]] [hook VSS [ga 0]]
+track [down $nb 0] [lead $x1 $y1 [down $nb 0]] $pg_x
+track [down $na 0] [lead $x2 $y2 [down $na 0]] [hook VSS [down $na 0]]
 lassign [mim C_LEAD 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
-track [ga 2] [lead $x1 $y1 [ga 2]] [hook DCOUT [ga 2]]
-track [ga 1] [lead $x2 $y2 [ga 1]] [gate_x MN_PAIR_1 0]
+track [down $na 2] [lead $x1 $y1 [down $na 2]] [hook DCOUT [down $na 2]]
+track [down $na 1] [lead $x2 $y2 [down $na 1]] [gate_x MN_PAIR_1 0]
 
 # Taps and ports
-tap p 3.0 0.0 $ws [expr {[gp 4] - 0.3}] {b l r}
+tap p 3.0 0.0 $ws [expr {[down $ps 4] - 0.3}] {b l r}
 rect nwell 2.1 [expr {$ps - 1.0}] [expr {$ws + 0.9}] [expr {$tops + 0.9}]
 tap n 3.0 [expr {$ps - 0.1}] $ws $tops {l t r}
 via 1 $ws $tops
@@ -1492,7 +1422,7 @@ place saverect_sup xsup [expr {$middle - $sup_width / 2.0}] [expr {$cmp_height -
 # CHANNEL LINES
 # The gate and VSS lines are 1 um wide, the others 0.4 um.
 set line_y [expr {$cmp_height + 1.5}]
-foreach net {G_A G_B NW_A NW_B START START_B RFP RFN VSS} {
+foreach net {G_A G_B NW_A NW_B START VSS START_B RFP RFN} {
     set line_width($net) [expr {[string match G_* $net] || $net eq "VSS" ? 1.0 : 0.4}]
     set line_y [expr {$line_y + $line_width($net) / 2.0}]
     set line($net) $line_y
