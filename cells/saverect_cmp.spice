@@ -61,13 +61,13 @@ XMN_S1_MODE S1 START_B VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1 $ 2x MN_S1, so t
 XMP_S2N STAGE2N STAGE1 DCOUT DCOUT sg13_hv_pmos w=2u l=0.45u ng=1 $ turn-off edge, MN_OUT only has to let go
 XMP_S2N_MODE STAGE2N START_B DCOUT DCOUT sg13_hv_pmos w=1u l=0.45u ng=1 $ static
 XMN_S2N STAGE2N STAGE1 S2N VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ turn-on edge
-XMN_S2N_MODE S2N START_B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ 2x MN_S2N, so the stack costs little
-XMP_S2P STAGE2P STAGE1 DCOUT DCOUT sg13_hv_pmos w=8u l=0.45u ng=1 $ fan-out 3 into PRE_P
-XMN_S2P STAGE2P STAGE1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ fast fall, so MP_OUT turns off about when MN_OUT turns on
-XMP_PRE_P DRIVE_P STAGE2P DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ turns MP_OUT off fast at turn-on
-XMN_PRE_P DRIVE_P STAGE2P VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ turns MP_OUT on
-XMP_PRE_N DRIVE_N STAGE2N DCOUT DCOUT sg13_hv_pmos w=10u l=0.45u ng=1 $ turns MN_OUT on, after the stack in STAGE2N
-XMN_PRE_N DRIVE_N STAGE2N VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ turns MN_OUT off before MP_OUT turns on
+XMN_S2N_MODE S2N START_B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ 2x MN_S2N, so the stack costs little
+XMP_S2P STAGE2P STAGE1 DCOUT DCOUT sg13_hv_pmos w=8u l=0.45u ng=2 $ fan-out 3 into PRE_P
+XMN_S2P STAGE2P STAGE1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ fast fall, so MP_OUT turns off about when MN_OUT turns on
+XMP_PRE_P DRIVE_P STAGE2P DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=8 $ turns MP_OUT off fast at turn-on
+XMN_PRE_P DRIVE_P STAGE2P VSS VSS sg13_hv_nmos w=12u l=0.45u ng=3 $ turns MP_OUT on
+XMP_PRE_N DRIVE_N STAGE2N DCOUT DCOUT sg13_hv_pmos w=10u l=0.45u ng=2 $ turns MN_OUT on, after the stack in STAGE2N
+XMN_PRE_N DRIVE_N STAGE2N VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ turns MN_OUT off before MP_OUT turns on
 XMP_OUT G DRIVE_P DCOUT DCOUT sg13_hv_pmos w=70u l=0.45u ng=7 $ lifts 1.2 pF of switch gate, 70u leaves driver charge for the turn-on edge
 XMN_OUT G DRIVE_N PULL VSS sg13_hv_nmos w=26u l=0.45u ng=3 $ in series with MN_ENABLE, sized for the turn-on edge at 1.48 V slow
 XMP_WEAK G VSS DCOUT DCOUT sg13_hv_pmos w=0.5u l=10u ng=1 $ holds G at DCOUT while the comparator is unpowered, about 1 uA

@@ -10,8 +10,7 @@ if {![info exists drawing]} {
     exit 0
 }
 
-# A fixed seed keeps the generated cell names, and so the GDS, the same
-# from run to run.
+# A fixed seed keeps the generated cell names and so the GDS the same.
 random seed 1356
 set build build/layout
 file mkdir $build
@@ -20,19 +19,13 @@ file delete -force {*}[glob -nocomplain $build/*.gds]
 # GEOMETRY HELPERS
 # Every coordinate is in microns on the 5 nm grid.
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
+proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 proc rect {layer x1 y1 x2 y2} {
     box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
         [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
-
-proc metal {n} {
-    return [lindex {_ metal1 metal2 metal3 metal4 metal5 metal6 metal7} $n]
-}
+proc metal {n} {return [lindex {_ metal1 metal2 metal3 metal4 metal5 metal6 metal7} $n]}
 
 # One cut from metal n to n+1, with the 0.05 um end cover on the two
 # vertical sides that the kit's via rules ask for. Metal1 also needs
@@ -41,22 +34,6 @@ proc via {n x y} {
     set side [expr {$n == 1 ? 0.12 : 0.1}]
     rect [metal $n] [expr {$x - $side}] [expr {$y - 0.145}] [expr {$x + $side}] [expr {$y + 0.145}]
     rect [metal [expr {$n + 1}]] [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# A cut from a vertical wire of metal n onto a horizontal track of metal
-# n+1, or from a track onto a vertical wire above it. The track's pad
-# lies along the track, so that it does not stand out of a 0.26 um track.
-proc track_via {n x y {track up}} {
-    set long [list [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]]
-    set flat [list [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]]
-    if {$track eq "up"} {
-        rect [metal $n] {*}$long
-        rect [metal [expr {$n + 1}]] {*}$flat
-    } else {
-        rect [metal $n] {*}$flat
-        rect [metal [expr {$n + 1}]] {*}$long
-    }
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -77,7 +54,6 @@ proc stack {x y a b} {
         }
     }
 }
-
 proc wire {n x1 y1 x2 y2 {width 0.3}} {
     set h [expr {$width / 2.0}]
     if {$y1 == $y2} {
@@ -86,7 +62,6 @@ proc wire {n x1 y1 x2 y2 {width 0.3}} {
         rect [metal $n] [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
     }
 }
-
 proc pin {name n x1 y1 x2 y2} {
     global block pins
     set pins($block,$name) [list $n $x1 $y1 $x2 $y2]
@@ -98,20 +73,20 @@ proc pin {name n x1 y1 x2 y2} {
     select clear
 }
 
-# Tap ring of hv diffusion with contacts and metal1, 0.4 um wide.
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set diff hvnsd
-        set contact hvnsc
-    } else {
-        set diff hvpsd
-        set contact hvpsc
-    }
-    foreach {layer half} [list $diff 0.2 metal1 0.13 $contact 0.08] {
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+# Tap ring of hv diffusion with contacts and metal1, 0.4 um wide, with
+# only the given sides of b r t l
+proc tap {kind x1 y1 x2 y2 sides} {
+    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
+    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
+    foreach {layer h} [list $diff 0.2 metal1 0.13 $contact 0.08] {
+        foreach side $sides {
+            switch $side {
+                b {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]}
+                t {rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
+                l {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]}
+                r {rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
+            }
+        }
     }
 }
 
@@ -122,7 +97,6 @@ proc shift {name dx dy} {
     if {$dy > 0} {move n [snap $dy]um} elseif {$dy < 0} {move s [snap [expr {-$dy}]]um}
     select clear
 }
-
 proc bbox_of {name} {
     select cell $name
     set b [select bbox]
@@ -132,9 +106,8 @@ proc bbox_of {name} {
 
 # GENERATED DEVICES
 # Each device is generated at a staging place of its own far to the right,
-# measured, and then moved. Two identical devices generated on the same
-# spot would be refused. The array dev holds each child's origin and size
-# so that terminals can be found.
+# since the generator refuses two identical devices on one spot, then
+# measured and moved. The array dev holds each child's origin and size.
 
 set dev(count) 0
 
@@ -146,8 +119,7 @@ proc generate {cell name kind params} {
     measure $cell $name $stage
 }
 
-# Records the child origin and the size of instance name, placed with the
-# lower left corner of its box at (stage, 0).
+# Child origin and size of an instance whose box starts at (stage, 0)
 proc measure {cell name stage} {
     global dev
     select cell $name
@@ -166,7 +138,6 @@ proc measure {cell name stage} {
     set dev($name,x) $stage
     set dev($name,y) 0
 }
-
 proc move_to {name x y} {
     global dev
     if {[info exists dev($name,parts)]} {
@@ -185,10 +156,9 @@ proc move_to {name x y} {
     set dev($name,y) $y
 }
 
-# MOS with the gate contacts at the bottom only, one gate contact per
-# finger. The generator's joined-gate option puts a metal2 bar 0.1 um from
-# the source and drain strips (M2.b), so the fingers are joined here on
-# metal1 instead.
+# MOS with one gate contact per finger, at the bottom. The fingers are
+# joined on metal1, since the generator's joined-gate option puts a metal2
+# bar 0.1 um from the source and drain strips (M2.b).
 proc mos {cell name model w l nf {vias 1}} {
     global dev
     set finger [expr {$w / double($nf)}]
@@ -202,50 +172,17 @@ proc mos {cell name model w l nf {vias 1}} {
     set dev($name,nf) $nf
 }
 
-# Origin of the device in the parent, the centre of its diffusion.
-proc origin {name} {
-    global dev
-    return [list [expr {$dev($name,x) + $dev($name,cx)}] [expr {$dev($name,y) + $dev($name,cy)}]]
-}
-
-proc pitch {name} {
-    global dev
-    return [expr {$dev($name,l) + 0.38}]
-}
-
-# Source and drain column k: even columns are drains, odd ones sources.
-proc column_x {name k} {
-    global dev
-    lassign [origin $name] ox oy
-    set p [pitch $name]
-    set x0 [expr {-($dev($name,nf) - 1) * $p / 2.0}]
-    return [expr {$ox + $x0 - ($dev($name,l) / 2.0 + 0.19) + $k * $p}]
-}
-
-proc gate_x {name i} {
-    global dev
-    lassign [origin $name] ox oy
-    set p [pitch $name]
-    return [expr {$ox - ($dev($name,nf) - 1) * $p / 2.0 + $i * $p}]
-}
-
-proc strip_top {name} {
-    global dev
-    lassign [origin $name] ox oy
-    return [expr {$oy + $dev($name,w) / 2.0 - 0.03}]
-}
-
-proc strip_bottom {name} {
-    global dev
-    lassign [origin $name] ox oy
-    return [expr {$oy - $dev($name,w) / 2.0 + 0.03}]
-}
-
-proc gate_y {name} {
-    global dev
-    lassign [origin $name] ox oy
-    return [expr {$oy - $dev($name,w) / 2.0 - 0.22}]
-}
+# Origin of the device in the parent, the centre of its diffusion. Source
+# and drain column k lies half a pitch left of gate k.
+proc ox {name} {expr {$::dev($name,x) + $::dev($name,cx)}}
+proc oy {name} {expr {$::dev($name,y) + $::dev($name,cy)}}
+proc origin {name} {list [ox $name] [oy $name]}
+proc pitch {name} {expr {$::dev($name,l) + 0.38}}
+proc gate_x {name i} {expr {[ox $name] + ($i - ($::dev($name,nf) - 1) / 2.0) * [pitch $name]}}
+proc column_x {name k} {expr {[gate_x $name $k] - [pitch $name] / 2.0}}
+proc strip_top {name} {expr {[oy $name] + $::dev($name,w) / 2.0 - 0.03}}
+proc strip_bottom {name} {expr {[oy $name] - $::dev($name,w) / 2.0 + 0.03}}
+proc gate_y {name} {expr {[oy $name] - $::dev($name,w) / 2.0 - 0.22}}
 
 # Joins the gate contacts of all fingers on metal1, and lengthens each
 # finger's metal2 gate pad downwards to the minimum metal2 area.
@@ -263,14 +200,12 @@ proc join_gates {name} {
 }
 
 # rhigh as straight segments of at most segment_max in series, joined on
-# metal1 alternately at the top and the bottom. The generator's own snake
-# leaves a 0.13 um gap of poly at its last end. Magic extracts each
-# segment's length in whole microns, so the segments are whole microns
-# long, and the longer ones come in pairs that share a top link (an odd
-# count leaves the last one alone, its top end being the terminal).
-# Magic writes neither nSD nor EXTBlock on rhigh, and its pSD there only
-# in the first GDS that a session writes, so each segment gets a cell of
-# those three layers, kept as read-only GDS and placed over it.
+# metal1 alternately at the top and the bottom, since the generator's
+# snake leaves a 0.13 um gap of poly at its end. Magic extracts lengths in
+# whole microns, so the segments are whole microns long, and the longer
+# ones come in pairs (an odd count ends at the top of the last one).
+# Magic writes neither nSD nor EXTBlock on rhigh, and pSD only in a
+# session's first GDS, so each segment gets a read-only GDS cell of them.
 proc segment_lengths {l} {
     global segment_max
     set count [expr {int(ceil($l / $segment_max))}]
@@ -289,7 +224,6 @@ proc segment_lengths {l} {
     }
     return $lengths
 }
-
 proc resistor {cell name w l} {
     global dev build
     set dev($name,parts) {}
@@ -376,15 +310,11 @@ proc capacitor {cell name w l} {
 }
 
 # GDS WRITER FOR THE RESISTOR MARKS
-proc gds_record {type data} {
-    return [binary format Sa*a* [expr {[string length $data] + 4}] [binary format H4 $type] $data]
-}
-
+proc gds_record {type data} {return [binary format Sa*a* [expr {[string length $data] + 4}] [binary format H4 $type] $data]}
 proc gds_string {text} {
     if {[string length $text] % 2} {append text \0}
     return $text
 }
-
 proc write_marks {file structure boxes} {
     set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
     set out [gds_record 0002 [binary format S 600]]
@@ -405,40 +335,23 @@ proc write_marks {file structure boxes} {
 # HAND-PLACED BLOCKS
 # The comparator, the supervisor and the selector are placed device by
 # device. Their devices are drawn without the generator's via1 and metal2,
-# so that metal2 tracks may cross them. Metal1 carries the source and
-# drain strips, the gate bars and short drops, metal2 the tracks, and
-# metal3 the few risers between tracks and the ports. A device's place
-# is the lower left corner of its diffusion.
-
-set segment_max 20.0
+# so that metal2 tracks may cross them. Metal1 carries the strips, the
+# gate bars and short drops, metal2 the tracks, metal3 the risers and the
+# port spines. A device's place is the lower left corner of its diffusion.
 
 # The generator draws the diffusion 0.095 um above the cell's origin.
 proc fet {name model w l {nf 1}} {
-    global block dev
-    mos $block $name $model $w $l $nf 0
-    set dev($name,cy) [expr {$dev($name,cy) + 0.095}]
+    mos $::block $name $model $w $l $nf 0
+    set ::dev($name,cy) [expr {$::dev($name,cy) + 0.095}]
 }
-
-# Half the width of a gate contact's metal1
-proc pad {name} {
-    global dev
-    return [expr {$dev($name,l) / 2.0 - 0.02}]
-}
-
-proc half {name} {
-    global dev
-    return [expr {$dev($name,nf) * [pitch $name] / 2.0 + 0.15}]
-}
-
+proc pad {name} {expr {$::dev($name,l) / 2.0 - 0.02}}
+proc half {name} {expr {$::dev($name,nf) * [pitch $name] / 2.0 + 0.15}}
+proc up {y k} {expr {$y + 0.25 + 0.5 * $k}}
+proc down {y k} {expr {$y - 0.8 - 0.5 * $k}}
 proc edge {name side} {
-    global dev
-    lassign [origin $name] ox oy
-    switch $side {
-        left {return [expr {$ox - [half $name]}]}
-        right {return [expr {$ox + [half $name]}]}
-        bottom {return [expr {$oy - $dev($name,w) / 2.0}]}
-        top {return [expr {$oy + $dev($name,w) / 2.0}]}
-    }
+    set h [dict get {left -1 right 1 bottom 0 top 0} $side]
+    set v [dict get {left 0 right 0 bottom -0.5 top 0.5} $side]
+    expr {$h ? [ox $name] + $h * [half $name] : [oy $name] + $v * $::dev($name,w)}
 }
 
 # Places a device and joins its gate contacts on a metal1 bar.
@@ -449,29 +362,15 @@ proc put {name x y} {
     rect metal1 [expr {[gate_x $name 0] - [pad $name]}] [expr {$y - 0.08}] \
         [expr {[gate_x $name [expr {$dev($name,nf) - 1}]] + [pad $name]}] [expr {$y + 0.08}]
 }
-
-# Places a device to the right of another, on the same diffusion bottom.
-proc after {name of {gap 1.0}} {
-    put $name [expr {[edge $of right] + $gap}] [edge $of bottom]
-}
-
 proc first {name model w l nf x y} {
     fet $name $model $w $l $nf
     put $name $x $y
 }
 
+# Places a device to the right of another, on the same diffusion bottom.
 proc beside {name of model w l {nf 1} {gap 1.0}} {
     fet $name $model $w $l $nf
-    after $name $of $gap
-}
-
-# Track heights over a row from its diffusion bottom, and below it
-proc up {y k} {
-    return [expr {$y + 0.25 + 0.5 * $k}]
-}
-
-proc down {y k} {
-    return [expr {$y - 0.8 - 0.5 * $k}]
+    put $name [expr {[edge $of right] + $gap}] [edge $of bottom]
 }
 
 # Dummy finger abutted on the end strip of a device, of the same width
@@ -509,13 +408,9 @@ proc diode {name column} {
 
 # Columns of a device: e for the even ones, o for the odd ones, or a list.
 proc columns {name which} {
-    global dev
-    set list {}
-    if {$which eq "e" || $which eq "o"} {
-        for {set k [expr {$which eq "o"}]} {$k <= $dev($name,nf)} {incr k 2} {lappend list $k}
-        return $list
-    }
-    return $which
+    if {$which ni {e o}} {return $which}
+    for {set k [expr {$which eq "o"}]} {$k <= $::dev($name,nf)} {incr k 2} {lappend list $k}
+    return $list
 }
 
 # Joins strips of a device to a metal2 track at height y, with a via on
@@ -549,6 +444,15 @@ proc gate {name y {finger 0} {shift 0}} {
     return $x
 }
 
+# Segmented rhigh with its lower left corner at x, y, or its top at y
+proc rhigh {name w l most x y {from bottom}} {
+    set ::segment_max $most
+    resistor $::block $name $w $l
+    if {$from eq "top"} {set y [expr {$y - $::dev($name,height)}]}
+    move_to $name $x $y
+    resistor_links $name
+}
+
 # End a or b of a segmented resistor, joined on metal1 to a track at y.
 proc end {name which y} {
     global dev
@@ -564,7 +468,6 @@ proc end {name which y} {
     via 1 $x $y
     return $x
 }
-
 proc track {y args} {
     set xs [concat {*}$args]
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
@@ -580,19 +483,13 @@ proc riser {x y1 y2} {
     return $x
 }
 
-# Metal1 jog between two tracks of one net, in a gap between devices
-proc jog {x y1 y2} {
-    via 1 $x $y1
-    via 1 $x $y2
-    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.145}]
-    return $x
-}
-
-# MIM with its lower left corner at x, y. The top plate leaves on
-# TopMetal1 to the right, the bottom plate at its lower left corner, and
-# both come down to metal3 pads. Returns the two pads, top plate first.
-proc mim {name x y} {
+# MIM with its lower left corner at x, y, or its top plate's pad at x.
+# The top plate leaves on TopMetal1 to the right, the bottom plate at its
+# lower left corner, both down to metal3 pads, top plate's first.
+proc mim {name w l x y {from left}} {
     global dev
+    capacitor $::block $name $w $l
+    if {$from eq "pad"} {set x [expr {$x - 0.91 - $dev($name,width)}]}
     move_to $name $x $y
     set cy [expr {$y + $dev($name,height) / 2.0}]
     set right [expr {$x + $dev($name,width)}]
@@ -618,20 +515,22 @@ proc lead {x y1 y} {
     return $x
 }
 
-# Tap ring with only the given sides, of b r t l
-proc tap {kind x1 y1 x2 y2 sides} {
-    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
-    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    foreach {layer h} [list $diff 0.2 metal1 0.13 $contact 0.08] {
-        foreach side $sides {
-            switch $side {
-                b {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]}
-                t {rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
-                l {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]}
-                r {rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
-            }
-        }
-    }
+# Joins a track at y to the spine of a port net, and returns its x.
+proc hook {net y} {
+    global spine reach
+    via 2 $spine($net) $y
+    lappend reach($net) $y
+    return $spine($net)
+}
+
+# Taps of a band: a p+ tap on VSS on three sides of its NMOS, and its
+# n-well with an n+ tap on three sides, joined to the well net's spine
+proc taps {w low mid p top net args} {
+    tap p 3.0 $low $w $mid {b l r}
+    rect nwell 2.1 [expr {$p - 1.0}] [expr {$w + 0.9}] [expr {$top + 0.9}]
+    tap n 3.0 [expr {$p - 0.1}] $w $top {l t r}
+    via 1 $w $top
+    track $top $w [hook $net $top] {*}$args
 }
 
 # Strips of a device on its tap's net, run on metal1 up to the tap at y
@@ -667,7 +566,6 @@ proc wide {y args} {
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$y - 0.1}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$y + 0.6}]
 }
-
 proc strips2 {name which y} {
     strips $name $which [expr {$y + 0.5}]
     return [strips $name $which $y]
@@ -677,13 +575,10 @@ proc strips2 {name which y} {
 # centre and sources on the other, each plate running out to its limit.
 
 proc plate {x1 y1 x2 y2} {
-    foreach n {3 4 5} {
-        rect [metal $n] $x1 $y1 $x2 $y2
-    }
+    foreach n {3 4 5} {rect [metal $n] $x1 $y1 $x2 $y2}
     via_array 3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     via_array 4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
-
 proc power_array {name drains drain_limit source_limit} {
     global dev
     lassign [origin $name] ox oy
@@ -738,7 +633,7 @@ proc draw_hsw {} {
     set right [expr {$bx2 + 1.0}]
     set ring_bottom [expr {[gate_y XM1] - 2.2}]
     set ring_top [expr {$by2 + 0.6}]
-    ring n $ring_left $ring_bottom $right $ring_top
+    tap n $ring_left $ring_bottom $right $ring_top {b r t l}
     rect nwell -0.9 [expr {$ring_bottom - 0.9}] [expr {$right + 0.9}] [expr {$ring_top + 0.9}]
     set height [expr {$ring_top + 2.5}]
     lassign [power_array XM1 up $height 0] x1 x2
@@ -776,7 +671,7 @@ proc draw_lsn {} {
     set ring_bottom [expr {[gate_y XMN_A] - 2.6}]
     set ring_top [expr {$ay2 + 0.6}]
     set right [expr {$bx2 + 1.0}]
-    ring p 0 $ring_bottom $right $ring_top
+    tap p 0 $ring_bottom $right $ring_top {b r t l}
     set height [expr {$ring_top + 2.0}]
     lassign [power_array XMN_A down 0 $height] a1 a2
     lassign [power_array XMN_B down 0 $height] b1 b2
@@ -827,12 +722,11 @@ riser $rf_x 2.7 4.25
 rect metal3 [expr {$rf_x - 0.1}] 4.0 [expr {$rf_x + 0.1}] [expr {$top + 1.5}]
 stack $rf_x [expr {$top + 1.0}] 3 5
 pin RF 5 [expr {$rf_x - 0.15}] [expr {$top + 0.9}] [expr {$rf_x + 0.15}] [expr {$top + 1.5}]
-via 2 $dc_x 3.2
-via 2 $dc_x 4.75
-rect metal3 [expr {$dc_x - 0.1}] 0.0 [expr {$dc_x + 0.1}] 4.9
+riser $dc_x 3.2 4.75
+rect metal3 [expr {$dc_x - 0.1}] 0.0 [expr {$dc_x + 0.1}] 3.2
 stack $dc_x 0.5 3 5
 pin DCOUT 5 [expr {$dc_x - 0.15}] 0.0 [expr {$dc_x + 0.15}] 0.6
-ring n 0.0 1.0 $right $top
+tap n 0.0 1.0 $right $top {b r t l}
 rect nwell -0.9 0.1 [expr {$right + 0.9}] [expr {$top + 0.9}]
 set nw_x [expr {$right / 2.0}]
 stack $nw_x 1.0 1 5
@@ -858,23 +752,7 @@ gds write $build/saverect_lsn.gds
 
 set block saverect_cmp
 load saverect_cmp
-set right_x 47.0
-set spine(RF) 0.6
-set spine(RFOTHER) 1.2
-set spine(START) [expr {$right_x + 0.6}]
-set spine(VSS) [expr {$right_x + 1.7}]
-set spine(START_B) [expr {$right_x + 2.8}]
-set spine(DCOUT) [expr {$right_x + 3.9}]
-set spine(G) [expr {$right_x + 5.4}]
-set spine(NW) [expr {$right_x + 6.5}]
-
-# Joins a track at y to the spine of a port net, and returns its x.
-proc hook {net y} {
-    global spine reach
-    via 2 $spine($net) $y
-    lappend reach($net) $y
-    return $spine($net)
-}
+array set spine {RF 0.6 RFOTHER 1.2 START 47.6 VSS 48.7 START_B 49.8 DCOUT 50.9 G 52.4 NW 53.5}
 
 # INPUT STAGE
 # One n-well row: MP_SHORT, the sense pair with MP_CORE between the two
@@ -887,8 +765,7 @@ set p1 8.0
 set n1 [expr {$p1 - 4.6}]
 
 proc island {name of w l nf} {
-    fet $name sg13_hv_pmos $w $l $nf
-    after $name $of [expr {1.0 + [pitch $of]}]
+    beside $name $of sg13_hv_pmos $w $l $nf [expr {1.0 + [pitch $of]}]
     dummy ${name}_DL $name left
     dummy ${name}_DR $name right
     return ${name}_DR
@@ -913,16 +790,13 @@ set x_riser [expr {[edge MP_X_1 left] + 0.6}]
 track [up $p1 0] $x_riser [strips MP_X_1 o [up $p1 0]] [strips MP_X_2 o [up $p1 0]]
 track [up $p1 1] [strips MP_CORE o [up $p1 1]]
 track [up $p1 1] [strips MP_REF 1 [up $p1 1]] [set ref_jog [expr {[edge MP_REF_DR right] + 0.5}]]
-jog $ref_jog [up $p1 1] [down $p1 0]
+riser $ref_jog [up $p1 1] [down $p1 0]
 track [up $p1 2] [strips MP_REF 0 [up $p1 2]] [strips MP_LEAD 0 [up $p1 2]]
 track [up $p1 1] [strips MP_DETECT o [up $p1 1]]
 track [up $p1 3] [hook RF [up $p1 3]] [strips MP_SHORT e [up $p1 3]] [strips MP_X_1 e [up $p1 3]] [strips MP_X_2 e [up $p1 3]] [strips MP_DETECT e [up $p1 3]]
 track [up $p1 4] [strips MP_CORE e [up $p1 4]] [strips MP_LEAD 1 [up $p1 4]] [hook DCOUT [up $p1 4]]
 
-set segment_max 7.5
-resistor $block R_OFF 1 22
-move_to R_OFF 4.0 [expr {$p1 - 2.3 - $dev(R_OFF,height)}]
-resistor_links R_OFF
+rhigh R_OFF 1 22 7.5 4.0 [expr {$p1 - 2.3}] top
 first MN_BIAS sg13_hv_nmos 1 0.5 1 [expr {max([edge MP_SENSE_1_DL left] + 0.5, $dev(R_OFF,x) + $dev(R_OFF,width) + 1.0)}] $n1
 beside MN_SENSE MN_BIAS sg13_hv_nmos 15 0.5 6
 beside MN_HOLD MN_SENSE sg13_hv_nmos 2 0.45 1
@@ -930,10 +804,8 @@ first MN_XD sg13_hv_nmos 2 0.5 1 [edge MP_X_1 left] $n1
 beside MN_CORE MN_XD sg13_hv_nmos 1.75 0.5 1
 beside MN_REF MN_CORE sg13_hv_nmos 1.5 0.5 1
 
-capacitor $block C_XS 1.6 1.6
-capacitor $block C_CR 1.6 1.6
-lassign [mim C_XS [expr {[edge MP_X_1_DL left] - 3.2}] [expr {$p1 - 0.4}]] xs_top_x xs_top_y xs_bottom_x xs_bottom_y
-lassign [mim C_CR [expr {[gate_x MP_X_1 0] + 0.2}] [expr {$p1 - 4.5}]] cr_top_x cr_top_y cr_bottom_x cr_bottom_y
+lassign [mim C_XS 1.6 1.6 [expr {[edge MP_X_1_DL left] - 3.2}] [expr {$p1 - 0.4}]] xs_top_x xs_top_y xs_bottom_x xs_bottom_y
+lassign [mim C_CR 1.6 1.6 [expr {[gate_x MP_X_1 0] + 0.2}] [expr {$p1 - 4.5}]] cr_top_x cr_top_y cr_bottom_x cr_bottom_y
 track [up $p1 0] [lead $xs_top_x $xs_top_y [up $p1 0]] $x_riser
 track [down $p1 0] [lead $xs_bottom_x $xs_bottom_y [down $p1 0]] [gate MP_SENSE_2 [down $p1 0]]
 track [down $p1 2] [lead $cr_top_x $cr_top_y [down $p1 2]] [strips MN_CORE 0 [down $p1 2]]
@@ -951,10 +823,7 @@ track [down $p1 0] [gate MP_DETECT [down $p1 0]]
 track [down $p1 1] [strips MN_HOLD 0 [down $p1 1]] [strips MN_XD 0 [down $p1 1]] [riser $x_riser [down $p1 1] [up $p1 0]]
 set core_riser [column_x MP_CORE 1]
 track [down $p1 2] [strips MN_CORE 0 [down $p1 2]] [riser $core_riser [down $p1 2] [up $p1 1]]
-set segment_max 3.5
-resistor $block R_LEAD 0.5 16
-move_to R_LEAD [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3 - $dev(R_LEAD,height)}]
-resistor_links R_LEAD
+rhigh R_LEAD 0.5 16 3.5 [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3}] top
 set w1 [expr {[edge MP_DETECT right] + 1.0}]
 set low1 [expr {min([down $n1 2] - 0.6, $dev(R_OFF,y) - 1.2, $dev(R_LEAD,y) - 1.2)}]
 track [expr {$dev(R_OFF,y) - 0.5}] [end R_OFF a [expr {$dev(R_OFF,y) - 0.5}]] [hook RF [expr {$dev(R_OFF,y) - 0.5}]]
@@ -967,19 +836,11 @@ track [up $n1 0] 3.0 [hook VSS [up $n1 0]] [strips MN_BIAS 1 [up $n1 0]] [strips
 track [up $n1 1] [hook RFOTHER [up $n1 1]] [strips MN_CORE 1 [up $n1 1]] [strips MN_REF 1 [up $n1 1]]
 track [down $n1 0] [gate MN_SENSE [down $n1 0]] [gate MN_REF [down $n1 0]]
 track [down $n1 1] [gate MN_HOLD [down $n1 1]]
-
-tap p 3.0 $low1 $w1 [expr {[down $p1 2] - 0.3}] {b l r}
 set top1 [expr {max([up $p1 5], [edge MP_SHORT top]) + 0.9}]
-rect nwell 2.1 [expr {$p1 - 1.0}] [expr {$w1 + 0.9}] [expr {$top1 + 0.9}]
-tap n 3.0 [expr {$p1 - 0.1}] $w1 $top1 {l t r}
-via 1 $w1 $top1
-track $top1 $w1 [hook NW $top1]
+taps $w1 $low1 [expr {[down $p1 2] - 0.3}] $p1 $top1 NW
 
 # R_BIAS stands right of the second and third bands, outside their wells.
-set segment_max 30.0
-resistor $block R_BIAS 0.5 200
-move_to R_BIAS [expr {$w1 - 7.5}] [expr {$top1 + 2.6}]
-resistor_links R_BIAS
+rhigh R_BIAS 0.5 200 30.0 [expr {$w1 - 7.5}] [expr {$top1 + 2.6}]
 set y [expr {$top1 + 1.6}]
 track $y [set bias_x [end R_BIAS a $y]]
 track [down $n1 0] [riser $bias_x $y [down $n1 0]] [gate MN_SENSE [down $n1 0]]
@@ -990,7 +851,6 @@ track [down $n1 0] [riser $bias_x $y [down $n1 0]] [gate MN_SENSE [down $n1 0]]
 # the first stage and to MP_HOLD.
 set n2 [expr {$top1 + 0.9 + 1.0 + 0.6 + 0.8 + 4.0}]
 set p2 [expr {$n2 + 8.1}]
-
 first MN_D3 sg13_hv_nmos 1 0.45 1 4.0 $n2
 beside MN_S1 MN_D3 sg13_hv_nmos 1.25 0.45 1
 beside MN_S1_MODE MN_S1 sg13_hv_nmos 2.5 0.45 1
@@ -1001,7 +861,6 @@ beside MN_HINV MN_HKEEP sg13_hv_nmos 1 0.45 1
 beside MN_D2 MN_HINV sg13_hv_nmos 0.5 2 1
 beside MN_D1 MN_D2 sg13_hv_nmos 1 0.45 1
 beside MN_D1_MODE MN_D1 sg13_hv_nmos 1 0.45 1
-
 first MP_D3 sg13_hv_pmos 1 0.45 1 4.0 $p2
 beside MP_S1_MODE MP_D3 sg13_hv_pmos 0.5 0.45 1
 beside MP_S1 MP_S1_MODE sg13_hv_pmos 3 0.45 1
@@ -1058,17 +917,11 @@ track [down $p2 4] [gate MP_D1 [down $p2 4]] [hook G [down $p2 4]]
 track [down $n2 8] [gate MN_D1 [down $n2 8]] [hook G [down $n2 8]]
 track [down $p2 8] [gate MP_D1_MODE [down $p2 8]] [hook START [down $p2 8]]
 track [down $n2 4] [gate MN_CLEAR [down $n2 4]] [gate MN_D1_MODE [down $n2 4]] [hook START [down $n2 4]]
-
-tap p 3.0 [expr {[down $n2 8] - 0.6}] $w2 [expr {[down $p2 9] - 0.3}] {b l r}
-rect nwell 2.1 [expr {$p2 - 1.0}] [expr {$w2 + 0.9}] [expr {$top2 + 0.9}]
-tap n 3.0 [expr {$p2 - 0.1}] $w2 $top2 {l t r}
-via 1 $w2 $top2
-track $top2 $w2 [hook DCOUT $top2]
+taps $w2 [expr {[down $n2 8] - 0.6}] [expr {[down $p2 9] - 0.3}] $p2 $top2 DCOUT
 
 # SECOND STAGE, PRE-DRIVERS AND MODE REFERENCE
 set n3 [expr {$top2 + 0.9 + 1.0 + 0.6 + 0.8 + 3.0}]
 set p3 [expr {$n3 + 8.0 + 0.3 + 0.8 + 3.5}]
-
 first MN_S2N_MODE sg13_hv_nmos 8 0.45 2 4.0 $n3
 beside MN_S2N MN_S2N_MODE sg13_hv_nmos 4 0.45 1
 beside MN_S2P MN_S2N sg13_hv_nmos 8 0.45 2
@@ -1076,12 +929,8 @@ beside MN_PRE_N MN_S2P sg13_hv_nmos 8 0.45 2
 beside MN_PRE_P MN_PRE_N sg13_hv_nmos 12 0.45 3
 beside MN_DETECT_OFF MN_PRE_P sg13_hv_nmos 1 0.45 1
 beside MN_SHIFT_ON MN_DETECT_OFF sg13_hv_nmos 1 0.45 1
-set segment_max 8.0
-resistor $block R_SHIFT 0.5 60
-move_to R_SHIFT [expr {[edge MN_SHIFT_ON right] + 1.0}] $n3
-resistor_links R_SHIFT
-resistor $block R_DETECT 0.5 4
-move_to R_DETECT [expr {$dev(R_SHIFT,x) + $dev(R_SHIFT,width) + 1.0}] $n3
+rhigh R_SHIFT 0.5 60 8.0 [expr {[edge MN_SHIFT_ON right] + 1.0}] $n3
+rhigh R_DETECT 0.5 4 8.0 [expr {$dev(R_SHIFT,x) + $dev(R_SHIFT,width) + 1.0}] $n3
 
 first MP_S2N_MODE sg13_hv_pmos 1 0.45 1 4.0 $p3
 beside MP_S2N MP_S2N_MODE sg13_hv_pmos 2 0.45 1
@@ -1094,13 +943,9 @@ diode MP_SHIFT 0
 
 set w3 [expr {max($dev(R_DETECT,x) + $dev(R_DETECT,width), [edge MP_SHIFT right]) + 1.0}]
 set top3 [expr {[edge MP_PRE_P top] + 0.9}]
-tie MP_S2N_MODE 1 $top3
-tie MP_S2N 1 $top3
-tie MP_S2P e $top3
-tie MP_PRE_N e $top3
-tie MP_PRE_P e $top3
-tie MP_SHIFT_OFF 1 $top3
-tie MP_SHIFT 1 $top3
+foreach {name which} {MP_S2N_MODE 1 MP_S2N 1 MP_S2P e MP_PRE_N e MP_PRE_P e MP_SHIFT_OFF 1 MP_SHIFT 1} {
+    tie $name $which $top3
+}
 via 1 3.0 [up $n3 0]
 via 1 $w3 [up $n3 0]
 track [up $n3 0] 3.0 [hook VSS [up $n3 0]] [strips MN_S2N_MODE e [up $n3 0]] [strips MN_S2P e [up $n3 0]] [strips MN_PRE_N e [up $n3 0]] \
@@ -1132,15 +977,9 @@ track [down $n3 5] [set sink_x [end R_SHIFT a [down $n3 5]]]
 track [down $p3 7] [strips MN_SHIFT_ON 0 [down $p3 7]] [riser $sink_x [down $n3 5] [down $p3 7]]
 track [down $n3 6] [set shift_end [end R_SHIFT b [down $n3 6]]]
 track [down $p3 8] [riser $shift_end [down $n3 6] [down $p3 8]] [riser $shift_x [up $p3 0] [down $p3 8]] [riser [gate MP_DETECT [down $p1 0]] [down $p1 0] [down $p3 8]]
+taps $w3 [expr {[down $n3 6] - 0.6}] [expr {[down $p3 8] - 0.3}] $p3 $top3 DCOUT [end R_BIAS b $top3]
 
-tap p 3.0 [expr {[down $n3 6] - 0.6}] $w3 [expr {[down $p3 8] - 0.3}] {b l r}
-rect nwell 2.1 [expr {$p3 - 1.0}] [expr {$w3 + 0.9}] [expr {$top3 + 0.9}]
-tap n 3.0 [expr {$p3 - 0.1}] $w3 $top3 {l t r}
-via 1 $w3 $top3
-track $top3 $w3 [hook DCOUT $top3] [end R_BIAS b $top3]
-
-capacitor $block C_SHIFT 12 12
-lassign [mim C_SHIFT [expr {$shift_x - 0.91 - $dev(C_SHIFT,width)}] [expr {$top3 - 6.0}]] shift_top_x shift_top_y dc_x dc_y
+lassign [mim C_SHIFT 12 12 $shift_x [expr {$top3 - 6.0}] pad] shift_top_x shift_top_y dc_x dc_y
 lead $shift_top_x $shift_top_y [up $p3 0]
 via 1 $dc_x $top3
 track $top3 [lead $dc_x $dc_y $top3]
@@ -1148,12 +987,10 @@ track $top3 [lead $dc_x $dc_y $top3]
 # OUTPUT DEVICES
 set n4 [expr {$top3 + 0.9 + 1.0 + 0.6 + 0.8 + 2.5}]
 set p4 [expr {$n4 + 10.0 + 0.3 + 0.8 + 3.5}]
-
 first MN_ENABLE sg13_hv_nmos 80 0.45 8 4.0 $n4
 beside MN_OUT MN_ENABLE sg13_hv_nmos 26 0.45 3
 beside MN_DOWN MN_OUT sg13_hv_nmos 20 0.45 2
 beside MN_LIFT MN_DOWN sg13_hv_nmos 20 0.45 2
-
 first MP_FORCE_MODE sg13_hv_pmos 24 0.45 3 4.0 $p4
 beside MP_FORCE MP_FORCE_MODE sg13_hv_pmos 12 0.45 2
 beside MP_OUT MP_FORCE sg13_hv_pmos 70 0.45 7
@@ -1163,10 +1000,9 @@ beside MP_WEAK MP_UP sg13_hv_pmos 0.5 10 1
 
 set w4 [expr {max([edge MN_LIFT right], [edge MP_WEAK right]) + 1.0}]
 set top4 [expr {[edge MP_OUT top] + 0.9}]
-tie MP_FORCE_MODE e $top4
-tie MP_OUT e $top4
-tie MP_UP e $top4
-tie MP_WEAK 1 $top4
+foreach {name which} {MP_FORCE_MODE e MP_OUT e MP_UP e MP_WEAK 1} {
+    tie $name $which $top4
+}
 via 1 3.0 [up $n4 0]
 via 1 $w4 [up $n4 0]
 track [up $n4 0] 3.0 [hook VSS [up $n4 0]] [strips MN_ENABLE e [up $n4 0]] [strips MN_DOWN e [up $n4 0]]
@@ -1191,22 +1027,14 @@ track [down $n4 0] [gate MN_ENABLE [down $n4 0]] [gate MN_ENABLE [down $n4 0] 7]
 track [down $n4 1] [gate MN_OUT [down $n4 1]] [riser [lindex $drive_n 0] [down $p3 4] [down $n4 1]]
 track [down $n4 2] [gate MN_DOWN [down $n4 2]] [riser $detect_x [down $p3 6] [down $n4 2]]
 track [down $n4 3] [hook RFOTHER [down $n4 3]] [gate MN_LIFT [down $n4 3]]
-
-tap p 3.0 [expr {[down $n4 3] - 0.6}] $w4 [expr {[down $p4 7] - 0.3}] {b l r}
-rect nwell 2.1 [expr {$p4 - 1.0}] [expr {$w4 + 0.9}] [expr {$top4 + 0.9}]
-tap n 3.0 [expr {$p4 - 0.1}] $w4 $top4 {l t r}
-via 1 $w4 $top4
-track $top4 $w4 [hook DCOUT $top4]
+taps $w4 [expr {[down $n4 3] - 0.6}] [expr {[down $p4 7] - 0.3}] $p4 $top4 DCOUT
 
 # PORTS
 # Each port's spine runs from its lowest track to the top edge. G, VSS
 # and DCOUT are 1 um wide.
 set top_edge [expr {$top4 + 2.5}]
-foreach net {RF RFOTHER START START_B NW} {
-    spine_pin $net 0.2 $top_edge
-}
-foreach net {G VSS DCOUT} {
-    spine_pin $net 1.0 $top_edge
+foreach {net width} {RF 0.2 RFOTHER 0.2 START 0.2 START_B 0.2 NW 0.2 G 1.0 VSS 1.0 DCOUT 1.0} {
+    spine_pin $net $width $top_edge
 }
 gds write $build/saverect_cmp.gds
 set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 0.4}]]
@@ -1220,23 +1048,14 @@ set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 
 set block saverect_sup
 load saverect_sup
 array unset reach
-set segment_max 45.0
-resistor $block R_HYST 0.5 180
-move_to R_HYST 4.0 2.0
-resistor_links R_HYST
-set segment_max 55.0
-resistor $block R_UPPER 0.5 1005
-move_to R_UPPER [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
-resistor_links R_UPPER
-resistor $block R_PTAT 0.5 345
-move_to R_PTAT [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
-resistor_links R_PTAT
+rhigh R_HYST 0.5 180 45.0 4.0 2.0
+rhigh R_UPPER 0.5 1005 55.0 [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
+rhigh R_PTAT 0.5 345 55.0 [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
 set rtop [expr {2.0 + max($dev(R_UPPER,height), $dev(R_PTAT,height))}]
 
 set na [expr {$rtop + 0.6 + 2.5}]
 set nb [expr {$na + 4.0 + 0.3 + 3.0}]
 set ps [expr {$nb + 4.0 + 0.3 + 3.5}]
-
 first MN_PAIR_1 sg13_hv_nmos 32 4 8 4.0 $na
 beside MN_SENSE MN_PAIR_1 sg13_hv_nmos 4 4 1
 first MN_PAIR_2 sg13_hv_nmos 32 4 8 4.0 $nb
@@ -1248,23 +1067,19 @@ beside MP_HYST MP_LOAD sg13_hv_pmos 2 0.45 1
 beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
 beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
 beside MP_INV3 MP_INV2 sg13_hv_pmos 4 0.45 1
-
 foreach name {MN_PAIR_1 MN_PAIR_2} {
     diode $name 1
     diode $name 7
 }
 diode MP_LOAD 5
 set ws [expr {max($dev(R_PTAT,x) + $dev(R_PTAT,width), [edge MN_SENSE right], [edge MN_INV3 right], [edge MP_INV3 right]) + 1.0}]
-set spine(START) [expr {$ws + 0.6}]
-set spine(VSS) [expr {$ws + 1.7}]
-set spine(START_B) [expr {$ws + 2.8}]
-set spine(DCOUT) [expr {$ws + 3.9}]
+foreach {net x} {START 0.6 VSS 1.7 START_B 2.8 DCOUT 3.9} {
+    set spine($net) [expr {$ws + $x}]
+}
 set tops [expr {[edge MP_LOAD top] + 0.9}]
-tie MP_LOAD e $tops
-tie MP_HYST 1 $tops
-tie MP_INV1 1 $tops
-tie MP_INV2 1 $tops
-tie MP_INV3 1 $tops
+foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1} {
+    tie $name $which $tops
+}
 
 # Divider
 set y [expr {2.0 - 0.6}]
@@ -1306,12 +1121,10 @@ track [up $ps 1] [strips MP_INV3 0 [up $ps 1]]
 track [up $ps 2] [strips MP_HYST 0 [up $ps 2]] [riser [strips MP_HYST 0 [up $ps 2]] [up $ps 2] [expr {2.0 - 1.1}]]
 
 # Capacitors over the divider
-capacitor $block C_HOLD 16 16
-capacitor $block C_LEAD 8 8
-lassign [mim C_HOLD 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
+lassign [mim C_HOLD 16 16 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
 track [down $nb 0] [lead $x1 $y1 [down $nb 0]] $pg_x
 track [down $na 0] [lead $x2 $y2 [down $na 0]] [hook VSS [down $na 0]]
-lassign [mim C_LEAD 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
+lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
 track [down $na 2] [lead $x1 $y1 [down $na 2]] [hook DCOUT [down $na 2]]
 track [down $na 1] [lead $x2 $y2 [down $na 1]] [gate_x MN_PAIR_1 0]
 
@@ -1322,11 +1135,8 @@ tap n 3.0 [expr {$ps - 0.1}] $ws $tops {l t r}
 via 1 $ws $tops
 track $tops $ws [hook DCOUT $tops]
 set top_edge [expr {$tops + 2.5}]
-foreach net {START START_B} {
-    spine_pin $net 0.2 $top_edge
-}
-foreach net {VSS DCOUT} {
-    spine_pin $net 1.0 $top_edge
+foreach {net width} {START 0.2 START_B 0.2 VSS 1.0 DCOUT 1.0} {
+    spine_pin $net $width $top_edge
 }
 set size(saverect_sup) [list [expr {$spine(DCOUT) + 1.0}] $top_edge -0.4]
 gds write $build/saverect_sup.gds
@@ -1339,11 +1149,7 @@ gds write $build/saverect_sup.gds
 proc place {cell name x y {orient ""}} {
     global placed
     box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [snap $x]um [snap $y]um
-    }
+    getcell $cell {*}$orient child 0 0 parent [snap $x]um [snap $y]um
     select cell [lindex [what -list] 2 0 0]
     identify $name
     select clear
@@ -1355,29 +1161,17 @@ proc pin_of {name net} {
     global placed pins
     lassign $placed($name) cell tx ty orient
     lassign $pins($cell,$net) n x1 y1 x2 y2
-    if {$orient eq "h"} {
-        lassign [list [expr {$tx - $x2}] [expr {$tx - $x1}]] x1 x2
-    } else {
-        lassign [list [expr {$tx + $x1}] [expr {$tx + $x2}]] x1 x2
-    }
-    if {$orient eq "v"} {
-        lassign [list [expr {$ty - $y2}] [expr {$ty - $y1}]] y1 y2
-    } else {
-        lassign [list [expr {$ty + $y1}] [expr {$ty + $y2}]] y1 y2
-    }
+    set sx [expr {$orient eq "h" ? -1 : 1}]
+    set sy [expr {$orient eq "v" ? -1 : 1}]
+    lassign [lsort -real [list [expr {$tx + $sx * $x1}] [expr {$tx + $sx * $x2}]]] x1 x2
+    lassign [lsort -real [list [expr {$ty + $sy * $y1}] [expr {$ty + $sy * $y2}]]] y1 y2
     return [list $n $x1 $y1 $x2 $y2]
 }
-
-proc pin_x {name net} {
-    lassign [pin_of $name $net] n x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
+proc pin_x {name net} {expr {([lindex [pin_of $name $net] 1] + [lindex [pin_of $name $net] 3]) / 2.0}}
 
 # TopVia1 array over a rectangle of metal5. Magic sets the cuts 0.1 um
 # inside the rectangle, so a single cut needs 0.62 um of it.
-proc top_via {x1 y1 x2 y2} {
-    rect via5 $x1 $y1 $x2 $y2
-}
+proc top_via {x1 y1 x2 y2} {rect via5 $x1 $y1 $x2 $y2}
 
 # Port of a block at the bottom up to its channel line
 proc rise {name port net} {
@@ -1513,7 +1307,7 @@ foreach side {a b} rf {RFP RFN} other {RFN RFP} {
 
     # p+ ring on VSS around the side's wells
     set outer [expr {$bbs_x + $bbs_width + 2.0}]
-    ring p [expr {$origin - 2.0 * $mirror}] [expr {$band - 2.0}] [expr {$origin + $outer * $mirror}] [expr {$band + $bbs_height + 1.0}]
+    tap p [expr {$origin - 2.0 * $mirror}] [expr {$band - 2.0}] [expr {$origin + $outer * $mirror}] [expr {$band + $bbs_height + 1.0}] {b r t l}
 }
 
 # Supervisor ports up to their lines, DCOUT past them to the bus
