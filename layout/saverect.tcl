@@ -18,7 +18,6 @@ file delete -force {*}[glob -nocomplain $build/*.gds]
 
 # GEOMETRY HELPERS
 # Every coordinate is in microns on the 5 nm grid.
-
 proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 proc rect {layer x1 y1 x2 y2} {
     box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
@@ -347,6 +346,7 @@ proc fet {name model w l {nf 1}} {
 proc pad {name} {expr {$::dev($name,l) / 2.0 - 0.02}}
 proc half {name} {expr {$::dev($name,nf) * [pitch $name] / 2.0 + 0.15}}
 proc up {y k} {expr {$y + 0.25 + 0.5 * $k}}
+proc tallest {args} {tcl::mathfunc::max {*}[lmap name $args {edge $name top}]}
 proc down {y k} {expr {$y - 0.8 - 0.5 * $k}}
 proc edge {name side} {
     set h [dict get {left -1 right 1 bottom 0 top 0} $side]
@@ -836,7 +836,7 @@ track [up $n1 0] 3.0 [hook VSS [up $n1 0]] [strips MN_BIAS 1 [up $n1 0]] [strips
 track [up $n1 1] [hook RFOTHER [up $n1 1]] [strips MN_CORE 1 [up $n1 1]] [strips MN_REF 1 [up $n1 1]]
 track [down $n1 0] [gate MN_SENSE [down $n1 0]] [gate MN_REF [down $n1 0]]
 track [down $n1 1] [gate MN_HOLD [down $n1 1]]
-set top1 [expr {max([up $p1 5], [edge MP_SHORT top]) + 0.9}]
+set top1 [expr {max([up $p1 5], [tallest MP_SHORT MP_LEAD MP_DETECT]) + 0.9}]
 taps $w1 $low1 [expr {[down $p1 2] - 0.3}] $p1 $top1 NW
 
 # R_BIAS stands right of the second and third bands, outside their wells.
@@ -874,7 +874,7 @@ beside MP_D1 MP_D2 sg13_hv_pmos 2 0.45 1
 beside MP_D1_MODE MP_D1 sg13_hv_pmos 2 0.45 1
 
 set w2 [expr {max([edge MN_D1_MODE right], [edge MP_D1_MODE right]) + 1.0}]
-set top2 [expr {max([up $p2 3], [edge MP_S1 top]) + 0.9}]
+set top2 [expr {max([up $p2 3], [tallest MP_S1 MP_HOLD MP_SET2 MP_SET1 MP_D1 MP_D1_MODE]) + 0.9}]
 foreach name {MP_D3 MP_S1_MODE MP_S1 MP_HOLD MP_SET1 MP_HKEEP MP_HINV MP_D2 MP_D1_MODE} {
     tie $name 1 $top2
 }
@@ -942,7 +942,7 @@ beside MP_SHIFT MP_SHIFT_OFF sg13_hv_pmos 1 0.45 1
 diode MP_SHIFT 0
 
 set w3 [expr {max($dev(R_DETECT,x) + $dev(R_DETECT,width), [edge MP_SHIFT right]) + 1.0}]
-set top3 [expr {[edge MP_PRE_P top] + 0.9}]
+set top3 [expr {[tallest MP_S2N MP_S2P MP_PRE_N MP_PRE_P] + 0.9}]
 foreach {name which} {MP_S2N_MODE 1 MP_S2N 1 MP_S2P e MP_PRE_N e MP_PRE_P e MP_SHIFT_OFF 1 MP_SHIFT 1} {
     tie $name $which $top3
 }
@@ -999,7 +999,7 @@ beside MP_UP MP_UP_ON sg13_hv_pmos 40 0.45 4
 beside MP_WEAK MP_UP sg13_hv_pmos 0.5 10 1
 
 set w4 [expr {max([edge MN_LIFT right], [edge MP_WEAK right]) + 1.0}]
-set top4 [expr {[edge MP_OUT top] + 0.9}]
+set top4 [expr {[tallest MP_FORCE_MODE MP_FORCE MP_OUT MP_UP_ON MP_UP] + 0.9}]
 foreach {name which} {MP_FORCE_MODE e MP_OUT e MP_UP e MP_WEAK 1} {
     tie $name $which $top4
 }
@@ -1076,7 +1076,7 @@ set ws [expr {max($dev(R_PTAT,x) + $dev(R_PTAT,width), [edge MN_SENSE right], [e
 foreach {net x} {START 0.6 VSS 1.7 START_B 2.8 DCOUT 3.9} {
     set spine($net) [expr {$ws + $x}]
 }
-set tops [expr {[edge MP_LOAD top] + 0.9}]
+set tops [expr {[tallest MP_LOAD MP_INV2 MP_INV3] + 0.9}]
 foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1} {
     tie $name $which $tops
 }
