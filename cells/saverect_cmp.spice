@@ -7,10 +7,10 @@ XMN_BIAS BIAS BIAS VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 $ unit device of every 
 * MAIN STAGE
 * The sense diode and its mirror share the n-well so that a floating NW shifts both thresholds alike.
 XR_OFF RF SOURCE VSS rhigh w=1u l=44u $ early trip, 1.05 ns late at slow and 85 C, opens on 0.6 mA or less at fast
-XMP_SHORT SOURCE ARM RF NW sg13_hv_pmos w=16u l=0.45u ng=2 $ shorts XR_OFF until armed, 16u keeps its drop near 15 mV at 30 uA
-XMP_SENSE SENSE SENSE SOURCE NW sg13_hv_pmos w=4u l=0.5u ng=1 $ 30 uA in 2 um2, density for speed, 3 mV sigma
-XMN_SENSE SENSE BIAS VSS VSS sg13_hv_nmos w=15u l=0.5u ng=3 $ 15x bias, the sense current is drawn from RF only
-XMP_CORE CORE SENSE DCOUT NW sg13_hv_pmos w=2u l=0.5u ng=1 $ pull-up, half the sense current, falls as RF rises
+XMP_SHORT SOURCE ARM RF NW sg13_hv_pmos w=16u l=0.45u ng=4 $ shorts XR_OFF until armed, 16u keeps its drop near 15 mV at 30 uA
+XMP_SENSE SENSE SENSE SOURCE NW sg13_hv_pmos w=4u l=0.5u ng=4 $ 30 uA in 2 um2, density for speed, 3 mV sigma
+XMN_SENSE SENSE BIAS VSS VSS sg13_hv_nmos w=15u l=0.5u ng=6 $ 15x bias, the sense current is drawn from RF only
+XMP_CORE CORE SENSE DCOUT NW sg13_hv_pmos w=2u l=0.5u ng=2 $ pull-up, half the sense current, falls as RF rises
 XMN_CORE CORE X RFOTHER VSS sg13_hv_nmos w=1.75u l=0.5u ng=1 $ pull-down mirror of the X branch, 1.4x the pull-up at the crossing
 
 * SPEED-UP HALF
@@ -21,7 +21,7 @@ XR_LEAD DCOUT LEAD VSS rhigh w=0.5u l=24u $ turn-on lead, a ratio of rhigh like 
 XMP_LEAD LEAD DELAY DCOUT NW sg13_hv_pmos w=2u l=0.45u ng=1 $ shorts XR_LEAD while armed
 XMP_REF REF REF LEAD NW sg13_hv_pmos w=0.5u l=0.5u ng=1 $ DCOUT diode at the density of MP_X
 XMN_REF REF BIAS RFOTHER VSS sg13_hv_nmos w=2.25u l=0.5u ng=1 $ 4.5 uA, source on RFOTHER so the branch is off in the other half-cycle
-XMP_X X REF RF NW sg13_hv_pmos w=4u l=0.5u ng=1 $ 8x MP_REF, its current is drawn from RF, 8u was slower
+XMP_X X REF RF NW sg13_hv_pmos w=4u l=0.5u ng=8 $ 8x MP_REF, its current is drawn from RF, 8u was slower
 XMN_XD X X VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 $ diode load keeps X a low-impedance node that follows the X current
 XC_XS X SENSE cap_cmim w=1.6u l=1.6u $ 4 fF, X rising lifts SENSE and cuts the pull-up, latch feedback
 XC_CR CORE REF cap_cmim w=1.6u l=1.6u $ 4 fF, CORE falling pulls REF down and speeds MP_X, latch feedback
@@ -61,13 +61,13 @@ XMN_S1_MODE S1 START_B VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1 $ 2x MN_S1, so t
 XMP_S2N STAGE2N STAGE1 DCOUT DCOUT sg13_hv_pmos w=2u l=0.45u ng=1 $ turn-off edge, MN_OUT only has to let go
 XMP_S2N_MODE STAGE2N START_B DCOUT DCOUT sg13_hv_pmos w=1u l=0.45u ng=1 $ static
 XMN_S2N STAGE2N STAGE1 S2N VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ turn-on edge
-XMN_S2N_MODE S2N START_B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ 2x MN_S2N, so the stack costs little
-XMP_S2P STAGE2P STAGE1 DCOUT DCOUT sg13_hv_pmos w=8u l=0.45u ng=1 $ fan-out 3 into PRE_P
-XMN_S2P STAGE2P STAGE1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ fast fall, so MP_OUT turns off about when MN_OUT turns on
-XMP_PRE_P DRIVE_P STAGE2P DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ turns MP_OUT off fast at turn-on
-XMN_PRE_P DRIVE_P STAGE2P VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ turns MP_OUT on
-XMP_PRE_N DRIVE_N STAGE2N DCOUT DCOUT sg13_hv_pmos w=10u l=0.45u ng=1 $ turns MN_OUT on, after the stack in STAGE2N
-XMN_PRE_N DRIVE_N STAGE2N VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 $ turns MN_OUT off before MP_OUT turns on
+XMN_S2N_MODE S2N START_B VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ 2x MN_S2N, so the stack costs little
+XMP_S2P STAGE2P STAGE1 DCOUT DCOUT sg13_hv_pmos w=8u l=0.45u ng=2 $ fan-out 3 into PRE_P
+XMN_S2P STAGE2P STAGE1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ fast fall, so MP_OUT turns off about when MN_OUT turns on
+XMP_PRE_P DRIVE_P STAGE2P DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=8 $ turns MP_OUT off fast at turn-on
+XMN_PRE_P DRIVE_P STAGE2P VSS VSS sg13_hv_nmos w=12u l=0.45u ng=3 $ turns MP_OUT on
+XMP_PRE_N DRIVE_N STAGE2N DCOUT DCOUT sg13_hv_pmos w=10u l=0.45u ng=2 $ turns MN_OUT on, after the stack in STAGE2N
+XMN_PRE_N DRIVE_N STAGE2N VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 $ turns MN_OUT off before MP_OUT turns on
 XMP_OUT G DRIVE_P DCOUT DCOUT sg13_hv_pmos w=70u l=0.45u ng=7 $ lifts 1.2 pF of switch gate, 70u leaves driver charge for the turn-on edge
 XMN_OUT G DRIVE_N PULL VSS sg13_hv_nmos w=26u l=0.45u ng=3 $ in series with MN_ENABLE, sized for the turn-on edge at 1.48 V slow
 XMP_WEAK G VSS DCOUT DCOUT sg13_hv_pmos w=0.5u l=10u ng=1 $ holds G at DCOUT while the comparator is unpowered, about 1 uA
@@ -90,7 +90,7 @@ XR_SHIFT SHIFT SHIFT_SINK VSS rhigh w=0.5u l=60u $ sink of the reference, holds 
 XMN_SHIFT_ON SHIFT_SINK START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ no reference current in normal operation, minimum
 XMP_SHIFT_OFF SHIFT START DCOUT DCOUT sg13_hv_pmos w=1u l=0.45u ng=1 $ SHIFT at DCOUT in normal operation, so MP_DETECT is off
 XC_SHIFT SHIFT DCOUT cap_cmim w=12u l=12u $ 0.2 pF, ten times the gate of MP_DETECT, so RF cannot couple SHIFT up
-XMP_DETECT DETECT SHIFT RF NW sg13_hv_pmos w=8u l=0.45u ng=1 $ 8x the reference, 16u turns on sooner and off later
+XMP_DETECT DETECT SHIFT RF NW sg13_hv_pmos w=8u l=0.45u ng=2 $ 8x the reference, 16u turns on sooner and off later
 XR_DETECT DETECT VSS VSS rhigh w=0.5u l=4u $ detect threshold, 3u starts slowly from rest and 6u turns off later
 XMN_DETECT_OFF DETECT START_B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ holds the drive off in normal operation, minimum
 XMN_DOWN G DETECT VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ pulls G to VSS, 40u with MP_UP at 80u was no faster

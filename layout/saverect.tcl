@@ -10,8 +10,7 @@ if {![info exists drawing]} {
     exit 0
 }
 
-# A fixed seed keeps the generated cell names, and so the GDS, the same
-# from run to run.
+# A fixed seed keeps the generated cell names and so the GDS the same.
 random seed 1356
 set build build/layout
 file mkdir $build
@@ -19,20 +18,13 @@ file delete -force {*}[glob -nocomplain $build/*.gds]
 
 # GEOMETRY HELPERS
 # Every coordinate is in microns on the 5 nm grid.
-
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
+proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 proc rect {layer x1 y1 x2 y2} {
     box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
         [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
     paint $layer
 }
-
-proc metal {n} {
-    return [lindex {_ metal1 metal2 metal3 metal4 metal5 metal6 metal7} $n]
-}
+proc metal {n} {return [lindex {_ metal1 metal2 metal3 metal4 metal5 metal6 metal7} $n]}
 
 # One cut from metal n to n+1, with the 0.05 um end cover on the two
 # vertical sides that the kit's via rules ask for. Metal1 also needs
@@ -41,22 +33,6 @@ proc via {n x y} {
     set side [expr {$n == 1 ? 0.12 : 0.1}]
     rect [metal $n] [expr {$x - $side}] [expr {$y - 0.145}] [expr {$x + $side}] [expr {$y + 0.145}]
     rect [metal [expr {$n + 1}]] [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# A cut from a vertical wire of metal n onto a horizontal track of metal
-# n+1, or from a track onto a vertical wire above it. The track's pad
-# lies along the track, so that it does not stand out of a 0.26 um track.
-proc track_via {n x y {track up}} {
-    set long [list [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]]
-    set flat [list [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]]
-    if {$track eq "up"} {
-        rect [metal $n] {*}$long
-        rect [metal [expr {$n + 1}]] {*}$flat
-    } else {
-        rect [metal $n] {*}$flat
-        rect [metal [expr {$n + 1}]] {*}$long
-    }
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
@@ -77,7 +53,6 @@ proc stack {x y a b} {
         }
     }
 }
-
 proc wire {n x1 y1 x2 y2 {width 0.3}} {
     set h [expr {$width / 2.0}]
     if {$y1 == $y2} {
@@ -86,7 +61,6 @@ proc wire {n x1 y1 x2 y2 {width 0.3}} {
         rect [metal $n] [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
     }
 }
-
 proc pin {name n x1 y1 x2 y2} {
     global block pins
     set pins($block,$name) [list $n $x1 $y1 $x2 $y2]
@@ -98,20 +72,20 @@ proc pin {name n x1 y1 x2 y2} {
     select clear
 }
 
-# Tap ring of hv diffusion with contacts and metal1, 0.4 um wide.
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set diff hvnsd
-        set contact hvnsc
-    } else {
-        set diff hvpsd
-        set contact hvpsc
-    }
-    foreach {layer half} [list $diff 0.2 metal1 0.13 $contact 0.08] {
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+# Tap ring of hv diffusion with contacts and metal1, 0.4 um wide, with
+# only the given sides of b r t l
+proc tap {kind x1 y1 x2 y2 sides} {
+    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
+    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
+    foreach {layer h} [list $diff 0.2 metal1 0.13 $contact 0.08] {
+        foreach side $sides {
+            switch $side {
+                b {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]}
+                t {rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
+                l {rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]}
+                r {rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]}
+            }
+        }
     }
 }
 
@@ -122,7 +96,6 @@ proc shift {name dx dy} {
     if {$dy > 0} {move n [snap $dy]um} elseif {$dy < 0} {move s [snap [expr {-$dy}]]um}
     select clear
 }
-
 proc bbox_of {name} {
     select cell $name
     set b [select bbox]
@@ -132,9 +105,8 @@ proc bbox_of {name} {
 
 # GENERATED DEVICES
 # Each device is generated at a staging place of its own far to the right,
-# measured, and then moved. Two identical devices generated on the same
-# spot would be refused. The array dev holds each child's origin and size
-# so that terminals can be found.
+# since the generator refuses two identical devices on one spot, then
+# measured and moved. The array dev holds each child's origin and size.
 
 set dev(count) 0
 
@@ -146,8 +118,7 @@ proc generate {cell name kind params} {
     measure $cell $name $stage
 }
 
-# Records the child origin and the size of instance name, placed with the
-# lower left corner of its box at (stage, 0).
+# Child origin and size of an instance whose box starts at (stage, 0)
 proc measure {cell name stage} {
     global dev
     select cell $name
@@ -166,7 +137,6 @@ proc measure {cell name stage} {
     set dev($name,x) $stage
     set dev($name,y) 0
 }
-
 proc move_to {name x y} {
     global dev
     if {[info exists dev($name,parts)]} {
@@ -185,65 +155,33 @@ proc move_to {name x y} {
     set dev($name,y) $y
 }
 
-# MOS with the gate contacts at the bottom only, one gate contact per
-# finger. The generator's joined-gate option puts a metal2 bar 0.1 um from
-# the source and drain strips (M2.b), so the fingers are joined here on
-# metal1 instead.
-proc mos {cell name model w l nf} {
+# MOS with one gate contact per finger, at the bottom. The fingers are
+# joined on metal1, since the generator's joined-gate option puts a metal2
+# bar 0.1 um from the source and drain strips (M2.b).
+proc mos {cell name model w l nf {vias 1}} {
     global dev
     set finger [expr {$w / double($nf)}]
-    generate $cell $name $model [list w $finger l $l nf $nf m 1 guard 0 \
-        conn_gates 0 topc 0 botc 1 full_metal 1]
+    set params [list w $finger l $l nf $nf m 1 guard 0 conn_gates 0 topc 0 botc 1 full_metal 1]
+    if {!$vias} {lappend params viasrc 0 viadrn 0 viagate 0}
+    generate $cell $name $model $params
     set dev($name,type) mos
+    set dev($name,model) $model
     set dev($name,w) $finger
     set dev($name,l) $l
     set dev($name,nf) $nf
 }
 
-# Origin of the device in the parent, the centre of its diffusion.
-proc origin {name} {
-    global dev
-    return [list [expr {$dev($name,x) + $dev($name,cx)}] [expr {$dev($name,y) + $dev($name,cy)}]]
-}
-
-proc pitch {name} {
-    global dev
-    return [expr {$dev($name,l) + 0.38}]
-}
-
-# Source and drain column k: even columns are drains, odd ones sources.
-proc column_x {name k} {
-    global dev
-    lassign [origin $name] ox oy
-    set p [pitch $name]
-    set x0 [expr {-($dev($name,nf) - 1) * $p / 2.0}]
-    return [expr {$ox + $x0 - ($dev($name,l) / 2.0 + 0.19) + $k * $p}]
-}
-
-proc gate_x {name i} {
-    global dev
-    lassign [origin $name] ox oy
-    set p [pitch $name]
-    return [expr {$ox - ($dev($name,nf) - 1) * $p / 2.0 + $i * $p}]
-}
-
-proc strip_top {name} {
-    global dev
-    lassign [origin $name] ox oy
-    return [expr {$oy + $dev($name,w) / 2.0 - 0.03}]
-}
-
-proc strip_bottom {name} {
-    global dev
-    lassign [origin $name] ox oy
-    return [expr {$oy - $dev($name,w) / 2.0 + 0.03}]
-}
-
-proc gate_y {name} {
-    global dev
-    lassign [origin $name] ox oy
-    return [expr {$oy - $dev($name,w) / 2.0 - 0.22}]
-}
+# Origin of the device in the parent, the centre of its diffusion. Source
+# and drain column k lies half a pitch left of gate k.
+proc ox {name} {expr {$::dev($name,x) + $::dev($name,cx)}}
+proc oy {name} {expr {$::dev($name,y) + $::dev($name,cy)}}
+proc origin {name} {list [ox $name] [oy $name]}
+proc pitch {name} {expr {$::dev($name,l) + 0.38}}
+proc gate_x {name i} {expr {[ox $name] + ($i - ($::dev($name,nf) - 1) / 2.0) * [pitch $name]}}
+proc column_x {name k} {expr {[gate_x $name $k] - [pitch $name] / 2.0}}
+proc strip_top {name} {expr {[oy $name] + $::dev($name,w) / 2.0 - 0.03}}
+proc strip_bottom {name} {expr {[oy $name] - $::dev($name,w) / 2.0 + 0.03}}
+proc gate_y {name} {expr {[oy $name] - $::dev($name,w) / 2.0 - 0.22}}
 
 # Joins the gate contacts of all fingers on metal1, and lengthens each
 # finger's metal2 gate pad downwards to the minimum metal2 area.
@@ -261,14 +199,12 @@ proc join_gates {name} {
 }
 
 # rhigh as straight segments of at most segment_max in series, joined on
-# metal1 alternately at the top and the bottom. The generator's own snake
-# leaves a 0.13 um gap of poly at its last end. Magic extracts each
-# segment's length in whole microns, so the segments are whole microns
-# long, and the longer ones come in pairs that share a top link (an odd
-# count leaves the last one alone, its top end being the terminal).
-# Magic writes neither nSD nor EXTBlock on rhigh, and its pSD there only
-# in the first GDS that a session writes, so each segment gets a cell of
-# those three layers, kept as read-only GDS and placed over it.
+# metal1 alternately at the top and the bottom, since the generator's
+# snake leaves a 0.13 um gap of poly at its end. Magic extracts lengths in
+# whole microns, so the segments are whole microns long, and the longer
+# ones come in pairs (an odd count ends at the top of the last one).
+# Magic writes neither nSD nor EXTBlock on rhigh, and pSD only in a
+# session's first GDS, so each segment gets a read-only GDS cell of them.
 proc segment_lengths {l} {
     global segment_max
     set count [expr {int(ceil($l / $segment_max))}]
@@ -287,7 +223,6 @@ proc segment_lengths {l} {
     }
     return $lengths
 }
-
 proc resistor {cell name w l} {
     global dev build
     set dev($name,parts) {}
@@ -374,15 +309,11 @@ proc capacitor {cell name w l} {
 }
 
 # GDS WRITER FOR THE RESISTOR MARKS
-proc gds_record {type data} {
-    return [binary format Sa*a* [expr {[string length $data] + 4}] [binary format H4 $type] $data]
-}
-
+proc gds_record {type data} {return [binary format Sa*a* [expr {[string length $data] + 4}] [binary format H4 $type] $data]}
 proc gds_string {text} {
     if {[string length $text] % 2} {append text \0}
     return $text
 }
-
 proc write_marks {file structure boxes} {
     set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
     set out [gds_record 0002 [binary format S 600]]
@@ -400,448 +331,254 @@ proc write_marks {file structure boxes} {
     puts -nonewline $f $out
     close $f
 }
+# HAND-PLACED BLOCKS
+# The comparator, the supervisor and the selector are placed device by
+# device. Their devices are drawn without the generator's via1 and metal2,
+# so that metal2 tracks may cross them. Metal1 carries the strips, the
+# gate bars and short drops, metal2 the tracks, metal3 the risers and the
+# port spines. A device's place is the lower left corner of its diffusion.
 
-# ROW BLOCKS
-# A row block places its devices in rows. A row holds one or more groups
-# side by side, each in its own tap ring. An n group (NMOS and resistors)
-# sits in a p+ ring on VSS, a p group in an n-well with an n+ ring on the
-# well's net. Between rows runs a channel of metal4 tracks. Sources,
-# drains and top resistor ends rise on metal3 to the channel above their
-# row, gates and bottom resistor ends drop on metal2 to the channel below.
-# A net with tracks in more than one place has a metal5 spine, a port's at
-# the right edge, any other near its terminals.
-
-set track_pitch 0.5
-set spine_pitch 0.5
-set segment_max 20.0
-
-# Nets in the list wide get 1 um tracks and spines.
-set wide {}
-
-# Spines keep spine_clear to each other. A device of at most
-# ring_source_max um in all joins its terminals on its ring's net to the
-# ring straight up on metal2, so that they take no stub beside its drain.
-# The nets in critical take the channel tracks nearest their rows.
-set spine_clear 0.3
-set ring_source_max 0.0
-set critical {}
-
-proc extra {net} {
-    global wide
-    return [expr {[lsearch $wide $net] >= 0 ? 0.35 : 0.0}]
+# The generator draws the diffusion 0.095 um above the cell's origin.
+proc fet {name model w l {nf 1}} {
+    mos $::block $name $model $w $l $nf 0
+    set ::dev($name,cy) [expr {$::dev($name,cy) + 0.095}]
+}
+proc pad {name} {expr {$::dev($name,l) / 2.0 - 0.02}}
+proc half {name} {expr {$::dev($name,nf) * [pitch $name] / 2.0 + 0.15}}
+proc up {y k} {expr {$y + 0.25 + 0.5 * $k}}
+proc tallest {args} {tcl::mathfunc::max {*}[lmap name $args {edge $name top}]}
+proc down {y k} {expr {$y - 0.8 - 0.5 * $k}}
+proc edge {name side} {
+    set h [dict get {left -1 right 1 bottom 0 top 0} $side]
+    set v [dict get {left 0 right 0 bottom -0.5 top 0.5} $side]
+    expr {$h ? [ox $name] + $h * [half $name] : [oy $name] + $v * $::dev($name,w)}
 }
 
-proc span {net} {
-    return [expr {0.26 + 2.0 * [extra $net]}]
+# Places a device and joins its gate contacts on a metal1 bar.
+proc put {name x y} {
+    global dev
+    move_to $name [expr {$x + [half $name] - $dev($name,cx)}] [expr {$y + $dev($name,w) / 2.0 - $dev($name,cy)}]
+    set y [gate_y $name]
+    rect metal1 [expr {[gate_x $name 0] - [pad $name]}] [expr {$y - 0.08}] \
+        [expr {[gate_x $name [expr {$dev($name,nf) - 1}]] + [pad $name]}] [expr {$y + 0.08}]
+}
+proc first {name model w l nf x y} {
+    fet $name $model $w $l $nf
+    put $name $x $y
 }
 
-proc add_terminal {net channel half x y kind} {
-    global terminals
-    lappend terminals [list $net $channel $half $x $y $kind]
+# Places a device to the right of another, on the same diffusion bottom.
+proc beside {name of model w l {nf 1} {gap 1.0}} {
+    fet $name $model $w $l $nf
+    put $name [expr {[edge $of right] + $gap}] [edge $of bottom]
 }
 
-# Notes net as one with a track in the given half of a channel.
-proc note {net channel half} {
-    upvar halves halves
-    if {[lsearch $halves($channel,$half) $net] < 0} {lappend halves($channel,$half) $net}
+# Dummy finger abutted on the end strip of a device, of the same width
+# and length. Its gate and its far strip are tied to the shared strip, so
+# that LVS drops it.
+proc dummy {name of side} {
+    global dev
+    fet $name $dev($of,model) $dev($of,w) $dev($of,l)
+    if {$side eq "left"} {
+        put $name [expr {[edge $of left] - [pitch $of]}] [edge $of bottom]
+        set far 0
+    } else {
+        put $name [expr {[edge $of right] - 0.3}] [edge $of bottom]
+        set far 1
+    }
+    set xf [column_x $name $far]
+    set xs [column_x $name [expr {1 - $far}]]
+    set top [expr {[edge $name top] - 0.07}]
+    set gy [gate_y $name]
+    set gx [gate_x $name 0]
+    rect metal1 [expr {min($xf, $xs) - 0.13}] [expr {$top - 0.26}] [expr {max($xf, $xs) + 0.13}] $top
+    rect metal1 [expr {$xf - 0.13}] [expr {$gy - 0.08}] [expr {$xf + 0.13}] $top
+    rect metal1 [expr {min($xf - 0.13, $gx - [pad $name])}] [expr {$gy - 0.08}] [expr {max($xf + 0.13, $gx + [pad $name])}] [expr {$gy + 0.08}]
 }
 
-# Ports are named as NAME for a pin at the top edge, NAME/bottom for one
-# at the bottom edge.
-proc draw_rows {cell table rows ports} {
-    global dev terminals track_pitch spine_pitch spine_clear ring_source_max critical
-    set terminals {}
-
-    # Devices
-    set caps {}
-    foreach entry $table {
-        lassign $entry name model w l nf nets place
-        switch $model {
-            sg13_hv_nmos - sg13_hv_pmos {mos $cell $name $model $w $l $nf}
-            rhigh {resistor $cell $name $w $l}
-            cap_cmim {capacitor $cell $name $w $l}
-        }
-        set dev($name,nets) $nets
-        set dev($name,place) $place
-        if {$model eq "cap_cmim"} {
-            lappend caps $name
-            continue
-        }
-        # A place of two numbers names the group too, else the first
-        # group of the device's kind takes it.
-        lassign $place row group
-        set kind [expr {$model eq "sg13_hv_pmos" ? [list p [lindex $nets 3]] : {n VSS}}]
-        set kinds [lindex $rows $row]
-        if {$group eq ""} {
-            set group [lsearch -exact $kinds $kind]
-        } elseif {[lindex $kinds $group] ne $kind} {
-            set group -1
-        }
-        if {$group < 0} {
-            error "$cell: row $place has no group for $name"
-        }
-        lappend members($row,$group) $name
-    }
-
-    # Row extents relative to the row base, the bottom of the diffusion.
-    # Groups of a row stand side by side, each in its own ring.
-    set width 0
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set x 0
-        set low 0
-        set high 0
-        set members($r) {}
-        for {set g 0} {$g < [llength [lindex $rows $r]]} {incr g} {
-            set ring_x1($r,$g) $x
-            set x [expr {$x + 1.0}]
-            foreach name $members($r,$g) {
-                set dev($name,ring) [lindex $rows $r $g 1]
-                if {$dev($name,type) eq "mos"} {
-                    set y [expr {$dev($name,w) / 2.0 - $dev($name,cy)}]
-                } else {
-                    set y -0.4
-                }
-                set dev($name,rx) $x
-                set dev($name,ry) $y
-                set x [expr {$x + $dev($name,width) + 1.0}]
-                set low [expr {min($low, $y)}]
-                set high [expr {max($high, $y + $dev($name,height))}]
-                lappend members($r) $name
-            }
-            set x [expr {$x + 1.0}]
-            set ring_x2($r,$g) $x
-            set x [expr {$x + 4.5}]
-        }
-        set row_low($r) $low
-        set row_high($r) $high
-        set width [expr {max($width, $x - 4.5)}]
-    }
-
-    # Channel contents
-    for {set r 0} {$r <= [llength $rows]} {incr r} {
-        set halves($r,lo) {}
-        set halves($r,hi) {}
-    }
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set up [expr {$r + 1}]
-        foreach group [lindex $rows $r] {
-            note [lindex $group 1] $up lo
-        }
-        foreach name $members($r) {
-            set nets $dev($name,nets)
-            if {$dev($name,type) eq "mos"} {
-                note [lindex $nets 0] $up lo
-                note [lindex $nets 2] $up lo
-                note [lindex $nets 1] $r hi
-            } elseif {$dev($name,segments) % 2 == 0} {
-                note [lindex $nets 0] $r hi
-                note [lindex $nets 1] $r hi
-            } else {
-                note [lindex $nets 0] $r hi
-                note [lindex $nets 1] $up lo
-            }
-        }
-    }
-
-    # In each channel the nets in the list critical take the tracks
-    # nearest the rows, then the other local nets with tracks in both
-    # halves, which cross the channel on their spines anyway, then the
-    # nets of one half. The ports take the middle, and a local stub
-    # crosses none of them.
-    set busy {}
-    foreach port $ports {lappend busy [lindex [split $port /] 0]}
-    for {set r 0} {$r <= [llength $rows]} {incr r} {
-        foreach half {lo hi} other {hi lo} {
-            set order($half) {}
-            set single {}
-            set ports_in($half) {}
-            foreach net $critical {
-                if {[lsearch $halves($r,$half) $net] >= 0} {lappend order($half) $net}
-            }
-            foreach net $halves($r,$half) {
-                if {[lsearch $critical $net] >= 0} {continue}
-                if {[lsearch $busy $net] >= 0} {
-                    lappend ports_in($half) $net
-                } elseif {[lsearch $halves($r,$other) $net] >= 0} {
-                    lappend order($half) $net
-                } else {
-                    lappend single $net
-                }
-            }
-            lappend order($half) {*}$single
-        }
-        set halves($r,lo) [concat $order(lo) $ports_in(lo)]
-        set halves($r,hi) [concat $ports_in(hi) [lreverse $order(hi)]]
-    }
-
-    # Row and channel heights. A channel keeps 0.4 um to the well or ring
-    # on each side. Its tracks are metal4, which no ring or well touches.
-    set y 0
-    for {set r 0} {$r <= [llength $rows]} {incr r} {
-        set channel_base($r) $y
-        set tracks [expr {[llength $halves($r,lo)] + [llength $halves($r,hi)]}]
-        set y [expr {$y + 1.0 + $track_pitch * max(0, $tracks - 1)}]
-        foreach net [concat $halves($r,lo) $halves($r,hi)] {
-            set y [expr {$y + 2.0 * [extra $net]}]
-        }
-        if {$r == [llength $rows]} {
-            set height $y
-            break
-        }
-        set margin [expr {[lsearch -index 0 [lindex $rows $r] p] >= 0 ? 0.9 : 0.2}]
-        set row_base($r) [expr {$y + $margin + 1.0 - $row_low($r)}]
-        set y [expr {$row_base($r) + $row_high($r) + 1.0 + $margin}]
-    }
-
-    # Placement
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        foreach name $members($r) {
-            move_to $name $dev($name,rx) [expr {$row_base($r) + $dev($name,ry)}]
-        }
-    }
-
-    # Terminals
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set y1 [expr {$row_base($r) + $row_low($r) - 1.0}]
-        set y2 [expr {$row_base($r) + $row_high($r) + 1.0}]
-        for {set g 0} {$g < [llength [lindex $rows $r]]} {incr g} {
-            lassign [lindex $rows $r $g] kind net
-            set x1 $ring_x1($r,$g)
-            set x2 $ring_x2($r,$g)
-            ring [expr {$kind eq "p" ? "n" : "p"}] $x1 $y1 $x2 $y2
-            if {$kind eq "p"} {
-                rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
-            }
-            set tie [expr {$x2 - 0.6}]
-            stack $tie $y2 1 3
-            add_terminal $net [expr {$r + 1}] lo $tie $y2 sd
-        }
-        foreach name $members($r) {
-            set nets $dev($name,nets)
-            if {$dev($name,type) eq "mos"} {
-                join_gates $name
-                for {set k 0} {$k <= $dev($name,nf)} {incr k} {
-                    set n [lindex $nets [expr {$k % 2 ? 2 : 0}]]
-                    set x [column_x $name $k]
-                    set top [strip_top $name]
-                    if {$n eq $dev($name,ring) && $dev($name,w) * $dev($name,nf) <= $ring_source_max} {
-                        rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] $y2
-                        via 1 $x $y2
-                        continue
-                    }
-                    set short [expr {0.9 - ($dev($name,w) - 0.06)}]
-                    if {$short > 0} {
-                        rect metal2 [expr {$x - 0.1}] [expr {$top - 0.2}] [expr {$x + 0.1}] [expr {$top + $short}]
-                    }
-                    via 2 $x [expr {$top - 0.145}]
-                    add_terminal $n [expr {$r + 1}] lo $x [expr {$top - 0.145}] sd
-                }
-                add_terminal [lindex $nets 1] $r hi [gate_x $name 0] [gate_y $name] gate
-            } else {
-                resistor_links $name
-                set first [lindex $dev($name,parts) 0]
-                set last [lindex $dev($name,parts) end]
-                set left [expr {$dev($first,x) + $dev($name,w) / 2.0}]
-                set right [expr {$dev($last,x) + $dev($name,w) / 2.0}]
-                set bottom [expr {$dev($first,y) + 0.19}]
-                via 1 $left $bottom
-                add_terminal [lindex $nets 0] $r hi $left $bottom gate
-                if {$dev($name,segments) % 2 == 0} {
-                    via 1 $right $bottom
-                    add_terminal [lindex $nets 1] $r hi $right $bottom gate
-                } else {
-                    set top [expr {$dev($last,y) + $dev($last,height) - 0.19}]
-                    via 1 $right $top
-                    rect metal2 [expr {$right - 0.1}] [expr {$top - 0.145}] [expr {$right + 0.1}] [expr {$top + 0.6}]
-                    via 2 $right $top
-                    add_terminal [lindex $nets 1] [expr {$r + 1}] lo $right $top sd
-                }
-            }
-        }
-    }
-
-    # Tracks, lower half first
-    for {set c 0} {$c <= [llength $rows]} {incr c} {
-        set y [expr {$channel_base($c) + 0.4}]
-        foreach half {lo hi} {
-            if {$half eq "hi"} {set y [expr {$y + 0.2}]}
-            foreach net $halves($c,$half) {
-                set y [expr {$y + [extra $net]}]
-                set track($c,$half,$net) $y
-                lappend places($net) $y
-                set y [expr {$y + $track_pitch + [extra $net]}]
-            }
-        }
-    }
-
-    # Capacitors stacked over the row that their place names, on metal5
-    # and TopMetal1 above the row's metal3, each centred on the terminals
-    # of its two nets, with a metal4 lead from each plate to its spine
-    foreach name $caps {
-        set r [string range $dev($name,place) 3 end]
-        if {![info exists cap_y($r)]} {set cap_y($r) [expr {$row_base($r) + $row_low($r)}]}
-        set y $cap_y($r)
-        set xs {}
-        foreach t $terminals {
-            if {[lsearch $dev($name,nets) [lindex $t 0]] >= 0} {lappend xs [lindex $t 3]}
-        }
-        set left 1.0
-        if {[llength $xs]} {
-            set xs [lsort -real $xs]
-            set left [expr {max(1.0, [lindex $xs [expr {[llength $xs] / 2}]] - $dev($name,width) / 2.0 - 0.9)}]
-        }
-        move_to $name $left $y
-        lassign $dev($name,nets) plate bottom
-        set cx [expr {$left + $dev($name,width) / 2.0}]
-        set cy [expr {$y + $dev($name,height) / 2.0}]
-        set right [expr {$left + $dev($name,width)}]
-        rect metal6 $cx [expr {$cy - 0.82}] [expr {$right + 1.65}] [expr {$cy + 0.82}]
-        rect via5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
-        rect metal5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
-        via 4 [expr {$right + 0.91}] [expr {$cy + 0.2}]
-        via 4 [expr {$left + 0.3}] [expr {$cy - 0.8}]
-        set track(cap,$name,$plate) [expr {$cy + 0.2}]
-        set track(cap,$name,$bottom) [expr {$cy - 0.8}]
-        lappend places($plate) [expr {$cy + 0.2}]
-        lappend places($bottom) [expr {$cy - 0.8}]
-        set capx($name,$plate) [expr {$right + 0.91}]
-        set capx($name,$bottom) [expr {$left + 0.3}]
-        set cap_y($r) [expr {$y + $dev($name,height) + 3.0}]
-    }
-
-    # Spines. A port's spine stands at the right edge, 0.8 um clear of the
-    # next, so that the 0.8 um pad of a TopVia1 or of a via4 array fits on
-    # its end in the top cell. Any other spine stands near its net's
-    # terminals, where metal5 is free of the capacitors and of the spines
-    # placed before it.
-    set side {}
-    foreach port $ports {
-        lassign [split $port /] net end
-        dict set side $net [expr {$end eq "" ? "top" : $end}]
-    }
-    set spine_x [expr {$width + 1.5}]
-    set spines {}
-    foreach net [lsort [array names places]] {
-        if {[dict exists $side $net]} {
-            set spine_x [expr {$spine_x + 0.4 + [extra $net]}]
-            set spine($net) $spine_x
-            set spine_x [expr {$spine_x + 0.8 + [extra $net]}]
-            lappend spines $net
-        }
-    }
-    set taken {}
-    foreach name $caps {
-        lappend taken [list [expr {$dev($name,x) - 1.0}] [expr {$dev($name,x) + $dev($name,width) + 1.8}] \
-            $dev($name,y) [expr {$dev($name,y) + $dev($name,height)}]]
-    }
-    foreach t $terminals {
-        lappend near([lindex $t 0]) [lindex $t 3]
-    }
-    foreach name $caps {
-        foreach net $dev($name,nets) {
-            lappend near($net) $capx($name,$net)
-        }
-    }
-    foreach net [lsort [array names places]] {
-        if {[info exists spine($net)] || [llength $places($net)] < 2} {continue}
-        set h [expr {[span $net] / 2.0 + $spine_clear}]
-        set low [expr {[tcl::mathfunc::min {*}$places($net)] - 0.8}]
-        set high [expr {[tcl::mathfunc::max {*}$places($net)] + 0.8}]
-        set xs [lsort -real $near($net)]
-        set middle [lindex $xs [expr {[llength $xs] / 2}]]
-        for {set step 0} {$step < 2.0 * $width} {incr step} {
-            set x [snap [expr {$middle + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.5}]]
-            if {$x < 1.0 || $x > $width - 1.0} {continue}
-            set free 1
-            foreach box $taken {
-                lassign $box x1 x2 y1 y2
-                if {$x + $h > $x1 && $x - $h < $x2 && $high > $y1 && $low < $y2} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {break}
-        }
-        if {!$free} {
-            set x [expr {$spine_x + [extra $net]}]
-            set spine_x [expr {$spine_x + $spine_pitch + 2.0 * [extra $net]}]
-        }
-        set spine($net) $x
-        lappend spines $net
-        lappend taken [list [expr {$x - $h + $spine_clear}] [expr {$x + $h - $spine_clear}] $low $high]
-    }
-
-    # Stubs and tracks
-    foreach t $terminals {
-        lassign $t net c half x y kind
-        set ty $track($c,$half,$net)
-        lappend reach($c,$half,$net) $x
-        if {$kind eq "sd"} {
-            wire 3 $x $y $x $ty 0.2
-            track_via 3 $x $ty
-        } else {
-            wire 2 $x $y $x $ty 0.2
-            via 2 $x $ty
-            rect metal3 [expr {$x - 0.19}] [expr {$ty - 0.2}] [expr {$x + 0.19}] [expr {$ty + 0.2}]
-            track_via 3 $x $ty
-        }
-    }
-
-    # A track is at least 0.6 um long, for the minimum metal4 area.
-    foreach key [array names reach] {
-        lassign [split $key ,] c half net
-        set xs $reach($key)
-        if {[info exists spine($net)]} {lappend xs $spine($net)}
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.6)}]
-        wire 4 $x1 $track($key) $x2 $track($key) [span $net]
-        if {![info exists spine($net)]} {continue}
-        if {[extra $net] > 0} {
-            set h [expr {[span $net] / 2.0 - 0.13}]
-            via_array 4 [expr {$spine($net) - $h - 0.1}] [expr {$track($key) - $h - 0.1}] \
-                [expr {$spine($net) + $h + 0.1}] [expr {$track($key) + $h + 0.1}]
-        } else {
-            track_via 4 $spine($net) $track($key) down
-        }
-    }
-    foreach name $caps {
-        foreach net $dev($name,nets) {
-            if {[info exists spine($net)]} {
-                wire 4 $capx($name,$net) $track(cap,$name,$net) $spine($net) $track(cap,$name,$net)
-                via 4 $spine($net) $track(cap,$name,$net)
-            }
-        }
-    }
-    foreach net $spines {
-        set low [tcl::mathfunc::min {*}$places($net)]
-        set high [tcl::mathfunc::max {*}$places($net)]
-        set x $spine($net)
-        if {[dict exists $side $net] && [dict get $side $net] eq "top"} {
-            set h [expr {[span $net] / 2.0}]
-            set high [expr {$height - $h}]
-            pin $net 5 [expr {$x - $h}] [expr {$height - 0.6}] [expr {$x + $h}] $height
-        } elseif {[dict exists $side $net]} {
-            set h [expr {[span $net] / 2.0}]
-            set low $h
-            pin $net 5 [expr {$x - $h}] 0 [expr {$x + $h}] 0.6
-        }
-        wire 5 $x $low $x $high [span $net]
-    }
-    return [list [expr {$spine_x + 0.5}] $height]
+# Drain strip of a diode joined to its gate below it. With one finger the
+# strip turns along the gate contact's level to the contact.
+proc diode {name column} {
+    set x [column_x $name $column]
+    set gy [gate_y $name]
+    rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] [expr {[edge $name bottom] + 0.1}]
+    set gx [gate_x $name [expr {max($column - 1, 0)}]]
+    rect metal1 [expr {min($x, $gx) - 0.13}] [expr {$gy - 0.08}] [expr {max($x, $gx) + 0.13}] [expr {$gy + 0.08}]
 }
 
+# Columns of a device: e for the even ones, o for the odd ones, or a list.
+proc columns {name which} {
+    if {$which ni {e o}} {return $which}
+    for {set k [expr {$which eq "o"}]} {$k <= $::dev($name,nf)} {incr k 2} {lappend list $k}
+    return $list
+}
+
+# Joins strips of a device to a metal2 track at height y, with a via on
+# the strip or on a metal1 extension above it. Returns the strips' x.
+proc strips {name which y} {
+    set low [expr {[edge $name bottom] + 0.07}]
+    set high [expr {[edge $name top] - 0.07}]
+    if {$y - 0.145 < $low} {error "$name: track at $y is below its strips"}
+    set xs {}
+    foreach k [columns $name $which] {
+        set x [column_x $name $k]
+        if {$y + 0.145 > $high} {
+            rect metal1 [expr {$x - 0.13}] $high [expr {$x + 0.13}] [expr {$y + 0.145}]
+        }
+        via 1 $x $y
+        lappend xs $x
+    }
+    return $xs
+}
+
+# Drops the gate bar of a device at a finger to a metal2 track below,
+# shifted sideways along the gate contact's level where another drop or
+# strip stands in the way.
+proc gate {name y {finger 0} {shift 0}} {
+    set x [gate_x $name $finger]
+    set gy [gate_y $name]
+    rect metal1 [expr {min($x, $x + $shift) - 0.13}] [expr {$gy - 0.08}] [expr {max($x, $x + $shift) + 0.13}] [expr {$gy + 0.08}]
+    set x [expr {$x + $shift}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] $gy
+    via 1 $x $y
+    return $x
+}
+
+# Segmented rhigh with its lower left corner at x, y, or its top at y
+proc rhigh {name w l most x y {from bottom}} {
+    set ::segment_max $most
+    resistor $::block $name $w $l
+    if {$from eq "top"} {set y [expr {$y - $::dev($name,height)}]}
+    move_to $name $x $y
+    resistor_links $name
+}
+
+# End a or b of a segmented resistor, joined on metal1 to a track at y.
+proc end {name which y} {
+    global dev
+    set part [lindex $dev($name,parts) [expr {$which eq "a" ? 0 : "end"}]]
+    set x [expr {$dev($part,x) + $dev($name,w) / 2.0}]
+    if {$which eq "b" && $dev($name,segments) % 2} {
+        set head [expr {$dev($part,y) + $dev($part,height) - 0.19}]
+        if {$y < $head} {error "$name: end b is at the top"}
+    } else {
+        set head [expr {$dev($part,y) + 0.19}]
+    }
+    rect metal1 [expr {$x - 0.13}] [expr {min($head, $y) - 0.145}] [expr {$x + 0.13}] [expr {max($head, $y) + 0.145}]
+    via 1 $x $y
+    return $x
+}
+proc track {y args} {
+    set xs [concat {*}$args]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.1, $x1 + 0.8)}]
+    rect metal2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+# Metal3 riser between two tracks of one net
+proc riser {x y1 y2} {
+    via 2 $x $y1
+    via 2 $x $y2
+    rect metal3 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.145}]
+    return $x
+}
+
+# MIM with its lower left corner at x, y, or its top plate's pad at x.
+# The top plate leaves on TopMetal1 to the right, the bottom plate at its
+# lower left corner, both down to metal3 pads, top plate's first.
+proc mim {name w l x y {from left}} {
+    global dev
+    capacitor $::block $name $w $l
+    if {$from eq "pad"} {set x [expr {$x - 0.91 - $dev($name,width)}]}
+    move_to $name $x $y
+    set cy [expr {$y + $dev($name,height) / 2.0}]
+    set right [expr {$x + $dev($name,width)}]
+    rect metal6 [expr {$x + $dev($name,width) / 2.0}] [expr {$cy - 0.82}] [expr {$right + 1.65}] [expr {$cy + 0.82}]
+    rect via5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
+    rect metal5 [expr {$right + 0.6}] [expr {$cy - 0.31}] [expr {$right + 1.22}] [expr {$cy + 0.31}]
+    set top [list [expr {$right + 0.91}] [expr {$cy + 0.2}]]
+    set bottom [list [expr {$x + 0.3}] [expr {$cy - 0.8}]]
+    foreach point [list $top $bottom] {
+        lassign $point px py
+        via 4 $px $py
+        stack $px $py 3 4
+        rect metal4 [expr {$px - 0.15}] [expr {$py - 0.25}] [expr {$px + 0.15}] [expr {$py + 0.25}]
+    }
+    return [list {*}$top {*}$bottom]
+}
+
+# Metal3 from a pad down or up to a track at y
+proc lead {x y1 y} {
+    via 2 $x $y
+    set low [expr {min($y1, $y) - 0.145}]
+    rect metal3 [expr {$x - 0.1}] $low [expr {$x + 0.1}] [expr {max(max($y1, $y) + 0.145, $low + 0.75)}]
+    return $x
+}
+
+# Joins a track at y to the spine of a port net, and returns its x.
+proc hook {net y} {
+    global spine reach
+    via 2 $spine($net) $y
+    lappend reach($net) $y
+    return $spine($net)
+}
+
+# Taps of a band: a p+ tap on VSS on three sides of its NMOS, and its
+# n-well with an n+ tap on three sides, joined to the well net's spine
+proc taps {w low mid p top net args} {
+    tap p 3.0 $low $w $mid {b l r}
+    rect nwell 2.1 [expr {$p - 1.0}] [expr {$w + 0.9}] [expr {$top + 0.9}]
+    tap n 3.0 [expr {$p - 0.1}] $w $top {l t r}
+    via 1 $w $top
+    track $top $w [hook $net $top] {*}$args
+}
+
+# Strips of a device on its tap's net, run on metal1 up to the tap at y
+proc tie {name which y} {
+    foreach k [columns $name $which] {
+        set x [column_x $name $k]
+        rect metal1 [expr {$x - 0.13}] [expr {[edge $name top] - 0.3}] [expr {$x + 0.13}] $y
+    }
+}
+
+# Spine of a port net on metal3, from its lowest hook up to the top edge,
+# where the pin is a metal5 pad of the spine's width.
+proc spine_pin {net width top} {
+    global spine reach
+    set x $spine($net)
+    set h [expr {$width / 2.0}]
+    rect metal3 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] [expr {$x + $h}] $top
+    if {$width > 0.5} {
+        via_array 3 [expr {$x - $h + 0.1}] [expr {$top - 1.1}] [expr {$x + $h - 0.1}] [expr {$top - 0.3}]
+        via_array 4 [expr {$x - $h + 0.1}] [expr {$top - 1.1}] [expr {$x + $h - 0.1}] [expr {$top - 0.3}]
+    } else {
+        stack $x [expr {$top - 0.6}] 3 5
+    }
+    set h [expr {max($h, 0.15)}]
+    rect metal4 [expr {$x - $h}] [expr {$top - 1.2}] [expr {$x + $h}] [expr {$top - 0.2}]
+    pin $net 5 [expr {$x - $h}] [expr {$top - 1.2}] [expr {$x + $h}] $top
+}
+
+# Metal2 track of two rows of vias, for the nets that carry the gate
+# charge of the switch and the driver's output stage
+proc wide {y args} {
+    set xs [concat {*}$args]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$y + 0.6}]
+}
+proc strips2 {name which y} {
+    strips $name $which [expr {$y + 0.5}]
+    return [strips $name $which $y]
+}
 # POWER ARRAYS
 # Drains join on plates of metal3 to metal5 on one side of the diffusion
 # centre and sources on the other, each plate running out to its limit.
 
 proc plate {x1 y1 x2 y2} {
-    foreach n {3 4 5} {
-        rect [metal $n] $x1 $y1 $x2 $y2
-    }
+    foreach n {3 4 5} {rect [metal $n] $x1 $y1 $x2 $y2}
     via_array 3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     via_array 4 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
-
 proc power_array {name drains drain_limit source_limit} {
     global dev
     lassign [origin $name] ox oy
@@ -896,7 +633,7 @@ proc draw_hsw {} {
     set right [expr {$bx2 + 1.0}]
     set ring_bottom [expr {[gate_y XM1] - 2.2}]
     set ring_top [expr {$by2 + 0.6}]
-    ring n $ring_left $ring_bottom $right $ring_top
+    tap n $ring_left $ring_bottom $right $ring_top {b r t l}
     rect nwell -0.9 [expr {$ring_bottom - 0.9}] [expr {$right + 0.9}] [expr {$ring_top + 0.9}]
     set height [expr {$ring_top + 2.5}]
     lassign [power_array XM1 up $height 0] x1 x2
@@ -929,12 +666,12 @@ proc draw_lsn {} {
     mos saverect_lsn XMN_B sg13_hv_nmos 200 0.45 20
     move_to XMN_A 1.0 4.0
     lassign [bbox_of XMN_A] ax1 ay1 ax2 ay2
-    move_to XMN_B [expr {$ax2 + 2.0}] 4.0
+    move_to XMN_B [expr {$ax2 + 7.0}] 4.0
     lassign [bbox_of XMN_B] bx1 by1 bx2 by2
     set ring_bottom [expr {[gate_y XMN_A] - 2.6}]
     set ring_top [expr {$ay2 + 0.6}]
     set right [expr {$bx2 + 1.0}]
-    ring p 0 $ring_bottom $right $ring_top
+    tap p 0 $ring_bottom $right $ring_top {b r t l}
     set height [expr {$ring_top + 2.0}]
     lassign [power_array XMN_A down 0 $height] a1 a2
     lassign [power_array XMN_B down 0 $height] b1 b2
@@ -965,15 +702,37 @@ proc draw_lsn {} {
 }
 
 # SAVERECT_BBS
-# Same columns as the comparator's table below.
-set bbs_table {
-    {MP_RF sg13_hv_pmos 10 0.45 1 {RF DCOUT NW NW} 0}
-    {MP_DC sg13_hv_pmos 10 0.45 1 {DCOUT RF NW NW} 0}
-}
-
+# The two selector devices in one n-well on NW. RF leaves at the top
+# edge, DCOUT and NW at the bottom edge.
 set block saverect_bbs
 load saverect_bbs
-set size(saverect_bbs) [draw_rows saverect_bbs $bbs_table {{{p NW}}} {RF DCOUT/bottom NW/bottom}]
+first MP_RF sg13_hv_pmos 10 0.45 1 1.5 4.0
+beside MP_DC MP_RF sg13_hv_pmos 10 0.45 1
+set right [expr {[edge MP_DC right] + 1.0}]
+set top [expr {[edge MP_DC top] + 1.5}]
+tie MP_RF 1 $top
+tie MP_DC 0 $top
+set rf_x [column_x MP_RF 0]
+set dc_x [column_x MP_DC 1]
+track 3.2 [gate MP_RF 3.2] $dc_x
+track 2.7 [gate MP_DC 2.7] $rf_x
+track 4.25 [strips MP_RF 0 4.25]
+track 4.75 [strips MP_DC 1 4.75]
+riser $rf_x 2.7 4.25
+rect metal3 [expr {$rf_x - 0.1}] 4.0 [expr {$rf_x + 0.1}] [expr {$top + 1.5}]
+stack $rf_x [expr {$top + 1.0}] 3 5
+pin RF 5 [expr {$rf_x - 0.15}] [expr {$top + 0.9}] [expr {$rf_x + 0.15}] [expr {$top + 1.5}]
+riser $dc_x 3.2 4.75
+rect metal3 [expr {$dc_x - 0.1}] 0.0 [expr {$dc_x + 0.1}] 3.2
+stack $dc_x 0.5 3 5
+pin DCOUT 5 [expr {$dc_x - 0.15}] 0.0 [expr {$dc_x + 0.15}] 0.6
+tap n 0.0 1.0 $right $top {b r t l}
+rect nwell -0.9 0.1 [expr {$right + 0.9}] [expr {$top + 0.9}]
+set nw_x [expr {$right / 2.0}]
+stack $nw_x 1.0 1 5
+rect metal5 [expr {$nw_x - 0.15}] 0.0 [expr {$nw_x + 0.15}] 1.0
+pin NW 5 [expr {$nw_x - 0.15}] 0.0 [expr {$nw_x + 0.15}] 0.6
+set size(saverect_bbs) [list [expr {$right + 0.9}] [expr {$top + 1.5}]]
 gds write $build/saverect_bbs.gds
 
 set block saverect_hsw
@@ -985,154 +744,402 @@ set size(saverect_lsn) [draw_lsn]
 gds write $build/saverect_lsn.gds
 
 # SAVERECT_CMP
-# One line a device: name, model, w and l in um, fingers, nets in the
-# netlist's order, place. The rows follow the signal upwards, since a
-# row's drains rise into the channel where the next row's gates drop. Row
-# 0 holds the input pairs in one n-well between their NMOS, row 1 the
-# first stage, the hold latch and the arming delay, row 2 the second
-# stage beside R_BIAS, row 3 the pre-drivers and the mode drive's
-# reference, row 4 the output devices. A place is a row, or a row and a
-# group. A device without a group goes into the row's first group of its
-# kind, a PMOS by its well net. A capacitor's place is capN, a stack over
-# row N. Dummies carry all four terminals on their well and are dropped
-# by LVS.
-set cmp_table {
-    {R_OFF          rhigh           1   22  1 {RF SOURCE VSS}                {0 0}}
-    {MN_BIAS        sg13_hv_nmos    1  0.5  1 {BIAS BIAS VSS VSS}            {0 0}}
-    {MN_SENSE       sg13_hv_nmos   15  0.5  3 {SENSE BIAS VSS VSS}           {0 0}}
-    {MP_SHORT       sg13_hv_pmos   16 0.45  2 {SOURCE ARM RF NW}             0}
-    {DUMMY_1        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
-    {MP_SENSE       sg13_hv_pmos    4  0.5  1 {SENSE SENSE SOURCE NW}        0}
-    {MP_CORE        sg13_hv_pmos    2  0.5  1 {CORE SENSE DCOUT NW}          0}
-    {DUMMY_2        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
-    {MP_X           sg13_hv_pmos    4  0.5  1 {X REF RF NW}                  0}
-    {MP_REF         sg13_hv_pmos  0.5  0.5  1 {REF REF LEAD NW}              0}
-    {DUMMY_3        sg13_hv_pmos    2  0.5  1 {NW NW NW NW}                  0}
-    {MP_LEAD        sg13_hv_pmos    2 0.45  1 {LEAD DELAY DCOUT NW}          0}
-    {MN_CORE        sg13_hv_nmos 1.75  0.5  1 {CORE X RFOTHER VSS}           {0 2}}
-    {MN_XD          sg13_hv_nmos    2  0.5  1 {X X VSS VSS}                  {0 2}}
-    {MN_HOLD        sg13_hv_nmos    2 0.45  1 {X HOLD VSS VSS}               {0 2}}
-    {MN_REF         sg13_hv_nmos  1.5  0.5  1 {REF BIAS RFOTHER VSS}         {0 2}}
-    {R_LEAD         rhigh         0.5   16  1 {DCOUT LEAD VSS}               {0 2}}
-    {C_XS           cap_cmim      1.6  1.6  1 {X SENSE}                      cap0}
-    {C_CR           cap_cmim      1.6  1.6  1 {CORE REF}                     cap0}
-    {MN_D1_MODE     sg13_hv_nmos    1 0.45  1 {DELAY_B START VSS VSS}        {1 0}}
-    {MN_D1          sg13_hv_nmos    1 0.45  1 {DELAY_B G VSS VSS}            {1 0}}
-    {MN_D2          sg13_hv_nmos  0.5    2  1 {DELAY DELAY_B VSS VSS}        {1 0}}
-    {MN_D3          sg13_hv_nmos    1 0.45  1 {ARM DELAY VSS VSS}            {1 0}}
-    {MP_D3          sg13_hv_pmos    1 0.45  1 {ARM DELAY DCOUT DCOUT}        {1 1}}
-    {MP_D2          sg13_hv_pmos  0.5    2  1 {DELAY DELAY_B DCOUT DCOUT}    {1 1}}
-    {MP_D1          sg13_hv_pmos    2 0.45  1 {DELAY_B G D1 DCOUT}           {1 1}}
-    {MP_D1_MODE     sg13_hv_pmos    2 0.45  1 {D1 START DCOUT DCOUT}         {1 1}}
-    {MP_SET1        sg13_hv_pmos    2 0.45  1 {SET DELAY DCOUT DCOUT}        {1 1}}
-    {MN_RESET       sg13_hv_nmos    1 0.45  1 {HOLD RFOTHER VSS VSS}         {1 2}}
-    {MN_CLEAR       sg13_hv_nmos    1 0.45  1 {HOLD START VSS VSS}           {1 2}}
-    {MN_HKEEP       sg13_hv_nmos  0.5    2  1 {HOLD HOLD_B VSS VSS}          {1 2}}
-    {MN_HINV        sg13_hv_nmos    1 0.45  1 {HOLD_B HOLD VSS VSS}          {1 2}}
-    {MN_S1_MODE     sg13_hv_nmos  2.5 0.45  1 {S1 START_B VSS VSS}           {1 2}}
-    {MN_S1          sg13_hv_nmos 1.25 0.45  1 {STAGE1 CORE S1 VSS}           {1 2}}
-    {MP_S1          sg13_hv_pmos    3 0.45  1 {STAGE1 CORE DCOUT DCOUT}      {1 3}}
-    {MP_HOLD        sg13_hv_pmos    2 0.45  1 {CORE HOLD_B DCOUT DCOUT}      {1 3}}
-    {MP_SET2        sg13_hv_pmos    2 0.45  1 {HOLD STAGE1 SET DCOUT}        {1 3}}
-    {MP_HINV        sg13_hv_pmos    1 0.45  1 {HOLD_B HOLD DCOUT DCOUT}      {1 3}}
-    {MP_HKEEP       sg13_hv_pmos  0.5    2  1 {HOLD HOLD_B DCOUT DCOUT}      {1 3}}
-    {MP_S1_MODE     sg13_hv_pmos  0.5 0.45  1 {STAGE1 START_B DCOUT DCOUT}   {1 3}}
-    {R_BIAS         rhigh         0.5  200  1 {DCOUT BIAS VSS}               2}
-    {MN_S2N_MODE    sg13_hv_nmos    8 0.45  1 {S2N START_B VSS VSS}          2}
-    {MN_S2N         sg13_hv_nmos    4 0.45  1 {STAGE2N STAGE1 S2N VSS}       2}
-    {MN_S2P         sg13_hv_nmos    8 0.45  1 {STAGE2P STAGE1 VSS VSS}       2}
-    {MP_S2P         sg13_hv_pmos    8 0.45  1 {STAGE2P STAGE1 DCOUT DCOUT}   2}
-    {MP_S2N         sg13_hv_pmos    2 0.45  1 {STAGE2N STAGE1 DCOUT DCOUT}   2}
-    {MP_S2N_MODE    sg13_hv_pmos    1 0.45  1 {STAGE2N START_B DCOUT DCOUT}  2}
-    {R_SHIFT        rhigh         0.5   60  1 {SHIFT SHIFT_SINK VSS}         {3 0}}
-    {MN_SHIFT_ON    sg13_hv_nmos    1 0.45  1 {SHIFT_SINK START VSS VSS}     {3 0}}
-    {R_DETECT       rhigh         0.5    4  1 {DETECT VSS VSS}               {3 0}}
-    {MN_DETECT_OFF  sg13_hv_nmos    1 0.45  1 {DETECT START_B VSS VSS}       {3 0}}
-    {MP_DETECT      sg13_hv_pmos    8 0.45  1 {DETECT SHIFT RF NW}           3}
-    {MP_SHIFT       sg13_hv_pmos    1 0.45  1 {SHIFT SHIFT DCOUT DCOUT}      3}
-    {MP_SHIFT_OFF   sg13_hv_pmos    1 0.45  1 {SHIFT START DCOUT DCOUT}      3}
-    {MP_PRE_N       sg13_hv_pmos   10 0.45  1 {DRIVE_N STAGE2N DCOUT DCOUT}  3}
-    {MP_PRE_P       sg13_hv_pmos   40 0.45  4 {DRIVE_P STAGE2P DCOUT DCOUT}  3}
-    {MN_PRE_P       sg13_hv_nmos   12 0.45  2 {DRIVE_P STAGE2P VSS VSS}      {3 3}}
-    {MN_PRE_N       sg13_hv_nmos    8 0.45  1 {DRIVE_N STAGE2N VSS VSS}      {3 3}}
-    {C_SHIFT        cap_cmim       12   12  1 {SHIFT DCOUT}                  cap3}
-    {MP_TIE         sg13_hv_pmos   10 0.45  1 {GW TIE_B DCOUT GW}            4}
-    {MP_TIE_OFF     sg13_hv_pmos    1 0.45  1 {TIE_B START_B GW GW}          4}
-    {MP_WELL        sg13_hv_pmos    8 0.45  1 {GW RFOTHER DCOUT GW}          4}
-    {MP_FOLLOW      sg13_hv_pmos    1 0.45  1 {FOLLOW RF RFOTHER GW}         4}
-    {MP_FOLLOW_MODE sg13_hv_pmos    1 0.45  1 {GW START_B FOLLOW GW}         4}
-    {MP_WEAK        sg13_hv_pmos  0.5   10  1 {G VSS DCOUT GW}               4}
-    {MP_FORCE_MODE  sg13_hv_pmos   24 0.45  3 {FORCE START DCOUT GW}         4}
-    {MP_FORCE       sg13_hv_pmos   12 0.45  2 {G RF FORCE GW}                4}
-    {MP_UP_ON       sg13_hv_pmos   40 0.45  4 {G START_B UP GW}              4}
-    {MP_UP          sg13_hv_pmos   40 0.45  4 {UP DETECT DCOUT GW}           4}
-    {MP_OUT         sg13_hv_pmos   70 0.45  7 {G DRIVE_P DCOUT GW}           4}
-    {MN_OUT         sg13_hv_nmos   26 0.45  3 {G DRIVE_N PULL VSS}           4}
-    {MN_ENABLE      sg13_hv_nmos   80 0.45  8 {PULL RF VSS VSS}              4}
-    {MN_DOWN        sg13_hv_nmos   20 0.45  2 {G DETECT VSS VSS}             4}
-    {MN_LIFT        sg13_hv_nmos   20 0.45  2 {G RFOTHER DCOUT VSS}          4}
-    {MN_TIE_ON      sg13_hv_nmos    1 0.45  1 {TIE_B START_B VSS VSS}        4}
-}
-set cmp_rows {
-    {{n VSS} {p NW} {n VSS}}
-    {{n VSS} {p DCOUT} {n VSS} {p DCOUT}}
-    {{n VSS} {p DCOUT}}
-    {{n VSS} {p NW} {p DCOUT} {n VSS}}
-    {{p GW} {n VSS}}
-}
-set cmp_ports {RF RFOTHER DCOUT VSS G NW START START_B}
+# Four bands from the bottom up, in signal order: the input stage, the
+# hold latch with the arming delay and the first stage, the second stage
+# with the pre-drivers and the mode reference, and the output devices.
+# RF and RFOTHER run on metal3 spines at the left edge, DCOUT and VSS at
+# the right edge, and every port rises to the top edge.
 
-# The nodes of the input pairs and of the speed-up half carry a few uA
-# and slow the comparator by every fF of wire, so they take the tracks
-# nearest the rows, and the channels are spaced wider than the minimum.
-# X and REF are kept apart, since MP_X amplifies their coupling.
 set block saverect_cmp
 load saverect_cmp
-set segment_max 5.0
-set track_pitch 0.75
-set spine_clear 0.8
-set ring_source_max 10.0
-set critical {X LEAD REF CORE}
-set wide {DCOUT VSS G DRIVE_P DRIVE_N PULL}
-set size(saverect_cmp) [draw_rows saverect_cmp $cmp_table $cmp_rows $cmp_ports]
+array set spine {RF 0.6 RFOTHER 1.2 START 47.6 VSS 48.7 START_B 49.8 DCOUT 50.9 G 52.4 NW 53.5}
+
+# INPUT STAGE
+# One n-well row: MP_SHORT, the sense pair with MP_CORE between the two
+# halves of MP_SENSE, the X pair with MP_REF between the two halves of
+# MP_X, then MP_LEAD and MP_DETECT. Each pair is built from unit fingers
+# with an abutted dummy at each end of each diffusion. The NMOS row
+# below shares a channel of metal2 tracks with the PMOS gates, so that
+# SENSE and REF are each one track.
+set p1 8.0
+set n1 [expr {$p1 - 4.6}]
+
+proc island {name of w l nf} {
+    beside $name $of sg13_hv_pmos $w $l $nf [expr {1.0 + [pitch $of]}]
+    dummy ${name}_DL $name left
+    dummy ${name}_DR $name right
+    return ${name}_DR
+}
+
+first MP_SHORT sg13_hv_pmos 16 0.45 4 4.0 $p1
+set sense_half {2 0.5 2}
+set x_half {2 0.5 4}
+set right [island MP_SENSE_1 MP_SHORT {*}$sense_half]
+set right [island MP_CORE $right 2 0.5 2]
+set right [island MP_SENSE_2 $right {*}$sense_half]
+set right [island MP_X_1 $right {*}$x_half]
+set right [island MP_REF $right 0.5 0.5 1]
+set right [island MP_X_2 $right {*}$x_half]
+beside MP_LEAD $right sg13_hv_pmos 2 0.45 1
+beside MP_DETECT MP_LEAD sg13_hv_pmos 8 0.45 2
+
+diode MP_SENSE_1 1
+diode MP_SENSE_2 1
+track [up $p1 0] [strips MP_SHORT o [up $p1 0]] [strips MP_SENSE_1 e [up $p1 0]] [strips MP_SENSE_2 e [up $p1 0]]
+set x_riser [expr {[edge MP_X_1 left] + 0.6}]
+track [up $p1 0] $x_riser [strips MP_X_1 o [up $p1 0]] [strips MP_X_2 o [up $p1 0]]
+track [up $p1 1] [strips MP_CORE o [up $p1 1]]
+track [up $p1 1] [strips MP_REF 1 [up $p1 1]] [set ref_jog [expr {[edge MP_REF_DR right] + 0.5}]]
+riser $ref_jog [up $p1 1] [down $p1 0]
+track [up $p1 2] [strips MP_REF 0 [up $p1 2]] [strips MP_LEAD 0 [up $p1 2]]
+track [up $p1 1] [strips MP_DETECT o [up $p1 1]]
+track [up $p1 3] [hook RF [up $p1 3]] [strips MP_SHORT e [up $p1 3]] [strips MP_X_1 e [up $p1 3]] [strips MP_X_2 e [up $p1 3]] [strips MP_DETECT e [up $p1 3]]
+track [up $p1 4] [strips MP_CORE e [up $p1 4]] [strips MP_LEAD 1 [up $p1 4]] [hook DCOUT [up $p1 4]]
+
+rhigh R_OFF 1 22 7.5 4.0 [expr {$p1 - 2.3}] top
+first MN_BIAS sg13_hv_nmos 1 0.5 1 [expr {max([edge MP_SENSE_1_DL left] + 0.5, $dev(R_OFF,x) + $dev(R_OFF,width) + 1.0)}] $n1
+beside MN_SENSE MN_BIAS sg13_hv_nmos 15 0.5 6
+beside MN_HOLD MN_SENSE sg13_hv_nmos 2 0.45 1
+first MN_XD sg13_hv_nmos 2 0.5 1 [edge MP_X_1 left] $n1
+beside MN_CORE MN_XD sg13_hv_nmos 1.75 0.5 1
+beside MN_REF MN_CORE sg13_hv_nmos 1.5 0.5 1
+
+lassign [mim C_XS 1.6 1.6 [expr {[edge MP_X_1_DL left] - 3.2}] [expr {$p1 - 0.4}]] xs_top_x xs_top_y xs_bottom_x xs_bottom_y
+lassign [mim C_CR 1.6 1.6 [expr {[gate_x MP_X_1 0] + 0.2}] [expr {$p1 - 4.5}]] cr_top_x cr_top_y cr_bottom_x cr_bottom_y
+track [up $p1 0] [lead $xs_top_x $xs_top_y [up $p1 0]] $x_riser
+track [down $p1 0] [lead $xs_bottom_x $xs_bottom_y [down $p1 0]] [gate MP_SENSE_2 [down $p1 0]]
+track [down $p1 2] [lead $cr_top_x $cr_top_y [down $p1 2]] [strips MN_CORE 0 [down $p1 2]]
+track [down $p1 0] [lead $cr_bottom_x $cr_bottom_y [down $p1 0]] [gate MP_X_1 [down $p1 0]]
+
+diode MN_BIAS 0
+diode MN_XD 0
+rect metal1 [gate_x MN_BIAS 0] [expr {[gate_y MN_BIAS] - 0.08}] [gate_x MN_SENSE 0] [expr {[gate_y MN_BIAS] + 0.08}]
+rect metal1 [gate_x MN_XD 0] [expr {[gate_y MN_XD] - 0.08}] [gate_x MN_CORE 0] [expr {[gate_y MN_XD] + 0.08}]
+track [down $p1 0] [gate MP_SHORT [down $p1 0]] [gate MP_SHORT [down $p1 0] 1]
+track [down $p1 0] [gate MP_SENSE_1 [down $p1 0]] [gate MP_CORE [down $p1 0] 1] [gate MP_SENSE_2 [down $p1 0]] [strips MN_SENSE o [down $p1 0]]
+track [down $p1 0] [gate MP_X_1 [down $p1 0]] [gate MP_REF [down $p1 0]] [gate MP_X_2 [down $p1 0]] [strips MN_REF 0 [down $p1 0]] $ref_jog
+track [down $p1 0] [gate MP_LEAD [down $p1 0]]
+track [down $p1 0] [gate MP_DETECT [down $p1 0]]
+track [down $p1 1] [strips MN_HOLD 0 [down $p1 1]] [strips MN_XD 0 [down $p1 1]] [riser $x_riser [down $p1 1] [up $p1 0]]
+set core_riser [column_x MP_CORE 1]
+track [down $p1 2] [strips MN_CORE 0 [down $p1 2]] [riser $core_riser [down $p1 2] [up $p1 1]]
+rhigh R_LEAD 0.5 16 3.5 [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3}] top
+set w1 [expr {[edge MP_DETECT right] + 1.0}]
+set low1 [expr {min([down $n1 2] - 0.6, $dev(R_OFF,y) - 1.2, $dev(R_LEAD,y) - 1.2)}]
+track [expr {$dev(R_OFF,y) - 0.5}] [end R_OFF a [expr {$dev(R_OFF,y) - 0.5}]] [hook RF [expr {$dev(R_OFF,y) - 0.5}]]
+track [down $p1 1] [riser [end R_OFF b [down $p1 1]] [down $p1 1] [up $p1 0]]
+track [expr {$dev(R_LEAD,y) - 0.5}] [end R_LEAD a [expr {$dev(R_LEAD,y) - 0.5}]] [hook DCOUT [expr {$dev(R_LEAD,y) - 0.5}]]
+track [down $p1 1] [riser [end R_LEAD b [down $p1 1]] [down $p1 1] [up $p1 2]]
+via 1 3.0 [up $n1 0]
+via 1 $w1 [up $n1 0]
+track [up $n1 0] 3.0 [hook VSS [up $n1 0]] [strips MN_BIAS 1 [up $n1 0]] [strips MN_SENSE e [up $n1 0]] [strips MN_HOLD 1 [up $n1 0]] [strips MN_XD 1 [up $n1 0]]
+track [up $n1 1] [hook RFOTHER [up $n1 1]] [strips MN_CORE 1 [up $n1 1]] [strips MN_REF 1 [up $n1 1]]
+track [down $n1 0] [gate MN_SENSE [down $n1 0]] [gate MN_REF [down $n1 0]]
+track [down $n1 1] [gate MN_HOLD [down $n1 1]]
+set top1 [expr {max([up $p1 5], [tallest MP_SHORT MP_LEAD MP_DETECT]) + 0.9}]
+taps $w1 $low1 [expr {[down $p1 2] - 0.3}] $p1 $top1 NW
+
+# R_BIAS stands right of the second and third bands, outside their wells.
+rhigh R_BIAS 0.5 200 30.0 [expr {$w1 - 7.5}] [expr {$top1 + 2.6}]
+set y [expr {$top1 + 1.6}]
+track $y [set bias_x [end R_BIAS a $y]]
+track [down $n1 0] [riser $bias_x $y [down $n1 0]] [gate MN_SENSE [down $n1 0]]
+
+# HOLD LATCH, ARMING DELAY AND FIRST STAGE
+# The NMOS row shares a channel with the PMOS gates above it, as in the
+# input stage. CORE comes up from MP_CORE on one riser to the gates of
+# the first stage and to MP_HOLD.
+set n2 [expr {$top1 + 0.9 + 1.0 + 0.6 + 0.8 + 4.0}]
+set p2 [expr {$n2 + 8.1}]
+first MN_D3 sg13_hv_nmos 1 0.45 1 4.0 $n2
+beside MN_S1 MN_D3 sg13_hv_nmos 1.25 0.45 1
+beside MN_S1_MODE MN_S1 sg13_hv_nmos 2.5 0.45 1
+beside MN_RESET MN_S1_MODE sg13_hv_nmos 1 0.45 1
+beside MN_CLEAR MN_RESET sg13_hv_nmos 1 0.45 1
+beside MN_HKEEP MN_CLEAR sg13_hv_nmos 0.5 2 1
+beside MN_HINV MN_HKEEP sg13_hv_nmos 1 0.45 1
+beside MN_D2 MN_HINV sg13_hv_nmos 0.5 2 1
+beside MN_D1 MN_D2 sg13_hv_nmos 1 0.45 1
+beside MN_D1_MODE MN_D1 sg13_hv_nmos 1 0.45 1
+first MP_D3 sg13_hv_pmos 1 0.45 1 4.0 $p2
+beside MP_S1_MODE MP_D3 sg13_hv_pmos 0.5 0.45 1
+beside MP_S1 MP_S1_MODE sg13_hv_pmos 3 0.45 1
+beside MP_HOLD MP_S1 sg13_hv_pmos 2 0.45 1
+beside MP_SET2 MP_HOLD sg13_hv_pmos 2 0.45 1
+beside MP_SET1 MP_SET2 sg13_hv_pmos 2 0.45 1
+beside MP_HKEEP MP_SET1 sg13_hv_pmos 0.5 2 1
+beside MP_HINV MP_HKEEP sg13_hv_pmos 1 0.45 1
+beside MP_D2 MP_HINV sg13_hv_pmos 0.5 2 1
+beside MP_D1 MP_D2 sg13_hv_pmos 2 0.45 1
+beside MP_D1_MODE MP_D1 sg13_hv_pmos 2 0.45 1
+
+set w2 [expr {max([edge MN_D1_MODE right], [edge MP_D1_MODE right]) + 1.0}]
+set top2 [expr {max([up $p2 3], [tallest MP_S1 MP_HOLD MP_SET2 MP_SET1 MP_D1 MP_D1_MODE]) + 0.9}]
+foreach name {MP_D3 MP_S1_MODE MP_S1 MP_HOLD MP_SET1 MP_HKEEP MP_HINV MP_D2 MP_D1_MODE} {
+    tie $name 1 $top2
+}
+via 1 3.0 [up $n2 0]
+via 1 $w2 [up $n2 0]
+track [up $n2 0] 3.0 [hook VSS [up $n2 0]] [strips MN_D3 1 [up $n2 0]] [strips MN_S1_MODE 1 [up $n2 0]] [strips MN_RESET 1 [up $n2 0]] \
+    [strips MN_CLEAR 1 [up $n2 0]] [strips MN_HKEEP 1 [up $n2 0]] [strips MN_HINV 1 [up $n2 0]] [strips MN_D2 1 [up $n2 0]] \
+    [strips MN_D1 1 [up $n2 0]] [strips MN_D1_MODE 1 [up $n2 0]]
+track [up $n2 1] [strips MN_S1 1 [up $n2 1]] [strips MN_S1_MODE 0 [up $n2 1]]
+
+track [up $p2 0] [strips MP_SET2 1 [up $p2 0]] [strips MP_SET1 0 [up $p2 0]]
+track [up $p2 0] [strips MP_D1 1 [up $p2 0]] [strips MP_D1_MODE 0 [up $p2 0]]
+track [down $p2 9] [strips MN_D3 0 [down $p2 9]] [riser [gate_x MP_SHORT 1] [down $p1 0] [down $p2 9]] [riser [strips MP_D3 0 [up $p2 1]] [up $p2 1] [down $p2 9]]
+track [up $p2 1] [strips MP_D3 0 [up $p2 1]]
+track [up $p2 1] [strips MP_S1_MODE 0 [up $p2 1]] [set stage1_x [strips MP_S1 0 [up $p2 1]]]
+track [down $p2 2] [strips MN_S1 0 [down $p2 2]] [gate MP_SET2 [down $p2 2]] [riser $stage1_x [up $p2 1] [down $p2 2]]
+track [up $p2 1] [set core_x [strips MP_HOLD 0 [up $p2 1]]]
+track [down $p2 1] [gate MP_S1 [down $p2 1]] [riser $core_x [up $p2 1] [down $p2 1]] [riser $core_riser [up $p1 1] [down $p2 1]]
+track [down $n2 1] [gate MN_S1 [down $n2 1]] [via 2 $core_riser [down $n2 1]] $core_riser
+track [up $p2 1] [strips MP_SET2 0 [up $p2 1]] [set hold_x [strips MP_HKEEP 0 [up $p2 1]]]
+track [down $p2 4] [strips MN_RESET 0 [down $p2 4]] [strips MN_CLEAR 0 [down $p2 4]] [strips MN_HKEEP 0 [down $p2 4]] [gate MP_HINV [down $p2 4]] \
+    [riser $hold_x [up $p2 1] [down $p2 4]] [riser [gate MN_HINV [down $n2 6]] [down $n2 6] [down $p2 4]] [riser [gate MN_HOLD [down $n1 1]] [down $n1 1] [down $p2 4]]
+track [down $n2 6] [gate MN_HINV [down $n2 6]]
+track [up $p2 2] [set hold_b_x [strips MP_HINV 0 [up $p2 2]]]
+track [down $p2 3] [strips MN_HINV 0 [down $p2 3]] [gate MP_HOLD [down $p2 3]] [gate MP_HKEEP [down $p2 3] 0 -0.6] [riser $hold_b_x [up $p2 2] [down $p2 3]] \
+    [riser [gate MN_HKEEP [down $n2 5]] [down $n2 5] [down $p2 3]]
+track [down $n2 5] [gate MN_HKEEP [down $n2 5]]
+track [up $p2 1] [set delay_x [strips MP_D2 0 [up $p2 1]]]
+track [down $p2 6] [strips MN_D2 0 [down $p2 6]] [gate MP_D3 [down $p2 6]] [gate MP_SET1 [down $p2 6] 0 0.5] [riser $delay_x [up $p2 1] [down $p2 6]] \
+    [riser [gate MN_D3 [down $n2 0]] [down $n2 0] [down $p2 6]] [riser [gate MP_LEAD [down $p1 0]] [down $p1 0] [down $p2 6]]
+track [down $n2 0] [gate MN_D3 [down $n2 0]]
+track [up $p2 1] [set delay_b_x [strips MP_D1 0 [up $p2 1]]]
+track [down $p2 5] [strips MN_D1 0 [down $p2 5]] [strips MN_D1_MODE 0 [down $p2 5]] [gate MP_D2 [down $p2 5] 0 -0.6] [riser $delay_b_x [up $p2 1] [down $p2 5]] \
+    [riser [gate MN_D2 [down $n2 7]] [down $n2 7] [down $p2 5]]
+track [down $n2 7] [gate MN_D2 [down $n2 7]]
+track [down $p2 0] [gate MP_S1_MODE [down $p2 0]] [hook START_B [down $p2 0]]
+track [down $n2 2] [gate MN_S1_MODE [down $n2 2]] [hook START_B [down $n2 2]]
+track [down $n2 3] [hook RFOTHER [down $n2 3]] [gate MN_RESET [down $n2 3]]
+track [down $p2 4] [gate MP_D1 [down $p2 4]] [hook G [down $p2 4]]
+track [down $n2 8] [gate MN_D1 [down $n2 8]] [hook G [down $n2 8]]
+track [down $p2 8] [gate MP_D1_MODE [down $p2 8]] [hook START [down $p2 8]]
+track [down $n2 4] [gate MN_CLEAR [down $n2 4]] [gate MN_D1_MODE [down $n2 4]] [hook START [down $n2 4]]
+taps $w2 [expr {[down $n2 8] - 0.6}] [expr {[down $p2 9] - 0.3}] $p2 $top2 DCOUT
+
+# SECOND STAGE, PRE-DRIVERS AND MODE REFERENCE
+set n3 [expr {$top2 + 0.9 + 1.0 + 0.6 + 0.8 + 3.0}]
+set p3 [expr {$n3 + 8.0 + 0.3 + 0.8 + 3.5}]
+first MN_S2N_MODE sg13_hv_nmos 8 0.45 2 4.0 $n3
+beside MN_S2N MN_S2N_MODE sg13_hv_nmos 4 0.45 1
+beside MN_S2P MN_S2N sg13_hv_nmos 8 0.45 2
+beside MN_PRE_N MN_S2P sg13_hv_nmos 8 0.45 2
+beside MN_PRE_P MN_PRE_N sg13_hv_nmos 12 0.45 3
+beside MN_DETECT_OFF MN_PRE_P sg13_hv_nmos 1 0.45 1
+beside MN_SHIFT_ON MN_DETECT_OFF sg13_hv_nmos 1 0.45 1
+rhigh R_SHIFT 0.5 60 8.0 [expr {[edge MN_SHIFT_ON right] + 1.0}] $n3
+rhigh R_DETECT 0.5 4 8.0 [expr {$dev(R_SHIFT,x) + $dev(R_SHIFT,width) + 1.0}] $n3
+
+first MP_S2N_MODE sg13_hv_pmos 1 0.45 1 4.0 $p3
+beside MP_S2N MP_S2N_MODE sg13_hv_pmos 2 0.45 1
+beside MP_S2P MP_S2N sg13_hv_pmos 8 0.45 2
+beside MP_PRE_N MP_S2P sg13_hv_pmos 10 0.45 2
+beside MP_PRE_P MP_PRE_N sg13_hv_pmos 40 0.45 8
+beside MP_SHIFT_OFF MP_PRE_P sg13_hv_pmos 1 0.45 1
+beside MP_SHIFT MP_SHIFT_OFF sg13_hv_pmos 1 0.45 1
+diode MP_SHIFT 0
+
+set w3 [expr {max($dev(R_DETECT,x) + $dev(R_DETECT,width), [edge MP_SHIFT right]) + 1.0}]
+set top3 [expr {[tallest MP_S2N MP_S2P MP_PRE_N MP_PRE_P] + 0.9}]
+foreach {name which} {MP_S2N_MODE 1 MP_S2N 1 MP_S2P e MP_PRE_N e MP_PRE_P e MP_SHIFT_OFF 1 MP_SHIFT 1} {
+    tie $name $which $top3
+}
+via 1 3.0 [up $n3 0]
+via 1 $w3 [up $n3 0]
+track [up $n3 0] 3.0 [hook VSS [up $n3 0]] [strips MN_S2N_MODE e [up $n3 0]] [strips MN_S2P e [up $n3 0]] [strips MN_PRE_N e [up $n3 0]] \
+    [strips MN_PRE_P e [up $n3 0]] [strips MN_DETECT_OFF 1 [up $n3 0]] [strips MN_SHIFT_ON 1 [up $n3 0]] [end R_DETECT a [up $n3 0]]
+track [up $n3 1] [strips MN_S2N_MODE o [up $n3 1]] [strips MN_S2N 1 [up $n3 1]]
+
+track [up $p3 0] [strips MP_S2N_MODE 0 [up $p3 0]] [set stage2n_x [strips MP_S2N 0 [up $p3 0]]]
+track [up $p3 0] [set stage2p_x [lindex [strips MP_S2P o [up $p3 0]] 0]]
+track [up $p3 0] [set drive_n_x [strips MP_PRE_N o [up $p3 0]]]
+track [up $p3 0] [set drive_p_x [strips MP_PRE_P o [up $p3 0]]]
+track [up $p3 0] [strips MP_SHIFT_OFF 0 [up $p3 0]] [set shift_x [strips MP_SHIFT 0 [up $p3 0]]]
+track [down $p3 0] [gate MP_S2N_MODE [down $p3 0]] [hook START_B [down $p3 0]]
+track [down $p3 1] [gate MP_S2N [down $p3 1]] [gate MP_S2P [down $p3 1]] [riser $stage1_x [up $p2 1] [down $p3 1]]
+track [down $n3 1] [gate MN_S2N [down $n3 1]] [gate MN_S2P [down $n3 1]] [via 2 $stage1_x [down $n3 1]] $stage1_x
+track [down $p3 2] [strips MN_S2N 0 [down $p3 2]] [gate MP_PRE_N [down $p3 2]] [riser $stage2n_x [up $p3 0] [down $p3 2]] \
+    [riser [gate MN_PRE_N [down $n3 2]] [down $n3 2] [down $p3 2]]
+track [down $n3 2] [gate MN_PRE_N [down $n3 2]]
+track [down $p3 3] [strips MN_S2P o [down $p3 3]] [gate MP_PRE_P [down $p3 3]] [riser $stage2p_x [up $p3 0] [down $p3 3]] \
+    [riser [gate MN_PRE_P [down $n3 3]] [down $n3 3] [down $p3 3]]
+track [down $n3 3] [gate MN_PRE_P [down $n3 3]]
+track [down $p3 4] [set drive_n [strips MN_PRE_N o [down $p3 4]]] [riser [lindex $drive_n_x 0] [up $p3 0] [down $p3 4]]
+track [down $p3 5] [set drive_p [strips MN_PRE_P o [down $p3 5]]] [riser [lindex $drive_p_x 0] [up $p3 0] [down $p3 5]]
+track [down $n3 0] [gate MN_S2N_MODE [down $n3 0]] [gate MN_DETECT_OFF [down $n3 0]] [hook START_B [down $n3 0]]
+track [down $n3 4] [gate MN_SHIFT_ON [down $n3 4]] [hook START [down $n3 4]]
+track [down $p3 9] [gate MP_SHIFT_OFF [down $p3 9]] [hook START [down $p3 9]]
+track [down $p3 6] [strips MN_DETECT_OFF 0 [down $p3 6]] [end R_DETECT b [down $p3 6]] \
+    [set detect_x [riser [lindex [strips MP_DETECT o [up $p1 1]] 0] [up $p1 1] [down $p3 6]]]
+track [down $n3 5] [set sink_x [end R_SHIFT a [down $n3 5]]]
+track [down $p3 7] [strips MN_SHIFT_ON 0 [down $p3 7]] [riser $sink_x [down $n3 5] [down $p3 7]]
+track [down $n3 6] [set shift_end [end R_SHIFT b [down $n3 6]]]
+track [down $p3 8] [riser $shift_end [down $n3 6] [down $p3 8]] [riser $shift_x [up $p3 0] [down $p3 8]] [riser [gate MP_DETECT [down $p1 0]] [down $p1 0] [down $p3 8]]
+taps $w3 [expr {[down $n3 6] - 0.6}] [expr {[down $p3 8] - 0.3}] $p3 $top3 DCOUT [end R_BIAS b $top3]
+
+lassign [mim C_SHIFT 12 12 $shift_x [expr {$top3 - 6.0}] pad] shift_top_x shift_top_y dc_x dc_y
+lead $shift_top_x $shift_top_y [up $p3 0]
+via 1 $dc_x $top3
+track $top3 [lead $dc_x $dc_y $top3]
+
+# OUTPUT DEVICES
+set n4 [expr {$top3 + 0.9 + 1.0 + 0.6 + 0.8 + 2.5}]
+set p4 [expr {$n4 + 10.0 + 0.3 + 0.8 + 3.5}]
+first MN_ENABLE sg13_hv_nmos 80 0.45 8 4.0 $n4
+beside MN_OUT MN_ENABLE sg13_hv_nmos 26 0.45 3
+beside MN_DOWN MN_OUT sg13_hv_nmos 20 0.45 2
+beside MN_LIFT MN_DOWN sg13_hv_nmos 20 0.45 2
+first MP_FORCE_MODE sg13_hv_pmos 24 0.45 3 4.0 $p4
+beside MP_FORCE MP_FORCE_MODE sg13_hv_pmos 12 0.45 2
+beside MP_OUT MP_FORCE sg13_hv_pmos 70 0.45 7
+beside MP_UP_ON MP_OUT sg13_hv_pmos 40 0.45 4
+beside MP_UP MP_UP_ON sg13_hv_pmos 40 0.45 4
+beside MP_WEAK MP_UP sg13_hv_pmos 0.5 10 1
+
+set w4 [expr {max([edge MN_LIFT right], [edge MP_WEAK right]) + 1.0}]
+set top4 [expr {[tallest MP_FORCE_MODE MP_FORCE MP_OUT MP_UP_ON MP_UP] + 0.9}]
+foreach {name which} {MP_FORCE_MODE e MP_OUT e MP_UP e MP_WEAK 1} {
+    tie $name $which $top4
+}
+via 1 3.0 [up $n4 0]
+via 1 $w4 [up $n4 0]
+track [up $n4 0] 3.0 [hook VSS [up $n4 0]] [strips MN_ENABLE e [up $n4 0]] [strips MN_DOWN e [up $n4 0]]
+wide [up $n4 1] [strips2 MN_ENABLE o [up $n4 1]] [strips2 MN_OUT e [up $n4 1]]
+track [up $n4 3] [strips MN_LIFT e [up $n4 3]] [hook DCOUT [up $n4 3]]
+
+wide [up $p4 0] [strips2 MP_FORCE o [up $p4 0]] [strips2 MP_OUT o [up $p4 0]] [strips2 MP_UP_ON o [up $p4 0]] [set g_x [hook G [up $p4 0]]]
+track [up $p4 2] [strips MP_FORCE_MODE o [up $p4 2]] [strips MP_FORCE e [up $p4 2]]
+track [up $p4 2] [strips MP_UP_ON e [up $p4 2]] [strips MP_UP o [up $p4 2]]
+track [up $p4 3] [strips MP_WEAK 0 [up $p4 3]] [hook G [up $p4 3]]
+wide [down $p4 1] [set g_low [strips MN_OUT o [down $p4 1]]] [strips MN_DOWN o [down $p4 1]] [strips MN_LIFT o [down $p4 1]] [hook G [down $p4 1]] [hook G [down $p4 0]]
+foreach x [lrange $g_low 0 end] {
+    riser $x [down $p4 1] [up $p4 0]
+}
+track [down $p4 2] [gate MP_FORCE_MODE [down $p4 2]] [hook START [down $p4 2]]
+track [down $p4 3] [gate MP_FORCE [down $p4 3]] [gate MP_FORCE [down $p4 3] 1] [hook RF [down $p4 3]]
+track [down $p4 4] [gate MP_OUT [down $p4 4]] [gate MP_OUT [down $p4 4] 5] [riser [lindex $drive_p 0] [down $p3 5] [down $p4 4]]
+track [down $p4 5] [gate MP_UP_ON [down $p4 5]] [hook START_B [down $p4 5]]
+track [down $p4 6] [gate MP_UP [down $p4 6]] [riser $detect_x [down $p3 6] [down $p4 6]]
+track [down $p4 7] [gate MP_WEAK [down $p4 7]] [hook VSS [down $p4 7]]
+track [down $n4 0] [gate MN_ENABLE [down $n4 0]] [gate MN_ENABLE [down $n4 0] 7] [hook RF [down $n4 0]]
+track [down $n4 1] [gate MN_OUT [down $n4 1]] [riser [lindex $drive_n 0] [down $p3 4] [down $n4 1]]
+track [down $n4 2] [gate MN_DOWN [down $n4 2]] [riser $detect_x [down $p3 6] [down $n4 2]]
+track [down $n4 3] [hook RFOTHER [down $n4 3]] [gate MN_LIFT [down $n4 3]]
+taps $w4 [expr {[down $n4 3] - 0.6}] [expr {[down $p4 7] - 0.3}] $p4 $top4 DCOUT
+
+# PORTS
+# Each port's spine runs from its lowest track to the top edge. G, VSS
+# and DCOUT are 1 um wide.
+set top_edge [expr {$top4 + 2.5}]
+foreach {net width} {RF 0.2 RFOTHER 0.2 START 0.2 START_B 0.2 NW 0.2 G 1.0 VSS 1.0 DCOUT 1.0} {
+    spine_pin $net $width $top_edge
+}
 gds write $build/saverect_cmp.gds
+set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 0.4}]]
 
 # SAVERECT_SUP
-# Same columns as the comparator's table. Row 0 holds the resistors, rows 1
-# and 2 the NMOS, row 3 the PMOS on DCOUT.
-set sup_table {
-    {R_HYST    rhigh         0.5  180  1 {DCOUT H VSS}              0}
-    {R_UPPER   rhigh         0.5 1005  1 {H TAP VSS}                0}
-    {R_PTAT    rhigh         0.5  345  1 {TAP D VSS}                0}
-    {MN_DIODE  sg13_hv_nmos   32    4  8 {D D VSS VSS}              1}
-    {MN_SENSE  sg13_hv_nmos    4    4  1 {SENSE TAP VSS VSS}        1}
-    {MN_INV1   sg13_hv_nmos    1    1  1 {SENSE_B SENSE VSS VSS}    1}
-    {MN_MIRROR sg13_hv_nmos   32    4  8 {PG D VSS VSS}             2}
-    {MN_INV2   sg13_hv_nmos    2 0.45  1 {START SENSE_B VSS VSS}    2}
-    {MN_INV3   sg13_hv_nmos    2 0.45  1 {START_B START VSS VSS}    2}
-    {MP_HYST   sg13_hv_pmos    2 0.45  1 {H START DCOUT DCOUT}      3}
-    {MP_DIODE  sg13_hv_pmos    8    2  1 {PG PG DCOUT DCOUT}        3}
-    {MP_LOAD   sg13_hv_pmos   32    2  4 {SENSE PG DCOUT DCOUT}     3}
-    {MP_INV1   sg13_hv_pmos    1    1  1 {SENSE_B SENSE DCOUT DCOUT} 3}
-    {MP_INV2   sg13_hv_pmos    4 0.45  1 {START SENSE_B DCOUT DCOUT} 3}
-    {MP_INV3   sg13_hv_pmos    4 0.45  1 {START_B START DCOUT DCOUT} 3}
-    {C_LEAD    cap_cmim        8    8  1 {DCOUT D}                  cap0}
-    {C_HOLD    cap_cmim       16   16  1 {PG VSS}                   cap0}
-}
-set sup_rows {{{n VSS}} {{n VSS}} {{n VSS}} {{p DCOUT}}}
-set sup_ports {DCOUT VSS START START_B}
-
+# The divider at the bottom, then two NMOS rows and the PMOS row with the
+# output inverters next to the START and START_B pins. MN_DIODE and
+# MN_MIRROR share two diffusions of eight fingers each, with the drains in
+# the order D, PG, PG, D, so that each row is common-centroid. MP_LOAD
+# and MP_DIODE share one diffusion, the diode finger at its end.
 set block saverect_sup
 load saverect_sup
-set segment_max 40.0
-set track_pitch 0.75
-set spine_clear 0.8
-set ring_source_max 10.0
-set critical {TAP SENSE SENSE_B H}
-set wide {DCOUT VSS}
-set size(saverect_sup) [draw_rows saverect_sup $sup_table $sup_rows $sup_ports]
-gds write $build/saverect_sup.gds
+array unset reach
+rhigh R_HYST 0.5 180 45.0 4.0 2.0
+rhigh R_UPPER 0.5 1005 55.0 [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
+rhigh R_PTAT 0.5 345 55.0 [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
+set rtop [expr {2.0 + max($dev(R_UPPER,height), $dev(R_PTAT,height))}]
 
+set na [expr {$rtop + 0.6 + 2.5}]
+set nb [expr {$na + 4.0 + 0.3 + 3.0}]
+set ps [expr {$nb + 4.0 + 0.3 + 3.5}]
+first MN_PAIR_1 sg13_hv_nmos 32 4 8 4.0 $na
+beside MN_SENSE MN_PAIR_1 sg13_hv_nmos 4 4 1
+first MN_PAIR_2 sg13_hv_nmos 32 4 8 4.0 $nb
+beside MN_INV1 MN_PAIR_2 sg13_hv_nmos 1 1 1
+beside MN_INV2 MN_INV1 sg13_hv_nmos 2 0.45 1
+beside MN_INV3 MN_INV2 sg13_hv_nmos 2 0.45 1
+first MP_LOAD sg13_hv_pmos 40 2 5 4.0 $ps
+beside MP_HYST MP_LOAD sg13_hv_pmos 2 0.45 1
+beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
+beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
+beside MP_INV3 MP_INV2 sg13_hv_pmos 4 0.45 1
+foreach name {MN_PAIR_1 MN_PAIR_2} {
+    diode $name 1
+    diode $name 7
+}
+diode MP_LOAD 5
+set ws [expr {max($dev(R_PTAT,x) + $dev(R_PTAT,width), [edge MN_SENSE right], [edge MN_INV3 right], [edge MP_INV3 right]) + 1.0}]
+foreach {net x} {START 0.6 VSS 1.7 START_B 2.8 DCOUT 3.9} {
+    set spine($net) [expr {$ws + $x}]
+}
+set tops [expr {[tallest MP_LOAD MP_INV2 MP_INV3] + 0.9}]
+foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1} {
+    tie $name $which $tops
+}
+
+# Divider
+set y [expr {2.0 - 0.6}]
+track $y [end R_HYST a $y] [hook DCOUT $y]
+set y [expr {2.0 - 1.1}]
+track $y [end R_HYST b $y] [end R_UPPER a $y] [column_x MP_HYST 0]
+set y [expr {$rtop + 0.6}]
+track $y [end R_UPPER b $y] [end R_PTAT b $y] [set tap_x [gate MN_SENSE $y]]
+set y [expr {2.0 - 1.1}]
+track $y [set d_x [end R_PTAT a $y]]
+track [down $na 1] [gate MN_PAIR_1 [down $na 1]] [riser $d_x $y [down $na 1]]
+track [down $nb 2] [gate MN_PAIR_2 [down $nb 2]] [riser [gate_x MN_PAIR_1 0] [down $na 1] [down $nb 2]]
+
+# Mirror and load
+foreach {row y} [list MN_PAIR_1 [up $na 0] MN_PAIR_2 [up $nb 0]] {
+    via 1 3.0 $y
+    via 1 $ws $y
+    track $y 3.0 [strips $row e $y] [hook VSS $y]
+}
+track [up $na 0] [strips MN_SENSE 1 [up $na 0]]
+track [down $nb 0] [strips MN_PAIR_1 {3 5} [down $nb 0]] [set pg_x [riser [column_x MN_PAIR_1 5] [down $nb 0] [down $ps 0]]]
+track [down $ps 0] [gate MP_LOAD [down $ps 0]] [strips MN_PAIR_2 {3 5} [down $ps 0]] $pg_x
+track [down $nb 1] [strips MN_SENSE 0 [down $nb 1]] [gate MN_INV1 [down $nb 1]] [set sense_x [riser [column_x MN_SENSE 0] [down $nb 1] [down $ps 1]]]
+track [up $ps 0] [strips MP_LOAD {1 3} [up $ps 0]]
+track [down $ps 1] [gate MP_INV1 [down $ps 1]] $sense_x [riser [column_x MP_LOAD 3] [up $ps 0] [down $ps 1]]
+
+# Output inverters
+track [up $nb 0] [strips MN_INV1 1 [up $nb 0]] [strips MN_INV2 1 [up $nb 0]] [strips MN_INV3 1 [up $nb 0]]
+track [down $ps 2] [strips MN_INV1 0 [down $ps 2]] [gate MP_INV2 [down $ps 2]] [riser [set sb_x [strips MP_INV1 0 [up $ps 1]]] [up $ps 1] [down $ps 2]] \
+    [riser [gate MN_INV2 [down $nb 3]] [down $nb 3] [down $ps 2]]
+track [up $ps 1] $sb_x
+track [down $nb 3] [gate MN_INV2 [down $nb 3]]
+track [down $ps 3] [strips MN_INV2 0 [down $ps 3]] [gate MP_INV3 [down $ps 3]] [gate MP_HYST [down $ps 3]] [riser [strips MP_INV2 0 [up $ps 1]] [up $ps 1] [down $ps 3]] \
+    [riser [gate MN_INV3 [down $nb 4]] [down $nb 4] [down $ps 3]] [hook START [down $ps 3]]
+track [down $nb 4] [gate MN_INV3 [down $nb 4]]
+track [up $ps 1] [strips MP_INV2 0 [up $ps 1]]
+track [down $ps 4] [strips MN_INV3 0 [down $ps 4]] [riser [strips MP_INV3 0 [up $ps 1]] [up $ps 1] [down $ps 4]] [hook START_B [down $ps 4]]
+track [up $ps 1] [strips MP_INV3 0 [up $ps 1]]
+track [up $ps 2] [strips MP_HYST 0 [up $ps 2]] [riser [strips MP_HYST 0 [up $ps 2]] [up $ps 2] [expr {2.0 - 1.1}]]
+
+# Capacitors over the divider
+lassign [mim C_HOLD 16 16 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
+track [down $nb 0] [lead $x1 $y1 [down $nb 0]] $pg_x
+track [down $na 0] [lead $x2 $y2 [down $na 0]] [hook VSS [down $na 0]]
+lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
+track [down $na 2] [lead $x1 $y1 [down $na 2]] [hook DCOUT [down $na 2]]
+track [down $na 1] [lead $x2 $y2 [down $na 1]] [gate_x MN_PAIR_1 0]
+
+# Taps and ports
+tap p 3.0 0.0 $ws [expr {[down $ps 4] - 0.3}] {b l r}
+rect nwell 2.1 [expr {$ps - 1.0}] [expr {$ws + 0.9}] [expr {$tops + 0.9}]
+tap n 3.0 [expr {$ps - 0.1}] $ws $tops {l t r}
+via 1 $ws $tops
+track $tops $ws [hook DCOUT $tops]
+set top_edge [expr {$tops + 2.5}]
+foreach {net width} {START 0.2 START_B 0.2 VSS 1.0 DCOUT 1.0} {
+    spine_pin $net $width $top_edge
+}
+set size(saverect_sup) [list [expr {$spine(DCOUT) + 1.0}] $top_edge -0.4]
+gds write $build/saverect_sup.gds
 # SAVERECT
 # Side A on the left, side B its mirror image on the right. The two
 # comparators and the supervisor between them stand at the bottom with
@@ -1142,11 +1149,7 @@ gds write $build/saverect_sup.gds
 proc place {cell name x y {orient ""}} {
     global placed
     box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-    } else {
-        getcell $cell $orient child 0 0 parent [snap $x]um [snap $y]um
-    }
+    getcell $cell {*}$orient child 0 0 parent [snap $x]um [snap $y]um
     select cell [lindex [what -list] 2 0 0]
     identify $name
     select clear
@@ -1158,29 +1161,17 @@ proc pin_of {name net} {
     global placed pins
     lassign $placed($name) cell tx ty orient
     lassign $pins($cell,$net) n x1 y1 x2 y2
-    if {$orient eq "h"} {
-        lassign [list [expr {$tx - $x2}] [expr {$tx - $x1}]] x1 x2
-    } else {
-        lassign [list [expr {$tx + $x1}] [expr {$tx + $x2}]] x1 x2
-    }
-    if {$orient eq "v"} {
-        lassign [list [expr {$ty - $y2}] [expr {$ty - $y1}]] y1 y2
-    } else {
-        lassign [list [expr {$ty + $y1}] [expr {$ty + $y2}]] y1 y2
-    }
+    set sx [expr {$orient eq "h" ? -1 : 1}]
+    set sy [expr {$orient eq "v" ? -1 : 1}]
+    lassign [lsort -real [list [expr {$tx + $sx * $x1}] [expr {$tx + $sx * $x2}]]] x1 x2
+    lassign [lsort -real [list [expr {$ty + $sy * $y1}] [expr {$ty + $sy * $y2}]]] y1 y2
     return [list $n $x1 $y1 $x2 $y2]
 }
-
-proc pin_x {name net} {
-    lassign [pin_of $name $net] n x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
+proc pin_x {name net} {expr {([lindex [pin_of $name $net] 1] + [lindex [pin_of $name $net] 3]) / 2.0}}
 
 # TopVia1 array over a rectangle of metal5. Magic sets the cuts 0.1 um
 # inside the rectangle, so a single cut needs 0.62 um of it.
-proc top_via {x1 y1 x2 y2} {
-    rect via5 $x1 $y1 $x2 $y2
-}
+proc top_via {x1 y1 x2 y2} {rect via5 $x1 $y1 $x2 $y2}
 
 # Port of a block at the bottom up to its channel line
 proc rise {name port net} {
@@ -1203,19 +1194,29 @@ proc rise_to_bus {name} {
 
 set block saverect
 load saverect
-lassign $size(saverect_cmp) cmp_width cmp_height
-lassign $size(saverect_sup) sup_width sup_height
-set width [expr {2 * $cmp_width + $sup_width + 8.0}]
+array unset reach
+lassign $size(saverect_cmp) cmp_width cmp_top cmp_bottom
+lassign $size(saverect_sup) sup_width sup_top sup_bottom
+lassign $size(saverect_bbs) bbs_width bbs_height
+lassign $size(saverect_hsw) hsw_left hsw_bottom hsw_right hsw_height
+lassign $size(saverect_lsn) lsn_left lsn_bottom lsn_right lsn_height
+set hsw_x [expr {5.5 - $hsw_left}]
+set bbs_x [expr {$hsw_x + $hsw_right - 0.1}]
+set width [expr {max(2 * $cmp_width + $sup_width + 14.0, 2 * ($bbs_x + $bbs_width + 1.5) + $lsn_right)}]
 set middle [expr {$width / 2.0}]
+set cmp_height [expr {$cmp_top - $cmp_bottom}]
 
-place saverect_cmp xcmp_a 0 0
-place saverect_cmp xcmp_b $width 0 h
-place saverect_sup xsup [expr {$middle - $sup_width / 2.0}] [expr {$cmp_height - $sup_height}]
+# The comparators stand beside the supervisor, so that START and
+# START_B are short, and RF reaches them along the channel.
+set cmp_x [expr {$middle - $sup_width / 2.0 - 4.0 - $cmp_width}]
+place saverect_cmp xcmp_a $cmp_x [expr {-$cmp_bottom}]
+place saverect_cmp xcmp_b [expr {$width - $cmp_x}] [expr {-$cmp_bottom}] h
+place saverect_sup xsup [expr {$middle - $sup_width / 2.0}] [expr {$cmp_height - $sup_top}]
 
 # CHANNEL LINES
 # The gate and VSS lines are 1 um wide, the others 0.4 um.
 set line_y [expr {$cmp_height + 1.5}]
-foreach net {G_A G_B NW_A NW_B START START_B RFP RFN VSS} {
+foreach net {G_A G_B NW_A NW_B START VSS START_B RFP RFN} {
     set line_width($net) [expr {[string match G_* $net] || $net eq "VSS" ? 1.0 : 0.4}]
     set line_y [expr {$line_y + $line_width($net) / 2.0}]
     set line($net) $line_y
@@ -1225,13 +1226,8 @@ set bus_bottom [expr {$line_y + 1.0}]
 set band [expr {$bus_bottom + 6.0}]
 
 # POWER BAND
-lassign $size(saverect_bbs) bbs_width bbs_height
-lassign $size(saverect_hsw) hsw_left hsw_bottom hsw_right hsw_height
-lassign $size(saverect_lsn) lsn_left lsn_bottom lsn_right lsn_height
 # The selector stands beside its switch with the two n-wells overlapping
 # by 1 um, so that the side has one n-well for both.
-set hsw_x [expr {5.5 - $hsw_left}]
-set bbs_x [expr {$hsw_x + $hsw_right - 0.1}]
 place saverect_bbs xbbs_a $bbs_x $band
 place saverect_bbs xbbs_b [expr {$width - $bbs_x}] $band h
 place saverect_hsw xhsw_a $hsw_x $band
@@ -1299,11 +1295,9 @@ foreach side {a b} rf {RFP RFN} other {RFN RFP} {
             [expr {$x + $h - 0.1}] [expr {$line(${net}_$up) + $h - 0.1}]
         lappend reach(${net}_$up) $x
     }
-    lassign [pin_of xbbs_$side NW] n x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    wire 5 $x $y1 $x $line(NW_$up) 0.3
-    via 4 $x $line(NW_$up)
-    lappend reach(NW_$up) $x
+    set x1 [expr {$origin + ($hsw_x + $hsw_right - 1.0) * $mirror}]
+    set x2 [expr {$origin + ($bbs_x + 0.1) * $mirror}]
+    rect metal1 $x1 [expr {$band + 7.85}] $x2 [expr {$band + 8.15}]
 
     # Comparator ports up to their lines, DCOUT past them to the bus
     foreach port {RF RFOTHER VSS G NW START START_B} net [list $rf $other VSS G_$up NW_$up START START_B] {
@@ -1313,7 +1307,7 @@ foreach side {a b} rf {RFP RFN} other {RFN RFP} {
 
     # p+ ring on VSS around the side's wells
     set outer [expr {$bbs_x + $bbs_width + 2.0}]
-    ring p [expr {$origin - 2.0 * $mirror}] [expr {$band - 2.0}] [expr {$origin + $outer * $mirror}] [expr {$band + $bbs_height + 1.0}]
+    tap p [expr {$origin - 2.0 * $mirror}] [expr {$band - 2.0}] [expr {$origin + $outer * $mirror}] [expr {$band + $bbs_height + 1.0}] {b r t l}
 }
 
 # Supervisor ports up to their lines, DCOUT past them to the bus
@@ -1331,8 +1325,13 @@ pin DCOUT 6 [expr {$middle - 1.0}] $bus_bottom [expr {$middle + 1.0}] [expr {$ba
 lassign [pin_of xlsn VSS] n x1 y1 x2 y2
 rect metal5 [expr {$middle - 3.0}] [expr {$line(VSS) - 0.5}] [expr {$middle + 3.0}] $y2
 via_array 4 [expr {$middle - 2.8}] [expr {$line(VSS) - 0.3}] [expr {$middle + 2.8}] [expr {$line(VSS) + 0.3}]
-pin VSS 5 [expr {$middle - 3.0}] [expr {$bus_bottom + 1.0}] [expr {$middle + 3.0}] [expr {$bus_bottom + 3.0}]
 lappend reach(VSS) $middle
+
+# VSS up to the top edge on metal5, between the RF buses
+set left [expr {[lindex [pin_of xlsn RFP] 3] + 0.6}]
+set right [expr {[lindex [pin_of xlsn RFN] 1] - 0.6}]
+rect metal5 $left [expr {$band + 1.0}] $right $bus_top
+pin VSS 5 $left [expr {$bus_top - 2.0}] $right $bus_top
 
 foreach net [array names reach] {
     wire 4 [tcl::mathfunc::min {*}$reach($net)] $line($net) [tcl::mathfunc::max {*}$reach($net)] $line($net) $line_width($net)
