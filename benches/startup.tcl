@@ -19,21 +19,31 @@ lassign [bench::start startup] setting macro
 set target [dict get $setting vdd]
 set directory [dict get $setting directory]
 set switches [dict get $macro switches]
-set gates [lmap side {a b} {format v(%s) [deck::node [dict get $switches $side gate]]}]
-set vectors [list v(rfp) v(rfn) v(dcout) {*}$gates]
+if {[catch {
+    set gates [lmap side {a b} {format v(%s) [deck::node [dict get $switches $side gate]]}]
+    set wells [lmap side {a b} {
+        set well [dict get $switches $side wells]
+        if {[llength $well] != 1} {
+            error "the side $side switch sits in [llength $well] wells ([join $well {, }])"
+        }
+        format v(%s) [deck::node [lindex $well 0]]
+    }]
+    set start [format v(%s) [deck::node [netlist::start [dict get $macro devices]]]]
+} message]} {
+    fail $message
+}
+set vectors [lsort -unique [list v(rfp) v(rfn) v(dcout) {*}$gates {*}$wells $start]]
 
 # SIMULATION
 set emf [expr {$target / 3.0}]
-set dcout [expr {0.45 * $target}]
+set guess [expr {0.45 * $target}]
 set deck [file join $directory startup.sp]
-deck::write $deck [dict create title "saverect startup at [dict get $setting corner]" \
-    header [dict get $setting header] netlist [dict get $setting netlist] \
-    ports [dict get $macro ports] emf [format %.4g $emf] dcout [format %.4g $dcout] clamp 1]
+set options [dict create title "saverect startup at [dict get $setting corner]" \
+    header [dict get $setting header] netlist [dict get $setting netlist] ports [dict get $macro ports] \
+    clamp 1 target $target vectors $vectors]
 
-bench::simulate $deck {
-    deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
-    set result [search::run $session $target [dict create emf $emf dcout $dcout total 240 \
-        report report]]
+bench::simulate {
+    lassign [bench::held_search $deck $options $emf $guess 240] session result
     set emf [dict get $result emf]
 
     # The clamp sits just inside the tolerance above the target, so that it
@@ -72,8 +82,9 @@ set rfn [dict get $waves v(rfn)]
 set dcout [dict get $waves v(dcout)]
 set differential [wave::difference $rfp $rfn]
 
-# The hand-over is the first period from which both gates switch once each way
-# in every period to the end.
+# Clean edges start in the first period from which both gates switch once each
+# way in every period to the end. That can happen in the start-up mode too, so
+# the hand-over itself is the release of START below.
 set handover $periods
 for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
     set first [expr {$k * $samples}]
@@ -101,7 +112,7 @@ for {set k 0} {$k < $handover} {incr k} {
     }
 }
 if {$highest > $target * (1.0 + $search::tolerance)} {
-    fail [format "vin_pp reached %.4f V in period %d, before the hand-over, more than %.1f %% above %.4f V" \
+    fail [format "vin_pp reached %.4f V in period %d, before clean gate edges, more than %.1f %% above %.4f V" \
         $highest $highest_period [expr {100 * $search::tolerance}] $target]
 }
 
@@ -122,15 +133,36 @@ if {[catch {
     fail $message
 }
 
-if {$handover < $periods} {
-    report "hand-over in period $handover from rest"
+# HAND-OVER AND JUNCTIONS
+# The junction bias covers the whole run from rest, the start-up mode as well
+# as normal operation.
+if {[catch {
+    set released [wave::released [dict get $waves $start] $dcout]
+    set sides {}
+    foreach gate $gates rf [list $rfp $rfn] well $wells {
+        lappend sides [dict create gate [dict get $waves $gate] rf $rf well [dict get $waves $well]]
+    }
+    set junction [wave::junction_forward $dcout $sides]
+} message]} {
+    fail $message
+}
+
+if {$released ne ""} {
+    report [format "START released in period %d from rest, at DCOUT %.4f V" \
+        [expr {$released / $samples}] [lindex $dcout $released]]
 } else {
-    report "no hand-over in $periods periods from rest"
+    report "START not released in $periods periods from rest"
+}
+if {$handover < $periods} {
+    report "clean gate edges from period $handover from rest"
+} else {
+    report "no period of clean gate edges in $periods periods from rest"
 }
 if {$highest_period >= 0} {
-    report [format "highest vin_pp before the hand-over %.4f V, in period %d" $highest $highest_period]
+    report [format "highest vin_pp before clean gate edges %.4f V, in period %d" $highest $highest_period]
 }
 report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
 puts [format "engage_pct = %.6g" $engage]
 puts [format "vin_pp = %.6g" [wave::span $window_differential]]
 puts [format "dcout_v = %.6g" [wave::mean $window_dcout]]
+puts [format "junction_forward_v = %.6g" $junction]

@@ -80,7 +80,7 @@ test deck-failure {lines that void a run} -body {
     } {deck::failure $line 0}
 } -result {1 1 1 1 1 1 0 0 0}
 
-test deck-gmin-stepping {a singular matrix or failed gmin stepping voids a run unless the operating point was found} -body {
+test deck-gmin-stepping {a singular matrix or failed gmin stepping passes only while the operating point is searched for} -body {
     list [deck::failure {Warning: Dynamic gmin stepping failed} 0 0] \
         [deck::failure {Warning: Dynamic gmin stepping failed} 0 1] \
         [deck::failure {Warning: True gmin stepping failed} 0 1] \
@@ -88,6 +88,42 @@ test deck-gmin-stepping {a singular matrix or failed gmin stepping voids a run u
         [deck::failure {Warning: singular matrix:  check node xdut.n1} 0 0] \
         [deck::failure {Warning: singular matrix:  check node xdut.n1} 0 1]
 } -result {1 0 0 1 1 0}
+
+test deck-warning-before-operating-point {warnings on the way to the operating point pass} -body {
+    deck::failed_line {
+        {Note: Starting dynamic gmin stepping}
+        {Warning: singular matrix:  check node xdut.xsup.tap}
+        {Warning: Dynamic gmin stepping failed}
+        {Note: Starting source stepping}
+        {Note: Source stepping completed}
+        {10: condition met: stop  when time > 4.42478e-07}
+    } 1
+} -result {}
+
+test deck-warning-after-operating-point {a singular matrix after the operating point voids the run} -body {
+    deck::failed_line {
+        {Note: Starting dynamic gmin stepping}
+        {Warning: singular matrix:  check node xdut.xsup.tap}
+        {Note: Dynamic gmin stepping completed}
+        {Warning: singular matrix:  check node xdut.xsup.d}
+    } 0
+} -result {Warning: singular matrix:  check node xdut.xsup.d}
+
+test deck-warning-without-operating-point {a failed stepping with no operating point found voids the run} -body {
+    deck::failed_line {
+        {Note: Starting dynamic gmin stepping}
+        {Warning: Dynamic gmin stepping failed}
+        {Note: Starting source stepping}
+        {Warning: source stepping failed}
+    } 0
+} -result {Warning: Dynamic gmin stepping failed}
+
+test deck-warning-in-resumed-run {a resumed run reports no operating point, so its singular matrix fails} -body {
+    deck::failed_line {
+        {Warning: singular matrix:  check node xdut.start}
+        {11: condition met: stop  when time > 8.84956e-07}
+    } 1
+} -result {Warning: singular matrix:  check node xdut.start}
 
 test deck-paused {a pause by a stop condition is no failure} -body {
     list [deck::failure {simulation interrupted} 1] [deck::failure {doAnalyses: pause requested} 1] \

@@ -30,6 +30,34 @@ test netlist-terminal-pairs {device stress pairs leave out capacitors} -body {
     list [expr {{a_120_80# rfn} in $pairs}] [expr {{a_120_80# dcout} in $pairs}] [llength $pairs]
 } -result {0 1 18}
 
+# START
+
+test netlist-start-hierarchical {START of a schematic is the top-level net} -body {
+    netlist::start [dict get [netlist::macro [file join $cases supervised.spice]] devices]
+} -result start
+
+test netlist-start-extracted {START labelled inside the supervisor of a flat netlist} -body {
+    netlist::start {
+        {x3 sg13_hv_pmos {xsup_start a_20_10# dcout dcout}}
+        {x7 sg13_hv_nmos {g_a xsup_start rfn vss}}
+    }
+} -result xsup_start
+
+test netlist-start-missing {a macro without START fails} -body {
+    netlist::start [dict get [netlist::macro [file join $cases hierarchical.spice]] devices]
+} -returnCodes error -result {netlist: no START net (start, xsup.start or xsup_start)}
+
+test netlist-start-two {two candidate START nets fail} -body {
+    netlist::start {
+        {x3 sg13_hv_nmos {g_a start vss vss}}
+        {x7 sg13_hv_nmos {g_b xsup.start vss vss}}
+    }
+} -returnCodes error -result {netlist: 2 candidate START nets (start, xsup.start)}
+
+test netlist-start-ungated {a START net on no gate fails} -body {
+    netlist::start {{x3 sg13_hv_pmos {start vss dcout dcout}}}
+} -returnCodes error -result {netlist: START net start reaches no MOS gate}
+
 # LOW SIDE
 
 test netlist-low-side {the low-side device of each pin has its gate on the other pin} -body {

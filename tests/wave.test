@@ -149,6 +149,67 @@ test wave-well-empty {an empty record fails} -body {
     wave::well_excursion {} {} {}
 } -returnCodes error -result {wave: well, RF and DCOUT records differ in length or are empty}
 
+# RELEASE
+
+test wave-released-last {a START that dips and recovers is released at its last fall} -body {
+    wave::released {0.0 0.9 1.0 0.2 1.1 1.2 0.3 0.1 0.0} {0.2 1.0 1.0 1.0 1.2 1.2 1.2 1.3 1.3}
+} -result 6
+
+test wave-released-never {a START still asserted at the end is not released} -body {
+    list [wave::released {0.0 1.0 0.1 1.2} {0.5 1.0 1.1 1.2}] [wave::released {0.0 0.1 0.1} {0.5 1.0 1.1}]
+} -result {{} {}}
+
+test wave-released-short {records of unequal length fail} -body {
+    wave::released {1.0 0.0} {1.0}
+} -returnCodes error -result {wave: START and DCOUT records differ in length or are empty}
+
+# JUNCTIONS
+
+# DCOUT at 1.5 V, gate and RF at 1.0 V and the well at 1.6 V leave every
+# junction reverse biased, DCOUT's p+ by 0.1 V the least.
+proc quiet {{changes {}}} {
+    return [dict merge [dict create gate {1.0 1.0} rf {1.0 1.0} well {1.6 1.6}] $changes]
+}
+
+test wave-junction-quiet {with every junction reverse biased the least reverse bias is returned} -body {
+    near [wave::junction_forward {1.5 1.5} [list [quiet]]] -0.1 1e-12
+} -result ok
+
+test wave-junction-each {each junction wins in turn} -body {
+    lmap changes {
+        {gate {1.0 1.8}}
+        {gate {1.0 -0.35}}
+        {rf {1.0 1.85}}
+        {well {1.6 1.05}}
+        {rf {1.0 -0.42}}
+    } expected {0.3 0.35 0.25 0.45 0.42} {
+        near [wave::junction_forward {1.5 1.5} [list [quiet $changes]]] $expected 1e-12
+    }
+} -result {ok ok ok ok ok}
+
+test wave-junction-order {the worse side wins in either order} -body {
+    set first [quiet {gate {1.7 1.0}}]
+    set second [quiet {rf {1.0 -0.15}}]
+    list [near [wave::junction_forward {1.5 1.5} [list $first $second]] 0.2 1e-12] \
+        [near [wave::junction_forward {1.5 1.5} [list $second $first]] 0.2 1e-12]
+} -result {ok ok}
+
+test wave-junction-missing {a side without its well fails} -body {
+    wave::junction_forward {1.5 1.5} [list [dict create gate {1.0 1.0} rf {1.0 1.0}]]
+} -returnCodes error -result {wave: a side has no well waveform}
+
+test wave-junction-garbled {a record that holds text fails} -body {
+    wave::junction_forward {1.5 1.5} [list [quiet {gate {1.0 nan}}]]
+} -returnCodes error -result {wave: a junction record holds something other than numbers}
+
+test wave-junction-short {records of unequal length fail} -body {
+    wave::junction_forward {1.5 1.5} [list [quiet {rf {1.0}}]]
+} -returnCodes error -result {wave: gate, RF, well and DCOUT records differ in length or are empty}
+
+test wave-junction-none {no sides fail} -body {
+    wave::junction_forward {1.5 1.5} {}
+} -returnCodes error -result {wave: no sides to check for forward bias}
+
 # ENGAGEMENT
 
 set samples 737

@@ -29,15 +29,14 @@ proc bench::start {label} {
     return [list $setting $macro]
 }
 
-# Runs body in the caller with an ngspice session on deck, held in the
-# caller's variable session, and ends the session whatever happens. An error
-# in the body fails the bench.
-proc bench::simulate {deck body} {
+# Runs body in the caller, which opens an ngspice session in its variable
+# session, and ends the session whatever happens. An error in the body fails
+# the bench.
+proc bench::simulate {body} {
     global seconds
     upvar 1 session session
     set session ""
     if {[catch {
-        set session [deck::start $deck [file dirname $deck]]
         uplevel 1 $body
         set seconds [deck::finish $session]
         set session ""
@@ -50,6 +49,40 @@ proc bench::simulate {deck body} {
 }
 
 # COIL TEST CIRCUIT
+
+# Writes the coil test circuit, opens an ngspice session on it and runs the
+# search from DCOUT held at guess and the EMF emf, for at most total periods.
+# Returns the open session and the search's dict. Options are those of
+# bench::coil. An error ends the session and passes on.
+proc bench::held_search {path options emf guess total} {
+    set target [dict get $options target]
+    set vectors [dict get $options vectors]
+    set report [expr {[dict exists $options report] ? [dict get $options report] : "report"}]
+
+    # The operating point with DCOUT held fails to solve at a few isolated
+    # presets (2.07 V at typical on the extracted core, where 2.02 and 2.10 V
+    # solve), so a failed one is tried again 2 % lower, then 2 % higher.
+    foreach scale {1.0 0.98 1.02} {
+        set dcout [expr {$scale * $guess}]
+        deck::write $path [dict merge $options [dict create emf [format %.4g $emf] dcout [format %.4g $dcout]]]
+        set session [deck::start $path [file dirname $path]]
+        if {[catch {
+            deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
+            set result [search::run $session $target [dict create emf $emf dcout $dcout total $total \
+                report $report]]
+        } message details]} {
+            catch {deck::finish $session}
+            if {[string match "search: *" $message] || ![regexp -nocase {operating point|stepping|initial timepoint} $message]
+                    || $scale == 1.02} {
+                return -options $details $message
+            }
+            {*}$report [format "no operating point with DCOUT held at %.4f V (%s), so it is held at another preset" \
+                $dcout $message]
+            continue
+        }
+        return [list $session $result]
+    }
+}
 
 # Runs the coil test circuit around one netlist of saverect until the search
 # settles it at the amplitude target, and returns the settled window: a dict of
@@ -69,32 +102,15 @@ proc bench::coil {path options} {
     set emf [expr {$target / 3.0 * max(1.0, pow(2000.0 / $load, 0.5))}]
     set guess [expr {0.45 * $target * min(1.0, pow($load / 2000.0, 0.1))}]
 
-    # The operating point with DCOUT held fails to solve at a few isolated
-    # presets (2.07 V at typical on the extracted core, where 2.02 and 2.10 V
-    # solve), so a failed one is tried again 2 % lower, then 2 % higher.
-    foreach scale {1.0 0.98 1.02} {
-        set dcout [expr {$scale * $guess}]
-        deck::write $path [dict merge $options [dict create emf [format %.4g $emf] dcout [format %.4g $dcout] \
-            load $load]]
-        set session [deck::start $path [file dirname $path]]
-        if {[catch {
-            deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
-            set result [search::run $session $target [dict create emf $emf dcout $dcout \
-                total [expr {240 * [search::stretch]}] report $report]]
-            set count [dict get $result periods]
-            set start [expr {($count - $search::window) * [deck::period]}]
-            set data [deck::slice $session [file join [file dirname $path] $window] $vectors $start]
-        } message details]} {
-            catch {deck::finish $session}
-            if {[string match "search: *" $message] || ![regexp -nocase {operating point|stepping|initial timepoint} $message]
-                    || $scale == 1.02} {
-                return -options $details $message
-            }
-            {*}$report [format "no operating point with DCOUT held at %.4f V (%s), so it is held at another preset" \
-                $dcout $message]
-            continue
-        }
-        break
+    lassign [held_search $path [dict merge $options [dict create load $load]] $emf $guess \
+        [expr {240 * [search::stretch]}]] session result
+    if {[catch {
+        set count [dict get $result periods]
+        set start [expr {($count - $search::window) * [deck::period]}]
+        set data [deck::slice $session [file join [file dirname $path] $window] $vectors $start]
+    } message details]} {
+        catch {deck::finish $session}
+        return -options $details $message
     }
     set seconds [deck::finish $session]
     set n [expr {$search::window * $deck::samples}]

@@ -186,21 +186,35 @@ proc deck::command {session text} {
     }
     flush $log
     set paused [expr {[lsearch -regexp $lines {condition met: stop}] >= 0}]
-    set stepped [expr {[lsearch -regexp $lines {(?i)stepping completed|transient op finished successfully}] >= 0}]
-    foreach line $lines {
-        if {[failure $line $paused $stepped]} {
-            error "ngspice: [string trim $line]"
-        }
+    set line [failed_line $lines $paused]
+    if {$line ne ""} {
+        error "ngspice: [string trim $line]"
     }
     return $lines
 }
 
-# A run paused by a stop condition reports itself as interrupted, the kit's
-# RF models name a model type that this ngspice ignores, and a singular matrix
-# or a failed stepping is no failure once a later stepping, or the transient
-# operating point, has found the operating point. The supervisor's hysteresis
-# makes the operating point bistable, so the transient one is the usual end.
-proc deck::failure {line paused {stepped 0}} {
+# The first line of a command's output that voids the run, or nothing. A
+# singular matrix or a failed stepping counts as a step on the way to the
+# operating point only before the line that reports it found. The
+# supervisor's hysteresis makes the operating point bistable, so a stepping
+# that fails before the transient one succeeds is the usual case. The same
+# warning after that line comes from the run itself and voids it.
+proc deck::failed_line {lines paused} {
+    set found [lsearch -regexp $lines {(?i)stepping completed|transient op finished successfully}]
+    set index 0
+    foreach line $lines {
+        if {[failure $line $paused [expr {$index < $found}]]} {
+            return $line
+        }
+        incr index
+    }
+    return ""
+}
+
+# A run paused by a stop condition reports itself as interrupted, and the
+# kit's RF models name a model type that this ngspice ignores. Warnings of the
+# operating-point search pass only while it is still searching.
+proc deck::failure {line paused {searching 0}} {
     if {[string match "@@*" $line]} {
         return 0
     }
@@ -210,7 +224,7 @@ proc deck::failure {line paused {stepped 0}} {
     if {$paused && [regexp -nocase {^\s*(tran )?simulation interrupted\s*$|pause requested} $line]} {
         return 0
     }
-    if {$stepped && [regexp -nocase {^\s*warning: ((dynamic |true )?gmin stepping failed|source stepping failed|singular matrix:.*)\s*$} $line]} {
+    if {$searching && [regexp -nocase {^\s*warning: ((dynamic |true )?gmin stepping failed|source stepping failed|singular matrix:.*)\s*$} $line]} {
         return 0
     }
     return [regexp -nocase {error|too small|singular|abort|interrupt|non-existent|no such|not found|cannot|can't|unknown|fail} $line]

@@ -263,6 +263,39 @@ proc netlist::low_side {devices} {
     return $result
 }
 
+# START
+
+# Finds the supervisor's START output among the nets of the flattened macro.
+# Extraction renumbers devices but keeps the schematic's net names, so START is
+# start at the top, or xsup.start or xsup_start if the layout labels it inside
+# the supervisor. It must reach the gate of at least one MOS device.
+proc netlist::start {devices} {
+    set names {}
+    set gated 0
+    foreach device $devices {
+        lassign $device path model nodes
+        foreach node $nodes {
+            if {[regexp {^(xsup[._])?start$} $node]} {
+                lappend names $node
+            }
+        }
+        if {$model in {sg13_hv_nmos sg13_hv_pmos} && [regexp {^(xsup[._])?start$} [lindex $nodes 1]]} {
+            set gated 1
+        }
+    }
+    set names [lsort -unique $names]
+    if {![llength $names]} {
+        error "netlist: no START net (start, xsup.start or xsup_start)"
+    }
+    if {[llength $names] > 1} {
+        error "netlist: [llength $names] candidate START nets ([join $names {, }])"
+    }
+    if {!$gated} {
+        error "netlist: START net [lindex $names 0] reaches no MOS gate"
+    }
+    return [lindex $names 0]
+}
+
 # Every net of the macro, and the pairs of nets that share a device, for device
 # stress. Plain R, C and L elements are wire estimates or parasitics, and
 # sources are no devices of the kit, so neither counts.

@@ -245,6 +245,63 @@ proc wave::well_excursion {well rf dcout} {
     return [list $forward $over]
 }
 
+# Sample index from which a signal stays below half of DCOUT to the end, after
+# having been above it, or an empty string if it ends above half or was never
+# above it. Used for START, whose release is the supervisor's hand-over.
+proc wave::released {signal dcout} {
+    if {![llength $signal] || [llength $signal] != [llength $dcout]} {
+        error "wave: START and DCOUT records differ in length or are empty"
+    }
+    set index ""
+    set i 0
+    foreach s $signal d $dcout {
+        if {$s > 0.5 * $d} {
+            set index ""
+            set high 1
+        } elseif {$index eq "" && [info exists high]} {
+            set index $i
+        }
+        incr i
+    }
+    return $index
+}
+
+# Largest forward bias of the junctions on a switch gate and its pins, over
+# sides given as dicts of gate, rf and well waveforms. The gate's drains are
+# p+ in a well at DCOUT and n+ in the substrate, and the switch's p+ terminals
+# sit in its own well. Returns the bias in volts, which can be negative.
+proc wave::junction_forward {dcout sides} {
+    if {![llength $sides]} {
+        error "wave: no sides to check for forward bias"
+    }
+    set records [list $dcout]
+    foreach side $sides {
+        foreach name {gate rf well} {
+            if {![dict exists $side $name]} {
+                error "wave: a side has no $name waveform"
+            }
+            lappend records [dict get $side $name]
+        }
+    }
+    set n [llength $dcout]
+    foreach record $records {
+        if {[llength $record] != $n || !$n} {
+            error "wave: gate, RF, well and DCOUT records differ in length or are empty"
+        }
+        if {[catch {tcl::mathop::+ {*}$record} total] || $total != $total || abs($total) > 1e300} {
+            error "wave: a junction record holds something other than numbers"
+        }
+    }
+
+    set worst -1e9
+    foreach side $sides {
+        foreach d $dcout g [dict get $side gate] a [dict get $side rf] w [dict get $side well] {
+            set worst [expr {max($worst, $g - $d, -$g, $a - $w, $d - $w, -$a)}]
+        }
+    }
+    return $worst
+}
+
 # ENGAGEMENT
 
 # Times at which the RF pin passes DCOUT, as {rise times} {fall times}. A rise
