@@ -21,20 +21,20 @@ XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=4u l=4u ng=1 $ one unit of MN_DIODE
 XC_HOLD PG VSS cap_cmim w=16u l=16u $ PG lags low on a fast rise
 
 * OUTPUT
-* Below about 0.65 V of DCOUT at the slow corner no device here conducts more than a few nanoamperes,
-* so START and START_B take their asserted rails from rest by coupling. XC_START lifts START with
-* DCOUT and XC_START_B holds START_B at VSS against the mode drive's gate coupling. MP_KEEP, on while
-* START_B is low, closes the rest of the gap. Only MN_INV2, with its gate at the full DCOUT once the
-* detector trips, can release START. XR_KEEP limits the keeper to a few microamperes while MN_INV2
-* overrides it, since a stronger fight dipped DCOUT by 17 mV on the supervisor bench. The keeper is off
-* after the release and draws nothing.
+* Below about 0.65 V of DCOUT at the slow corner no device here conducts more than a few
+* nanoamperes, so START and START_B take their asserted rails from rest by coupling. XC_START lifts
+* START with DCOUT and XC_START_B holds START_B at VSS against the mode drive's gate coupling.
+* MP_KEEP, on while START_B is low, closes the rest of the gap. Only MN_INV2, with its gate at the
+* full DCOUT once the detector trips, can release START. XR_KEEP limits the keeper to a few
+* microamperes while MN_INV2 overrides it. Without it the fight pulled DCOUT 17 mV down through the
+* supervisor bench's source. The keeper is off after the release and draws nothing.
 XMP_INV1 SENSE_B SENSE DCOUT DCOUT sg13_hv_pmos w=1u l=1u ng=1 $ long, limits crossover current
 XMN_INV1 SENSE_B SENSE VSS VSS sg13_hv_nmos w=1u l=1u ng=1 $ long, limits crossover current
 XMP_INV2 START SENSE_B DCOUT DCOUT sg13_hv_pmos w=4u l=0.45u ng=1 $ lifts START at the release
-XMN_INV2 START SENSE_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ 2x the old size, overrides XR_KEEP at the trip
-XMP_KEEP KEEP START_B DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ tens of nA below threshold, 20u left DCOUT near 0.6 V 10 periods longer
+XMN_INV2 START SENSE_B VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ overrides XR_KEEP at the trip, the only pull-down of START
+XMP_KEEP KEEP START_B DCOUT DCOUT sg13_hv_pmos w=40u l=0.45u ng=4 $ tens of nA below threshold lift START at low DCOUT, 10u was slower
 XR_KEEP KEEP START VSS rhigh w=0.5u l=74u $ about 200 kohm, 6 uA at most against MN_INV2, no drop at nanoamperes
-XC_START DCOUT START cap_cmim w=40u l=40u $ 2.4 pF, START follows a rise from rest past 200 fF of wiring
+XC_START DCOUT START cap_cmim w=30u l=30u $ 1.35 pF, START follows a rise from rest past 200 fF of wiring
 XMP_INV3 START_B START DCOUT DCOUT sg13_hv_pmos w=8u l=0.45u ng=1 $ lifts START_B and XC_START_B at the trip, ends the keeper fight
 XMN_INV3 START_B START VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 $ holds START_B at VSS below threshold, 64u loads START more than it helps
 XC_START_B START_B VSS cap_cmim w=30u l=30u $ 1.35 pF, 0.6 pF let the mode drive pump START_B to 0.1 V

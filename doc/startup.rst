@@ -2,10 +2,13 @@ Start-up
 ========
 
 From rest the comparators have no supply, and at the slow corner the passive rectifier leaves DCOUT
-where they answer too late to switch. saverect therefore starts in a start-up mode, in which each
-switch gate follows the other RF pin and each comparator's output stage is held off. The start-up
-supervisor saverect_sup watches DCOUT and ends the mode for both sides at once. This note covers the
-supervisor. All figures are from the schematic, with the kit's sg13_hv, rhigh and cap_cmim models.
+where they answer too late to switch. saverect therefore starts in a start-up mode. While the
+supervisor saverect_sup holds START high and START_B low, each comparator's output stage, phase
+guard, arming chain and hold latch are off, and a mode drive inside the comparator switches the gate
+on a plain comparison of its own RF pin with DCOUT (comparator note, Start-up mode). The supervisor
+watches DCOUT and ends the mode for both sides at once by releasing START. This note covers the
+supervisor, the start-up from rest and the hand-over. All figures are from the schematic, with the
+kit's sg13_hv, rhigh and cap_cmim models, and each names the run that made it.
 
 Supervisor
 ----------
@@ -23,9 +26,11 @@ grows with temperature, and it fixes the divider current at the trip, about 0.1 
 DCOUT at the trip is then the diode voltage plus that drop scaled by the divider ratio. The diode
 voltage falls with temperature and the scaled drop rises, so the two cancel in part.
 
-Three inverters follow. The first has long devices to limit its crossover current while SENSE is
-slow near the trip. START is high while DCOUT is below the trip and falls to VSS above it, and
-START_B is its complement. Both swing rail to rail.
+Three stages follow. The first is an inverter with long devices, which limit its crossover current
+while SENSE is slow near the trip, and gives SENSE_B. START is high while DCOUT is below the trip
+and falls to VSS above it, and START_B is its complement. The output stages are built so that START and START_B sit at their asserted rails
+while the supervisor is undecided, at any DCOUT, and so that only the detector can release them
+(Outputs at low DCOUT, below).
 
 Hysteresis comes from MP_HYST, which shorts XR_HYST once START is low. The divider current at the
 release is the same as at the trip, so the hysteresis is that current times XR_HYST, a resistor ratio
@@ -33,14 +38,41 @@ times the same temperature-dependent drop. It is about 80 mV at the slow corner 
 temperature.
 
 As DCOUT rises from 0 V the drop on XR_PTAT is small, so MN_SENSE carries about an eighth of the
-divider current against four times it in the load, and SENSE stays high. START is therefore asserted
-as DCOUT rises, never the other way. It is within 10% of DCOUT once the inverters conduct, from
-0.55 V at the slow corner (slow run of the sup bench below).
+divider current against four times it in the load, and SENSE stays high once its devices conduct.
+START is asserted as DCOUT rises, never the other way, and on the bench's ramp it is within 10% of
+DCOUT when DCOUT passes 0.5 V at every corner (sup runs below).
 
 Near the trip the detector runs on a fraction of a microamp, so its large devices lag a fast DCOUT.
 Two capacitors make every lag err toward START asserted. XC_HOLD holds PG low on a fast rise, so the
 load is strong until the mirror settles, and it outweighs the gate coupling of the PMOS pair to
 DCOUT. XC_LEAD lifts D with DCOUT, which weakens MN_SENSE against the load.
+
+Outputs at low DCOUT
+--------------------
+
+Below about 0.65 V of DCOUT at the slow corner no sg13_hv device conducts more than a few nanoamperes,
+and DCOUT rises from rest to 0.6 V in about 12 periods. The detector's nodes cannot follow that, so
+SENSE and SENSE_B sit near half of DCOUT and an inverter chain gives no defined level. With the first
+output stage, plain inverters and 200 fF of wiring on each output, START sat at 0.13 to 0.18 V and
+START_B at 0.17 to 0.29 V with DCOUT at 0.595 V, and DCOUT never left that level (scratch run 1
+below). The mode drive needs START at DCOUT and START_B at VSS to lift the switch gates.
+
+We therefore set both outputs from rest by coupling and close the rest with a keeper.
+
+- XC_START, 1.35 pF from DCOUT to START, lifts START with DCOUT past the wiring and the
+  comparators' gates.
+- XC_START_B, 1.35 pF from START_B to VSS, holds START_B down. The mode drive's gate devices on
+  START_B (MP_UP_ON) pump it up as the switch gates swing, and with 0.6 pF it rose to 0.1 V.
+- MP_KEEP, a wide PMOS gated by START_B, lifts START to DCOUT while START_B is low. Below threshold
+  it carries tens of nanoamperes, which close the rest of the gap within a few periods.
+- MN_INV2 alone pulls START down, and its gate is SENSE_B, which reaches the full DCOUT only when the
+  detector trips. XR_KEEP limits the keeper to a few microamperes at that moment. Without it the
+  keeper fought MN_INV2 with hundreds of microamperes, and on the supervisor bench the ramp read the
+  trip 17 mV lower, because the fight pulled DCOUT down through the bench's source. Once START is low, START_B is high and the keeper is off, so it draws nothing after the
+  hand-over.
+
+The normal path of each comparator needs START_B at the DCOUT rail, and START_B is driven there by
+XMP_INV3 after the trip. The supervisor's supply current after the trip is unchanged (iq_ua below).
 
 Ports
 -----
@@ -72,8 +104,13 @@ MP_LOAD    32/2, 4 f          four times MP_DIODE, so the sense pair trips at a 
 MN_SENSE   4/4                one unit of MN_DIODE
 XC_HOLD    cmim 16/16         outweighs the PMOS gate coupling to DCOUT, so PG lags low on a fast rise
 INV1       1/1 and 1/1        long devices limit the crossover current near the trip
-INV2       4/0.45 and 2/0.45  drives START of both comparators and MP_HYST
-INV3       4/0.45 and 2/0.45  drives START_B of both comparators
+MP_INV2    4/0.45             lifts START at the release
+MN_INV2    4/0.45             the only pull-down of START, overrides XR_KEEP at the trip
+MP_KEEP    40/0.45, 4 f       lifts START while START_B is low, subthreshold current at low DCOUT
+XR_KEEP    rhigh 0.5/74       about 200 kohm, limits the keeper to a few microamperes at the trip
+XC_START   cmim 30/30         1.35 pF, START follows DCOUT from rest past 200 fF of wiring
+INV3       8/0.45 and 16/0.45 drives START_B, holds it at VSS while START is high (NMOS 2 f)
+XC_START_B cmim 30/30         1.35 pF, holds START_B at VSS against the mode drive's gate coupling
 ========== ================== ==================================================================
 
 The divider is 1530 um of 0.5 um rhigh in all.
@@ -135,41 +172,53 @@ Results
 -------
 
 Each row of the first table is one ``signoff sim signoff/saverect.toml sup`` run with the corner
-and samples named, on the schematic. The slow corner is ss, 0 C, passives wcs, typical is tt, 27 C,
-and fast is ff, 85 C, passives bcs. The 20 samples use signoff's fixed seeds.
+and samples named, on the schematic, with the output stage described above. The slow corner is ss,
+0 C, passives wcs, typical is tt, 27 C, and fast is ff, 85 C, passives bcs. The 20 samples use
+signoff's fixed seeds.
 
-=========================== ========= ========== ========= ===== ========= ========== ======== ========
-Run                         Trip V    Release V  Hyst. mV  Iq uA Iq 1.48   Asserted V start_ok Netlist
-=========================== ========= ========== ========= ===== ========= ========== ======== ========
-``--corner slow``           1.242     1.162      79.9      1.28  0.95      0.549      1        schematic
-``--corner typical``        1.293     1.200      93.8      1.79  1.35      0.500      1        schematic
-``--corner fast``           1.491     1.359      131.4     2.94  2.11      0.500      1        schematic
-=========================== ========= ========== ========= ===== ========= ========== ======== ========
+================================ ======== ========== ========= ===== ========= ========== ======== =========
+Run                              Trip V   Release V  Hyst. mV  Iq uA Iq 1.48   Asserted V start_ok Netlist
+================================ ======== ========== ========= ===== ========= ========== ======== =========
+``--corner slow --samples 0``    1.242    1.162      79.9      1.28  0.95      0.500      1        schematic
+``--corner typical --samples 0`` 1.294    1.200      94.7      1.79  1.35      0.500      1        schematic
+``--corner fast --samples 0``    1.492    1.359      132.8     2.94  2.11      0.500      1        schematic
+================================ ======== ========== ========= ===== ========= ========== ======== =========
 
 The run ``--corner slow --samples 20`` gave the spread below, on the schematic. START was asserted
-and released rail to rail in every sample.
+and released rail to rail in every sample. The rows sup_trip and sup_release read the highest trip
+(sample 14) and the lowest release (sample 18).
 
 ============= ======== ======== ========
 Figure        Lowest   Highest  Sigma
 ============= ======== ======== ========
 trip_v        1.215    1.262    13.2 mV
 release_v     1.138    1.179    11.6 mV
-hysteresis_mv 76.9     82.9
+hysteresis_mv 76.9     83.5
 iq_ua         1.24     1.34
 iq_low_ua     0.91     0.99
-asserted_v    0.545    0.553
+asserted_v    0.500    0.500
 start_ok      1        1
 ============= ======== ======== ========
 
-The highest trip is 38 mV under 1.30 V and the lowest release 38 mV over 1.10 V. The hysteresis
-moves by 6 mV over the samples, since it is a resistor ratio times the drop on XR_PTAT.
+The highest trip is 68 mV under the 1.33 V of row sup_trip and the lowest release 138 mV over the
+1.0 V of row sup_release. The hysteresis moves by 7 mV over the samples, since it is a resistor
+ratio times the drop on XR_PTAT.
 
-At typical and fast START is already within 10% of DCOUT when DCOUT passes 0.5 V. At the fast corner
+At the trip XC_START and XC_START_B take about 4 pC from DCOUT, which the bench feeds through 1 kohm
+into 1 nF, so DCOUT dips by a few millivolts just as START falls, and the ramp reads the trip a
+little lower. At the fast corner the ramp read it 4.8 mV below the sweep, where the bench allows
+5 mV, and the first output stage read it 3 mV below. With XC_START at 2.4 pF the ramp read 5.4 mV
+below and the bench stopped with "the ramp and the static levels disagree" (scratch sizing, run 3 of
+Start-up from rest), so XC_START stays at 1.35 pF. The detector itself is unchanged, and the supply
+current after the trip is the same as with the first output stage.
+
+At every corner START is within 10% of DCOUT when DCOUT passes 0.5 V on the ramp. At the fast corner
 1.48 V is below the trip, so iq_low_ua there is taken with START still asserted.
 
-The crossings were run once outside CI, each with a scratch copy of the deck whose corner was set by
-hand (schematic). The passives of ss at 85 C are those of the slow corner and those of ff at 0 C
-those of the fast corner.
+The crossings below were run once outside CI with the first output stage, each with a scratch copy
+of the deck whose corner was set by hand (schematic). The trip and release come from the detector,
+which the new output stage leaves as it was, and they have not been run again. The passives of ss at
+85 C are those of the slow corner and those of ff at 0 C those of the fast corner.
 
 =========================== ========= ========== ========= ===== ========= ========== ========
 Run                         Trip V    Release V  Hyst. mV  Iq uA Iq 1.48   Asserted V start_ok
@@ -180,14 +229,91 @@ tt, 27 C, passives wcs      1.234     1.146      87.8      1.44  1.09      0.500
 tt, 27 C, passives bcs      1.388     1.285      102.7     2.37  1.78      0.500      1
 =========================== ========= ========== ========= ===== ========= ========== ========
 
-In the same signoff runs the ramp read the trip at 1.251 V, 1.299 V and 1.488 V and the release at
-1.153 V, 1.194 V and 1.354 V (slow, typical, fast), against the sweeps above.
+In the slow, typical and fast runs of the first table the ramp read the trip at 1.250 V, 1.299 V and
+1.487 V and the release at 1.153 V, 1.193 V and 1.354 V, against the sweeps.
 
-Scratch copies of the deck (schematic) add the following.
+Start-up from rest
+------------------
 
-- At the slow corner, with the step to 1.0 V replaced by a step to 1.2 V or 1.22 V, or by rises to
-  1.2 V over 2, 6 and 20 us, START stayed asserted.
-- At the fast corner the mean current at the 2.1 V stop was 3.58 uA.
+The startup bench runs the coil test circuit from rest with every node at 0 V, after its search has
+found the EMF. Besides the judged figures it prints the following.
+
+- The period in which START is released, that is, falls through half of DCOUT for the last time,
+  and DCOUT at that instant. This is the hand-over.
+- The first period from which both gates switch once each way in every period to the end. The mode
+  drive switches the gates too, so this period can come before the release, and we no longer call it
+  the hand-over.
+- junction_forward_v, the largest forward bias over the whole run of the junctions on G and on the
+  pins: V(G) less V(DCOUT) for the p+ drains on G in wells at DCOUT, less V(G) for the n+ drains on
+  G, V(RF) and V(DCOUT) less V(NW) for the p+ terminals in the switch's well, and less V(RF) for the
+  low-side n+, worst of both sides. No row judges it.
+
+Both runs below are ``signoff sim signoff/saverect.toml startup --corner slow --schematic --samples 0``.
+The second ran on a scratch copy of the netlist, not committed, with 200 fF from each of START and
+START_B to VSS for the wiring. The period in which DCOUT passes a level is the first period whose
+mean DCOUT is above it, read from the run's waveform (rest.txt) outside the bench.
+
+============================================ =============================== ===============================
+Figure                                       Schematic                       Schematic with 200 fF
+============================================ =============================== ===============================
+DCOUT passes 1.242 V, the trip of sample 0   period 40                       period 52
+DCOUT passes 1.262 V, the highest trip       period 42                       period 55
+START released                               period 63, at DCOUT 1.3424 V    period 76, at DCOUT 1.3498 V
+clean gate edges from                        period 19                       period 32
+highest vin_pp before clean gate edges       3.4086 V, period 12             3.4086 V, period 18
+engage_pct                                   85.92                           85.97
+dcout_v                                      1.4899 V                        1.4899 V
+vin_pp                                       3.3912 V                        3.3912 V
+junction_forward_v                           0.740 V                         0.740 V
+CPU, ngspice and Tcl                         409.4 s and 15.0 s              436.5 s and 16.3 s
+============================================ =============================== ===============================
+
+engage_pct misses the 90% of rows engage and rectify in both runs, as the comparator did before on
+the schematic (86.08%). That is the comparator's speed at 1.49 V, which the supervisor does not set.
+
+The first drawn core stalled at 0.65 V for 100 periods with 155 fF on each output (saverect design
+review, D1). With 200 fF and the new outputs DCOUT passes 1.262 V, the highest trip of the 20
+samples, in period 55, and START is released in period 76. The supervisor lags DCOUT by about
+20 periods there, which is the time constant of its bias node D. With the mode fully on, the mode
+drive itself gives clean gate edges from period 19 (32 with the wiring), well before the release.
+
+The largest junction bias comes in the first three periods from rest, while DCOUT is below 0.2 V and
+the switch's gate capacitance couples RF onto G. G rises 0.74 V above DCOUT (period 1) and falls
+0.64 V below VSS (period 2), and RF falls 0.41 V below VSS. From period 10 on the largest is 0.50 V
+(G above DCOUT, period 10), and after the release 0.27 V, or 0.30 V with the wiring (RF above NW).
+These come from the comparator and the switch, which the supervisor does not change.
+
+We reached the output stage through scratch runs of the same test circuit from rest, each 30 or 50
+periods long, at the EMF that the search found (0.8584 V, tank clamped at 3.4068 Vpp), with 200 fF on
+each output (ngspice on the slow header, schematic). A run escapes once START nears 0.63 V, which
+turns MN_SHIFT_ON in the mode drive on, and SHIFT falls from DCOUT to VSS. Before that DCOUT
+creeps near 0.6 V.
+
+=== ============================================== ====================== ========== ==================
+Run Outputs                                        START, START_B, V      DCOUT 0.7  DCOUT 1.242 V
+=== ============================================== ====================== ========== ==================
+1   first output stage                             0.13-0.18, 0.17-0.29   never      never, 0.595 V
+2   ideal sources, START at DCOUT, START_B at VSS  at the rails           period 17  1.130 V at 30
+3   XC_START 2.4 pF, XC_START_B 1.35 pF            0.55, 0.04-0.07        period 27  period 48
+4   as 3 with 1.35 pF and 0.6 pF                   0.52, 0.07-0.12        period 37  1.124 V at 50
+5   as 4, the comparator's XC_SHIFT tied to VSS    0.57-0.63, 0.08-0.10   period 10  period 34
+6   1.35 pF and 1.35 pF, MN_INV2 32/0.45, no       0.52, 0.04-0.07        period 28  period 50
+    XR_KEEP
+=== ============================================== ====================== ========== ==================
+
+START and START_B are read at DCOUT near 0.6 V (period 12), and run 5 had already left that level.
+Run 1 is a startup bench run on a scratch copy with the first output stage, which settled at 0.595 V
+by period 60 and ended there. The last two columns give the first period whose mean DCOUT is above
+0.7 V and above 1.242 V, or the mean in the last period run where it never got there. With the
+keeper at 20/0.45, no XR_KEEP and MN_INV2 at 16/0.45, DCOUT passed 0.7 V in period 26 and 1.242 V
+in period 47, so the keeper's width matters little beside XC_START of 2.4 pF. Runs 3, 4 and 6 show
+that XC_START_B matters more than XC_START. We took 1.35 pF for both, since XC_START draws charge
+from DCOUT at the trip (Results, fast corner). With XC_START at
+1.35 pF a keeper of 10/0.45 closed the gap more slowly than one of 20/0.45.
+Run 5 shows that the mode drive itself holds the start-up back. XC_SHIFT lifts SHIFT with DCOUT from
+rest, and the mode drive only works once MN_SHIFT_ON pulls SHIFT down, at about 0.63 V of START. Tied
+to VSS instead, XC_SHIFT keeps SHIFT low from rest and still filters it. That is a change to the
+comparator and is not made here.
 
 Start-up mode and hand-over
 ---------------------------
@@ -201,7 +327,8 @@ ends the mode for both sides at once.
 The hand-over level has to lie inside a window. Both edges were taken at the slow corner, ss and 0 C,
 in the coil test circuit with the tank clamped at 3.4 Vpp and the EMF that the active rectifier needs
 there (0.8618 V, from the startup bench's search), all on the schematic in scratch runs outside
-signoff.
+signoff. These runs, and the hand-over runs at several phases below, were made with the first
+output stage of the supervisor, and have not been repeated with the present one.
 
 - Upper edge. With both comparators held in the mode and the supervisor in place, DCOUT rises from
   rest to 1.338 V at 3.408 Vpp, with 30% reverse charge and 63% PCE. It passes 1.262 V, the highest
@@ -225,7 +352,7 @@ DCOUT held at    Delivered uA   Load uA       Surplus uA    Reverse %
 The window at the slow corner is therefore 1.0 V to 1.338 V. The rows sup_trip and sup_release of the
 project's configuration hold the 20 samples of the supervisor bench inside it, with the upper edge
 taken as 1.33 V. The supervisor takes microseconds to follow DCOUT, so the hand-over comes later
-than the static trip, near 1.35 V in the runs below.
+than the static trip, at 1.34 V to 1.35 V in the startup runs above.
 
 The hand-over was run at several phases of the RF cycle with the supervisor in place. DCOUT was held
 at 1.20 V in the mode for 30 periods, the hold was stepped to 1.32 V at a chosen phase of the next
@@ -248,12 +375,23 @@ at a chosen phase still needs a faster way to trip the supervisor.
 Open items
 ----------
 
+- The mode drive holds the start-up near 0.6 V of DCOUT until START reaches about 0.63 V, because
+  XC_SHIFT lifts SHIFT with DCOUT. Tying XC_SHIFT to VSS in the comparator moved DCOUT past 0.7 V
+  from period 37 to period 10, and past 1.242 V from beyond period 50 to period 34 (scratch runs 4
+  and 5, slow, 200 fF). The change is the comparator's.
+- The supervisor lags DCOUT by about 20 periods at the hand-over, the time constant of its bias node
+  D (1.2 pF of gate through 3060 squares of rhigh, about 1.7 us), so START is released at 1.34 V to
+  1.35 V, near the upper edge of the window at the slow corner.
+- The largest junction bias, 0.74 V, comes in the first three periods from rest, on G (Start-up from
+  rest). The gate well is being removed from the comparator, and the figure should be read again
+  then.
 - The bench loads the outputs with capacitors, not with the comparators. A scratch copy at the slow
-  corner with two saverect_cmp attached (RF pins at VSS through 10 ohm, wells at DCOUT, 1.2 pF on
-  each G) read the ramp trip at 1.251 V and the release at 1.153 V, within 0.4 mV of the capacitor
-  load, and START was asserted from 0.52 V and held and released rail to rail (schematic). Its dc
-  sweeps found no operating point, the run took 3.5 CPU-minutes against 18 s, and the comparators'
-  current through 1 kohm pulled the 1.8 V plateau 7 mV low, so the bench keeps the capacitors.
+  corner with two saverect_cmp attached and the first output stage (RF pins at VSS through 10 ohm,
+  wells at DCOUT, 1.2 pF on each G) read the ramp trip at 1.251 V and the release at 1.153 V, within
+  0.4 mV of the capacitor load (schematic). Its dc sweeps found no operating point, the run took
+  3.5 CPU-minutes against 18 s, and the comparators' current through 1 kohm pulled the 1.8 V plateau
+  7 mV low, so the bench keeps the capacitors.
+- At the fast corner the ramp reads the trip 4.8 mV below the sweep, against 5 mV allowed (Results).
 - The trip rises with temperature and with the bcs resistors, to 1.49 V at the fast corner, which
   is about 0.1 V inside the fast window (1.6 V or more). At the slow trip MN_SENSE runs in moderate
   inversion, with gm/Id of 15 /V against 30 /V for MN_DIODE (scratch operating point at 1.23 V,
@@ -261,6 +399,5 @@ Open items
   MN_MIRROR at 64/2 in 16 fingers, tripped at 1.217 V at the slow corner and 1.385 V at the fast
   corner (dc sweeps, schematic), but it halves the area of MN_SENSE. A copy at twice that width
   released at 0.29 V at the slow corner, which we have not explained, so neither is adopted.
-- The upper and lower edges of the window at the slow corner are still to be measured on the whole
-  rectifier with the comparators in start-up mode, and the hand-over runs follow in this note.
-- The block is not drawn, so no extracted figure exists.
+- The new output devices are not drawn yet, so the extracted netlist no longer matches the
+  schematic and no extracted figure of this supervisor exists.
