@@ -64,15 +64,15 @@ We therefore set both outputs from rest by coupling and close the rest with a ke
 - XC_START_B, 1.35 pF from START_B to VSS, holds START_B down. The mode drive's gate devices on
   START_B (MP_UP_ON) pump it up as the switch gates swing, and with 0.6 pF it rose to 0.1 V.
 - MP_KEEP, a wide PMOS gated by START_B, lifts START to DCOUT while START_B is low. Below threshold
-  it carries tens of nanoamperes, which close the rest of the gap within a few periods.
+  it carries tens of nanoamperes, which close the rest of the gap over about ten periods.
 - MN_INV2 alone pulls START down, and its gate is SENSE_B, which reaches the full DCOUT only when the
   detector trips. XR_KEEP limits the keeper to a few microamperes at that moment. Without it the
   keeper fought MN_INV2 with hundreds of microamperes, and on the supervisor bench the ramp read the
-  trip 17 mV lower, because the fight pulled DCOUT down through the bench's source. Once START is low, START_B is high and the keeper is off, so it draws nothing after the
-  hand-over.
+  trip 17 mV lower, because the fight pulled DCOUT down through the bench's source. Once START is
+  low, START_B is high and the keeper is off, so it draws nothing after the hand-over.
 
 The normal path of each comparator needs START_B at the DCOUT rail, and START_B is driven there by
-XMP_INV3 after the trip. The supervisor's supply current after the trip is unchanged (iq_ua below).
+MP_INV3 after the trip. The supervisor's supply current after the trip is unchanged (iq_ua below).
 
 Ports
 -----
@@ -283,6 +283,21 @@ the switch's gate capacitance couples RF onto G. G rises 0.74 V above DCOUT (per
 (G above DCOUT, period 10), and after the release 0.27 V, or 0.30 V with the wiring (RF above NW).
 These come from the comparator and the switch, which the supervisor does not change.
 
+At typical and fast, each at its own amplitude, the supervisor releases START well after the mode
+has carried DCOUT past the trip (``signoff sim signoff/saverect.toml startup --corner typical`` and
+``--corner fast``, ``--schematic --samples 0``, no added wiring).
+
+================== ============================ ================ =========== ========== ==========
+Corner             START released               Clean edges from engage_pct  dcout_v    Junction V
+================== ============================ ================ =========== ========== ==========
+typical, 4.0 Vpp   period 30, at DCOUT 1.6158 V period 4         99.78       1.8280 V   0.710
+fast, 4.6 Vpp      period 24, at DCOUT 1.8482 V period 25        96.25       2.1069 V   0.671
+typical, 4.6 Vpp   period 23, at DCOUT 1.8031 V period 24        99.79       2.1153 V   0.702
+================== ============================ ================ =========== ========== ==========
+
+The row at typical and 4.6 Vpp adds ``--at vdd=4.6``. The first output stage scored 96.06% at fast in
+the same run (a scratch export of the previous commit), so the lower score there is the comparator's.
+
 We reached the output stage through scratch runs of the same test circuit from rest, each 30 or 50
 periods long, at the EMF that the search found (0.8584 V, tank clamped at 3.4068 Vpp), with 200 fF on
 each output (ngspice on the slow header, schematic). A run escapes once START nears 0.63 V, which
@@ -301,15 +316,18 @@ Run Outputs                                        START, START_B, V      DCOUT 
     XR_KEEP
 === ============================================== ====================== ========== ==================
 
-START and START_B are read at DCOUT near 0.6 V (period 12), and run 5 had already left that level.
-Run 1 is a startup bench run on a scratch copy with the first output stage, which settled at 0.595 V
-by period 60 and ended there. The last two columns give the first period whose mean DCOUT is above
-0.7 V and above 1.242 V, or the mean in the last period run where it never got there. With the
-keeper at 20/0.45, no XR_KEEP and MN_INV2 at 16/0.45, DCOUT passed 0.7 V in period 26 and 1.242 V
-in period 47, so the keeper's width matters little beside XC_START of 2.4 pF. Runs 3, 4 and 6 show
-that XC_START_B matters more than XC_START. We took 1.35 pF for both, since XC_START draws charge
-from DCOUT at the trip (Results, fast corner). With XC_START at
-1.35 pF a keeper of 10/0.45 closed the gap more slowly than one of 20/0.45.
+START and START_B are read at DCOUT near 0.6 V, in period 12 (period 9 for run 5, which had left
+that level by period 12). Run 1 is a startup bench run on a scratch copy with the first output
+stage, which settled at 0.595 V by period 60 and ended there. The last two columns give the first
+period whose mean DCOUT is above 0.7 V and above 1.242 V, or the mean in the last period run where
+it never got there.
+
+Runs 3, 4 and 6 show that XC_START_B matters more than XC_START. We took 1.35 pF for both, since
+XC_START draws charge from DCOUT at the trip (Results, fast corner). The keeper's width matters
+less. With the keeper at 20/0.45, no XR_KEEP and MN_INV2 at 16/0.45, run 3 passed 0.7 V in period
+26 and 1.242 V in period 47, and with both capacitors at 1.35 pF a keeper of 10/0.45 closed the gap
+more slowly than one of 20/0.45.
+
 Run 5 shows that the mode drive itself holds the start-up back. XC_SHIFT lifts SHIFT with DCOUT from
 rest, and the mode drive only works once MN_SHIFT_ON pulls SHIFT down, at about 0.63 V of START. Tied
 to VSS instead, XC_SHIFT keeps SHIFT low from rest and still filters it. That is a change to the

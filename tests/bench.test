@@ -33,5 +33,74 @@ foreach name {rect startup} {
     } -match glob -result [list 1 "$name: netlist: 2 candidate switches between RFP and DCOUT*"]
 }
 
+# PRESET RETRY
+# The session and the search are stubbed, so each preset's outcome is chosen
+# by the test. Each case records the held presets in order.
+
+foreach part {netlist wave deck search bench} {
+    source [file join $root benches lib $part.tcl]
+}
+
+proc retry {outcomes} {
+    global folder tried
+    set tried {}
+    set ::outcomes $outcomes
+    rename deck::write saved_write
+    rename deck::start saved_start
+    rename deck::command saved_command
+    rename deck::finish saved_finish
+    rename search::run saved_run
+    proc deck::write {path options} {
+        lappend ::tried [dict get $options dcout]
+    }
+    proc deck::start {deck directory} {
+        return session
+    }
+    proc deck::command {session text} {
+        return {}
+    }
+    proc deck::finish {session} {
+        return 0.0
+    }
+    proc search::run {session target options} {
+        set outcome [lindex $::outcomes [expr {[llength $::tried] - 1}]]
+        if {$outcome ne "ok"} {
+            error $outcome
+        }
+        return [dict create periods 36]
+    }
+    set code [catch {
+        bench::held_search [file join $folder retry.sp] [dict create target 4.0 vectors v(dcout) \
+            report {apply {{line} {}}}] 1.3 1.8 240
+    } result]
+    rename deck::write {}
+    rename deck::start {}
+    rename deck::command {}
+    rename deck::finish {}
+    rename search::run {}
+    rename saved_write deck::write
+    rename saved_start deck::start
+    rename saved_command deck::command
+    rename saved_finish deck::finish
+    rename saved_run search::run
+    return [list $code $tried [expr {$code ? $result : [lindex $result 1]}]]
+}
+
+test bench-retry-first {a preset that solves is used at once} -body {
+    retry {ok}
+} -result {0 1.8 {periods 36}}
+
+test bench-retry-lower-higher {a failed operating point is held 2 % lower, then 2 % higher} -body {
+    retry {{ngspice: Warning: Dynamic gmin stepping failed} {ngspice: Error: no convergence in the operating point} ok}
+} -result {0 {1.8 1.764 1.836} {periods 36}}
+
+test bench-retry-exhausted {a third failed operating point fails} -body {
+    retry {{ngspice: gmin stepping failed} {ngspice: gmin stepping failed} {ngspice: gmin stepping failed}}
+} -result {1 {1.8 1.764 1.836} {ngspice: gmin stepping failed}}
+
+test bench-retry-search {a failed search is not retried} -body {
+    retry {{search: not settled within 240 periods} ok}
+} -result {1 1.8 {search: not settled within 240 periods}}
+
 file delete -force $folder
 cleanupTests
