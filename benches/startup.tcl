@@ -85,7 +85,7 @@ set differential [wave::difference $rfp $rfn]
 # Clean edges start in the first period from which both gates switch once each
 # way in every period to the end. That can happen in the start-up mode too, so
 # the hand-over itself is the release of START below.
-set handover $periods
+set clean $periods
 for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
     set first [expr {$k * $samples}]
     set last [expr {$first + $samples}]
@@ -98,13 +98,13 @@ for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
     if {!$valid} {
         break
     }
-    set handover $k
+    set clean $k
 }
 
 # Passive conduction must not see more amplitude than the corner's.
 set highest 0.0
 set highest_period -1
-for {set k 0} {$k < $handover} {incr k} {
+for {set k 0} {$k < $clean} {incr k} {
     set amplitude [wave::span [lrange $differential [expr {$k * $samples}] [expr {($k + 1) * $samples - 1}]]]
     if {$amplitude > $highest} {
         set highest $amplitude
@@ -153,8 +153,8 @@ if {$released ne ""} {
 } else {
     report "START not released in $periods periods from rest"
 }
-if {$handover < $periods} {
-    report "clean gate edges from period $handover from rest"
+if {$clean < $periods} {
+    report "clean gate edges from period $clean from rest"
 } else {
     report "no period of clean gate edges in $periods periods from rest"
 }

@@ -376,14 +376,14 @@ The hand-over was run at several phases of the RF cycle with the supervisor in p
 at 1.20 V in the mode for 30 periods, the hold was stepped to 1.32 V at a chosen phase of the next
 period and opened 0.5 ns later, and the run went on free to period 81 (scratch runs, schematic, slow).
 
-=========== ========================================= ========== ============ ===========
-Step phase  Gate edges after the hand-over            DCOUT      Vpp          Reverse %
-=========== ========================================= ========== ============ ===========
-0 degrees   one each way in every period from period 2 1.464 V   3.374        10.0
-90 degrees  one each way in every period from period 2 1.462 V   3.372        10.1
-180 degrees one each way in every period from period 2 1.464 V   3.374        10.0
-270 degrees one each way in every period from period 2 1.462 V   3.372        10.1
-=========== ========================================= ========== ============ ===========
+=========== ========================================== ========== ============ ===========
+Step phase  Gate edges after the hand-over             DCOUT      Vpp          Reverse %
+=========== ========================================== ========== ============ ===========
+0 degrees   one each way in every period from period 2 1.464 V    3.374        10.0
+90 degrees  one each way in every period from period 2 1.462 V    3.372        10.1
+180 degrees one each way in every period from period 2 1.464 V    3.374        10.0
+270 degrees one each way in every period from period 2 1.462 V    3.372        10.1
+=========== ========================================== ========== ============ ===========
 
 DCOUT was still climbing at period 79 in every run, and the mode did not toggle. The runs at 0 and
 180 degrees, and those at 90 and 270 degrees, agree to four digits, so the step phase moved the
