@@ -56,6 +56,23 @@ Start-up supervisor
 - **A hold capacitor of 6 by 6 um let a step to 1.0 V drop START for 0.9 us.** It was smaller than the gate coupling. It is now 16 by 16 um.
 - **Trip and release moved 10 to 20 mV with the ramp rate.** The block runs on about 0.1 uA. The bench takes both levels from dc sweeps and checks the ramp against them.
 
+Low supply on the drawn core
+----------------------------
+
+The first drawn core started from rest at slow but settled at 1.360 V with every gate edge about 5 ns late, so engage scored 0 (attempts 1 to 4 above, and the design review's cases D1 to D3). Runs here are on the schematic unless a line says extracted.
+
+5. Start-up attempt 5, a comparator about 1 ns faster at low supply, a supervisor that holds the mode on while undecided, and the comparator's input stage drawn as one cluster. The REF branch carries 1.5 times the current (MN_REF 2.25 um) through a longer lead resistor (XR_LEAD 24 um), which raises the turn-on lead from 0.27 to about 0.6 V, and XR_OFF doubles to 44 um to pay back the turn-off. G reaches half of DCOUT 0.92 ns sooner at 1.36 V and 1.18 ns sooner at 1.49 V (cmp_lowsupply at slow with estimated wiring). From rest at slow the schematic scores 99.78 % and settles at 1.526 V (``signoff sim signoff/saverect.toml startup --corner slow --schematic --samples 0``). EXTRACTED_ATTEMPT_5
+
+- **Twice the bias cost PCE at typical.** XR_BIAS at 100 um cut turn-on at 1.36 V by 0.89 ns, but the sense branches drawn from RF doubled with it, and the review had seen 79.93 % PCE at typical. The REF branch alone gave the same speed for 4.9 uA more Iq per side.
+- **A wider MP_X was slower.** MP_X at 8 um loaded X more than it added current, and G came 0.88 ns later than with MN_REF raised.
+- **A lead of 32 um opened the switch early at typical.** The comparator turned on before RF reached DCOUT. The lead stays at 24 um.
+- **The delay bench rejected a fast comparator.** It read the rise slope on RF near the crossing, where the switch, now on within 0.3 ns, clamps RF, and read 48 mV/ns. The slope is now read on the free source.
+- **The delay bench still rejects ff and 0 C.** Its drop slope reads 29.4 mV/ns against its 30 mV/ns bound, because the switch starts to open inside the window. The whole rectifier at that crossing is judged by the rect bench instead (Crossings in the port note).
+- **G fell to -0.46 V in the mode at 0.6 V of DCOUT, slow.** With the gate well gone, the n+ drains on G face the substrate. While RF falls, DETECT releases MN_DOWN, and the switch's gate capacitance takes G down with RF, because MP_UP and MP_UP_ON are two PMOS below threshold in series there. MN_UP_ON, an NMOS beside MP_UP_ON gated by START, conducts once G falls a threshold below UP and holds G at -0.38 V (cmp_mode at slow). A clamp from DCOUT gated by START fought MN_DOWN at 1.3 V, and one gated by BIAS cost 7.5 uA of Iq at typical.
+- **The supervisor's outputs floated from rest.** Below about 0.65 V of DCOUT at slow nothing in the supervisor conducts more than nanoamperes, and with 200 fF of wiring on START and START_B both sat at 0.13 to 0.29 V while DCOUT stalled at 0.595 V. The old bench called this a hand-over in period 7, from the first clean gate edges. START is now lifted from rest by XC_START on DCOUT and topped up by a keeper, START_B is held at VSS by XC_START_B, and only MN_INV2, with the full DCOUT on its gate after the trip, can release START. The bench now reports START's release.
+- **The first keeper fought the trip.** MP_KEEP straight onto START pulled DCOUT down through the supervisor bench's source and read the trip 10 mV low at slow. XR_KEEP, about 200 kohm, now limits it to about 6 uA.
+- **2.4 pF on START failed the supervisor bench at fast, and 0.6 pF on START_B let the mode drive pump it to 0.1 V.** Both are now 1.35 pF.
+
 Layout
 ------
 
