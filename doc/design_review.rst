@@ -112,3 +112,73 @@ The first circuit stalled at start-up at the slow corner. The plan then gained a
      - risks row iq
      - The budget is restated as 109 uA, the pass paths' load on G is counted, and the speed comes from the topology and the driver.
      - row iq
+
+Drawn core
+----------
+
+Once the core was drawn and signed off, the netlists, the layout script, the benches and the notes were read against the specification and the plan, and scratch simulations were run on the extracted core and the schematic. That review gave cases D1 to D11. Its scratch figures are the review's own. The runs named under "Covered by" are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - From rest at slow on the extracted core, DCOUT sat at 0.65 V for about 100 periods. The supervisor's output inverters ran below threshold with about 155 fF of wiring on each of START and START_B, so both sat near 0.45 V and the mode drive was half on. The startup bench called the first period of clean gate edges the hand-over.
+     - blocks engage at slow
+     - START is lifted from rest by a capacitor on DCOUT and a keeper, START_B is held at VSS by a capacitor, and only an NMOS with the full DCOUT on its gate releases START, so the mode is fully on while the supervisor is undecided. The supervisor sits between the comparators, which cut the wiring to D1_WIRING. The startup bench prints the period in which START is released, apart from the first clean edges.
+     - startup at slow from rest, extracted (START release line), and a scratch schematic run with 200 fF on each output, in which DCOUT passed the trip level in period 52
+   * - D2
+     - Wiring on SENSE, CORE, X and REF (10.4 to 14.8 fF against 11 to 18 fF of gate) made the extracted comparator 0.8 ns slower than the schematic at 1.36 to 1.49 V of DCOUT, slow.
+     - blocks engage at slow
+     - The input stage is placed by hand as one cluster, with the pairs common-centroid on unit fingers. D2_WIRING
+     - merge's wiring lines in ``make extract``
+   * - D3
+     - The schematic itself turned on 3.21 ns after the crossing at 1.49 V, slow, and scored 86.08 % from rest. Twice the bias current cost 2.3 points of PCE at typical.
+     - blocks engage at slow
+     - A stronger REF branch and a longer lead resistor raise the turn-on lead, without more sense current, and a longer XR_OFF pays back the turn-off. G reaches half of DCOUT 0.92 and 1.18 ns sooner at 1.36 and 1.49 V.
+     - cmp_lowsupply at slow (turn-on split), startup at slow, rect at typical (row pce_typ_stretch)
+   * - D4
+     - At ss and 85 C, 4.0 Vpp, the extracted core carried 6.79 % reverse charge per side, 2.09 ns of turn-off lateness. The crossings had been run on block benches only.
+     - a binding row missed inside the specified range
+     - The faster comparator cuts turn-off lateness there from 1.62 to 1.05 ns (delay bench with estimated wiring), and ss at 85 C is a fourth corner of the project's configuration, so every row that holds at each corner holds there.
+     - rows pce, vce, reverse_plus, reverse_minus and rectify at corner slow_hot, and the rect bench at every crossing
+   * - D5
+     - The gate well left from the abandoned pass path let MP_FOLLOW's source rise 0.51 V above it, and G fell to -0.47 V, in the mode at 0.6 V of DCOUT.
+     - forward-biased junctions in start-up
+     - The well and its six devices are gone, and the gate-side PMOS sit in wells at DCOUT. MN_UP_ON holds G above -0.4 V in the mode.
+     - cmp_mode at slow and fast, and junction_forward_v of the startup bench
+   * - D6
+     - draw_rows placed devices from a table and routed channels. Each comparator covered 14,700 um2 at 6.5 % active area, and the input pairs were single fingers in separate islands.
+     - sets the area and the slow nets, input offsets not controlled
+     - Every device of the comparator and supervisor has its own lines in the script, in signal order, with local wiring on Metal1 and Metal2.
+     - signoff run of saverect_core (DRC, LVS, area)
+   * - D7
+     - No VSS metal reached the macro's edge, and the notes named the wrong pin layer.
+     - integration
+     - VSS runs on a wide Metal5 strap from the low side's plate to the edge, between the RF buses, and the layout note names each pin's layer.
+     - LVS of saverect_core, layout note
+   * - D8
+     - predriver_overlap was caught at 120.3 uA against 120 uA.
+     - a fault that stops being caught when Iq improves
+     - The pre-driver is now drawn eight times too wide, which moved row iq to 234.7 uA at typical on the schematic.
+     - the faults of saverect.toml
+   * - D9
+     - deck::failure accepted every singular matrix once any stepping had completed, and the startup bench had no operating-point retry.
+     - a wrong figure can be signed off
+     - A warning is accepted only before the line that reports the operating point found, and bench::held_search retries 2 % off the preset for both benches.
+     - tests/deck.test and tests/bench.test, and the supervisor's 20 samples at slow rerun after the change
+   * - D10
+     - 165 rhigh bodies of the extraction floated with 258 fF, 200 fF of it on the supervisor's divider.
+     - optimistic supervisor timing
+     - layout/merge.tcl folds each body's capacitance onto its resistor's ends, found through Magic's own device list.
+     - tests/merge.test, and merge's element counts in ``make extract``
+   * - D11
+     - The notes and the datasheet said what the last run did not, and no antenna rule was run.
+     - an integrator is misled
+     - The start-up, comparator and layout notes describe the design as it now is. The kit's KLayout antenna deck runs in ``make test``. The datasheet's rows over the whole range and the model's start-up parameters are open items.
+     - ``make antenna``, signoff/pending
