@@ -786,7 +786,7 @@ beside MP_DETECT MP_LEAD sg13_hv_pmos 8 0.45 2
 diode MP_SENSE_1 1
 diode MP_SENSE_2 1
 track [up $p1 0] [strips MP_SHORT o [up $p1 0]] [strips MP_SENSE_1 e [up $p1 0]] [strips MP_SENSE_2 e [up $p1 0]]
-set x_riser [expr {[edge MP_X_1 left] + 0.6}]
+set x_riser [expr {[edge MP_X_1 left] + 1.7}]
 track [up $p1 0] $x_riser [strips MP_X_1 o [up $p1 0]] [strips MP_X_2 o [up $p1 0]]
 track [up $p1 1] [strips MP_CORE o [up $p1 1]]
 track [up $p1 1] [strips MP_REF 1 [up $p1 1]] [set ref_jog [expr {[edge MP_REF_DR right] + 0.5}]]
@@ -796,18 +796,25 @@ track [up $p1 1] [strips MP_DETECT o [up $p1 1]]
 track [up $p1 3] [hook RF [up $p1 3]] [strips MP_SHORT e [up $p1 3]] [strips MP_X_1 e [up $p1 3]] [strips MP_X_2 e [up $p1 3]] [strips MP_DETECT e [up $p1 3]]
 track [up $p1 4] [strips MP_CORE e [up $p1 4]] [strips MP_LEAD 1 [up $p1 4]] [hook DCOUT [up $p1 4]]
 
-rhigh R_OFF 1 22 7.5 4.0 [expr {$p1 - 2.3}] top
+rhigh R_OFF 1 44 7.5 4.0 [expr {$p1 - 2.3}] top
 first MN_BIAS sg13_hv_nmos 1 0.5 1 [expr {max([edge MP_SENSE_1_DL left] + 0.5, $dev(R_OFF,x) + $dev(R_OFF,width) + 1.0)}] $n1
 beside MN_SENSE MN_BIAS sg13_hv_nmos 15 0.5 6
 beside MN_HOLD MN_SENSE sg13_hv_nmos 2 0.45 1
-first MN_XD sg13_hv_nmos 2 0.5 1 [edge MP_X_1 left] $n1
+first MN_XD sg13_hv_nmos 2 0.5 1 [expr {max([edge MP_X_1 left], [edge MN_HOLD right] + 1.0)}] $n1
 beside MN_CORE MN_XD sg13_hv_nmos 1.75 0.5 1
-beside MN_REF MN_CORE sg13_hv_nmos 1.5 0.5 1
+beside MN_REF MN_CORE sg13_hv_nmos 2.25 0.5 1
 
 lassign [mim C_XS 1.6 1.6 [expr {[edge MP_X_1_DL left] - 3.2}] [expr {$p1 - 0.4}]] xs_top_x xs_top_y xs_bottom_x xs_bottom_y
 lassign [mim C_CR 1.6 1.6 [expr {[gate_x MP_X_1 0] + 0.2}] [expr {$p1 - 4.5}]] cr_top_x cr_top_y cr_bottom_x cr_bottom_y
 track [up $p1 0] [lead $xs_top_x $xs_top_y [up $p1 0]] $x_riser
-track [down $p1 0] [lead $xs_bottom_x $xs_bottom_y [down $p1 0]] [gate MP_SENSE_2 [down $p1 0]]
+# The gate of MP_SENSE_2 drops onto the nearest SENSE strip of MN_SENSE,
+# since the two vias would stand closer than V1.b allows.
+set sense_shift 10.0
+foreach k [columns MN_SENSE o] {
+    set d [expr {[column_x MN_SENSE $k] - [gate_x MP_SENSE_2 0]}]
+    if {abs($d) < abs($sense_shift)} {set sense_shift $d}
+}
+track [down $p1 0] [lead $xs_bottom_x $xs_bottom_y [down $p1 0]] [gate MP_SENSE_2 [down $p1 0] 0 $sense_shift]
 track [down $p1 2] [lead $cr_top_x $cr_top_y [down $p1 2]] [strips MN_CORE 0 [down $p1 2]]
 track [down $p1 0] [lead $cr_bottom_x $cr_bottom_y [down $p1 0]] [gate MP_X_1 [down $p1 0]]
 
@@ -816,18 +823,19 @@ diode MN_XD 0
 rect metal1 [gate_x MN_BIAS 0] [expr {[gate_y MN_BIAS] - 0.08}] [gate_x MN_SENSE 0] [expr {[gate_y MN_BIAS] + 0.08}]
 rect metal1 [gate_x MN_XD 0] [expr {[gate_y MN_XD] - 0.08}] [gate_x MN_CORE 0] [expr {[gate_y MN_XD] + 0.08}]
 track [down $p1 0] [gate MP_SHORT [down $p1 0]] [gate MP_SHORT [down $p1 0] 1]
-track [down $p1 0] [gate MP_SENSE_1 [down $p1 0]] [gate MP_CORE [down $p1 0] 1] [gate MP_SENSE_2 [down $p1 0]] [strips MN_SENSE o [down $p1 0]]
+track [down $p1 0] [gate MP_SENSE_1 [down $p1 0]] [gate MP_CORE [down $p1 0] 1] [gate MP_SENSE_2 [down $p1 0] 0 $sense_shift] [strips MN_SENSE o [down $p1 0]]
 track [down $p1 0] [gate MP_X_1 [down $p1 0]] [gate MP_REF [down $p1 0]] [gate MP_X_2 [down $p1 0]] [strips MN_REF 0 [down $p1 0]] $ref_jog
 track [down $p1 0] [gate MP_LEAD [down $p1 0]]
 track [down $p1 0] [gate MP_DETECT [down $p1 0]]
 track [down $p1 1] [strips MN_HOLD 0 [down $p1 1]] [strips MN_XD 0 [down $p1 1]] [riser $x_riser [down $p1 1] [up $p1 0]]
 set core_riser [column_x MP_CORE 1]
 track [down $p1 2] [strips MN_CORE 0 [down $p1 2]] [riser $core_riser [down $p1 2] [up $p1 1]]
-rhigh R_LEAD 0.5 16 3.5 [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3}] top
+rhigh R_LEAD 0.5 24 8.0 [expr {[edge MN_REF right] + 1.0}] [expr {$p1 - 2.3}] top
 set w1 [expr {[edge MP_DETECT right] + 1.0}]
 set low1 [expr {min([down $n1 2] - 0.6, $dev(R_OFF,y) - 1.2, $dev(R_LEAD,y) - 1.2)}]
 track [expr {$dev(R_OFF,y) - 0.5}] [end R_OFF a [expr {$dev(R_OFF,y) - 0.5}]] [hook RF [expr {$dev(R_OFF,y) - 0.5}]]
-track [down $p1 1] [riser [end R_OFF b [down $p1 1]] [down $p1 1] [up $p1 0]]
+set y [expr {$dev(R_OFF,y) - 0.5}]
+track $y [riser [end R_OFF b $y] $y [up $p1 0]]
 track [expr {$dev(R_LEAD,y) - 0.5}] [end R_LEAD a [expr {$dev(R_LEAD,y) - 0.5}]] [hook DCOUT [expr {$dev(R_LEAD,y) - 0.5}]]
 track [down $p1 1] [riser [end R_LEAD b [down $p1 1]] [down $p1 1] [up $p1 2]]
 via 1 3.0 [up $n1 0]
@@ -985,12 +993,13 @@ via 1 $dc_x $top3
 track $top3 [lead $dc_x $dc_y $top3]
 
 # OUTPUT DEVICES
-set n4 [expr {$top3 + 0.9 + 1.0 + 0.6 + 0.8 + 2.5}]
+set n4 [expr {$top3 + 0.9 + 1.0 + 0.6 + 0.8 + 3.0}]
 set p4 [expr {$n4 + 10.0 + 0.3 + 0.8 + 3.5}]
 first MN_ENABLE sg13_hv_nmos 80 0.45 8 4.0 $n4
 beside MN_OUT MN_ENABLE sg13_hv_nmos 26 0.45 3
 beside MN_DOWN MN_OUT sg13_hv_nmos 20 0.45 2
 beside MN_LIFT MN_DOWN sg13_hv_nmos 20 0.45 2
+beside MN_UP_ON MN_LIFT sg13_hv_nmos 40 0.45 4
 first MP_FORCE_MODE sg13_hv_pmos 24 0.45 3 4.0 $p4
 beside MP_FORCE MP_FORCE_MODE sg13_hv_pmos 12 0.45 2
 beside MP_OUT MP_FORCE sg13_hv_pmos 70 0.45 7
@@ -998,7 +1007,7 @@ beside MP_UP_ON MP_OUT sg13_hv_pmos 40 0.45 4
 beside MP_UP MP_UP_ON sg13_hv_pmos 40 0.45 4
 beside MP_WEAK MP_UP sg13_hv_pmos 0.5 10 1
 
-set w4 [expr {max([edge MN_LIFT right], [edge MP_WEAK right]) + 1.0}]
+set w4 [expr {max([edge MN_UP_ON right], [edge MP_WEAK right]) + 1.0}]
 set top4 [expr {[tallest MP_FORCE_MODE MP_FORCE MP_OUT MP_UP_ON MP_UP] + 0.9}]
 foreach {name which} {MP_FORCE_MODE e MP_OUT e MP_UP e MP_WEAK 1} {
     tie $name $which $top4
@@ -1011,9 +1020,11 @@ track [up $n4 3] [strips MN_LIFT e [up $n4 3]] [hook DCOUT [up $n4 3]]
 
 wide [up $p4 0] [strips2 MP_FORCE o [up $p4 0]] [strips2 MP_OUT o [up $p4 0]] [strips2 MP_UP_ON o [up $p4 0]] [set g_x [hook G [up $p4 0]]]
 track [up $p4 2] [strips MP_FORCE_MODE o [up $p4 2]] [strips MP_FORCE e [up $p4 2]]
-track [up $p4 2] [strips MP_UP_ON e [up $p4 2]] [strips MP_UP o [up $p4 2]]
+set up_x [column_x MN_UP_ON 4]
+track [up $p4 2] [strips MP_UP_ON e [up $p4 2]] [strips MP_UP o [up $p4 2]] $up_x
+track [up $n4 4] [strips MN_UP_ON e [up $n4 4]] [riser $up_x [up $n4 4] [up $p4 2]]
 track [up $p4 3] [strips MP_WEAK 0 [up $p4 3]] [hook G [up $p4 3]]
-wide [down $p4 1] [set g_low [strips MN_OUT o [down $p4 1]]] [strips MN_DOWN o [down $p4 1]] [strips MN_LIFT o [down $p4 1]] [hook G [down $p4 1]] [hook G [down $p4 0]]
+wide [down $p4 1] [set g_low [strips MN_OUT o [down $p4 1]]] [strips MN_DOWN o [down $p4 1]] [strips MN_LIFT o [down $p4 1]] [strips2 MN_UP_ON o [down $p4 1]] [hook G [down $p4 1]] [hook G [down $p4 0]]
 foreach x [lrange $g_low 0 end] {
     riser $x [down $p4 1] [up $p4 0]
 }
@@ -1021,13 +1032,14 @@ track [down $p4 2] [gate MP_FORCE_MODE [down $p4 2]] [hook START [down $p4 2]]
 track [down $p4 3] [gate MP_FORCE [down $p4 3]] [gate MP_FORCE [down $p4 3] 1] [hook RF [down $p4 3]]
 track [down $p4 4] [gate MP_OUT [down $p4 4]] [gate MP_OUT [down $p4 4] 5] [riser [lindex $drive_p 0] [down $p3 5] [down $p4 4]]
 track [down $p4 5] [gate MP_UP_ON [down $p4 5]] [hook START_B [down $p4 5]]
-track [down $p4 6] [gate MP_UP [down $p4 6]] [riser $detect_x [down $p3 6] [down $p4 6]]
+track [down $p4 6] [gate MP_UP [down $p4 6] 0 [expr {[column_x MN_UP_ON 2] - [gate_x MP_UP 0]}]] [riser $detect_x [down $p3 6] [down $p4 6]]
 track [down $p4 7] [gate MP_WEAK [down $p4 7]] [hook VSS [down $p4 7]]
 track [down $n4 0] [gate MN_ENABLE [down $n4 0]] [gate MN_ENABLE [down $n4 0] 7] [hook RF [down $n4 0]]
 track [down $n4 1] [gate MN_OUT [down $n4 1]] [riser [lindex $drive_n 0] [down $p3 4] [down $n4 1]]
 track [down $n4 2] [gate MN_DOWN [down $n4 2]] [riser $detect_x [down $p3 6] [down $n4 2]]
 track [down $n4 3] [hook RFOTHER [down $n4 3]] [gate MN_LIFT [down $n4 3]]
-taps $w4 [expr {[down $n4 3] - 0.6}] [expr {[down $p4 7] - 0.3}] $p4 $top4 DCOUT
+track [down $n4 4] [gate MN_UP_ON [down $n4 4]] [gate MN_UP_ON [down $n4 4] 3] [hook START [down $n4 4]]
+taps $w4 [expr {[down $n4 4] - 0.6}] [expr {[down $p4 7] - 0.3}] $p4 $top4 DCOUT
 
 # PORTS
 # Each port's spine runs from its lowest track to the top edge. G, VSS
@@ -1051,33 +1063,35 @@ array unset reach
 rhigh R_HYST 0.5 180 45.0 4.0 2.0
 rhigh R_UPPER 0.5 1005 55.0 [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
 rhigh R_PTAT 0.5 345 55.0 [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
+rhigh R_KEEP 0.5 74 25.0 [expr {$dev(R_PTAT,x) + $dev(R_PTAT,width) + 0.8}] 2.0
 set rtop [expr {2.0 + max($dev(R_UPPER,height), $dev(R_PTAT,height))}]
 
 set na [expr {$rtop + 0.6 + 2.5}]
 set nb [expr {$na + 4.0 + 0.3 + 3.0}]
-set ps [expr {$nb + 4.0 + 0.3 + 3.5}]
+set ps [expr {$nb + 8.0 + 0.3 + 3.5}]
 first MN_PAIR_1 sg13_hv_nmos 32 4 8 4.0 $na
 beside MN_SENSE MN_PAIR_1 sg13_hv_nmos 4 4 1
 first MN_PAIR_2 sg13_hv_nmos 32 4 8 4.0 $nb
 beside MN_INV1 MN_PAIR_2 sg13_hv_nmos 1 1 1
-beside MN_INV2 MN_INV1 sg13_hv_nmos 2 0.45 1
-beside MN_INV3 MN_INV2 sg13_hv_nmos 2 0.45 1
+beside MN_INV2 MN_INV1 sg13_hv_nmos 4 0.45 1
+beside MN_INV3 MN_INV2 sg13_hv_nmos 16 0.45 2
 first MP_LOAD sg13_hv_pmos 40 2 5 4.0 $ps
 beside MP_HYST MP_LOAD sg13_hv_pmos 2 0.45 1
 beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
 beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
-beside MP_INV3 MP_INV2 sg13_hv_pmos 4 0.45 1
+beside MP_INV3 MP_INV2 sg13_hv_pmos 8 0.45 1
+beside MP_KEEP MP_INV3 sg13_hv_pmos 40 0.45 4
 foreach name {MN_PAIR_1 MN_PAIR_2} {
     diode $name 1
     diode $name 7
 }
 diode MP_LOAD 5
-set ws [expr {max($dev(R_PTAT,x) + $dev(R_PTAT,width), [edge MN_SENSE right], [edge MN_INV3 right], [edge MP_INV3 right]) + 1.0}]
+set ws [expr {max($dev(R_KEEP,x) + $dev(R_KEEP,width), [edge MN_SENSE right], [edge MN_INV3 right], [edge MP_KEEP right]) + 1.0}]
 foreach {net x} {START 0.6 VSS 1.7 START_B 2.8 DCOUT 3.9} {
     set spine($net) [expr {$ws + $x}]
 }
-set tops [expr {[tallest MP_LOAD MP_INV2 MP_INV3] + 0.9}]
-foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1} {
+set tops [expr {[tallest MP_LOAD MP_INV2 MP_INV3 MP_KEEP] + 0.9}]
+foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1 MP_KEEP e} {
     tie $name $which $tops
 }
 
@@ -1113,12 +1127,22 @@ track [down $ps 2] [strips MN_INV1 0 [down $ps 2]] [gate MP_INV2 [down $ps 2]] [
 track [up $ps 1] $sb_x
 track [down $nb 3] [gate MN_INV2 [down $nb 3]]
 track [down $ps 3] [strips MN_INV2 0 [down $ps 3]] [gate MP_INV3 [down $ps 3]] [gate MP_HYST [down $ps 3]] [riser [strips MP_INV2 0 [up $ps 1]] [up $ps 1] [down $ps 3]] \
-    [riser [gate MN_INV3 [down $nb 4]] [down $nb 4] [down $ps 3]] [hook START [down $ps 3]]
-track [down $nb 4] [gate MN_INV3 [down $nb 4]]
+    [riser [gate MN_INV3 [down $nb 4] 1] [down $nb 4] [down $ps 3]] [hook START [down $ps 3]]
+track [down $nb 4] [gate MN_INV3 [down $nb 4] 1]
 track [up $ps 1] [strips MP_INV2 0 [up $ps 1]]
-track [down $ps 4] [strips MN_INV3 0 [down $ps 4]] [riser [strips MP_INV3 0 [up $ps 1]] [up $ps 1] [down $ps 4]] [hook START_B [down $ps 4]]
+track [down $ps 4] [strips MN_INV3 e [down $ps 4]] [riser [strips MP_INV3 0 [up $ps 1]] [up $ps 1] [down $ps 4]] [gate MP_KEEP [down $ps 4]] [hook START_B [down $ps 4]]
 track [up $ps 1] [strips MP_INV3 0 [up $ps 1]]
 track [up $ps 2] [strips MP_HYST 0 [up $ps 2]] [riser [strips MP_HYST 0 [up $ps 2]] [up $ps 2] [expr {2.0 - 1.1}]]
+
+# Keeper
+# R_KEEP stands right of the divider. Its far end rises on metal3 past
+# the NMOS rows to the drains of MP_KEEP, beside the gate drop of MN_INV3,
+# which therefore leaves at its second finger.
+set y [expr {2.0 - 1.1}]
+track $y [end R_KEEP a $y] [hook START $y]
+set y [expr {$dev(R_KEEP,y) + $dev(R_KEEP,height) + 0.6}]
+track $y [set keep_x [end R_KEEP b $y]]
+track [up $ps 1] [strips MP_KEEP o [up $ps 1]] [riser $keep_x $y [up $ps 1]]
 
 # Capacitors over the divider
 lassign [mim C_HOLD 16 16 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
@@ -1127,6 +1151,24 @@ track [down $na 0] [lead $x2 $y2 [down $na 0]] [hook VSS [down $na 0]]
 lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
 track [down $na 2] [lead $x1 $y1 [down $na 2]] [hook DCOUT [down $na 2]]
 track [down $na 1] [lead $x2 $y2 [down $na 1]] [gate_x MN_PAIR_1 0]
+
+# Start-up capacitors
+# XC_START lies over the divider and XC_START_B over the rows. Each plate
+# joins its port's spine on a metal4 strap, since the metal2 channels
+# are full.
+proc strap {net x y} {
+    global spine reach
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    wire 4 $x $y $spine($net) $y
+    via 3 $spine($net) $y
+    lappend reach($net) $y
+}
+lassign [mim C_START 30 30 4.0 1.0] x1 y1 x2 y2
+strap DCOUT $x1 $y1
+strap START $x2 $y2
+lassign [mim C_START_B 30 30 4.0 [expr {$rtop + 1.5}]] x1 y1 x2 y2
+strap START_B $x1 $y1
+strap VSS $x2 $y2
 
 # Taps and ports
 tap p 3.0 0.0 $ws [expr {[down $ps 4] - 0.3}] {b l r}
