@@ -32,9 +32,9 @@ rings. The comparator's RF-side PMOS sit in a second well on the same NW net, jo
 ============== ========= =============== ==============================================
 Block          Instance  Size (w x h)    Drawing
 ============== ========= =============== ==============================================
-saverect_cmp   xcmp_a    53.2 x 95.6     four bands, input stage at the bottom
-saverect_cmp   xcmp_b    53.2 x 95.6     mirrored
-saverect_sup   xsup      49.6 x 85.9     divider, two NMOS rows, one PMOS row
+saverect_cmp   xcmp_a    54.0 x 96.1     four bands, input stage at the bottom
+saverect_cmp   xcmp_b    54.0 x 96.1     mirrored
+saverect_sup   xsup      53.0 x 91.9     divider, two NMOS rows, one PMOS row
 saverect_bbs   xbbs_a    7.6 x 17.0      two devices in one n-well
 saverect_hsw   xhsw_a    46.9 x 17.1     46 fingers of 10 um
 saverect_lsn   xlsn      43.7 x 17.2     2 x 20 fingers of 10 um, upside down
@@ -71,6 +71,8 @@ may cross them. The layers have fixed roles.
   net, with a via1 on each strip or drop.
 - Metal3 carries the risers that join two tracks of one net in different places, and the port
   spines at the edges of the block. Each port's spine runs up to a metal5 pin at the top edge.
+- Metal4 carries only the straps from the plates of the supervisor's start-up capacitors to its
+  port spines.
 
 A row of NMOS and the PMOS row above it share a channel of tracks. The NMOS drains rise into it and
 the PMOS gates drop into it, so that an inverter output that drives the next stage is one track. The
@@ -96,7 +98,8 @@ Band  Devices
       MN_REF, R_OFF and R_LEAD in the NMOS row below it
 2     arming delay, first stage and hold latch, NMOS row under a PMOS row on DCOUT
 3     second stage, pre-drivers and the mode reference, with R_SHIFT and R_DETECT
-4     output devices, the phase guard and the mode drive
+4     output devices, the phase guard and the mode drive, with MN_UP_ON at the right end of
+      the NMOS row under MP_UP_ON and MP_UP
 ===== ==================================================================================
 
 R_BIAS stands to the right of bands 2 and 3, outside their wells. RF and RFOTHER run on spines at the
@@ -120,55 +123,55 @@ nets.
 - The two sources of the pairs differ (SOURCE and DCOUT, RF and LEAD), so the diffusions of a pair
   cannot be one. The ratio is set by whole fingers on separate diffusions instead.
 
+R_OFF is six segments and R_LEAD three. R_OFF's last segment ends at its bottom, so its far end
+leaves on a track under the resistor and rises to SOURCE on metal3. MN_XD stands 1 um right of
+MN_HOLD, and the riser of X stands 1.7 um inside MP_X, clear of the riser of HOLD.
+
 The supervisor's MN_DIODE and MN_MIRROR share two diffusions of eight fingers each, with the drains in
 the order D, PG, PG, D, so that each row is common-centroid. MP_DIODE is the last finger of the
-diffusion of MP_LOAD. The output inverters stand at the right end of the PMOS row, next to the START
-and START_B pins.
+diffusion of MP_LOAD. The output inverters and MP_KEEP stand at the right end of the PMOS row, next
+to the START and START_B pins. The second NMOS row is 8 um tall for the two fingers of MN_INV3.
+
+- R_KEEP stands right of the divider. Its far end rises on metal3 past both NMOS rows to the drains
+  of MP_KEEP, beside the gate drop of MN_INV3, which leaves at its second finger for that reason.
+- C_START (DCOUT to START) lies over the divider and C_START_B (START_B to VSS) over the three rows.
+  C_HOLD and C_LEAD stay over the upper part of the divider. The supervisor uses no other metal5,
+  so each plate joins its port's spine on a metal4 strap.
 
 Wiring capacitance
 ------------------
 
 We take a net's wiring capacitance as the sum of the Cw entries that name the net in
-build/extracted/saverect.spice, written by ``make extract``. The sum holds the capacitance to VSS
-and DCOUT and the coupling to every other net, and it includes the metal of the devices' own strips.
-All figures are extracted, and the previous ones were summed the same way from ``make extract`` on the
-table-driven drawing. Comparator B has the same figures as comparator A to 0.01 fF.
+build/extracted/saverect.spice, as layout/merge.tcl prints it at the end of ``make extract``. The sum
+holds the capacitance to VSS and DCOUT and the coupling to every other net, and it includes the
+metal of the devices' own strips. All figures are extracted. Comparator B has the same figures as
+comparator A.
 
-========= ========================= ========================= ==================================
-Net       Previous drawing, fF      This drawing, fF          Remark
-========= ========================= ========================= ==================================
-SENSE     15.2                      6.0
-CORE      13.1                      11.1                      also reaches stage 1 and MP_HOLD
-X         10.5                      7.0
-REF       10.6                      6.3
-LEAD      7.5                       3.7
-SOURCE    10.5                      5.6
-BIAS      17.3                      7.6
-STAGE1    13.3                      9.4
-HOLD      20.7                      8.8
-DRIVE_P   28.8                      17.5
-START     155.4                     99.2                      whole core, both comparators
-START_B   163.1                     120.4                     whole core, both comparators
-========= ========================= ========================= ==================================
+========= ============================ ============================
+Net       Before the final netlists    This drawing, fF
+========= ============================ ============================
+SENSE     6.0                          5.92
+CORE      11.1                         10.53
+X         7.0                          6.15
+REF       6.3                          6.55
+LEAD      3.7                          5.51
+START     99.2                         149.30
+START_B   120.4                        137.01
+========= ============================ ============================
 
-LEAD meets the aim of 4 fF. SENSE, X and REF come within 2 to 3 fF of it, and CORE does not. Of
-CORE, about 2.3 fF is to VSS and 2.2 fF is coupling to START_B, from the tracks of band 2 that run
-beside it. CORE leaves the cluster on one riser to the first stage, and MN_CORE stands 11 um from
-MP_CORE, under the X pair, since its gate is joined to MN_XD on metal1.
-
-START and START_B each reach six gates in each comparator, spread over bands 2 to 4, and run to the
-supervisor in the middle of the core. In the whole core START carries 43 fF to VSS and 12 fF of coupling to START_B, and
-START_B 47 fF to VSS and 26 fF to DCOUT. Most of it is the tracks that cross each comparator to the
-spines at its right edge, since the devices on START and START_B stand in every band.
+LEAD grew with R_LEAD from 16 to 24 um, and REF with MN_REF. CORE, SENSE, X and REF are still above
+the aim of 4 fF, and we have not yet moved stage 1, MP_HOLD and MN_CORE next to MP_CORE. START and
+START_B are whole-core figures. They rose with the bottom plate of C_START over the divider, the
+gate of MN_UP_ON in each comparator and the metal4 straps to the supervisor's spines.
 
 Area
 ----
 
-The core is 179.1 x 136.9 um, 0.0245 mm2 (saverect.area_um2 = 24527 in the core sign-off run below),
-within the plan's 0.025 mm2 and above its target of 0.02 mm2. Each comparator covers 5,088 um2 against 14,700 um2 before, with 13.2% of it Activ, taps
-included. The supervisor covers 4,260 um2. These are the outlines of the cells in
-build/layout/saverect.gds from ``make layout``, measured with KLayout. The width is set by the two
-comparators and the supervisor side by side. The power band would allow 173 um.
+The core is 175.0 um wide, twice the comparator and the supervisor with their gaps, and covers
+0.0247 mm2 (saverect.area_um2 = 24731 in the core sign-off run below), within the plan's 0.025 mm2.
+The start-up capacitors add no area, since they lie over the supervisor. The supervisor grew from
+49.6 to 53.0 um in width for R_KEEP, MN_INV3 and MP_KEEP, and in height to 91.9 um, still below
+the comparators.
 
 Generators
 ----------
@@ -204,13 +207,13 @@ All runs read the GDS that layout/saverect.tcl writes, against cells/saverect.sp
 files it includes.
 
 - ``make extract`` builds the layout, extracts it through layout/extract.toml, whose LVS matches,
-  and merges the netlist to 765 elements with 1721 fF of wiring capacitance (extracted).
+  and merges the netlist to 567 elements with 1818 fF of wiring capacitance (extracted).
+- ``make antenna`` reports 0 violations.
 - ``signoff run -j 1 signoff/saverect_core.toml`` passes. DRC finds no error in the kit's KLayout
   deck. LVS matches after dummies are dropped and parallel fingers merged. The surplus row is met on
-  the extracted core with 2487, 1089 and 3373 uA at typical, slow and fast, and the planted layout
+  the extracted core with 2614, 1221 and 3399 uA at typical, slow and fast, and the planted layout
   fault is caught by LVS.
-- ``signoff sim signoff/saverect.toml rect --corner typical --samples 0 --at vdd=4.0`` on the
-  extracted core gives a PCE of 81.88%, reverse charge below 0.0001% per side and an Iq of 76.2 uA,
-  against 81.76%, 0.13% and 81.9 uA on the previous drawing.
+- Each circuit fault (the pre-driver and the bias resistor) applies with ``patch -p1`` to a copy of
+  the tree, and ``make extract`` on it still matches LVS.
 
-Density and antenna rules were not run on this drawing.
+We have not rerun the rect bench on this drawing. Density rules were not run.
