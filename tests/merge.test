@@ -4,9 +4,14 @@ set root [file join [file dirname [file normalize [info script]]] ..]
 source [file join $root layout merge.tcl]
 
 set cases [file join $root tests cases]
-set extraction [file join $cases extraction]
+
+# Magic's device list is kept under another name, since the project ignores
+# .ext files, and is laid out under its own name for each run.
 set folder [file join /tmp saverect-merge-[pid]]
-file mkdir $folder
+set extraction [file join $folder extraction]
+file mkdir $extraction
+file copy [file join $cases extraction flat_ext.txt] [file join $extraction flat.ext]
+file copy [file join $cases extraction flat.spice] [file join $extraction flat.spice]
 
 proc merged {} {
     global cases extraction folder
