@@ -1,7 +1,7 @@
 .subckt saverect_cmp RF RFOTHER DCOUT VSS G NW START START_B
 
 * BIAS
-XR_BIAS DCOUT BIAS VSS rhigh w=0.5u l=200u $ 2 uA at 1.84 V and about 0.35 uA at 0.95 V ss, so the comparator still decides at start-up
+XR_BIAS DCOUT BIAS VSS rhigh w=0.5u l=140u $ about 2.9 uA at 1.84 V and 0.5 uA at 0.95 V ss, 200u left the drawn comparator 1.4 ns late at 1.46 V slow
 XMN_BIAS BIAS BIAS VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 $ unit device of every sink mirror, same L as the sinks
 
 * MAIN STAGE

@@ -848,7 +848,7 @@ set top1 [expr {max([up $p1 5], [tallest MP_SHORT MP_LEAD MP_DETECT]) + 0.9}]
 taps $w1 $low1 [expr {[down $p1 2] - 0.3}] $p1 $top1 NW
 
 # R_BIAS stands right of the second and third bands, outside their wells.
-rhigh R_BIAS 0.5 200 30.0 [expr {$w1 - 7.5}] [expr {$top1 + 2.6}]
+rhigh R_BIAS 0.5 140 30.0 [expr {$w1 - 7.5}] [expr {$top1 + 2.6}]
 set y [expr {$top1 + 1.6}]
 track $y [set bias_x [end R_BIAS a $y]]
 track [down $n1 0] [riser $bias_x $y [down $n1 0]] [gate MN_SENSE [down $n1 0]]
