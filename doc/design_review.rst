@@ -130,17 +130,17 @@ Once the core was drawn and signed off, the netlists, the layout script, the ben
    * - D1
      - From rest at slow on the extracted core, DCOUT sat at 0.65 V for about 100 periods. The supervisor's output inverters ran below threshold with about 155 fF of wiring on each of START and START_B, so both sat near 0.45 V and the mode drive was half on. The startup bench called the first period of clean gate edges the hand-over.
      - blocks engage at slow
-     - START is lifted from rest by a capacitor on DCOUT and a keeper, START_B is held at VSS by a capacitor, and only an NMOS with the full DCOUT on its gate releases START, so the mode is fully on while the supervisor is undecided. The supervisor sits between the comparators, which cut the wiring to D1_WIRING. The startup bench prints the period in which START is released, apart from the first clean edges.
+     - START is lifted from rest by a capacitor on DCOUT and a keeper, START_B is held at VSS by a capacitor, and only an NMOS with the full DCOUT on its gate releases START, so the mode is fully on while the supervisor is undecided. The supervisor sits between the comparators. START and START_B still carry 149 and 137 fF of wiring, part of it the plates of the new capacitors, which the outputs now drive from defined levels. The startup bench prints the period in which START is released, apart from the first clean edges.
      - startup at slow from rest, extracted (START release line), and a scratch schematic run with 200 fF on each output, in which DCOUT passed the trip level in period 52
    * - D2
      - Wiring on SENSE, CORE, X and REF (10.4 to 14.8 fF against 11 to 18 fF of gate) made the extracted comparator 0.8 ns slower than the schematic at 1.36 to 1.49 V of DCOUT, slow.
      - blocks engage at slow
-     - The input stage is placed by hand as one cluster, with the pairs common-centroid on unit fingers. D2_WIRING
+     - The input stage is placed by hand as one cluster, with the pairs common-centroid on unit fingers. The extraction gives 5.9 fF on SENSE, 10.5 fF on CORE, 6.2 fF on X, 6.6 fF on REF and 5.5 fF on LEAD, so the 4 fF target is missed on every one and stands in signoff/pending. A scratch run with those nets at 40 % of their wiring scored 99.67 % on engage, so the bias was raised instead (D3).
      - merge's wiring lines in ``make extract``
    * - D3
      - The schematic itself turned on 3.21 ns after the crossing at 1.49 V, slow, and scored 86.08 % from rest. Twice the bias current cost 2.3 points of PCE at typical.
      - blocks engage at slow
-     - A stronger REF branch and a longer lead resistor raise the turn-on lead, without more sense current, and a longer XR_OFF pays back the turn-off. G reaches half of DCOUT 0.92 and 1.18 ns sooner at 1.36 and 1.49 V.
+     - A stronger REF branch and a longer lead resistor raise the turn-on lead, without more sense current, and a longer XR_OFF pays back the turn-off. G reaches half of DCOUT 0.92 and 1.18 ns sooner at 1.36 and 1.49 V on the schematic. On the drawn core that was not enough, and XR_BIAS went from 200 to 140 um.
      - cmp_lowsupply at slow (turn-on split), startup at slow, rect at typical (row pce_typ_stretch)
    * - D4
      - At ss and 85 C, 4.0 Vpp, the extracted core carried 6.79 % reverse charge per side, 2.09 ns of turn-off lateness. The crossings had been run on block benches only.

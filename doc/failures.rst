@@ -61,7 +61,8 @@ Low supply on the drawn core
 
 The first drawn core started from rest at slow but settled at 1.360 V with every gate edge about 5 ns late, so engage scored 0 (attempts 1 to 4 above, and the design review's cases D1 to D3). Runs here are on the schematic unless a line says extracted.
 
-5. Start-up attempt 5, a comparator about 1 ns faster at low supply, a supervisor that holds the mode on while undecided, and the comparator's input stage drawn as one cluster. The REF branch carries 1.5 times the current (MN_REF 2.25 um) through a longer lead resistor (XR_LEAD 24 um), which raises the turn-on lead from 0.27 to about 0.6 V, and XR_OFF doubles to 44 um to pay back the turn-off. G reaches half of DCOUT 0.92 ns sooner at 1.36 V and 1.18 ns sooner at 1.49 V (cmp_lowsupply at slow with estimated wiring). From rest at slow the schematic scores 99.78 % and settles at 1.526 V (``signoff sim signoff/saverect.toml startup --corner slow --schematic --samples 0``). EXTRACTED_ATTEMPT_5
+5. Start-up attempt 5, a comparator about 1 ns faster at low supply, a supervisor that holds the mode on while undecided, and the comparator's input stage drawn as one cluster. The REF branch carries 1.5 times the current (MN_REF 2.25 um) through a longer lead resistor (XR_LEAD 24 um), which raises the turn-on lead from 0.27 to about 0.6 V, and XR_OFF doubles to 44 um to pay back the turn-off. G reaches half of DCOUT 0.92 ns sooner at 1.36 V and 1.18 ns sooner at 1.49 V (cmp_lowsupply at slow with estimated wiring). From rest at slow the schematic scores 99.78 % and settles at 1.526 V (``signoff sim signoff/saverect.toml startup --corner slow --schematic --samples 0``). On the extracted core it still missed: the supervisor released START in period 44 at 1.339 V and DCOUT settled at 1.457 V, but G reached half of DCOUT 3.47 ns after RF rose through DCOUT and rose 2.6 ns after RF fell through it, so engage scored 0 (``signoff run signoff/saverect.toml`` on the hand-drawn core). The cluster carries 10.5 fF on CORE and 5.5 to 6.6 fF on SENSE, X, REF and LEAD against the 4 fF planned. Three scratch runs of the same bench on copies of the extracted netlist split the cause: with those five nets' wiring at 40 % engage scored 99.67 % at 1.505 V, with XR_BIAS at 140 um 91.04 % at 1.490 V, and at 100 um 97.95 % at 1.498 V. The last two cost PCE at typical, 80.47 % and 78.93 % against 81.45 % (rect at typical on the same copies).
+6. XR_BIAS at 140 um, drawn so. The bias and every mirror rise by about 1.4 times. RESULT_ATTEMPT_6
 
 - **Twice the bias cost PCE at typical.** XR_BIAS at 100 um cut turn-on at 1.36 V by 0.89 ns, but the sense branches drawn from RF doubled with it, and the review had seen 79.93 % PCE at typical. The REF branch alone gave the same speed for 4.9 uA more Iq per side.
 - **A wider MP_X was slower.** MP_X at 8 um loaded X more than it added current, and G came 0.88 ns later than with MN_REF raised.

@@ -115,6 +115,13 @@ test fit-resistance-no-current {no current fails} -body {
     fit::resistance {1 2 3 4 5 6 7 8 9 10} {0 0 0 0 0 0 0 0 0 0}
 } -returnCodes error -result {fit: no current to take a resistance from}
 
+test fit-charge-no-static {a current that falls faster than the carrier keeps no static part, in either order} -body {
+    lassign [fit::charge 13.56e6 90e-6 6.78e6 40e-6] first_static first_charge
+    lassign [fit::charge 6.78e6 40e-6 13.56e6 90e-6] second_static second_charge
+    list $first_static [near $first_charge [expr {90e-6 / 13.56e6}] 1e-18] \
+        $second_static [near $second_charge [expr {90e-6 / 13.56e6}] 1e-18]
+} -result {0.0 ok 0.0 ok}
+
 test fit-charge-one-carrier {two runs at one carrier fail} -body {
     fit::charge 13.56e6 1e-4 13.56e6 1e-4
 } -returnCodes error -result {fit: two runs at one frequency give no charge}

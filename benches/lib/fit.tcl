@@ -122,12 +122,21 @@ proc fit::knee {first_delay first_supply second_delay second_supply} {
 }
 
 # Iq taken at two carriers as static plus charge times frequency. Returns the
-# static current and the charge per period.
+# static current and the charge per period. Where the current falls more than
+# in proportion to the carrier, the line meets zero frequency below zero, which
+# the model cannot take, so the whole current at the higher carrier is taken
+# as charge and the static current as none.
 proc fit::charge {first_frequency first_current second_frequency second_current} {
     numbers currents [list $first_current $second_current]
     if {$first_frequency == $second_frequency} {
         error "fit: two runs at one frequency give no charge"
     }
     set charge [expr {($first_current - $second_current) / ($first_frequency - $second_frequency)}]
-    return [list [expr {$first_current - $charge * $first_frequency}] $charge]
+    set static [expr {$first_current - $charge * $first_frequency}]
+    if {$static < 0.0} {
+        lassign [expr {$first_frequency > $second_frequency ? [list $first_frequency $first_current] \
+            : [list $second_frequency $second_current]}] frequency current
+        return [list 0.0 [expr {$current / $frequency}]]
+    }
+    return [list $static $charge]
 }

@@ -107,4 +107,4 @@ Run the project's own tests, build the model, draw and extract the core, run the
 | `make plots` | the rect run at typical and the start-up run at slow, then doc/period.png and doc/startup.png through doc/plots.tcl |
 | `make plots_sweeps` | doc/sweep_amplitude.png, doc/sweep_load.png and doc/sweep_frequency.png from build/sweeps |
 
-Planted faults are [[fault]] entries of the two configurations. The layout fault leaves out the via on the gate of one low-side device, which LVS catches. The two circuit faults aim at row iq, which runs at typical alone. One draws a comparator pre-driver four times too wide, the other each comparator's bias resistor 20 um long in place of 200 um, both in the schematic and the layout. The second also moves the model's Iq parameter from 86.9 to 152.0 uA (model note, Circuit fault). The macro has no logic, so no logic fault applies.
+Planted faults are [[fault]] entries of the two configurations. The layout fault leaves out the via on the gate of one low-side device, which LVS catches. The two circuit faults aim at row iq, which runs at typical alone. One draws a comparator pre-driver eight times too wide, the other each comparator's bias resistor 20 um long in place of 140 um, both in the schematic and the layout. The second also moves the model's Iq parameter (model note, Circuit fault). The macro has no logic, so no logic fault applies.
