@@ -37,34 +37,36 @@ The core is drawn in Magic by layout/saverect.tcl from the kit's device generato
 
 ## Results
 
-Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in `signoff run signoff/saverect.toml` on the commit that added the model. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives.
+Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in `signoff run signoff/saverect.toml` on the commit that drew XR_BIAS 140 um long. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives. Slow hot is the project's fourth corner, ss, 85 C, 3.4 Vpp with wcs passives.
 
-| Row | Figure | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| pce | rect.pce_pct | 70 % or more | 81.76 | 81.13 | 80.13 |
-| vce | rect.vce_pct | 80 % or more | 91.18 | 89.73 | 91.31 |
-| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.13 | 4.24 | 0.0006 |
-| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.13 | 4.24 | 0.0006 |
-| rectify_typ | rect.dcout_v | 1.6 V or more | 1.819 | | |
-| iq | rect.iq_ua | 120 uA or less | 81.9 | | |
-| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 81.31 | | |
-| rectify | startup.engage_pct | 90 % or more | 99.79 | 0 | 99.80 |
-| engage | startup.engage_pct | 90 % or more | | 0 | |
-| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 81.76 | | |
-| model_agreement | model.pce_gap_pts | 5 points or less | 0.58 | | |
+| Row | Figure | Limit | Typical | Slow | Fast | Slow hot |
+|---|---|---|---|---|---|---|
+| pce | rect.pce_pct | 70 % or more | 80.47 | 81.77 | 77.33 | 79.43 |
+| vce | rect.vce_pct | 80 % or more | 91.68 | 91.20 | 91.26 | 89.45 |
+| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.000003 | 0.00000005 | 2.47 | 3.42 |
+| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.000003 | 0.00000005 | 2.61 | 3.09 |
+| rectify_typ | rect.dcout_v | 1.6 V or more | 1.829 | | | |
+| iq | rect.iq_ua | 120 uA or less | 93.2 | | | |
+| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 79.85 | | | |
+| rectify | startup.engage_pct | 90 % or more | 99.79 | 91.66 | 99.78 | 0.003 |
+| engage | startup.engage_pct | 90 % or more | | 91.66 | | |
+| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 80.47 | | | |
+| model_agreement | model.pce_gap_pts | 5 points or less | 1.49 | | | |
+
+The model row comes from `signoff sim signoff/saverect.toml model --corner typical --samples 0` on the commit that changed the model bench's Iq split, with the same extracted core (model 78.98 % against 80.47 % on the transistors).
 
 The project's own rows in the same run:
 
 | Row | Figure | Limit | Value |
 |---|---|---|---|
-| stress | rect.vmax_v at 4.6 Vpp, fast | 3.3 V or less | 2.74 V |
+| stress | rect.vmax_v at 4.6 Vpp, fast | 3.3 V or less | 2.72 V |
 | sup_trip | sup.trip_v, highest of 20 samples at slow | 1.33 V or less | 1.262 V (schematic of the supervisor) |
 | sup_release | sup.release_v, lowest of 20 samples at slow | 1.0 V or more | 1.138 V (schematic of the supervisor) |
-| surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.4 times the amplitude | 0 uA or more | 2559, 1099 and 3428 uA at typical, slow and fast |
+| surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.45 times the amplitude | 0 uA or more | 2614, 1221 and 3399 uA at typical, slow and fast (before the bias change) |
 
-The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case.
+The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.85 to 81.00 %, with a sigma of 0.31 points.
 
-At slow the rectifier starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor hands over in period 116, and DCOUT settles at 1.360 V. The engage figure there is 0 %, because on the extracted core each comparator switches about 5 ns after its RF pin crosses DCOUT, so engage and rectify at slow stand in signoff/pending with the best figure, 86.08 % on the schematic. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row, and its layout fault, and covers 0.0527 mm2, 2.6 times the plan's target. Device stress peaks at 2.74 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.23 V at any corner (port note).
+At slow the rectifier starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor releases START in period 42 at 1.347 V, and DCOUT settles at 1.490 V with each gate edge inside the engage window. At ss and 85 C and 3.4 Vpp the mode settles at 1.327 V, below the supervisor's trip there, so the comparators never take over. That row stands in signoff/pending. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.081 V in any rect run of the sign-off (well_forward_v).
 
 ## Model
 
@@ -74,10 +76,12 @@ model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF co
 
 signoff/pending holds each open item with its reason and best figure, and CI prints it.
 
-- Rows engage and rectify at slow are not met on the extracted core, where the comparators switch about 5 ns late at 1.36 V of DCOUT.
-- The start-up run at slow exceeds the plan's CPU budget, the comparator's turn-on at slow exceeds its budget, and the core exceeds the plan's area.
-- The supervisor bench loads START with capacitors, the mode's junctions and the fast, cold crossing are not yet checked in the coil test circuit, and a hand-over at a chosen RF phase is not shown.
-- The model departs from the transistors where DCOUT stays below the hand-over and at twice the carrier (model note, Sweeps).
+- Row rectify at ss and 85 C, 3.4 Vpp, where the supervisor's trip lies above the start-up mode's own DCOUT.
+- The comparator's input cluster carries 5.5 to 10.5 fF of wiring against the plan's 4 fF, and the core is above the plan's 0.02 mm2 target.
+- The comparator's turn-off at slow exceeds its budget, and its turn-on split is recorded on the schematic only.
+- Below 0.61 V of DCOUT from rest, before any comparator device conducts, G is coupled up to 0.62 V beyond the rails.
+- At 3.4 Vpp and 85 C the reverse charge is 8.8 to 14.7 %, outside the rows' 4.0 Vpp condition.
+- The supervisor bench loads START with capacitors, a hand-over at a chosen RF phase is not shown, and the model departs from the transistors where DCOUT stays below the hand-over and at twice the carrier (model note, Sweeps).
 
 ## Sign-off
 
