@@ -483,20 +483,24 @@ reverse, 95.2 uA of Iq and 1.830 V, since its junctions add to the charge of G. 
 not rerun.
 
 From rest at the slow corner (``signoff sim signoff/saverect.toml startup --corner slow --schematic
---samples 0``) the rectifier hands over in period 90, settles at 1.522 V and 3.390 Vpp, and scores
+--samples 0``) the comparators take over in period 90, DCOUT settles at 1.522 V and 3.390 Vpp, and scores
 99.68% on the engage figure, against 86.08% at 1.49 V before the change (schematic run quoted from
 the review of the drawn core, not repeated here).
 
 Open items
 ----------
 
-- The n+ drains on G come within 0.02 V of the 0.4 V limit at 0.6 V, slow. MN_UP_ON has not been run
-  in the startup bench or at other corners of the whole rectifier.
-- The extracted comparator has not been run with the new sizes. The layout is being redrawn, and its
-  wiring on the input cluster is expected to be 4 fF or less, as in the block benches.
-- The ss, 85 C reverse charge of 6.79% came from the extracted core. The schematic, without wiring,
-  gives 0.23% before the change and cannot show that miss. The delay bench with the wiring estimate
-  shows the lateness there falling from 1.62 to 1.05 ns.
+- The n+ drains on G come within 0.02 V of the 0.4 V limit at 0.6 V, slow (cmp_mode).
+- On the drawn core the comparator was 1.4 ns later than on the schematic at slow, because its input
+  cluster carries 5.5 to 10.5 fF of wiring against the 4 fF the block benches assume. XR_BIAS was
+  therefore drawn 140 um long in place of 200 um, which raises every mirror by about 1.4 times. From
+  rest at slow the extracted core then settles at 1.490 V and scores 91.66 % on engage, at 80.47 %
+  PCE and 93.2 uA of Iq at typical (``signoff run signoff/saverect.toml``, extracted). The schematic
+  figures in this note were made with XR_BIAS at 200 um and were not rerun.
+- The turn-on split is recorded on the schematic only, since the block benches include the schematic
+  comparator.
+- At ss and 85 C, 4.0 Vpp, the extracted core now carries 3.42 % reverse charge (sign-off run), against
+  6.79 % on the first drawn core.
 - At ff, 0 C and 4.6 Vpp the reverse charge rose from 0.02% to 4.51% and PCE fell from 80.85% to
   77.25%, because the larger lead turns the switch on before RF reaches DCOUT at the fast corner. The
   specification judges reverse charge at 4.0 Vpp, where fast gives 0.48%, but the margin at 4.6 Vpp is

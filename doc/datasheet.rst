@@ -34,16 +34,16 @@ Pin     Kind        Range                            Use
 ======  ==========  ===============================  ==========================================
 RFP     analog      3.4 to 4.6 Vpp differential      coil terminal, after the tuning capacitor
 RFN     analog      with RFP                         coil terminal
-DCOUT   power out   1.36 to 2.11 V into 2 kohm       rail to the regulator, 1 nF off the macro
+DCOUT   power out   1.49 to 2.11 V into 2 kohm       rail to the regulator, 1 nF off the macro
 VSS     ground      0 V                              substrate, NMOS sources, comparator ground
 ======  ==========  ===============================  ==========================================
 
-RFP, RFN and DCOUT are TopMetal1 shapes and VSS is a Metal5 strap (layout note, Ports).
+RFP, RFN and DCOUT are TopMetal1 buses under TopMetal2 labels, and VSS is a Metal5 strap that reaches the top edge between the RF buses (layout note, Ports).
 
 Operating conditions
 --------------------
 
-The specification's three corners bound the conditions. Every figure below is
+The specification's three corners bound the conditions, and the project adds ss at 85 C. Every figure below is
 taken in the coil test circuit of the benches note: a 1 uH coil with a Q of 20
 at 13.56 MHz and 10 ohm of source resistance, tuned by 137.8 pF, feeding the
 macro, with 1 nF and 2 kohm on DCOUT.
@@ -54,6 +54,7 @@ Corner       Process    Amplitude    Temp.   Passives   Use
 typical      tt         4.0 Vpp      27 C    typical    design point
 slow         ss         3.4 Vpp      0 C     wcs        weakest coupling
 fast         ff         4.6 Vpp      85 C    bcs        strongest coupling
+slow hot     ss         3.4 Vpp      85 C    wcs        slowest comparator
 ===========  =========  ===========  ======  =========  ===================
 
 The efficiency rows run at 4.0 Vpp at every corner, and the start-up rows at
@@ -64,72 +65,76 @@ Electrical characteristics
 
 All figures come from the extracted core, Magic's extraction merged by
 layout/merge.tcl, in ``signoff run signoff/saverect.toml`` on the commit that
-added the model, unless a line names another run. Where the three corners give
-different values, the table gives the lowest, the typical and the highest.
+drew XR_BIAS 140 um long, unless a line names another run. Where the four
+corners give different values, the table gives the lowest, the typical and the
+highest.
 
 =======================================  ======================  ========  =========  ========  ============
 Figure                                   Condition               Lowest    Typical    Highest   Limit
 =======================================  ======================  ========  =========  ========  ============
-PCE                                      4.0 Vpp, 2 kohm         80.13     81.76      81.76     70 % or more
-VCE                                      4.0 Vpp, 2 kohm         89.73     91.18      91.31     80 % or more
-Reverse charge, each side                4.0 Vpp, 2 kohm         0.0006    0.13       4.24      5 % or less
-DCOUT                                    4.0 Vpp, 2 kohm         1.790     1.819      1.821     1.6 V or more at typical
-Iq                                       4.0 Vpp, 2 kohm         72.7      81.9       95.8      120 uA or less at typical
-PCE, 20 mismatch samples                 typical, 4.0 Vpp        81.31     81.63      81.81     65 % or more
-Engaged switching after start-up         own amplitude, slow     0                              90 % or more
-Engaged switching after start-up         typical and fast        99.79     99.79      99.80     90 % or more
-Largest voltage across a device          fast, 4.6 Vpp                                2.74      3.3 V or less
+PCE                                      4.0 Vpp, 2 kohm         77.33     80.47      81.77     70 % or more
+VCE                                      4.0 Vpp, 2 kohm         89.45     91.68      91.68     80 % or more
+Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.0000     3.42      5 % or less
+DCOUT                                    4.0 Vpp, 2 kohm         1.786     1.829      1.829     1.6 V or more at typical
+Iq                                       4.0 Vpp, 2 kohm         79.3      93.2       113.2     120 uA or less at typical
+PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.85     80.45      81.00     65 % or more
+Engaged switching after start-up         own amplitude, slow                91.66                90 % or more
+Engaged switching after start-up         typical and fast        99.78     99.79      99.79     90 % or more
+Engaged switching after start-up         slow hot, 3.4 Vpp       0.003                          90 % or more
+Largest voltage across a device          fast, 4.6 Vpp                                2.72      3.3 V or less
 Supervisor trip, 20 samples              slow                    1.215                1.262     1.33 V or less
 Supervisor release, 20 samples           slow                    1.138                1.179     1.0 V or more
-Model PCE less transistor PCE            typical, 4.0 Vpp                  0.58                 5 points or less
+Model PCE less transistor PCE            typical, 4.0 Vpp                  1.49                 5 points or less
 =======================================  ======================  ========  =========  ========  ============
 
 Units are those of the limit. In the PCE, VCE, reverse, DCOUT and Iq lines
-the lowest and highest are taken over the three corners at 4.0 Vpp.
-Iq is 72.7 uA at slow, 81.9 uA at typical and 95.8 uA at fast. The mismatch
-line gives the lowest, the mean and the highest of 20 fixed-seed samples, with
-a sigma of 0.13 points. The supervisor lines come from its schematic, since
-its bench runs the block alone. At the fast corner's own 4.6 Vpp the rectifier
-gives 2.112 V at 79.86 % PCE with 118.3 uA of Iq.
+the lowest and highest are taken over the four corners at 4.0 Vpp. Iq is
+79.3 uA at slow, 93.2 uA at typical, 113.2 uA at fast and 81.7 uA at slow
+hot. Reverse charge is 3.42 % at slow hot and 2.61 % at fast, and below
+0.0001 % at typical and slow. The mismatch line gives the lowest, the mean and
+the highest of 20 fixed-seed samples, with a sigma of 0.31 points. The
+supervisor lines come from its schematic, since its bench runs the block
+alone. The model line comes from ``signoff sim signoff/saverect.toml model
+--corner typical --samples 0`` on the same extracted core. At slow hot and
+3.4 Vpp the rectifier stays in its start-up mode (below).
 
 Start-up from rest
 ------------------
 
 The startup bench holds the terminals at the corner's amplitude from rest and
 judges the last ten periods. The engaged share is the share of gate edges that
-come within 3 ns of their RF crossing.
+come within 3 ns of their RF crossing. START is released when the supervisor
+hands the gates to the comparators.
 
 ===========================  ==========  ================  ==========  =======
-Run                          Amplitude   Hand-over period  DCOUT       Engaged
+Run                          Amplitude   START released    DCOUT       Engaged
 ===========================  ==========  ================  ==========  =======
-fast                         4.6 Vpp     2                 2.110 V     99.80 %
-typical                      4.0 Vpp     8                 1.816 V     99.79 %
-typical, extra run           3.4 Vpp     14                1.478 V     50.00 %
-slow                         3.4 Vpp     116               1.360 V     0 %
-typical, extra run           3.0 Vpp     none in 200       1.151 V     not judged
+fast                         4.6 Vpp     period 24         2.111 V     99.78 %
+typical                      4.0 Vpp     period 29         1.827 V     99.79 %
+slow                         3.4 Vpp     period 42         1.490 V     91.66 %
+slow hot                     3.4 Vpp     not in 60         1.327 V     0.003 %
 ===========================  ==========  ================  ==========  =======
 
-The first and fourth lines come from the sign-off run above. The extra runs
-are ``signoff sim signoff/saverect.toml startup --corner typical --samples 0
---at vdd=3.0,3.4`` on the same extracted core. The macro therefore starts from
-rest and hands over at 3.4 Vpp at every process corner, but it switches in
-time only from 4.0 Vpp at typical. At 3.4 Vpp its comparators close each
-switch late, by about 5 ns at slow, which is the open row engage. At 3.0 Vpp
-DCOUT was still climbing, at 1.151 V, when the run ended after 200 periods.
+All four lines come from the sign-off run above. At ss and 85 C the start-up
+mode settles below the supervisor's trip, which rises with temperature, so the
+comparators never take over there. That row stands in the pending list. No
+other amplitude was run from rest on this core, so start-up below the corners'
+own amplitudes is not stated here.
 
 Quiescent current and area
 --------------------------
 
 Iq is the mean current that the macro draws from DCOUT beside what it
-delivers, the charge of both switch gates included. It is 81.9 uA at typical,
-4.0 Vpp. In the model bench's block simulation, which reads 86.9 uA, 31.7 uA
-is static and the rest is the gate charge of 1.12 pF a side at each opening,
-so Iq grows with the carrier (model note, Parameters).
+delivers, the charge of both switch gates included. It is 93.2 uA at typical,
+4.0 Vpp. The model bench's block simulation reads 102.3 uA and finds it all
+proportional to the carrier, so the model carries it as gate charge (model
+note, Parameters).
 
-The drawn core is 279.1 by 188.9 um, 0.0527 mm2 (``signoff run
+The drawn core is 175.0 by 141.3 um, 0.0247 mm2 (``signoff run
 signoff/saverect_core.toml``, saverect.area_um2). The hand estimate of metal
-resistance in the power path is 0.20 ohm at most for any leg, against about
-18 ohm of switch resistance (layout note, Power path, and model note).
+resistance in the power path, 0.20 ohm at most for any leg against about 18
+ohm of switch resistance, was made on the first drawing and has not been
+redone (layout note, Power path).
 
 .. image:: layout.png
 
@@ -147,9 +152,7 @@ to zero. Read from the plot, the side A switch current peaks near 6.3 mA.
 .. image:: period.png
 
 Start-up from rest at slow, 3.4 Vpp, on the extracted core, one point a
-period. Read from the plot, the start-up mode holds DCOUT near 0.65 V until
-the hand-over in period 116, and DCOUT then settles at 1.36 V with late
-switching.
+period (``make plots``).
 
 .. image:: startup.png
 
@@ -169,15 +172,15 @@ Model
 model/saverect.va is a behavioural model of the four pins for system
 simulation. It takes its switch resistances, comparator delays, Iq, RF pin
 loss and pin capacitance from block simulations of the extracted core at a
-corner. At typical it agrees with the extracted transistors within 0.58
-points of PCE, and it runs about 150 times faster. Its error across the
+corner. At typical it agrees with the extracted transistors within 1.49
+points of PCE. Its error across the
 sweeps and its limits are in the model note.
 
 What the macro does not cover
 -----------------------------
 
 - Over-voltage at high coupling. Nothing in the macro limits the RF
-  amplitude. Device stress reaches 2.74 V at 4.6 Vpp, fast, and grows with
+  amplitude. Device stress reaches 2.72 V at 4.6 Vpp, fast, and grows with
   the amplitude above that. A shunt regulator or a detuning switch in front
   of the macro must hold the amplitude at 4.6 Vpp or below.
 - ESD. The macro has no ESD devices. The RF pins connect straight to switch
@@ -188,12 +191,11 @@ What the macro does not cover
   load would move DCOUT as the load sweep shows.
 - Carriers other than 13.56 MHz. Only the model and the sweep points cover
   them.
-- Start-up below 3.4 Vpp, which no run has shown.
+- Start-up below 3.4 Vpp, and at 3.4 Vpp at ss and 85 C, which the runs above do not show.
 
 Open items
 ----------
 
-signoff/pending holds what is still open. The rows engage and rectify at the
-slow corner are not met, as above. The start-up run at slow costs more CPU
-than planned, the comparator's turn-on at slow is above its budget, and the
-core is 2.6 times the planned area. The README lists each item.
+signoff/pending holds what is still open, and the README lists each item.
+Start-up at ss and 85 C at 3.4 Vpp is not met. The sweeps and their plots
+were made on the first drawn core and have not been rerun.

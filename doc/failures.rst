@@ -62,7 +62,7 @@ Low supply on the drawn core
 The first drawn core started from rest at slow but settled at 1.360 V with every gate edge about 5 ns late, so engage scored 0 (attempts 1 to 4 above, and the design review's cases D1 to D3). Runs here are on the schematic unless a line says extracted.
 
 5. Start-up attempt 5, a comparator about 1 ns faster at low supply, a supervisor that holds the mode on while undecided, and the comparator's input stage drawn as one cluster. The REF branch carries 1.5 times the current (MN_REF 2.25 um) through a longer lead resistor (XR_LEAD 24 um), which raises the turn-on lead from 0.27 to about 0.6 V, and XR_OFF doubles to 44 um to pay back the turn-off. G reaches half of DCOUT 0.92 ns sooner at 1.36 V and 1.18 ns sooner at 1.49 V (cmp_lowsupply at slow with estimated wiring). From rest at slow the schematic scores 99.78 % and settles at 1.526 V (``signoff sim signoff/saverect.toml startup --corner slow --schematic --samples 0``). On the extracted core it still missed: the supervisor released START in period 44 at 1.339 V and DCOUT settled at 1.457 V, but G reached half of DCOUT 3.47 ns after RF rose through DCOUT and rose 2.6 ns after RF fell through it, so engage scored 0 (``signoff run signoff/saverect.toml`` on the hand-drawn core). The cluster carries 10.5 fF on CORE and 5.5 to 6.6 fF on SENSE, X, REF and LEAD against the 4 fF planned. Three scratch runs of the same bench on copies of the extracted netlist split the cause: with those five nets' wiring at 40 % engage scored 99.67 % at 1.505 V, with XR_BIAS at 140 um 91.04 % at 1.490 V, and at 100 um 97.95 % at 1.498 V. The last two cost PCE at typical, 80.47 % and 78.93 % against 81.45 % (rect at typical on the same copies).
-6. XR_BIAS at 140 um, drawn so. The bias and every mirror rise by about 1.4 times. RESULT_ATTEMPT_6
+6. XR_BIAS at 140 um, drawn so. The bias and every mirror rise by about 1.4 times. From rest at slow on the extracted core the supervisor releases START in period 42 at 1.347 V, DCOUT settles at 1.490 V, and engage scores 91.66 %, so the row is met. The price is PCE at typical, 80.47 % against 81.45 %, and Iq, 93.2 against 83.7 uA (``signoff run signoff/saverect.toml``, extracted, both commits). The cluster wiring of attempt 5 remains the better lever and stands in the pending list.
 
 - **Twice the bias cost PCE at typical.** XR_BIAS at 100 um cut turn-on at 1.36 V by 0.89 ns, but the sense branches drawn from RF doubled with it, and the review had seen 79.93 % PCE at typical. The REF branch alone gave the same speed for 4.9 uA more Iq per side.
 - **A wider MP_X was slower.** MP_X at 8 um loaded X more than it added current, and G came 0.88 ns later than with MN_REF raised.
@@ -73,6 +73,8 @@ The first drawn core started from rest at slow but settled at 1.360 V with every
 - **The supervisor's outputs floated from rest.** Below about 0.65 V of DCOUT at slow nothing in the supervisor conducts more than nanoamperes, and with 200 fF of wiring on START and START_B both sat at 0.13 to 0.29 V while DCOUT stalled at 0.595 V. The old bench called this a hand-over in period 7, from the first clean gate edges. START is now lifted from rest by XC_START on DCOUT and topped up by a keeper, START_B is held at VSS by XC_START_B, and only MN_INV2, with the full DCOUT on its gate after the trip, can release START. The bench now reports START's release.
 - **The first keeper fought the trip.** MP_KEEP straight onto START pulled DCOUT down through the supervisor bench's source and read the trip 10 mV low at slow. XR_KEEP, about 200 kohm, now limits it to about 6 uA.
 - **2.4 pF on START failed the supervisor bench at fast, and 0.6 pF on START_B let the mode drive pump it to 0.1 V.** Both are now 1.35 pF.
+- **The supervisor's trip lies above the mode at ss and 85 C.** The fourth corner's run from rest at 3.4 Vpp settles in the mode at 1.327 V, while the detector trips at 1.418 V there (sup at the slow_hot crossing), so START is never released (startup at slow_hot, extracted). The trip rises with temperature by design, and the window's upper edge was set at ss and 0 C only. Not mended, it stands in the pending list.
+- **The model bench stopped on a negative static current.** With the new comparator the Iq drawn at half the carrier fell to less than half of that at the carrier, and the straight line through both met zero frequency at -5.2 uA, which the model's parameter range refuses. fit::charge now takes the whole current at the carrier as gate charge when the line meets zero below zero, and the model agrees within 1.49 points at typical.
 
 Layout
 ------
@@ -83,6 +85,11 @@ Layout
 - **The generator's joined-gate option puts a Metal2 bar 0.1 um from the strips (M2.b).** Gates are joined on Metal1.
 - **TopVia1 regions under 0.62 um give no cut.** DRC stayed clean while LVS saw opens. Pads are now 0.62 um or more.
 - **Wide Metal5 plates 0.5 um apart failed M5.f.** They are now 0.7 um apart.
+- **The hand-drawn comparator shorted nets that DRC passed.** Shapes of two nets that overlap merge, so only LVS saw them: the ARM and DELAY risers at one x, a gate drop on an NMOS strip (G to DELAY_B), START and START_B on one track level, comparator A under its side's RF strap, the selector's well wire on the comparator's DCOUT riser and the supervisor's D and DCOUT tracks at one height. Each was moved by hand.
+- **A resistor's far end shorted its last segment.** With an even number of segments the far end of R_OFF lies at the bottom, and a Metal1 lead running up from it shorted the last segment (LVS read 37 um for 44 um). The end now leaves on a track below the resistor, R_LEAD uses three segments, and the script stops when a lead would cross its own resistor.
+- **The new VSS strap first floated above the low side's plate.** LVS reported an untied substrate. The strap now runs down over the plate.
+- **A procedure named port replaced Magic's own command.** It was renamed.
+
 - **The first drawn comparator was slow on the extracted core.** Each net had its own track across the whole comparator, so CORE carried 35 fF of wiring and REF, SENSE and the driver nodes 20 to 43 fF, against about 10 to 15 fF of devices. At typical PCE fell to 74.5% with 21% reverse charge, and at slow with DCOUT held at 1.5 V the switch turned on about 10 ns late (rect bench and climb run, extracted). Removing the comparators' wiring capacitors from the netlist restored it, and most of the damage on X, REF and CORE was coupling to the RF nets and to each other. The comparator is now drawn in five rows that follow the signal, with each net's devices side by side and the slow nets on the tracks nearest the rows. CORE is now 12.9 fF and REF 10.5 fF, and the rect bench gives 81.76% PCE with 0.13% reverse charge at typical (signoff run, extracted). At slow the extracted core still hands over late and scores 0 on engage, which stands in the pending list.
 
 - **The rhigh bodies floated in the extraction.** Magic extracts each rhigh body as a net of its own, and signoff ties it off through a 1e15 ohm resistor, so 165 nets holding 258 fF never reached the resistors, 200 fF of it on the supervisor's divider, and the supervisor's timing came out optimistic. layout/merge.tcl now finds each body's resistor through Magic's own device list (flat.ext and flat.spice of the extraction) and moves the body's capacitance half to each end of its segment, and from there along the chain. It fails when a tie-off names no body or a body has no tie-off.

@@ -95,6 +95,25 @@ typical_bcs, tt 27 C, 4.0 Vpp  0.617/0.646  0.82         0.25       0.16       5
 ============================== ============ ============ ========== ========== ========= ===========
 
 At fast_cold the switch opened 0.85 ns before the zero on 2.7 mA of forward current, so the drop had
-stopped falling before the bench reads its slope, and the bench rejects the run. That crossing stands
-in the pending list, and the whole rectifier has not been run at any crossing. At slow_hot the
-comparator turns off 2 ns late at 3.4 Vpp, where only start-up is judged.
+stopped falling before the bench reads its slope, and the bench rejects the run. The block figures
+above are from the first comparator and supervisor and were not rerun.
+
+The whole rectifier ran at every crossing on the extracted core, with XR_BIAS at 140 um, in ``make
+crossings`` (``signoff sim benches/crossings.toml rect --corner CROSSING``), each at its own amplitude.
+Its fourth corner, ss and 85 C at 4.0 Vpp, is in the sign-off run (README, Results).
+
+============================== ======== ======= ========= ========= ======= ===========
+Crossing                       PCE %    VCE %   Reverse % DCOUT V   Iq uA   Vmax V
+============================== ======== ======= ========= ========= ======= ===========
+slow_hot, ss 85 C, 3.4 Vpp     75.10    85.24   14.68     1.448     56.1    1.91
+fast_cold, ff 0 C, 4.6 Vpp     76.91    93.04   4.81      2.130     140.2   2.78
+fast_hot_low, ff 85 C, 3.4 Vpp 76.66    89.41   8.81      1.517     82.4    1.97
+typical_wcs, tt 27 C, 4.0 Vpp  81.16    91.60   0.000003  1.827     87.0    2.45
+typical_bcs, tt 27 C, 4.0 Vpp  79.11    91.53   1.55      1.826     100.5   2.42
+============================== ======== ======= ========= ========= ======= ===========
+
+Reverse is the larger of the two sides. Every run is met against the rows' limits where they apply,
+at 4.0 and 4.6 Vpp. At 3.4 Vpp and 85 C the comparator closes late at the lower DCOUT and the reverse
+charge reaches 8.8 and 14.7 %. The rows are judged at 4.0 Vpp, so this is outside them, and it stands
+in the pending list. At fast_cold the reverse charge is 4.81 %, close to the limit, because the turn-on
+lead closes the switch before RF reaches DCOUT at the fast corner.

@@ -417,5 +417,12 @@ Open items
   MN_MIRROR at 64/2 in 16 fingers, tripped at 1.217 V at the slow corner and 1.385 V at the fast
   corner (dc sweeps, schematic), but it halves the area of MN_SENSE. A copy at twice that width
   released at 0.29 V at the slow corner, which we have not explained, so neither is adopted.
-- The new output devices are not drawn yet, so the extracted netlist no longer matches the
-  schematic and no extracted figure of this supervisor exists.
+- On the extracted core, with the supervisor drawn between the comparators and XR_BIAS at 140 um, the
+  supervisor releases START in period 42 at 1.347 V at slow, in period 29 at 1.658 V at typical and
+  in period 24 at 1.862 V at fast (``signoff run signoff/saverect.toml``). At ss and 85 C and 3.4 Vpp
+  the mode settles at 1.327 V, below the trip there, and START is never released, which stands in
+  the pending list.
+- junction_forward_v, taken over the whole run from rest, prints 0.588 V at slow on the extracted
+  core. Read period by period from the schematic run, every junction stays within 0.4 V once DCOUT
+  passes 0.61 V, and the larger figure comes from the first 12 periods, where no comparator device
+  conducts yet and G is coupled beyond the rails.
