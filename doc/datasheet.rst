@@ -147,12 +147,13 @@ layout/png.py draws the layout (``make layout_png``).
 
 One period at typical, 4.0 Vpp, on the extracted core. Each gate falls soon
 after its RF pin rises through DCOUT and rises as the switch current returns
-to zero. Read from the plot, the side A switch current peaks near 6.3 mA.
+to zero. Read from the plot, the side A switch current peaks near 5.7 mA.
 
 .. image:: period.png
 
 Start-up from rest at slow, 3.4 Vpp, on the extracted core, one point a
-period (``make plots``).
+period. Read from the plot, the start-up mode carries DCOUT to about 1.35 V,
+START is released in period 42, and DCOUT then settles near 1.49 V.
 
 .. image:: startup.png
 

@@ -401,12 +401,12 @@ proc plot_startup {} {
     set setting [run_setting $folder]
     set record [file join $folder rest.txt]
     lassign [read_record $folder rest] time waves
-    if {[regexp -line {startup: hand-over in period (\d+) from rest\s*$} $text -> handover]} {
+    if {[regexp -line {startup: START released in period (\d+) from rest, at DCOUT \S+ V\s*$} $text -> handover]} {
         set periods ""
-    } elseif {[regexp -line {startup: no hand-over in (\d+) periods from rest\s*$} $text -> periods]} {
+    } elseif {[regexp -line {startup: START not released in (\d+) periods from rest\s*$} $text -> periods]} {
         set handover ""
     } else {
-        error "$log says neither in which period the hand-over came nor that none came"
+        error "$log says neither in which period START was released nor that it never was"
     }
 
     # One point a period, on the bench grid
@@ -416,7 +416,7 @@ proc plot_startup {} {
         error "$record holds less than two whole periods"
     }
     if {$handover ne "" && $handover >= $count} {
-        error "$log puts the hand-over in period $handover, but $record ends after $count periods"
+        error "$log puts the release of START in period $handover, but $record ends after $count periods"
     }
     set columns [lmap name {v(rfp) v(rfn) v(dcout)} {vector $waves $name $record}]
     lassign [wave::resample_all $time $columns 0.0 [deck::step] [expr {$count * $deck::samples}]] \
@@ -433,9 +433,9 @@ proc plot_startup {} {
     if {$handover ne ""} {
         set at [format %.5f [expr {1e6 * $handover * $period}]]
         lappend mark "set arrow 1 from $at, graph 0 to $at, graph 1 nohead dt 2 lw 1.5 lc rgb \"#2a9d4a\"" \
-            "set label 1 \"hand-over in period $handover\" at $at, graph 0.5 offset 0.6, 0 left textcolor rgb \"#2a9d4a\""
+            "set label 1 \"START released in period $handover\" at $at, graph 0.5 offset 0.6, 0 left textcolor rgb \"#2a9d4a\""
     } else {
-        lappend mark "set label 1 \"no hand-over in $periods periods from rest\" at graph 0.5, graph 0.5 center textcolor rgb \"#c8281e\""
+        lappend mark "set label 1 \"START not released in $periods periods from rest\" at graph 0.5, graph 0.5 center textcolor rgb \"#c8281e\""
     }
     dict with setting {
         set title "Start-up from rest at $corner, $vdd Vpp, $source"
