@@ -1,23 +1,26 @@
 .subckt saverect_sup DCOUT VSS START START_B
 
 * DIVIDER
-* The detector trips where the drop on XR_PTAT lets MN_SENSE carry four times the divider current
-* at one eighth of the size of MN_DIODE. DCOUT is then the diode voltage plus a resistor ratio times
-* that drop, which rises with temperature while the diode voltage falls.
-XR_HYST DCOUT H VSS rhigh w=0.5u l=180u $ shorted once tripped, 80 mV hysteresis at slow
+* The detector trips where the drop on XR_PTAT lets MN_SENSE carry four times the diode current at a
+* quarter of the size of MN_DIODE, a density ratio of 16 in weak inversion. At the trip DCOUT is the
+* TAP voltage scaled by the divider of XR_UPPER and XR_LOWER, plus the drop scaled by XR_UPPER over
+* XR_PTAT. Both are resistor ratios, and XR_LOWER sets how much of the falling diode voltage offsets
+* the rising drop, so the trip stays flat with temperature and does not follow the rhigh corner.
+XR_HYST DCOUT H VSS rhigh w=0.5u l=82u $ shorted once tripped, 85 mV hysteresis at slow
 XMP_HYST H START DCOUT DCOUT sg13_hv_pmos w=2u l=0.45u ng=1 $ small beside XR_HYST at release
-XR_UPPER H TAP VSS rhigh w=0.5u l=1005u $ trip level, 1.24 V at slow
-XR_PTAT TAP D VSS rhigh w=0.5u l=345u $ divider current at the trip, 0.1 uA at slow
-XMN_DIODE D D VSS VSS sg13_hv_nmos w=32u l=4u ng=8 $ 8 units of MN_SENSE, weak inversion
+XR_UPPER H TAP VSS rhigh w=0.5u l=495u $ with XR_HYST, 3.5 times XR_PTAT, weight of the drop
+XR_LOWER TAP VSS VSS rhigh w=0.5u l=1180u $ TAP gain 1.45, sets the temperature slope flat
+XR_PTAT TAP D VSS rhigh w=0.5u l=165u $ diode current at the trip, 0.13 uA at slow
+XMN_DIODE D D VSS VSS sg13_hv_nmos w=128u l=1u ng=16 $ 16 fingers of 8 um, 1 nA per square, deep weak inversion
 XC_LEAD DCOUT D cap_cmim w=8u l=8u $ lifts D on a fast rise, START errs asserted
 
 * SENSE PAIR AND LOAD
 * XC_HOLD outweighs the gate coupling of the PMOS pair to DCOUT. Without it PG follows a fast rise,
 * the load turns off and START drops for about a microsecond near 0.95 V at the slow corner.
-XMN_MIRROR PG D VSS VSS sg13_hv_nmos w=32u l=4u ng=8 $ copies the divider current
+XMN_MIRROR PG D VSS VSS sg13_hv_nmos w=128u l=1u ng=16 $ copies the diode current, same as MN_DIODE
 XMP_DIODE PG PG DCOUT DCOUT sg13_hv_pmos w=8u l=2u ng=1 $ 16 um2 for matching
-XMP_LOAD SENSE PG DCOUT DCOUT sg13_hv_pmos w=32u l=2u ng=4 $ 4x, trip at 32x the density
-XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=4u l=4u ng=1 $ one unit of MN_DIODE
+XMP_LOAD SENSE PG DCOUT DCOUT sg13_hv_pmos w=32u l=2u ng=4 $ 4x, trip at 16x the density
+XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=32u l=1u ng=4 $ a quarter of MN_DIODE, 16 nA per square at the trip
 XC_HOLD PG VSS cap_cmim w=16u l=16u $ PG lags low on a fast rise
 
 * OUTPUT
