@@ -1,8 +1,8 @@
 .subckt saverect_sup DCOUT VSS START START_B
 
 * DIVIDER
-* The detector trips where the drop on XR_PTAT lets MN_SENSE carry four times the diode current at a
-* quarter of the size of MN_DIODE, a density ratio of 16 in weak inversion. At the trip DCOUT is the
+* The detector trips where the drop on XR_PTAT lets MN_SENSE carry twice the diode current at an
+* eighth of the size of MN_DIODE, a density ratio of 16 in weak inversion. At the trip DCOUT is the
 * TAP voltage scaled by the divider of XR_UPPER and XR_LOWER, plus the drop scaled by XR_UPPER over
 * XR_PTAT. Both are resistor ratios, and XR_LOWER sets how much of the falling diode voltage offsets
 * the rising drop, so the trip stays flat with temperature and does not follow the rhigh corner.
@@ -19,8 +19,8 @@ XC_LEAD DCOUT D cap_cmim w=8u l=8u $ lifts D on a fast rise, START errs asserted
 * the load turns off and START drops for about a microsecond near 0.95 V at the slow corner.
 XMN_MIRROR PG D VSS VSS sg13_hv_nmos w=128u l=1u ng=16 $ copies the diode current, same as MN_DIODE
 XMP_DIODE PG PG DCOUT DCOUT sg13_hv_pmos w=8u l=2u ng=1 $ 16 um2 for matching
-XMP_LOAD SENSE PG DCOUT DCOUT sg13_hv_pmos w=32u l=2u ng=4 $ 4x, trip at 16x the density
-XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=32u l=1u ng=4 $ a quarter of MN_DIODE, 16 nA per square at the trip
+XMP_LOAD SENSE PG DCOUT DCOUT sg13_hv_pmos w=16u l=2u ng=2 $ 2x, trip at 16x the density, 4x drew 5.6 uA at fast
+XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=16u l=1u ng=2 $ an eighth of MN_DIODE, 16 nA per square at the trip
 XC_HOLD PG VSS cap_cmim w=16u l=16u $ PG lags low on a fast rise
 
 * OUTPUT
