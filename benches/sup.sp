@@ -44,7 +44,7 @@ save v(dcout) v(start) v(start_b) i(Vsense)
 
 * A failed meas keeps the value it had, so every measure starts from a sentinel and is checked.
 set measures = ( trip_v release_v t_up up_margin t_asserted asserted_v t_trip ramp_trip t_release
-+ ramp_release t_below below_margin start_below start_b_below start_above start_b_above dcout_above
++ ramp_release t_search t_low_search t_high_search t_below below_margin start_below start_b_below start_above start_b_above dcout_above
 + t_released start_released start_b_released iq_mean iq_low_mean dcout_iq dcout_iq_low t_low_up
 + low_up_margin t_low_asserted low_margin t_high_up high_up_margin t_high_asserted t_high_off
 + start_settled start_b_settled dcout_settled )
@@ -71,13 +71,16 @@ tran 20n 2450u
 let half = v(start) - v(dcout)/2
 let full = v(start) - 0.9*v(dcout)
 * START counts as asserted from the first instant after DCOUT passes 0.5 V at which it is within 10%
-* of DCOUT, and that instant may be the crossing itself.
+* of DCOUT, and that instant may be the crossing itself. A when measure misses a crossing in the
+* time step that holds its td, which happened on a fast step where START reached 90% just after
+* 0.5 V, so the search for a later assertion starts at 0.4 V. The checks below hold START from there.
+meas tran t_search when v(dcout)=0.4 rise=1
 meas tran t_up when v(dcout)=0.5 rise=1
 meas tran up_margin find full at=t_up
 if up_margin ge 0
   let t_asserted = t_up
 else
-  meas tran t_asserted when full=0 rise=1 td=t_up
+  meas tran t_asserted when full=0 rise=1 td=t_search
 end
 meas tran asserted_v find v(dcout) at=t_asserted
 meas tran t_trip when half=0 fall=1 td=t_asserted
@@ -111,20 +114,22 @@ let iq_low_ua = iq_low_mean*1e6
 * STEPS FROM REST
 * After the step to 1.0 V, START must be asserted and stay so. After the step to 1.8 V it is
 * asserted first and then falls.
+meas tran t_low_search when v(dcout)=0.4 rise=1 td=2300u
 meas tran t_low_up when v(dcout)=0.5 rise=1 td=2300u
 meas tran low_up_margin find full at=t_low_up
 if low_up_margin ge 0
   let t_low_asserted = t_low_up
 else
-  meas tran t_low_asserted when full=0 rise=1 td=t_low_up
+  meas tran t_low_asserted when full=0 rise=1 td=t_low_search
 end
 meas tran low_margin min full from=t_low_asserted+0.5u to=2340u
+meas tran t_high_search when v(dcout)=0.4 rise=1 td=2400u
 meas tran t_high_up when v(dcout)=0.5 rise=1 td=2400u
 meas tran high_up_margin find full at=t_high_up
 if high_up_margin ge 0
   let t_high_asserted = t_high_up
 else
-  meas tran t_high_asserted when full=0 rise=1 td=t_high_up
+  meas tran t_high_asserted when full=0 rise=1 td=t_high_search
 end
 meas tran t_high_off when half=0 fall=1 td=t_high_asserted
 meas tran start_settled find v(start) at=2445u
