@@ -14,6 +14,11 @@ set directory [dict get $setting directory]
 set devices [dict get $macro devices]
 set switches [dict get $macro switches]
 set nets [lsearch -all -inline -not -regexp [netlist::nets $devices] {^(vss|0)$}]
+if {[catch {
+    set start [format v(%s) [deck::node [netlist::start $devices]]]
+} message]} {
+    fail $message
+}
 
 # VECTORS
 set probes [dict create]
@@ -21,7 +26,7 @@ dict for {side switch} $switches {
     dict set probes $side [lmap device [dict get $switch devices] {deck::probe $device}]
 }
 set net_vectors [lmap net $nets {format v(%s) [deck::node $net]}]
-set vectors [lsort -unique [list v(rfp) v(rfn) v(dcout) i(vsense_rf) i(vsense_out) \
+set vectors [lsort -unique [list v(rfp) v(rfn) v(dcout) i(vsense_rf) i(vsense_out) $start \
     {*}[dict get $probes a] {*}[dict get $probes b] {*}$net_vectors]]
 
 # SIMULATION
@@ -79,6 +84,11 @@ if {[catch {
     }
     dict set figures well_forward_v [tcl::mathfunc::max {*}$forward]
     dict set figures well_over_v [tcl::mathfunc::max {*}$over]
+
+    # The figures describe comparator-driven switching only where START stays
+    # released over the whole window.
+    set asserted [wave::asserted [dict get $waves $start] $dcout]
+    dict set figures start_released [expr {$asserted == 0}]
 } message]} {
     fail $message
 }
@@ -89,6 +99,12 @@ if {![search::within [dict get $figures vin_pp] $target] || ![search::settled [d
 
 report [format "%d steps with DCOUT held, hold opened at period %d, window ends at period %d" \
     [dict get $result steps] [dict get $result released] $count]
+if {$asserted} {
+    report [format "START asserted in %d of %d samples of the window, so these figures are not those of\
+        comparator-driven switching alone" $asserted $n]
+} else {
+    report "START released over the whole window"
+}
 report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
 dict for {name value} $figures {
     puts [format "%s = %.6g" $name $value]

@@ -116,9 +116,17 @@ if {$highest > $target * (1.0 + $search::tolerance)} {
         $highest $highest_period [expr {100 * $search::tolerance}] $target]
 }
 
+# HAND-OVER
+if {[catch {
+    set released [wave::released [dict get $waves $start] $dcout]
+} message]} {
+    fail $message
+}
+
 # ENGAGEMENT
 # The judged periods end one period before the run, so that every crossing has
-# its 3 ns on either side.
+# its 3 ns on either side. Only edges after START's release count, so a mode
+# drive that switches cleanly on its own scores 0.
 set judged $search::window
 set first [expr {($periods - $judged - 1) * $samples}]
 if {[catch {
@@ -126,18 +134,17 @@ if {[catch {
     foreach gate $gates rf [list $rfp $rfn] {
         lappend scores [wave::engage_side $step $first $samples $judged $rf $dcout [dict get $waves $gate]]
     }
-    set engage [wave::engage_pct {*}$scores]
+    set engage [wave::engage_released $released $step $first {*}$scores]
     set window_dcout [lrange $dcout $first [expr {$first + $judged * $samples - 1}]]
     set window_differential [lrange $differential $first [expr {$first + $judged * $samples - 1}]]
 } message]} {
     fail $message
 }
 
-# HAND-OVER AND JUNCTIONS
+# JUNCTIONS
 # The junction bias covers the whole run from rest, the start-up mode as well
 # as normal operation.
 if {[catch {
-    set released [wave::released [dict get $waves $start] $dcout]
     set sides {}
     foreach gate $gates rf [list $rfp $rfn] well $wells {
         lappend sides [dict create gate [dict get $waves $gate] rf $rf well [dict get $waves $well]]
@@ -150,8 +157,13 @@ if {[catch {
 if {$released ne ""} {
     report [format "START released in period %d from rest, at DCOUT %.4f V" \
         [expr {$released / $samples}] [lindex $dcout $released]]
+    if {![wave::handed_over $released $step $first]} {
+        report [format "engage_pct scores 0, since START was not released before the judged periods,\
+            which begin in period %d" [expr {$first / $samples}]]
+    }
 } else {
     report "START not released in $periods periods from rest"
+    report "engage_pct scores 0, since the comparators never took over"
 }
 if {$clean < $periods} {
     report "clean gate edges from period $clean from rest"

@@ -134,10 +134,19 @@ and adds no dynamics of its own.
 
 The run from rest lasts at least 60 periods and goes on in steps of 4 periods
 until its last 10 periods have the corner's amplitude within 0.5 % and DCOUT
-settled within 0.1 %, at most 200 periods. The hand-over is the first period
-from which both gates fall and rise exactly once in every period to the end
-of the run. A run whose amplitude over any period before the hand-over exceeds
-the corner's by more than 0.5 % is rejected.
+settled within 0.1 %, at most 200 periods. Clean gate edges begin in the
+first period from which both gates fall and rise exactly once in every period
+to the end of the run. A run whose amplitude over any period before that
+exceeds the corner's by more than 0.5 % is rejected.
+
+The mode drive can switch the gates cleanly on its own, so clean edges do not
+show that the comparators took over. In the run from rest at typical on the
+schematic, ``signoff sim signoff/saverect.toml startup --corner typical
+--schematic --samples 0``, clean edges began in period 3 and START fell in
+period 19. The hand-over is the release of START, the sample from which START
+stays below half of DCOUT to the end of the run after having been above it. The
+bench reports the period of the release, or that START was never released,
+apart from the first period of clean edges.
 
 Figures
 -------
@@ -161,7 +170,9 @@ rect.dcout_v          mean DCOUT
 rect.vin_pp           peak-to-peak of V(RFP,RFN)
 rect.drift_pct        mean DCOUT of the last period less that of the first, over the mean DCOUT
 rect.vmax_v           largest voltage between any two terminals of any kit device of the macro
-startup.engage_pct    worst score over the 10 periods and both comparators (below)
+rect.start_released   1 if START stays below half of DCOUT at every sample of the window, else 0
+startup.engage_pct    worst score over the 10 periods and both comparators, 0 unless START was
+                      released before them (below)
 startup.vin_pp        peak-to-peak of V(RFP,RFN) over the judged periods
 startup.dcout_v       mean DCOUT over the judged periods
 ====================  ==============================================================================
@@ -176,6 +187,27 @@ each held between 0 and 1. A period in which either gate crosses half of DCOUT
 other than exactly once down and once up scores 0 for both sides, which covers
 a silent gate, a gate that skips periods and a chattering gate. A period
 without a crossing of its RF pin also scores 0.
+
+Engagement counts only edges that the comparators drive. ``engage_pct`` is 0
+when START is never released in the run from rest, and also when it is released
+later than 3 ns before the first judged period, since the first crossing of the
+window reads the gate 3 ns back. Every edge that a score reads therefore lies
+after the hand-over. We score a release inside the window as 0 rather than
+judge only the periods after it, because the figure is defined over 10 periods,
+and fewer would be a weaker judgement of the same row. A run that settles
+before START is released scores 0 and is not extended. A START that never rises
+above half of DCOUT counts as never released, since the supervisor must assert
+it from rest and the bench could not tell which drive switched the gates. The
+bench prints a report line whenever the release sets the score to 0.
+
+``rect.start_released`` says whether the window's figures are those of
+comparator-driven switching. ``rect`` starts with DCOUT held at 0.45 times the
+amplitude, above every trip of the supervisor, so the figure shows only that
+START stays released at the settled DCOUT. It does not show that the macro
+reaches that state from rest, which ``startup`` judges. A window in which START
+is above half of DCOUT at any sample still prints its figures, with
+``start_released = 0`` and a report line that gives the number of such samples,
+since no row reads the figure.
 
 The plain R, C and L elements of the netlist (wire estimates, extracted
 parasitics) are no devices for vmax_v.
@@ -208,7 +240,8 @@ A bench exits non-zero with a message, and prints no figure, when:
 
 - a signoff variable is missing, or the netlist is missing, cannot be read,
   lacks saverect or its four ports, uses a cell that is neither defined nor a
-  kit device, or has no switch or two candidate switches on a pin;
+  kit device, has no switch or two candidate switches on a pin, or has no START
+  net on a MOS gate or two candidates for it;
 - ngspice prints an error, a singular matrix, "timestep too small", an aborted
   or interrupted run that no stop condition caused, an ``.ic`` on a missing node
   or a missing vector, or ends;
@@ -338,8 +371,12 @@ prints ``N passed, N failed`` last. A test that fails and is listed in
 ``tests/misses`` with its reason does not fail the suite. The tests cover each
 figure on a signal with a known answer, the engagement cases (a zero-crossing
 gate below 90 %, a late gate, an inverted gate, a chattering, a silent and a
-skipping gate at 0), worst picks in both orders, the switch finder on the
-hierarchical and the extracted-style netlists of ``tests/cases``, missing and
-garbled netlists and waveforms, the search steps on a rectifier model, and one
-sg13_hv_pmos driven both ways at 13.56 MHz through ngspice with the kit's
+skipping gate at 0), the release of START (clean gates that score 0 when START
+never falls or falls inside the judged periods, unchanged scores when it falls
+before them, the 3 ns edge to one sample, and START waves of ``tests/cases``
+that are missing or hold nan), the samples at which START is asserted, worst
+picks in both orders, the switch finder on the hierarchical and the
+extracted-style netlists of ``tests/cases``, missing and garbled netlists and
+waveforms, a macro without START, the search steps on a rectifier model, and
+one sg13_hv_pmos driven both ways at 13.56 MHz through ngspice with the kit's
 typical models.

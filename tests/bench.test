@@ -31,6 +31,10 @@ foreach name {rect startup} {
     test bench-$name-two-switches "$name fails on two candidate switches" -body {
         bench $name [file join $cases two_switches.spice]
     } -match glob -result [list 1 "$name: netlist: 2 candidate switches between RFP and DCOUT*"]
+
+    test bench-$name-no-start "$name fails on a macro without START" -body {
+        bench $name [file join $cases hierarchical.spice]
+    } -result [list 1 "$name: netlist: no START net (start, xsup.start or xsup_start)"]
 }
 
 # PRESET RETRY

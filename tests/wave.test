@@ -163,6 +163,27 @@ test wave-released-short {records of unequal length fail} -body {
     wave::released {1.0 0.0} {1.0}
 } -returnCodes error -result {wave: START and DCOUT records differ in length or are empty}
 
+test wave-released-garbled {a START record that holds text fails} -body {
+    wave::released {0.0 1.0 high 0.0} {1.8 1.8 1.8 1.8}
+} -returnCodes error -result {wave: a START or DCOUT record holds something other than numbers}
+
+test wave-asserted {START above half of DCOUT in 2 of 5 samples} -body {
+    list [wave::asserted {0.0 1.0 0.95 0.85 0.0} {1.8 1.8 1.8 1.8 1.8}] \
+        [wave::asserted {0.0 0.0 0.7 0.0} {0.2 1.8 1.3 1.8}]
+} -result {2 1}
+
+test wave-asserted-none {a START below half of DCOUT throughout is never asserted} -body {
+    wave::asserted {0.0 0.89 0.1} {1.8 1.8 1.8}
+} -result 0
+
+test wave-asserted-garbled {a START record that holds nan fails} -body {
+    wave::asserted {0.0 nan 0.1} {1.8 1.8 1.8}
+} -returnCodes error -result {wave: a START or DCOUT record holds something other than numbers}
+
+test wave-asserted-short {records of unequal length fail} -body {
+    wave::asserted {0.0 0.0} {1.8}
+} -returnCodes error -result {wave: START and DCOUT records differ in length or are empty}
+
 # JUNCTIONS
 
 # DCOUT at 1.5 V, gate and RF at 1.0 V and the well at 1.6 V leave every
@@ -332,6 +353,61 @@ test wave-engage-worst-order {the worst period of either side wins in both order
 
 test wave-engage-uneven {sides with different period counts fail} -body {
     wave::engage_pct {1.0 1.0} {1.0}
+} -returnCodes error -result {wave: engagement needs the same periods on both sides}
+
+# ENGAGEMENT AFTER RELEASE
+# START waves of tests/cases are read onto the engagement grid. The judged
+# periods start at sample 737, and a release counts up to 3 ns (30 samples)
+# before that.
+
+proc start_case {name} {
+    global cases step samples count
+    set data [wave::read [file join $cases $name] 2]
+    set waves [wave::named $data {start dcout} 0.0 $step [expr {$count * $samples}]]
+    wave::released [dict get $waves start] [dict get $waves dcout]
+}
+
+proc engage_released {released gate_a gate_b} {
+    global rf_a rf_b step samples
+    wave::engage_released $released $step $samples [score $rf_a $gate_a] [score $rf_b $gate_b]
+}
+
+set slow_b [gate [expr {$crossing_on + $period / 2}] [expr {$crossing_off + $period / 2}] 8e-9]
+
+test wave-release-never {clean gates score 0 when START never falls} -body {
+    set released [start_case start_never.txt]
+    list [near [engage $good_a $good_b] 100.0 0.5] $released [engage_released $released $good_a $good_b]
+} -result {ok {} 0.0}
+
+test wave-release-before {a release before the judged periods leaves the scores as they were} -body {
+    set released [start_case start_early.txt]
+    list $released [near [engage_released $released $good_a $good_b] 100.0 0.5] \
+        [near [engage_released $released $good_a $slow_b] 75.0 0.5]
+} -result {410 ok ok}
+
+test wave-release-inside {a release inside the judged periods scores 0} -body {
+    set released [start_case start_inside.txt]
+    list $released [engage_released $released $good_a $good_b]
+} -result {4008 0.0}
+
+test wave-release-edge {a release 3 ns before the judged periods counts, one a sample later does not} -body {
+    list [near [engage_released 707 $good_a $good_b] 100.0 0.5] [engage_released 708 $good_a $good_b]
+} -result {ok 0.0}
+
+test wave-release-missing {a missing START wave fails} -body {
+    start_case no_such_start.txt
+} -returnCodes error -match glob -result {wave: cannot read *}
+
+test wave-release-garbled {a START wave holding nan fails} -body {
+    start_case start_garbled.txt
+} -returnCodes error -match glob -result {wave: * holds something other than numbers}
+
+test wave-release-index {a release that is no sample index fails} -body {
+    engage_released 12.5 $good_a $good_b
+} -returnCodes error -result {wave: START release at "12.5" is no sample index}
+
+test wave-release-uneven {uneven scores fail even when START never falls} -body {
+    wave::engage_released "" $step $samples {1.0 1.0} {1.0}
 } -returnCodes error -result {wave: engagement needs the same periods on both sides}
 
 cleanupTests

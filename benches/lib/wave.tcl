@@ -1,4 +1,6 @@
-namespace eval wave {}
+namespace eval wave {
+    variable reach 3e-9 ;# look either side of an RF crossing, s
+}
 
 # READING
 
@@ -249,9 +251,7 @@ proc wave::well_excursion {well rf dcout} {
 # having been above it, or an empty string if it ends above half or was never
 # above it. Used for START, whose release is the supervisor's hand-over.
 proc wave::released {signal dcout} {
-    if {![llength $signal] || [llength $signal] != [llength $dcout]} {
-        error "wave: START and DCOUT records differ in length or are empty"
-    }
+    check_start $signal $dcout
     set index ""
     set i 0
     foreach s $signal d $dcout {
@@ -264,6 +264,30 @@ proc wave::released {signal dcout} {
         incr i
     }
     return $index
+}
+
+# Number of samples at which START lies above half of DCOUT, that is, at which
+# the start-up mode drives the gates
+proc wave::asserted {signal dcout} {
+    check_start $signal $dcout
+    set count 0
+    foreach s $signal d $dcout {
+        if {$s > 0.5 * $d} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc wave::check_start {signal dcout} {
+    if {![llength $signal] || [llength $signal] != [llength $dcout]} {
+        error "wave: START and DCOUT records differ in length or are empty"
+    }
+    foreach record [list $signal $dcout] {
+        if {[catch {tcl::mathop::+ {*}$record} total] || $total != $total || abs($total) > 1e300} {
+            error "wave: a START or DCOUT record holds something other than numbers"
+        }
+    }
 }
 
 # Largest forward bias of the junctions on a switch gate and its pins, over
@@ -371,7 +395,8 @@ proc wave::at {values step time} {
 # samples on either side for the 3 ns look around each crossing. Returns one
 # score (0 to 1) a period, or "invalid" where the gate lacks exactly one falling
 # and one rising edge.
-proc wave::engage_side {step first samples count rf dcout gate {reach 3e-9}} {
+proc wave::engage_side {step first samples count rf dcout gate} {
+    variable reach
     lassign [rf_crossings $step $rf $dcout] rises falls
     set scores {}
     for {set k 0} {$k < $count} {incr k} {
@@ -416,4 +441,29 @@ proc wave::engage_pct {scores_a scores_b} {
         }
     }
     return [expr {100.0 * $worst}]
+}
+
+# Whether START fell for good (at sample released, from wave::released) no
+# later than the reach before the first judged sample. The window's first crossing
+# reads the gate that far back, so every edge that a score reads lies after the
+# release.
+proc wave::handed_over {released step first} {
+    variable reach
+    if {$released eq ""} {
+        return 0
+    }
+    if {![string is integer -strict $released] || $released < 0} {
+        error "wave: START release at \"$released\" is no sample index"
+    }
+    return [expr {$released * $step <= $first * $step - $reach}]
+}
+
+# Engagement of the comparators alone. Where START fell late or never, the
+# start-up mode drove some or all of the judged edges, and engagement is 0.
+proc wave::engage_released {released step first scores_a scores_b} {
+    set engage [engage_pct $scores_a $scores_b]
+    if {![handed_over $released $step $first]} {
+        return 0.0
+    }
+    return $engage
 }
