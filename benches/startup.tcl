@@ -143,13 +143,16 @@ if {[catch {
 
 # JUNCTIONS
 # The junction bias covers the whole run from rest, the start-up mode as well
-# as normal operation.
+# as normal operation. It is also taken from where DCOUT first passes 0.61 V,
+# below which no comparator device conducts and the gates are only coupled.
+set active_level 0.61
 if {[catch {
     set sides {}
     foreach gate $gates rf [list $rfp $rfn] well $wells {
         lappend sides [dict create gate [dict get $waves $gate] rf $rf well [dict get $waves $well]]
     }
     set junction [wave::junction_forward $dcout $sides]
+    set junction_active [wave::junction_forward_above $dcout $sides $active_level]
 } message]} {
     fail $message
 }
@@ -178,3 +181,4 @@ puts [format "engage_pct = %.6g" $engage]
 puts [format "vin_pp = %.6g" [wave::span $window_differential]]
 puts [format "dcout_v = %.6g" [wave::mean $window_dcout]]
 puts [format "junction_forward_v = %.6g" $junction]
+puts [format "junction_active_v = %.6g" $junction_active]

@@ -175,6 +175,12 @@ startup.engage_pct    worst score over the 10 periods and both comparators, 0 un
                       released before them (below)
 startup.vin_pp        peak-to-peak of V(RFP,RFN) over the judged periods
 startup.dcout_v       mean DCOUT over the judged periods
+startup.junction_     largest forward bias over the whole run of the junctions on G and on the pins:
+forward_v             V(G) less V(DCOUT) for the p+ drains on G, less V(G) for the n+ drains on G,
+                      V(RF) and V(DCOUT) less V(NW) for the switch's p+ terminals, less V(RF) for
+                      the low-side n+, worst of both sides
+startup.junction_     the same from the first sample at which DCOUT passes 0.61 V, below which no
+active_v              comparator device conducts and the gates are only coupled
 ====================  ==============================================================================
 
 Each RF pin crossing of DCOUT gets a score. A rise is the first upward crossing

@@ -231,6 +231,22 @@ test wave-junction-none {no sides fail} -body {
     wave::junction_forward {1.5 1.5} {}
 } -returnCodes error -result {wave: no sides to check for forward bias}
 
+test wave-junction-above {only samples from the first one above the level count} -body {
+    set side [dict create gate {2.0 1.0 1.0} rf {1.0 1.0 1.0} well {1.6 1.6 1.6}]
+    near [wave::junction_forward_above {0.5 1.5 1.5} [list $side] 0.61] -0.1 1e-12
+} -result ok
+
+test wave-junction-above-order {a forward bias after the level counts wherever it sits} -body {
+    set early [dict create gate {1.0 1.3 1.0} rf {1.0 1.0 1.0} well {1.6 1.6 1.6}]
+    set late [dict create gate {1.0 1.0 1.3} rf {1.0 1.0 1.0} well {1.6 1.6 1.6}]
+    list [near [wave::junction_forward_above {0.5 0.7 1.0} [list $early] 0.61] 0.6 1e-12] \
+        [near [wave::junction_forward_above {0.5 0.7 1.0} [list $late] 0.61] 0.3 1e-12]
+} -result {ok ok}
+
+test wave-junction-above-never {DCOUT that never passes the level fails} -body {
+    wave::junction_forward_above {0.5 0.6} [list [quiet]] 0.61
+} -returnCodes error -result {wave: DCOUT never passes 0.61 V}
+
 # ENGAGEMENT
 
 set samples 737

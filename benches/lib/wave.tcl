@@ -326,6 +326,32 @@ proc wave::junction_forward {dcout sides} {
     return $worst
 }
 
+# The same from the first sample at which DCOUT passes level. Below it no
+# comparator device conducts and the gates are only coupled.
+proc wave::junction_forward_above {dcout sides level} {
+    set start -1
+    set k 0
+    foreach d $dcout {
+        if {[string is double -strict $d] && $d > $level} {
+            set start $k
+            break
+        }
+        incr k
+    }
+    if {$start < 0} {
+        error "wave: DCOUT never passes $level V"
+    }
+    set tail {}
+    foreach side $sides {
+        set cut {}
+        dict for {name record} $side {
+            dict set cut $name [lrange $record $start end]
+        }
+        lappend tail $cut
+    }
+    return [wave::junction_forward [lrange $dcout $start end] $tail]
+}
+
 # ENGAGEMENT
 
 # Times at which the RF pin passes DCOUT, as {rise times} {fall times}. A rise
