@@ -155,33 +155,33 @@ Figures
 10 whole periods before the last one of its run from rest, so that every
 crossing has its 3 ns on either side.
 
-====================  ==============================================================================
-Figure                Definition
-====================  ==============================================================================
-rect.pce_pct          mean of V(DCOUT) squared over 2 kohm, over the mean of V(RFP,RFN) times the
-                      RFP pin current
-rect.vce_pct          mean DCOUT over half of vin_pp
-rect.rev_plus_pct     charge that the side A switch channel carries from DCOUT to RFP, over the charge
-                      it carries from RFP to DCOUT
-rect.rev_minus_pct    the same for side B and RFN
-rect.iq_ua            mean channel current of both switches into DCOUT, less the mean current out of
-                      the DCOUT pin
-rect.dcout_v          mean DCOUT
-rect.vin_pp           peak-to-peak of V(RFP,RFN)
-rect.drift_pct        mean DCOUT of the last period less that of the first, over the mean DCOUT
-rect.vmax_v           largest voltage between any two terminals of any kit device of the macro
-rect.start_released   1 if START stays below half of DCOUT at every sample of the window, else 0
-startup.engage_pct    worst score over the 10 periods and both comparators, 0 unless START was
-                      released before them (below)
-startup.vin_pp        peak-to-peak of V(RFP,RFN) over the judged periods
-startup.dcout_v       mean DCOUT over the judged periods
-startup.junction_     largest forward bias over the whole run of the junctions on G and on the pins:
-forward_v             V(G) less V(DCOUT) for the p+ drains on G, less V(G) for the n+ drains on G,
-                      V(RF) and V(DCOUT) less V(NW) for the switch's p+ terminals, less V(RF) for
-                      the low-side n+, worst of both sides
-startup.junction_     the same from the first sample at which DCOUT passes 0.61 V, below which no
-active_v              comparator device conducts and the gates are only coupled
-====================  ==============================================================================
+==========================  ==============================================================================
+Figure                      Definition
+==========================  ==============================================================================
+rect.pce_pct                mean of V(DCOUT) squared over 2 kohm, over the mean of V(RFP,RFN) times the
+                            RFP pin current
+rect.vce_pct                mean DCOUT over half of vin_pp
+rect.rev_plus_pct           charge that the side A switch channel carries from DCOUT to RFP, over the charge
+                            it carries from RFP to DCOUT
+rect.rev_minus_pct          the same for side B and RFN
+rect.iq_ua                  mean channel current of both switches into DCOUT, less the mean current out of
+                            the DCOUT pin
+rect.dcout_v                mean DCOUT
+rect.vin_pp                 peak-to-peak of V(RFP,RFN)
+rect.drift_pct              mean DCOUT of the last period less that of the first, over the mean DCOUT
+rect.vmax_v                 largest voltage between any two terminals of any kit device of the macro
+rect.start_released         1 if START stays below half of DCOUT at every sample of the window, else 0
+startup.engage_pct          worst score over the 10 periods and both comparators, 0 unless START was
+                            released before them (below)
+startup.vin_pp              peak-to-peak of V(RFP,RFN) over the judged periods
+startup.dcout_v             mean DCOUT over the judged periods
+startup.junction_forward_v  largest forward bias over the whole run of the junctions on G and on the pins:
+                            V(G) less V(DCOUT) for the p+ drains on G, less V(G) for the n+ drains on G,
+                            V(RF) and V(DCOUT) less V(NW) for the switch's p+ terminals, less V(RF) for
+                            the low-side n+, worst of both sides
+startup.junction_active_v   the same from the first sample at which DCOUT passes 0.61 V, below which no
+                            comparator device conducts and the gates are only coupled
+==========================  ==============================================================================
 
 Each RF pin crossing of DCOUT gets a score. A rise is the first upward crossing
 after the pin has been more than a tenth of DCOUT below it, and a fall is the
