@@ -130,7 +130,7 @@ delivers, the charge of both switch gates included. It is 93.2 uA at typical,
 proportional to the carrier, so the model carries it as gate charge (model
 note, Parameters).
 
-The drawn core is 175.0 by 141.3 um, 0.0247 mm2 (``signoff run
+The drawn core is 174.6 by 141.3 um, 0.0247 mm2 (``signoff run
 signoff/saverect_core.toml``, saverect.area_um2). The hand estimate of metal
 resistance in the power path, 0.20 ohm at most for any leg against about 18
 ohm of switch resistance, was made on the first drawing and has not been

@@ -34,7 +34,7 @@ Block          Instance  Size (w x h)    Drawing
 ============== ========= =============== ==============================================
 saverect_cmp   xcmp_a    54.0 x 96.1     four bands, input stage at the bottom
 saverect_cmp   xcmp_b    54.0 x 96.1     mirrored
-saverect_sup   xsup      53.0 x 91.9     divider, two NMOS rows, one PMOS row
+saverect_sup   xsup      52.6 x 95.9     divider under three rows, tall resistor field
 saverect_bbs   xbbs_a    7.6 x 17.0      two devices in one n-well
 saverect_hsw   xhsw_a    46.9 x 17.1     46 fingers of 10 um
 saverect_lsn   xlsn      43.7 x 17.2     2 x 20 fingers of 10 um, upside down
@@ -70,7 +70,8 @@ may cross them. The layers have fixed roles.
 - Metal2 carries the tracks. A track is drawn at a height chosen by hand through the terminals of one
   net, with a via1 on each strip or drop.
 - Metal3 carries the risers that join two tracks of one net in different places, and the port
-  spines at the edges of the block. Each port's spine runs up to a metal5 pin at the top edge.
+  spines, at the edges of the comparator and over the supervisor's tall resistor field. Each port's
+  spine runs up to a metal5 pin at the top edge.
 - Metal4 carries only the straps from the plates of the supervisor's start-up capacitors to its
   port spines.
 
@@ -84,6 +85,8 @@ A change of size is one edit.
 - A device's W, L or finger count is its own line, and the devices to its right follow it. A band's
   n-well and taps close over the tallest PMOS of the band.
 - MP_SENSE and MP_X are drawn in two halves, whose size is set once (``sense_half``, ``x_half``).
+- The supervisor's sense pair is one list of pieces and finger counts (``pair``), which ``chain``
+  abuts on one diffusion between two dummies.
 - A new device needs its line and one track line for each of its nets.
 
 Comparator
@@ -127,13 +130,30 @@ R_OFF is six segments and R_LEAD three. R_OFF's last segment ends at its bottom,
 leaves on a track under the resistor and rises to SOURCE on metal3. MN_XD stands 1 um right of
 MN_HOLD, and the riser of X stands 1.7 um inside MP_X, clear of the riser of HOLD.
 
-The supervisor's MN_DIODE and MN_MIRROR share two diffusions of eight fingers each, with the drains in
-the order D, PG, PG, D, so that each row is common-centroid. MP_DIODE is the last finger of the
-diffusion of MP_LOAD. The output inverters and MP_KEEP stand at the right end of the PMOS row, next
-to the START and START_B pins. The second NMOS row is 8 um tall for the two fingers of MN_INV3.
+Supervisor
+----------
 
-- R_KEEP stands right of the divider. Its far end rises on metal3 past both NMOS rows to the drains
-  of MP_KEEP, beside the gate drop of MN_INV3, which leaves at its second finger for that reason.
+The supervisor has the divider at the bottom, two NMOS rows above it and the PMOS row on top, with
+the output inverters and MP_KEEP at the right end of their rows. XR_UPPER, XR_PTAT and 520 um of
+XR_LOWER stand in segments of up to 52 um under C_START, C_HOLD and C_LEAD. The other 660 um of
+XR_LOWER is a second resistor in series, in a field of 83 um segments to the right of the rows beside
+XR_HYST and XR_KEEP, and the four port spines run over that field on metal3.
+
+The sense pair is one diffusion of twenty fingers of 8 um by 1 um in the lower NMOS row. Counted in
+pairs of fingers that share a drain, the order from the left is D D S D D D D S D D, with D for
+MN_DIODE and S for MN_SENSE. Both devices therefore have their centroid at the middle of the row, and
+each has as many fingers that conduct to the left as to the right. A dummy finger of the same size is
+abutted on each end, with its gate on VSS. MN_MIRROR fills the upper NMOS row, sixteen fingers
+between two dummies of their own. MP_DIODE is the last finger of the diffusion of MP_LOAD, which has
+a dummy at each end as well, so the dummy beside MP_DIODE lies on PG.
+
+- TAP leaves the bottom ends of XR_UPPER, XR_PTAT and XR_LOWER and rises on metal3 to the gates of
+  MN_SENSE. D leaves the top of XR_PTAT into the channel under the sense pair, where it meets the
+  diode gates and C_LEAD, and rises to MN_MIRROR.
+- H runs from the top of XR_UPPER on metal3 to a track over the PMOS row, which joins MP_HYST and the
+  top of XR_HYST.
+- XR_KEEP's top end joins the drains of MP_KEEP on a track over the PMOS row, and its bottom end the
+  START spine.
 - C_START (DCOUT to START) lies over the divider and C_START_B (START_B to VSS) over the three rows.
   C_HOLD and C_LEAD stay over the upper part of the divider. The supervisor uses no other metal5,
   so each plate joins its port's spine on a metal4 strap.
@@ -155,23 +175,24 @@ CORE      11.1                         10.53
 X         7.0                          6.15
 REF       6.3                          6.55
 LEAD      3.7                          5.51
-START     99.2                         149.30
-START_B   120.4                        137.01
+START     99.2                         145.78
+START_B   120.4                        133.76
 ========= ============================ ============================
 
 LEAD grew with R_LEAD from 16 to 24 um, and REF with MN_REF. CORE, SENSE, X and REF are still above
 the aim of 4 fF, and we have not yet moved stage 1, MP_HOLD and MN_CORE next to MP_CORE. START and
 START_B are whole-core figures. They rose with the bottom plate of C_START over the divider, the
-gate of MN_UP_ON in each comparator and the metal4 straps to the supervisor's spines.
+gate of MN_UP_ON in each comparator and the metal4 straps to the supervisor's spines. The
+supervisor drawn for the weak-inversion sense pair took 3.5 fF off START and 3.3 fF off START_B.
 
 Area
 ----
 
-The core is 175.0 um wide, twice the comparator and the supervisor with their gaps, and covers
-0.0247 mm2 (saverect.area_um2 = 24731 in the core sign-off run below), within the plan's 0.025 mm2.
-The start-up capacitors add no area, since they lie over the supervisor. The supervisor grew from
-49.6 to 53.0 um in width for R_KEEP, MN_INV3 and MP_KEEP, and in height to 91.9 um, still below
-the comparators.
+The core is 174.6 um wide, twice the comparator and the supervisor with their gaps, and covers
+0.0247 mm2 (saverect.area_um2 = 24674 in the core sign-off run below), within the plan's 0.025 mm2.
+The start-up capacitors add no area, since they lie over the supervisor. The supervisor is 52.6 um
+wide and 95.9 um tall, just within the comparators' height. The longer divider did not widen it,
+since XR_LOWER goes on in the field under the port spines.
 
 Generators
 ----------
@@ -207,11 +228,11 @@ All runs read the GDS that layout/saverect.tcl writes, against cells/saverect.sp
 files it includes.
 
 - ``make extract`` builds the layout, extracts it through layout/extract.toml, whose LVS matches,
-  and merges the netlist to 567 elements with 1818 fF of wiring capacitance (extracted).
+  and merges the netlist to 569 elements with 1797 fF of wiring capacitance (extracted).
 - ``make antenna`` reports 0 violations.
-- ``signoff run -j 1 signoff/saverect_core.toml`` passes. DRC finds no error in the kit's KLayout
+- ``signoff run signoff/saverect_core.toml`` passes. DRC finds no error in the kit's KLayout
   deck. LVS matches after dummies are dropped and parallel fingers merged. The surplus row is met on
-  the extracted core with 2614, 1221 and 3399 uA at typical, slow and fast, and the planted layout
+  the extracted core with 2652, 1285 and 3371 uA at typical, slow and fast, and the planted layout
   fault is caught by LVS.
 - Each circuit fault (the pre-driver and the bias resistor) applies with ``patch -p1`` to a copy of
   the tree, and ``make extract`` on it still matches LVS.

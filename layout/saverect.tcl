@@ -1052,71 +1052,109 @@ gds write $build/saverect_cmp.gds
 set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 0.4}]]
 
 # SAVERECT_SUP
-# The divider at the bottom, then two NMOS rows and the PMOS row with the
-# output inverters next to the START and START_B pins. MN_DIODE and
-# MN_MIRROR share two diffusions of eight fingers each, with the drains in
-# the order D, PG, PG, D, so that each row is common-centroid. MP_LOAD
-# and MP_DIODE share one diffusion, the diode finger at its end.
+# The divider at the bottom under the capacitors, then two NMOS rows and
+# the PMOS row with the output inverters at its right end. XR_LOWER goes
+# on in a field of taller segments right of the rows, beside XR_HYST and
+# XR_KEEP, and the port spines run over that field. The sense pair is one
+# diffusion of 8 um fingers, MN_DIODE and MN_SENSE in the finger pairs
+# D D S D D D D S D D, so that it is common-centroid. MN_MIRROR has a
+# diffusion of its own, and MP_DIODE is the last finger of the diffusion
+# of MP_LOAD. Each of the three diffusions has a dummy on either end.
+
+# Pieces of one diffusion from x, each a name and a finger count, abutted
+# on their end strips, with a dummy at each end
+proc chain {model w l x y pieces} {
+    set of [lindex $pieces 0]
+    first $of $model [expr {$w * [lindex $pieces 1]}] $l [lindex $pieces 1] [expr {$x + $l + 0.38}] $y
+    dummy ${of}_DL $of left
+    foreach {name nf} [lrange $pieces 2 end] {
+        beside $name $of $model [expr {$w * $nf}] $l $nf -0.3
+        set of $name
+    }
+    dummy ${of}_DR $of right
+}
+
 set block saverect_sup
 load saverect_sup
 array unset reach
-rhigh R_HYST 0.5 180 45.0 4.0 2.0
-rhigh R_UPPER 0.5 1005 55.0 [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 2.0
-rhigh R_PTAT 0.5 345 55.0 [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
-rhigh R_KEEP 0.5 74 25.0 [expr {$dev(R_PTAT,x) + $dev(R_PTAT,width) + 0.8}] 2.0
-set rtop [expr {2.0 + max($dev(R_UPPER,height), $dev(R_PTAT,height))}]
+rhigh R_UPPER 0.5 495 52.0 4.0 2.0
+rhigh R_PTAT 0.5 165 52.0 [expr {$dev(R_UPPER,x) + $dev(R_UPPER,width) + 0.8}] 2.0
+rhigh R_LOWER_1 0.5 520 52.0 [expr {$dev(R_PTAT,x) + $dev(R_PTAT,width) + 0.8}] 2.0
+set rtop [expr {2.0 + $dev(R_LOWER_1,height)}]
 
 set na [expr {$rtop + 0.6 + 2.5}]
-set nb [expr {$na + 4.0 + 0.3 + 3.0}]
+set nb [expr {$na + 8.0 + 0.3 + 3.0}]
 set ps [expr {$nb + 8.0 + 0.3 + 3.5}]
-first MN_PAIR_1 sg13_hv_nmos 32 4 8 4.0 $na
-beside MN_SENSE MN_PAIR_1 sg13_hv_nmos 4 4 1
-first MN_PAIR_2 sg13_hv_nmos 32 4 8 4.0 $nb
-beside MN_INV1 MN_PAIR_2 sg13_hv_nmos 1 1 1
+set pair {MN_DIODE_1 4 MN_SENSE_1 2 MN_DIODE_2 8 MN_SENSE_2 2 MN_DIODE_3 4}
+chain sg13_hv_nmos 8 1 4.0 $na $pair
+chain sg13_hv_nmos 8 1 4.0 $nb {MN_MIRROR 16}
+beside MN_INV1 MN_MIRROR_DR sg13_hv_nmos 1 1 1
 beside MN_INV2 MN_INV1 sg13_hv_nmos 4 0.45 1
 beside MN_INV3 MN_INV2 sg13_hv_nmos 16 0.45 2
-first MP_LOAD sg13_hv_pmos 40 2 5 4.0 $ps
-beside MP_HYST MP_LOAD sg13_hv_pmos 2 0.45 1
+chain sg13_hv_pmos 8 2 4.0 $ps {MP_LOAD 5}
+beside MP_HYST MP_LOAD_DR sg13_hv_pmos 2 0.45 1
 beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
 beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
 beside MP_INV3 MP_INV2 sg13_hv_pmos 8 0.45 1
 beside MP_KEEP MP_INV3 sg13_hv_pmos 40 0.45 4
-foreach name {MN_PAIR_1 MN_PAIR_2} {
-    diode $name 1
-    diode $name 7
+foreach name {MN_DIODE_1 MN_DIODE_2 MN_DIODE_3} {
+    foreach k [columns $name o] {diode $name $k}
 }
+# The gate bar of the right dummy stands 0.08 um from the diode's drop,
+# so the two are joined.
 diode MP_LOAD 5
-set ws [expr {max($dev(R_KEEP,x) + $dev(R_KEEP,width), [edge MN_SENSE right], [edge MN_INV3 right], [edge MP_KEEP right]) + 1.0}]
-foreach {net x} {START 0.6 VSS 1.7 START_B 2.8 DCOUT 3.9} {
+rect metal1 [column_x MP_LOAD 5] [expr {[gate_y MP_LOAD] - 0.08}] [gate_x MP_LOAD_DR 0] [expr {[gate_y MP_LOAD] + 0.08}]
+
+# The p+ tap closes right of the NMOS rows and the divider, and the
+# n-well ends at the PMOS row, clear of the tall field. XR_KEEP starts
+# 3 um higher than its neighbours, so that its START track runs below it
+# clear of the tracks at the bottom.
+set ws [expr {max([edge MN_INV3 right], [edge MP_KEEP right], $dev(R_LOWER_1,x) + $dev(R_LOWER_1,width)) + 1.2}]
+set wn [expr {[edge MP_KEEP right] + 1.0}]
+rhigh R_LOWER_2 0.5 660 83.0 [expr {$ws + 1.2}] 2.0
+rhigh R_HYST 0.5 82 82.0 [expr {$dev(R_LOWER_2,x) + $dev(R_LOWER_2,width) + 0.8}] 2.0
+rhigh R_KEEP 0.5 74 74.0 [expr {$dev(R_HYST,x) + $dev(R_HYST,width) + 0.8}] 5.0
+foreach {net x} {START 2.0 VSS 3.1 START_B 4.2 DCOUT 5.3} {
     set spine($net) [expr {$ws + $x}]
 }
 set tops [expr {[tallest MP_LOAD MP_INV2 MP_INV3 MP_KEEP] + 0.9}]
 foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1 MP_KEEP e} {
     tie $name $which $tops
 }
+# C_HOLD's top plate lands on a drain of MN_MIRROR. A via beside the
+# drain's own would leave a metal2 notch under 0.21 um.
+lassign [mim C_HOLD 16 16 [column_x MN_MIRROR 13] [expr {$rtop - 18.0}] pad] hold_x hold_y hold_vss_x hold_vss_y
+lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] lead_x lead_y lead_d_x lead_d_y
 
 # Divider
-set y [expr {2.0 - 0.6}]
-track $y [end R_HYST a $y] [hook DCOUT $y]
-set y [expr {2.0 - 1.1}]
-track $y [end R_HYST b $y] [end R_UPPER a $y] [column_x MP_HYST 0]
+# TAP rises from the bottom ends to MN_SENSE, H from the top of XR_UPPER
+# to MP_HYST and XR_HYST, and XR_LOWER is two resistors in series.
+track 1.4 [end R_UPPER a 1.4] [end R_PTAT a 1.4] [end R_LOWER_1 a 1.4] [riser [gate_x MN_SENSE_1 0] 1.4 [down $na 1]]
+track [down $na 1] [gate MN_SENSE_1 [down $na 1]] [gate MN_SENSE_2 [down $na 1]]
+track 1.4 [end R_LOWER_1 b 1.4] [end R_LOWER_2 a 1.4]
+track 1.4 [end R_LOWER_2 b 1.4] [hook VSS 1.4]
+track 0.9 [end R_HYST a 0.9] [hook DCOUT 0.9]
 set y [expr {$rtop + 0.6}]
-track $y [end R_UPPER b $y] [end R_PTAT b $y] [set tap_x [gate MN_SENSE $y]]
-set y [expr {2.0 - 1.1}]
-track $y [set d_x [end R_PTAT a $y]]
-track [down $na 1] [gate MN_PAIR_1 [down $na 1]] [riser $d_x $y [down $na 1]]
-track [down $nb 2] [gate MN_PAIR_2 [down $nb 2]] [riser [gate_x MN_PAIR_1 0] [down $na 1] [down $nb 2]]
+track $y [set h_x [end R_UPPER b $y]]
+track [up $ps 8] [riser $h_x $y [up $ps 8]] [strips MP_HYST 0 [up $ps 8]] [end R_HYST b [up $ps 8]]
+track [down $na 0] [set d_x [gate MN_DIODE_1 [down $na 0]]] [gate MN_DIODE_2 [down $na 0]] [gate MN_DIODE_3 [down $na 0]] \
+    [end R_PTAT b [down $na 0]] [lead $lead_d_x $lead_d_y [down $na 0]]
+track [down $nb 0] [gate MN_MIRROR [down $nb 0]] [riser $d_x [down $na 0] [down $nb 0]]
+track [down $na 2] [lead $lead_x $lead_y [down $na 2]] [hook DCOUT [down $na 2]]
 
 # Mirror and load
-foreach {row y} [list MN_PAIR_1 [up $na 0] MN_PAIR_2 [up $nb 0]] {
+foreach {y pieces} [list [up $na 0] $pair [up $nb 0] {MN_MIRROR 16}] {
     via 1 3.0 $y
     via 1 $ws $y
-    track $y 3.0 [strips $row e $y] [hook VSS $y]
+    track $y 3.0 {*}[lmap {name nf} $pieces {strips $name e $y}] [hook VSS $y]
 }
-track [up $na 0] [strips MN_SENSE 1 [up $na 0]]
-track [down $nb 0] [strips MN_PAIR_1 {3 5} [down $nb 0]] [set pg_x [riser [column_x MN_PAIR_1 5] [down $nb 0] [down $ps 0]]]
-track [down $ps 0] [gate MP_LOAD [down $ps 0]] [strips MN_PAIR_2 {3 5} [down $ps 0]] $pg_x
-track [down $nb 1] [strips MN_SENSE 0 [down $nb 1]] [gate MN_INV1 [down $nb 1]] [set sense_x [riser [column_x MN_SENSE 0] [down $nb 1] [down $ps 1]]]
+track [up $nb 1] [strips MN_MIRROR o [up $nb 1]] [lead $hold_x $hold_y [up $nb 1]]
+track [down $ps 0] [gate MP_LOAD [down $ps 0]] [riser [column_x MN_MIRROR 1] [up $nb 1] [down $ps 0]]
+via 1 3.0 $hold_vss_y
+track $hold_vss_y 3.0 [lead $hold_vss_x $hold_vss_y $hold_vss_y]
+track [up $na 1] [strips MN_SENSE_1 1 [up $na 1]] [set sense_x [strips MN_SENSE_2 1 [up $na 1]]]
+riser $sense_x [up $na 1] [down $ps 1]
+track [down $nb 1] [gate MN_INV1 [down $nb 1]] [via 2 $sense_x [down $nb 1]] $sense_x
 track [up $ps 0] [strips MP_LOAD {1 3} [up $ps 0]]
 track [down $ps 1] [gate MP_INV1 [down $ps 1]] $sense_x [riser [column_x MP_LOAD 3] [up $ps 0] [down $ps 1]]
 
@@ -1127,35 +1165,21 @@ track [down $ps 2] [strips MN_INV1 0 [down $ps 2]] [gate MP_INV2 [down $ps 2]] [
 track [up $ps 1] $sb_x
 track [down $nb 3] [gate MN_INV2 [down $nb 3]]
 track [down $ps 3] [strips MN_INV2 0 [down $ps 3]] [gate MP_INV3 [down $ps 3]] [gate MP_HYST [down $ps 3]] [riser [strips MP_INV2 0 [up $ps 1]] [up $ps 1] [down $ps 3]] \
-    [riser [gate MN_INV3 [down $nb 4] 1] [down $nb 4] [down $ps 3]] [hook START [down $ps 3]]
-track [down $nb 4] [gate MN_INV3 [down $nb 4] 1]
+    [riser [gate MN_INV3 [down $nb 4]] [down $nb 4] [down $ps 3]] [hook START [down $ps 3]]
+track [down $nb 4] [gate MN_INV3 [down $nb 4]]
 track [up $ps 1] [strips MP_INV2 0 [up $ps 1]]
 track [down $ps 4] [strips MN_INV3 e [down $ps 4]] [riser [strips MP_INV3 0 [up $ps 1]] [up $ps 1] [down $ps 4]] [gate MP_KEEP [down $ps 4]] [hook START_B [down $ps 4]]
 track [up $ps 1] [strips MP_INV3 0 [up $ps 1]]
-track [up $ps 2] [strips MP_HYST 0 [up $ps 2]] [riser [strips MP_HYST 0 [up $ps 2]] [up $ps 2] [expr {2.0 - 1.1}]]
 
 # Keeper
-# R_KEEP stands right of the divider. Its far end rises on metal3 past
-# the NMOS rows to the drains of MP_KEEP, beside the gate drop of MN_INV3,
-# which therefore leaves at its second finger.
-set y [expr {2.0 - 1.1}]
-track $y [end R_KEEP a $y] [hook START $y]
-set y [expr {$dev(R_KEEP,y) + $dev(R_KEEP,height) + 0.6}]
-track $y [set keep_x [end R_KEEP b $y]]
-track [up $ps 1] [strips MP_KEEP o [up $ps 1]] [riser $keep_x $y [up $ps 1]]
-
-# Capacitors over the divider
-lassign [mim C_HOLD 16 16 5.0 [expr {$rtop - 18.0}]] x1 y1 x2 y2
-track [down $nb 0] [lead $x1 $y1 [down $nb 0]] $pg_x
-track [down $na 0] [lead $x2 $y2 [down $na 0]] [hook VSS [down $na 0]]
-lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] x1 y1 x2 y2
-track [down $na 2] [lead $x1 $y1 [down $na 2]] [hook DCOUT [down $na 2]]
-track [down $na 1] [lead $x2 $y2 [down $na 1]] [gate_x MN_PAIR_1 0]
+track [up $ps 1] [strips MP_KEEP o [up $ps 1]] [end R_KEEP b [up $ps 1]]
+track 4.4 [end R_KEEP a 4.4] [hook START 4.4]
 
 # Start-up capacitors
 # XC_START lies over the divider and XC_START_B over the rows. Each plate
 # joins its port's spine on a metal4 strap, since the metal2 channels
-# are full.
+# are full. XC_START_B stands 1 um further right, so that its top plate's
+# pad clears the gate riser of MN_INV3.
 proc strap {net x y} {
     global spine reach
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
@@ -1166,21 +1190,21 @@ proc strap {net x y} {
 lassign [mim C_START 30 30 4.0 1.0] x1 y1 x2 y2
 strap DCOUT $x1 $y1
 strap START $x2 $y2
-lassign [mim C_START_B 30 30 4.0 [expr {$rtop + 1.5}]] x1 y1 x2 y2
+lassign [mim C_START_B 30 30 5.0 [expr {$rtop + 1.5}]] x1 y1 x2 y2
 strap START_B $x1 $y1
 strap VSS $x2 $y2
 
 # Taps and ports
 tap p 3.0 0.0 $ws [expr {[down $ps 4] - 0.3}] {b l r}
-rect nwell 2.1 [expr {$ps - 1.0}] [expr {$ws + 0.9}] [expr {$tops + 0.9}]
-tap n 3.0 [expr {$ps - 0.1}] $ws $tops {l t r}
-via 1 $ws $tops
-track $tops $ws [hook DCOUT $tops]
+rect nwell 2.1 [expr {$ps - 1.0}] [expr {$wn + 0.9}] [expr {$tops + 0.9}]
+tap n 3.0 [expr {$ps - 0.1}] $wn $tops {l t r}
+via 1 $wn $tops
+track $tops $wn [hook DCOUT $tops]
 set top_edge [expr {$tops + 2.5}]
 foreach {net width} {START 0.2 START_B 0.2 VSS 1.0 DCOUT 1.0} {
     spine_pin $net $width $top_edge
 }
-set size(saverect_sup) [list [expr {$spine(DCOUT) + 1.0}] $top_edge -0.4]
+set size(saverect_sup) [list [expr {$dev(R_KEEP,x) + $dev(R_KEEP,width) + 1.0}] $top_edge -0.4]
 gds write $build/saverect_sup.gds
 # SAVERECT
 # Side A on the left, side B its mirror image on the right. The two
