@@ -139,8 +139,8 @@ XR_LOWER stand in segments of up to 52 um under C_START, C_HOLD and C_LEAD. The 
 XR_LOWER is a second resistor in series, in a field of 83 um segments to the right of the rows beside
 XR_HYST and XR_KEEP, and the four port spines run over that field on metal3.
 
-The sense pair is one diffusion of twenty fingers of 8 um by 1 um in the lower NMOS row. Counted in
-pairs of fingers that share a drain, the order from the left is D D S D D D D S D D, with D for
+The sense pair is one diffusion of eighteen fingers of 8 um by 1 um in the lower NMOS row. Counted in
+pairs of fingers that share a drain, the order from the left is D D D D S D D D D, with D for
 MN_DIODE and S for MN_SENSE. Both devices therefore have their centroid at the middle of the row, and
 each has as many fingers that conduct to the left as to the right. A dummy finger of the same size is
 abutted on each end, with its gate on VSS. MN_MIRROR fills the upper NMOS row, sixteen fingers
@@ -148,7 +148,7 @@ between two dummies of their own. MP_DIODE is the last finger of the diffusion o
 a dummy at each end as well, so the dummy beside MP_DIODE lies on PG.
 
 - TAP leaves the bottom ends of XR_UPPER, XR_PTAT and XR_LOWER and rises on metal3 to the gates of
-  MN_SENSE. D leaves the top of XR_PTAT into the channel under the sense pair, where it meets the
+  MN_SENSE at its second finger, clear of the H riser above the first. D leaves the top of XR_PTAT into the channel under the sense pair, where it meets the
   diode gates and C_LEAD, and rises to MN_MIRROR.
 - H runs from the top of XR_UPPER on metal3 to a track over the PMOS row, which joins MP_HYST and the
   top of XR_HYST.

@@ -1057,7 +1057,7 @@ set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 
 # on in a field of taller segments right of the rows, beside XR_HYST and
 # XR_KEEP, and the port spines run over that field. The sense pair is one
 # diffusion of 8 um fingers, MN_DIODE and MN_SENSE in the finger pairs
-# D D S D D D D S D D, so that it is common-centroid. MN_MIRROR has a
+# D D D D S D D D D, so that it is common-centroid. MN_MIRROR has a
 # diffusion of its own, and MP_DIODE is the last finger of the diffusion
 # of MP_LOAD. Each of the three diffusions has a dummy on either end.
 
@@ -1085,25 +1085,25 @@ set rtop [expr {2.0 + $dev(R_LOWER_1,height)}]
 set na [expr {$rtop + 0.6 + 2.5}]
 set nb [expr {$na + 8.0 + 0.3 + 3.0}]
 set ps [expr {$nb + 8.0 + 0.3 + 3.5}]
-set pair {MN_DIODE_1 4 MN_SENSE_1 2 MN_DIODE_2 8 MN_SENSE_2 2 MN_DIODE_3 4}
+set pair {MN_DIODE_1 8 MN_SENSE 2 MN_DIODE_2 8}
 chain sg13_hv_nmos 8 1 4.0 $na $pair
 chain sg13_hv_nmos 8 1 4.0 $nb {MN_MIRROR 16}
 beside MN_INV1 MN_MIRROR_DR sg13_hv_nmos 1 1 1
 beside MN_INV2 MN_INV1 sg13_hv_nmos 4 0.45 1
 beside MN_INV3 MN_INV2 sg13_hv_nmos 16 0.45 2
-chain sg13_hv_pmos 8 2 4.0 $ps {MP_LOAD 5}
+chain sg13_hv_pmos 8 2 4.0 $ps {MP_LOAD 3}
 beside MP_HYST MP_LOAD_DR sg13_hv_pmos 2 0.45 1
 beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
 beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
 beside MP_INV3 MP_INV2 sg13_hv_pmos 8 0.45 1
 beside MP_KEEP MP_INV3 sg13_hv_pmos 40 0.45 4
-foreach name {MN_DIODE_1 MN_DIODE_2 MN_DIODE_3} {
+foreach name {MN_DIODE_1 MN_DIODE_2} {
     foreach k [columns $name o] {diode $name $k}
 }
 # The gate bar of the right dummy stands 0.08 um from the diode's drop,
 # so the two are joined.
-diode MP_LOAD 5
-rect metal1 [column_x MP_LOAD 5] [expr {[gate_y MP_LOAD] - 0.08}] [gate_x MP_LOAD_DR 0] [expr {[gate_y MP_LOAD] + 0.08}]
+diode MP_LOAD 3
+rect metal1 [column_x MP_LOAD 3] [expr {[gate_y MP_LOAD] - 0.08}] [gate_x MP_LOAD_DR 0] [expr {[gate_y MP_LOAD] + 0.08}]
 
 # The p+ tap closes right of the NMOS rows and the divider, and the
 # n-well ends at the PMOS row, clear of the tall field. XR_KEEP starts
@@ -1129,15 +1129,15 @@ lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] lead_x lead_y lead_d_x lead_
 # Divider
 # TAP rises from the bottom ends to MN_SENSE, H from the top of XR_UPPER
 # to MP_HYST and XR_HYST, and XR_LOWER is two resistors in series.
-track 1.4 [end R_UPPER a 1.4] [end R_PTAT a 1.4] [end R_LOWER_1 a 1.4] [riser [gate_x MN_SENSE_1 0] 1.4 [down $na 1]]
-track [down $na 1] [gate MN_SENSE_1 [down $na 1]] [gate MN_SENSE_2 [down $na 1]]
+track 1.4 [end R_UPPER a 1.4] [end R_PTAT a 1.4] [end R_LOWER_1 a 1.4] [riser [gate_x MN_SENSE 1] 1.4 [down $na 1]]
+track [down $na 1] [gate MN_SENSE [down $na 1] 1]
 track 1.4 [end R_LOWER_1 b 1.4] [end R_LOWER_2 a 1.4]
 track 1.4 [end R_LOWER_2 b 1.4] [hook VSS 1.4]
 track 0.9 [end R_HYST a 0.9] [hook DCOUT 0.9]
 set y [expr {$rtop + 0.6}]
 track $y [set h_x [end R_UPPER b $y]]
 track [up $ps 8] [riser $h_x $y [up $ps 8]] [strips MP_HYST 0 [up $ps 8]] [end R_HYST b [up $ps 8]]
-track [down $na 0] [set d_x [gate MN_DIODE_1 [down $na 0]]] [gate MN_DIODE_2 [down $na 0]] [gate MN_DIODE_3 [down $na 0]] \
+track [down $na 0] [set d_x [gate MN_DIODE_1 [down $na 0]]] [gate MN_DIODE_2 [down $na 0]] \
     [end R_PTAT b [down $na 0]] [lead $lead_d_x $lead_d_y [down $na 0]]
 track [down $nb 0] [gate MN_MIRROR [down $nb 0]] [riser $d_x [down $na 0] [down $nb 0]]
 track [down $na 2] [lead $lead_x $lead_y [down $na 2]] [hook DCOUT [down $na 2]]
@@ -1152,11 +1152,11 @@ track [up $nb 1] [strips MN_MIRROR o [up $nb 1]] [lead $hold_x $hold_y [up $nb 1
 track [down $ps 0] [gate MP_LOAD [down $ps 0]] [riser [column_x MN_MIRROR 1] [up $nb 1] [down $ps 0]]
 via 1 3.0 $hold_vss_y
 track $hold_vss_y 3.0 [lead $hold_vss_x $hold_vss_y $hold_vss_y]
-track [up $na 1] [strips MN_SENSE_1 1 [up $na 1]] [set sense_x [strips MN_SENSE_2 1 [up $na 1]]]
+track [up $na 1] [set sense_x [strips MN_SENSE 1 [up $na 1]]]
 riser $sense_x [up $na 1] [down $ps 1]
 track [down $nb 1] [gate MN_INV1 [down $nb 1]] [via 2 $sense_x [down $nb 1]] $sense_x
-track [up $ps 0] [strips MP_LOAD {1 3} [up $ps 0]]
-track [down $ps 1] [gate MP_INV1 [down $ps 1]] $sense_x [riser [column_x MP_LOAD 3] [up $ps 0] [down $ps 1]]
+track [up $ps 0] [strips MP_LOAD 1 [up $ps 0]]
+track [down $ps 1] [gate MP_INV1 [down $ps 1]] $sense_x [riser [column_x MP_LOAD 1] [up $ps 0] [down $ps 1]]
 
 # Output inverters
 track [up $nb 0] [strips MN_INV1 1 [up $nb 0]] [strips MN_INV2 1 [up $nb 0]] [strips MN_INV3 1 [up $nb 0]]
