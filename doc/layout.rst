@@ -148,8 +148,9 @@ between two dummies of their own. MP_DIODE is the last finger of the diffusion o
 a dummy at each end as well, so the dummy beside MP_DIODE lies on PG.
 
 - TAP leaves the bottom ends of XR_UPPER, XR_PTAT and XR_LOWER and rises on metal3 to the gates of
-  MN_SENSE at its second finger, clear of the H riser above the first. D leaves the top of XR_PTAT into the channel under the sense pair, where it meets the
-  diode gates and C_LEAD, and rises to MN_MIRROR.
+  MN_SENSE at its second finger, clear of the H riser above the first. D leaves the top of XR_PTAT
+  into the channel under the sense pair, where it meets the diode gates and C_LEAD, and rises to
+  MN_MIRROR.
 - H runs from the top of XR_UPPER on metal3 to a track over the PMOS row, which joins MP_HYST and the
   top of XR_HYST.
 - XR_KEEP's top end joins the drains of MP_KEEP on a track over the PMOS row, and its bottom end the
