@@ -89,12 +89,13 @@ cmp:
 	$(SIM) cmp_lowsupply --corner slow --samples 0
 
 sup:
-	for corner in typical slow fast; do $(SIM) sup --corner $$corner --samples 0 || exit 1; done
+	for corner in typical slow fast slow_hot fast_hot_low; do $(SIM) sup --corner $$corner --samples 0 || exit 1; done
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # then the whole rectifier on the extracted core, at each crossing's own
-# amplitude and at 4.0 Vpp at ss and 85 C, outside CI
-CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,typical_wcs,typical_bcs
+# amplitude and at 4.0 Vpp at ss and 85 C, and from rest at tt and 85 C,
+# outside CI
+CROSSING_CORNERS := slow_hot,fast_cold,fast_hot_low,typical_hot,typical_wcs,typical_bcs
 crossings: extract
 	for corner in $(subst $(COMMA), ,$(CROSSING_CORNERS)); do \
 		for bench in devices cmp_delay sup; do \
@@ -103,6 +104,7 @@ crossings: extract
 	done
 	signoff sim $(CROSSINGS) rect --corner $(CROSSING_CORNERS) --samples 0 -j 5 --out build/crossings/rect
 	signoff sim $(CROSSINGS) rect --corner slow_hot --at vdd=4.0 --samples 0 --out build/crossings/rect_4v0
+	signoff sim $(CROSSINGS) startup --corner typical_hot --samples 0 --out build/crossings/startup
 
 clean:
 	rm -rf build

@@ -182,3 +182,43 @@ Once the core was drawn and signed off, the netlists, the layout script, the ben
      - an integrator is misled
      - The start-up, comparator and layout notes describe the design as it now is. The kit's KLayout antenna deck runs in ``make test``. The datasheet's rows over the whole range and the model's start-up parameters are open items.
      - ``make antenna``, signoff/pending
+
+Hand-drawn core
+---------------
+
+With the comparator and the supervisor placed by hand, XR_BIAS at 140 um and ss at 85 C as a fourth corner, the netlists, benches, notes and layout script were read again, and start-up was run from rest on the extracted core at two more crossings. That review gave cases E1 to E5. The runs named under "Covered by" are the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - From rest at 3.4 Vpp and 85 C the macro never left the start-up mode, at ss, ff and tt. The supervisor's trip rose with temperature and with the rhigh corner (1.418 V at ss and 85 C against a mode DCOUT of 1.327 V), because its sense device ran in moderate inversion and the divider ratio of 4.4 multiplied the drop that followed.
+     - a binding row missed inside the specified range
+     - The sense pair runs in weak inversion on 8/1 um fingers, drawn common-centroid with dummies, and a second resistor from TAP to VSS sets the temperature slope by a resistor ratio. The trip is 1.208, 1.205 and 1.107 V at slow, slow_hot and fast_hot_low and moves 32 mV from wcs to bcs passives (sup, schematic). ff at 85 C and 3.4 Vpp is the fifth corner.
+     - rows sup_trip and sup_release and their slow_hot and fast_hot_low twins over 20 samples, startup from rest at all five corners (START release line)
+   * - E2
+     - The comparator's early trip and turn-on lead scale with DCOUT through XR_BIAS, so turn-off comes late at the lowest amplitude. At ss, 85 C, 3.4 Vpp the switch opens 3.35 ns after its crossing once START is released, and engage scores 5.92 %.
+     - a binding row missed inside the specified range
+     - Not fixed here. The comparator's bias is to come from a current that does not follow DCOUT. Row rectify at slow_hot stands in signoff/pending with its figure.
+     - startup at slow_hot, and rect at 3.4 Vpp in ``make crossings``
+   * - E3
+     - The startup bench scored any clean gate edge, so a fast mode drive could pass rows rectify and engage with START never released. The window rows ran at the slow corner only, and rect did not say whether its figures came with START released.
+     - a wrong figure can be signed off
+     - engage_pct counts only edges after START's release and scores 0 unless every judged period follows the release. rect prints start_released. The window rows run at slow, slow_hot and fast_hot_low.
+     - tests/wave.test (START never released, released before and inside the window, garbled), tests/bench.test, and the rows above
+   * - E4
+     - The size comments beside MP_SENSE, MP_SHORT, MN_REF and XR_LEAD and the comparator note's device table still described the 200 um bias.
+     - the reasons beside the devices are wrong
+     - Not fixed here. The comments are to be restated from an operating point with the comparator's new bias.
+     - comparator note, when restated
+   * - E5
+     - The README gave a model gap and a switch-junction figure that no run of the design had made, and the surplus row's hold level as 0.45 times the amplitude where benches/core.sp holds 0.4.
+     - an integrator is misled
+     - Every figure in the README is taken from the runs of the commit that states it, and names the run.
+     - README, Results

@@ -73,8 +73,46 @@ The first drawn core started from rest at slow but settled at 1.360 V with every
 - **The supervisor's outputs floated from rest.** Below about 0.65 V of DCOUT at slow nothing in the supervisor conducts more than nanoamperes, and with 200 fF of wiring on START and START_B both sat at 0.13 to 0.29 V while DCOUT stalled at 0.595 V. The old bench called this a hand-over in period 7, from the first clean gate edges. START is now lifted from rest by XC_START on DCOUT and topped up by a keeper, START_B is held at VSS by XC_START_B, and only MN_INV2, with the full DCOUT on its gate after the trip, can release START. The bench now reports START's release.
 - **The first keeper fought the trip.** MP_KEEP straight onto START pulled DCOUT down through the supervisor bench's source and read the trip 10 mV low at slow. XR_KEEP, about 200 kohm, now limits it to about 6 uA.
 - **2.4 pF on START failed the supervisor bench at fast, and 0.6 pF on START_B let the mode drive pump it to 0.1 V.** Both are now 1.35 pF.
-- **The supervisor's trip lies above the mode at ss and 85 C.** The fourth corner's run from rest at 3.4 Vpp settles in the mode at 1.327 V, while the detector trips at 1.418 V there (sup at the slow_hot crossing), so START is never released (startup at slow_hot, extracted). The trip rises with temperature by design, and the window's upper edge was set at ss and 0 C only. Not mended, it stands in the pending list.
+- **The supervisor's trip lies above the mode at ss and 85 C.** The fourth corner's run from rest at 3.4 Vpp settles in the mode at 1.327 V, while the detector trips at 1.418 V there (sup at the slow_hot crossing), so START is never released (startup at slow_hot, extracted). The trip rose with temperature, and the window's upper edge had been set at ss and 0 C only. The detector was redesigned (Hand-over when hot, below).
 - **The model bench stopped on a negative static current.** With the new comparator the Iq drawn at half the carrier fell to less than half of that at the carrier, and the straight line through both met zero frequency at -5.2 uA, which the model's parameter range refuses. fit::charge now takes the whole current at the carrier as gate charge when the line meets zero below zero, and the model agrees within 1.49 points at typical.
+
+Hand-over when hot
+------------------
+
+At 3.4 Vpp and 85 C the first detector never released START, at any process (saverect design review,
+E1). Runs are on the extracted core from rest unless a line says otherwise. The attempts at the
+slow_hot corner (ss, 85 C, 3.4 Vpp, wcs passives), numbered from the first:
+
+1. The first detector. Its sense device ran in moderate inversion, so the drop on XR_PTAT followed
+   1/(mobility x R) and the divider ratio of 4.4 multiplied it, and its trip rose to 1.418 V at
+   slow_hot. The mode settled at 1.327 V, START was never released and engage scored 0.003 %
+   (``signoff run signoff/saverect.toml`` on the commit that drew XR_BIAS 140 um long).
+2. A detector whose trip is flat with temperature, with the sense pair in weak inversion on 8/1 um
+   fingers and XR_LOWER from TAP to VSS (start-up note, Supervisor). It trips at 1.205 V at slow_hot
+   (sup, schematic), and START is released in period 34 at 1.323 V. DCOUT then settles at 1.447 V,
+   but the comparators turn on 2.72 ns and off 3.35 ns after their crossings (G at half of DCOUT,
+   read from the run's waveform), so engage scores 5.92 % (``signoff sim signoff/saverect.toml
+   startup --corner slow_hot``). At slow the same run scores 91.09 %, with 2.35 and 2.07 ns. The
+   window is met at every corner. What misses is the comparator's speed at 85 C and low supply.
+3. XR_OFF at 60 um in place of 44 um, for more early trip, on a scratch copy of the extracted netlist
+   and the schematic. Turn-off came 3.30 ns late in place of 3.35 ns and engage scored 9.49 % at
+   slow_hot, with 91.30 % at slow, and PCE at typical and reverse charge at fast barely moved
+   (80.48 % and 2.42 and 2.26 %, rect at 4.0 Vpp). The early trip is not what holds the edge back,
+   so XR_OFF stays at 44 um. The comparator's bias follows DCOUT through XR_BIAS, which slows it at
+   low supply and high temperature together (design review, E2), and row rectify at slow_hot stays
+   in the pending list with the figure of attempt 2.
+
+- **A load ratio of four drew 5.6 uA at the fast corner.** With the diode current no longer held down
+  by a large XR_PTAT, four times it in MP_LOAD took the supervisor over the plan's 5 uA at 1.8 V, and
+  its drop through the bench's 1 kohm moved DCOUT off the 1.8 V plateau by more than 5 mV. The load
+  and the sense device were halved, which keeps the density ratio at 16, and the current is 3.8 uA.
+- **The supervisor bench missed an assertion.** In one sample at fast_hot_low START reached 90 % of
+  DCOUT just after DCOUT passed 0.5 V on the step to 1.8 V. The search for that instant began at the
+  0.5 V crossing, and a when measure misses a crossing in the time step that holds its start, so the
+  run ended with a failed measure. The search now begins at 0.4 V.
+- **TAP shorted to H in the layout.** With the sense pair redrawn, TAP's riser at the first gate of
+  MN_SENSE stood over the riser from the top of XR_UPPER, and LVS found one net. TAP now rises at
+  the second gate.
 
 Layout
 ------

@@ -16,15 +16,30 @@ Supervisor
 saverect_sup is a DCOUT level detector with hysteresis. It runs from DCOUT alone, has no bias input,
 and gives START and its complement START_B to both comparators.
 
-The threshold is a diode voltage plus a resistor ratio times a voltage that rises with temperature.
-A divider of three rhigh resistors (XR_HYST, XR_UPPER, XR_PTAT) feeds the NMOS diode MN_DIODE. The
-sense device MN_SENSE has its gate at the top of XR_PTAT and is one unit of the eight that make up
-MN_DIODE. Its load is a PMOS current source, MP_LOAD, which copies the divider current four times
-through MN_MIRROR and MP_DIODE. MN_SENSE therefore wins, and SENSE falls, once the drop on XR_PTAT
-lets it run at 32 times the current density of MN_DIODE. That drop is set by the device ratio and
-grows with temperature, and it fixes the divider current at the trip, about 0.1 uA at the slow corner.
-DCOUT at the trip is then the diode voltage plus that drop scaled by the divider ratio. The diode
-voltage falls with temperature and the scaled drop rises, so the two cancel in part.
+The trip is set by two resistor ratios and one drop in weak inversion. A divider of four rhigh
+resistors runs from DCOUT: XR_HYST and XR_UPPER in series down to the node TAP, XR_LOWER from TAP to
+VSS, and XR_PTAT from TAP into the NMOS diode MN_DIODE. The sense device MN_SENSE has its gate on TAP
+and is an eighth of the size of MN_DIODE, both built from the same 8/1 um fingers. Its load is a
+PMOS current source, MP_LOAD, which copies the diode current twice through MN_MIRROR and MP_DIODE.
+MN_SENSE therefore wins, and SENSE falls, once the drop on XR_PTAT lets it run at 16 times the
+current density of MN_DIODE. In weak inversion that drop is n kT/q ln 16, about 96 mV at ss and 0 C,
+whatever the resistor's value, and it fixes the diode current at the trip, about 0.13 uA there.
+
+DCOUT at the trip is the TAP voltage, the diode voltage plus the drop, scaled by 1 + XR_UPPER /
+XR_LOWER, plus the drop scaled by XR_UPPER / XR_PTAT (XR_HYST counted in XR_UPPER). The diode voltage
+falls with temperature and the drop rises, and XR_LOWER sets how much of each enters, so the trip is
+flat with temperature: 1.208 V at ss and 0 C and 1.205 V at ss and 85 C. Both terms are resistor
+ratios times voltages of the devices, so the rhigh corner moves the trip only through the diode's
+current, 32 mV from wcs to bcs passives at tt and 27 C. The threshold voltage enters once, through
+the diode, so the trip is lower at the fast process, 1.107 V at ff and 85 C, where the comparators
+need less supply (Window, below).
+
+The first detector had no XR_LOWER and its sense device ran in moderate inversion, at about 15 /V of
+gm/Id against 30 /V for its diode. Its drop then followed 1/(mobility x R) rather than kT/q, and the
+divider ratio of 4.4 multiplied it, so its trip rose by 176 mV from 0 to 85 C at ss and by 154 mV
+from wcs to bcs passives, and the macro never left the mode when hot at 3.4 Vpp (saverect design
+review, E1). The present sense pair runs at about 16 nA per square at the trip, against about 440 nA per
+square in the first.
 
 Three stages follow. The first is an inverter with long devices, which limit its crossover current
 while SENSE is slow near the trip, and gives SENSE_B. START is high while DCOUT is below the trip
@@ -32,13 +47,12 @@ and falls to VSS above it, and START_B is its complement. The output stages are 
 while the supervisor is undecided, at any DCOUT, and so that only the detector can release them
 (Outputs at low DCOUT, below).
 
-Hysteresis comes from MP_HYST, which shorts XR_HYST once START is low. The divider current at the
-release is the same as at the trip, so the hysteresis is that current times XR_HYST, a resistor ratio
-times the same temperature-dependent drop. It is about 80 mV at the slow corner and grows with
-temperature.
+Hysteresis comes from MP_HYST, which shorts XR_HYST once START is low. The current in XR_UPPER at
+the release is the same as at the trip, so the hysteresis is that current times XR_HYST, again a
+resistor ratio times voltages of the devices. It is 85 mV at ss and 0 C and 95 mV at ss and 85 C.
 
-As DCOUT rises from 0 V the drop on XR_PTAT is small, so MN_SENSE carries about an eighth of the
-divider current against four times it in the load, and SENSE stays high once its devices conduct.
+As DCOUT rises from 0 V the drop on XR_PTAT is small, so MN_SENSE carries less than its eighth share
+of the diode current against twice it in the load, and SENSE stays high once its devices conduct.
 START is asserted as DCOUT rises, never the other way, and on the bench's ramp it is within 10% of
 DCOUT when DCOUT passes 0.5 V at every corner (sup runs below).
 
@@ -92,16 +106,18 @@ Devices
 ========== ================== ==================================================================
 Device     Size (W/L, um)     Reason
 ========== ================== ==================================================================
-XR_HYST    rhigh 0.5/180      shorted after the trip, about 80 mV of hysteresis at the slow corner
+XR_HYST    rhigh 0.5/82       shorted after the trip, 85 mV of hysteresis at the slow corner
 MP_HYST    2/0.45             small on-resistance beside XR_HYST at the release level
-XR_UPPER   rhigh 0.5/1005     sets the trip level, 1.24 V at the slow corner
-XR_PTAT    rhigh 0.5/345      sets the divider current at the trip, about 0.1 uA at the slow corner
-MN_DIODE   32/4, 8 f          eight units of MN_SENSE, weak inversion, 128 um2 for matching
+XR_UPPER   rhigh 0.5/495      with XR_HYST 3.5 times XR_PTAT, the weight of the drop
+XR_LOWER   rhigh 0.5/1180     TAP gain of 1.45, sets the trip flat with temperature
+XR_PTAT    rhigh 0.5/165      diode current at the trip, about 0.13 uA at the slow corner
+MN_DIODE   128/1, 16 f        16 fingers of 8/1, about 1 nA per square, deep weak inversion
 XC_LEAD    cmim 8/8           D follows a fast rise of DCOUT, so START errs asserted
-MN_MIRROR  32/4, 8 f          copies the divider current, same as MN_DIODE
+MN_MIRROR  128/1, 16 f        copies the diode current, same as MN_DIODE
 MP_DIODE   8/2                16 um2 for matching, small enough to follow the ramp
-MP_LOAD    32/2, 4 f          four times MP_DIODE, so the sense pair trips at a density ratio of 32
-MN_SENSE   4/4                one unit of MN_DIODE
+MP_LOAD    16/2, 2 f          twice MP_DIODE, trip at 16 times the density, four times drew 5.6 uA
+                              at the fast corner
+MN_SENSE   16/1, 2 f          an eighth of MN_DIODE, about 16 nA per square at the trip
 XC_HOLD    cmim 16/16         outweighs the PMOS gate coupling to DCOUT, so PG lags low on a fast rise
 INV1       1/1 and 1/1        long devices limit the crossover current near the trip
 MP_INV2    4/0.45             lifts START at the release
@@ -113,25 +129,23 @@ INV3       8/0.45 and 16/0.45 drives START_B, holds it at VSS while START is hig
 XC_START_B cmim 30/30         1.35 pF, holds START_B at VSS against the mode drive's gate coupling
 ========== ================== ==================================================================
 
-The divider is 1530 um of 0.5 um rhigh in all.
+The divider is 1922 um of 0.5 um rhigh in all. The layout note says how the sense pair is drawn.
 
 Levels
 ------
 
-The hand-over level has a window at every corner and sample (saverect architecture, Start-up). At the slow
-corner its upper edge is the start-up mode's own DCOUT at 3.4 Vpp, about 1.33 V with the comparators
-loading it, and its lower edge is the climb level, below 1.25 V. We aim the trip at 1.24 V at the
-slow corner, with the highest of 20 mismatch samples at or below 1.30 V. The release stays at least
-60 mV below the trip, which covers 35 mV of DCOUT ripple and the 25 mV dip of one lost pulse, and the
-lowest sample stays at or above 1.10 V. At typical and fast the mode reaches 1.6 V or more, so a
-different trip there is fine as long as the hysteresis holds and the release stays above about 1.0 V.
+The hand-over level has a window at every corner and sample (saverect architecture, Start-up). Its
+upper edge is the start-up mode's own DCOUT at 3.4 Vpp, and its lower edge the climb level, above
+which the comparators deliver more than the load draws once START is released (Window, below).
+Both edges fall when hot and fast. We aim the trip at about 1.2 V at ss, flat with temperature, with
+the highest of 20 mismatch samples 40 mV or more below the mode's own DCOUT at each corner of the
+project's configuration at 3.4 Vpp. The release stays at least 60 mV below the trip, which covers
+35 mV of DCOUT ripple and the 25 mV dip of one lost pulse, and above the climb level.
 
 A plain divider into one threshold would carry the comparator pairs' 12 mV sigma through a ratio
-of 2, as 24 mV at DCOUT (saverect design review, S4). It also follows the threshold voltage over corners. A
-scratch dc sweep of a divider into one NMOS with a resistor load tripped at 1.42 V at ss and 0 C and
-at 1.16 V at ff and 85 C (schematic), so a trip set to 1.24 V at the slow corner would release below
-1.0 V at the fast corner. In saverect_sup the threshold voltage enters once, not divided, and the
-mismatch of the sense pair enters through the scaled drop on XR_PTAT with large devices.
+of 2, as 24 mV at DCOUT (saverect design review, S4), and would follow the threshold voltage over
+corners twice. In saverect_sup the threshold voltage enters once, through the diode, and the
+mismatch of the sense pair enters through the scaled drop, from devices of 16 and 128 um2.
 
 Bench
 -----
@@ -171,66 +185,59 @@ with the sweeps ends the run with an error.
 Results
 -------
 
-Each row of the first table is one ``signoff sim signoff/saverect.toml sup`` run with the corner
-and samples named, on the schematic, with the output stage described above. The slow corner is ss,
-0 C, passives wcs, typical is tt, 27 C, and fast is ff, 85 C, passives bcs. The 20 samples use
-signoff's fixed seeds.
+Each row of the first table is one ``signoff sim CONFIG sup --schematic --samples 0`` run at the
+corner named, CONFIG being signoff/saverect.toml for the five corners of the project's
+configuration and benches/crossings.toml for the crossings. The supervisor is simulated from its
+schematic in every run. The ramp columns give the same levels read on the bench's ramp.
 
-================================ ======== ========== ========= ===== ========= ========== ======== =========
-Run                              Trip V   Release V  Hyst. mV  Iq uA Iq 1.48   Asserted V start_ok Netlist
-================================ ======== ========== ========= ===== ========= ========== ======== =========
-``--corner slow --samples 0``    1.242    1.162      79.9      1.28  0.95      0.500      1        schematic
-``--corner typical --samples 0`` 1.294    1.200      94.7      1.79  1.35      0.500      1        schematic
-``--corner fast --samples 0``    1.492    1.359      132.8     2.94  2.11      0.500      1        schematic
-================================ ======== ========== ========= ===== ========= ========== ======== =========
+============== ======== ========== ========= ====== ========= ========== ========== ======== ========
+Corner         Trip V   Release V  Hyst. mV  Iq uA  Iq 1.48   Ramp trip  Ramp rel.  Asserted start_ok
+============== ======== ========== ========= ====== ========= ========== ========== ======== ========
+slow           1.208    1.123      84.9      1.55   1.08      1.212      1.117      0.500    1
+typical        1.153    1.068      84.8      2.24   1.60      1.155      1.064      0.500    1
+fast           1.107    1.017      89.7      3.82   2.85      1.106      1.014      0.500    1
+slow_hot       1.205    1.111      94.5      2.12   1.55      1.207      1.106      0.500    1
+fast_hot_low   1.107    1.017      89.7      3.82   2.85      1.106      1.014      0.500    1
+typical_hot    1.178    1.085      93.2      3.61   2.67      1.178      1.082      0.500    1
+fast_cold      1.096    1.018      78.8      2.85   2.03      1.099      1.014      0.500    1
+typical_wcs    1.139    1.054      84.9      1.81   1.30      1.142      1.049      0.500    1
+typical_bcs    1.171    1.086      84.8      2.94   2.10      1.173      1.083      0.500    1
+============== ======== ========== ========= ====== ========= ========== ========== ======== ========
 
-The run ``--corner slow --samples 20`` gave the spread below, on the schematic. START was asserted
-and released rail to rail in every sample. The rows sup_trip and sup_release read the highest trip
-(sample 14) and the lowest release (sample 18).
+fast and fast_hot_low differ only in the amplitude, which the supervisor does not see. The trip moves
+3 mV from 0 to 85 C at ss and 25 mV at tt with bcs passives (typical_bcs to typical_hot), and 32 mV
+from wcs to bcs passives at tt. The highest supply current, 3.8 uA at 1.8 V at ff and 85 C, is inside
+the plan's 5 uA for the supervisor.
 
-============= ======== ======== ========
-Figure        Lowest   Highest  Sigma
-============= ======== ======== ========
-trip_v        1.215    1.262    13.2 mV
-release_v     1.138    1.179    11.6 mV
-hysteresis_mv 76.9     83.5
-iq_ua         1.24     1.34
-iq_low_ua     0.91     0.99
-asserted_v    0.500    0.500
-start_ok      1        1
-============= ======== ======== ========
+The runs ``--corner slow --samples 20``, ``--corner slow_hot --samples 20`` and ``--corner
+fast_hot_low --samples 20`` on signoff/saverect.toml gave the spread below. START was asserted and
+released rail to rail in every sample. The rows sup_trip and sup_release at each of the three corners
+read the highest trip (sample 3 at each) and the lowest release (samples 13, 18 and 18).
 
-The highest trip is 68 mV under the 1.33 V of row sup_trip and the lowest release 138 mV over the
-1.0 V of row sup_release. The hysteresis moves by 7 mV over the samples, since it is a resistor
-ratio times the drop on XR_PTAT.
+============= ================== ================== ==================
+Figure        slow               slow_hot           fast_hot_low
+============= ================== ================== ==================
+trip_v        1.197 to 1.232     1.191 to 1.228     1.093 to 1.130
+trip sigma    9.6 mV             9.8 mV             9.9 mV
+release_v     1.112 to 1.145     1.098 to 1.132     1.005 to 1.038
+hysteresis_mv 82.8 to 87.0       93.5 to 97.3       88.0 to 92.4
+iq_ua         1.50 to 1.61       2.07 to 2.19       3.72 to 3.93
+asserted_v    0.500              0.500              0.500
+start_ok      1                  1                  1
+============= ================== ================== ==================
 
 At the trip XC_START and XC_START_B take about 4 pC from DCOUT, which the bench feeds through 1 kohm
-into 1 nF, so DCOUT dips by a few millivolts just as START falls, and the ramp reads the trip a
-little lower. At the fast corner the ramp read it 4.8 mV below the sweep, where the bench allows
-5 mV, and the first output stage read it 3 mV below. With XC_START at 2.4 pF the ramp read 5.4 mV
-below and the bench stopped with "the ramp and the static levels disagree" (scratch sizing, run 3 of
-Start-up from rest), so XC_START stays at 1.35 pF. The detector itself is unchanged, and the supply
-current after the trip is the same as with the first output stage.
+into 1 nF, so DCOUT dips by a few millivolts just as START falls, and the ramp can read the trip
+lower than the sweep, by 0.3 mV at fast here. With XC_START at 2.4 pF and the first detector the
+ramp read 5.4 mV below at the fast corner and the bench stopped with "the ramp and the static levels
+disagree" (scratch sizing, run 3 of Start-up from rest), so XC_START stays at 1.35 pF.
 
-At every corner START is within 10% of DCOUT when DCOUT passes 0.5 V on the ramp. At the fast corner
-1.48 V is below the trip, so iq_low_ua there is taken with START still asserted.
-
-The crossings below were run once outside CI with the first output stage, each with a scratch copy
-of the deck whose corner was set by hand (schematic). The trip and release come from the detector,
-which the new output stage leaves as it was, and they have not been run again. The passives of ss at
-85 C are those of the slow corner and those of ff at 0 C those of the fast corner.
-
-=========================== ========= ========== ========= ===== ========= ========== ========
-Run                         Trip V    Release V  Hyst. mV  Iq uA Iq 1.48   Asserted V start_ok
-=========================== ========= ========== ========= ===== ========= ========== ========
-ss, 85 C, passives wcs      1.418     1.307      111.9     1.68  1.28      0.500      1
-ff, 0 C, passives bcs       1.259     1.168      90.7      2.27  1.71      0.500      1
-tt, 27 C, passives wcs      1.234     1.146      87.8      1.44  1.09      0.500      1
-tt, 27 C, passives bcs      1.388     1.285      102.7     2.37  1.78      0.500      1
-=========================== ========= ========== ========= ===== ========= ========== ========
-
-In the slow, typical and fast runs of the first table the ramp read the trip at 1.250 V, 1.299 V and
-1.487 V and the release at 1.153 V, 1.193 V and 1.354 V, against the sweeps.
+At every corner and in every sample START is within 10% of DCOUT when DCOUT passes 0.5 V on the
+ramp. At fast_hot_low sample 19 it came within 10% only just after 0.5 V on the step to 1.8 V, and
+the bench's search for that instant, which then began at the 0.5 V crossing itself, missed it, as a
+when measure misses a crossing in the time step that holds its start. The search now begins at
+0.4 V, and the 20 samples at fast_hot_low above are from the bench after that change. The slow and
+slow_hot samples ran before it and never took that branch.
 
 Start-up from rest
 ------------------
@@ -342,35 +349,65 @@ compares its own RF pin with DCOUT and takes G to VSS while the pin is above DCO
 behaves as a slow active rectifier from about 0.3 V of DCOUT up to the hand-over. The supervisor then
 ends the mode for both sides at once.
 
-The hand-over level has to lie inside a window. Both edges were taken at the slow corner, ss and 0 C,
-in the coil test circuit with the tank clamped at 3.4 Vpp and the EMF that the active rectifier needs
-there (0.8618 V, from the startup bench's search), all on the schematic in scratch runs outside
-signoff. These runs, and the hand-over runs at several phases below, were made with the first
-output stage of the supervisor, and have not been repeated with the present one.
+Window
+------
 
-- Upper edge. With both comparators held in the mode and the supervisor in place, DCOUT rises from
-  rest to 1.338 V at 3.408 Vpp, with 30% reverse charge and 63% PCE. It passes 1.262 V, the highest
-  trip of the 20 samples, at about period 45 and 1.32 V at about period 55. At typical (EMF 1.0 V)
-  and fast (1.2106 V) the mode alone reaches 1.665 V and 1.989 V, above the trip at those corners.
-- Lower edge. With DCOUT held through 1 ohm and both comparators out of the mode, the macro delivered
-  more than the 2 kohm load draws from 1.0 V up, and less at 0.9 V. The runs used the comparator
-  before the mode drive was added, whose normal path is the same.
+Both edges of the window were measured on the extracted core at 3.4 Vpp, in scratch runs outside
+signoff on copies of the merged netlist (the extraction of the first detector, whose only part in
+these runs is its load on DCOUT).
 
-================ ============== ============= ============= =============
-DCOUT held at    Delivered uA   Load uA       Surplus uA    Reverse %
-================ ============== ============= ============= =============
-0.8 V            409            400           +9            1.8
-0.9 V            289            450           -161          67.6
-1.0 V            964            500           +463          31.4
-1.1 V            1116           550           +565          25.4
-1.2 V            1170           600           +570          21.0
-1.3 V            1186           650           +536          15.4
-================ ============== ============= ============= =============
+- Upper edge, the mode's own DCOUT. The supervisor's only pull-down of START, MN_INV2, was taken out
+  of the copy, so START stays asserted and both comparators stay in the mode. The startup bench then
+  ran from rest (``signoff sim`` on a scratch configuration with that copy as the extracted netlist),
+  with its own search for the EMF that gives 3.4 Vpp in the mode. DCOUT was still rising by about
+  0.1 mV a period when the run stopped, and the search's free run came down to within 2 mV from above,
+  so the level lies between the two columns below.
+- Lower edge, the climb level. In a second copy START was tied to VSS and START_B to DCOUT, and MN_INV2
+  and MP_INV2 were taken out. DCOUT was held through 1 ohm at each level for 30 periods at the EMF that
+  gives 3.4 Vpp with START released (from the rect bench on that copy), with the tank clamped as in
+  the startup bench. The surplus is the current delivered into DCOUT less the 2 kohm load, over
+  periods 20 to 30. The gates switched once each way in every period at every level.
 
-The window at the slow corner is therefore 1.0 V to 1.338 V. The rows sup_trip and sup_release of the
-project's configuration hold the 20 samples of the supervisor bench inside it, with the upper edge
-taken as 1.33 V. The supervisor takes microseconds to follow DCOUT, so the hand-over comes later
-than the static trip, at 1.34 V to 1.35 V in the startup runs above.
+============== ================= ================= ========================= ============ ===============
+Corner         Mode DCOUT, V     From above, V     Climb level               Highest trip Lowest release
+============== ================= ================= ========================= ============ ===============
+slow           1.3264            1.3289            0.85 to 0.9 V             1.232        1.112
+slow_hot       1.2975            1.3001            below 0.6 V               1.228        1.098
+fast_hot_low   1.3380            1.3406            below 0.6 V               1.130        1.005
+typical_hot    1.2957            1.2983            below 0.6 V               1.178        1.085
+============== ================= ================= ========================= ============ ===============
+
+The trip and release columns are the highest and lowest of the 20 samples at the three corners of the
+project's configuration and the single run at typical_hot (Results). The highest trip is 95 mV under
+the mode at slow, 70 mV at slow_hot and 208 mV at fast_hot_low, against the 40 mV that the rows
+sup_trip, sup_trip_slow_hot and sup_trip_fast_hot_low hold. The release is 1.0 V or more at slow
+(row sup_release, the level the first design held, above the 0.9 V measured) and 0.6 V or more at
+the hot corners (rows sup_release_slow_hot and sup_release_fast_hot_low).
+
+The surplus at each held level, in uA, with the reverse charge of the two sides in percent:
+
+========== ======== ==================== ==================== ==================== ====================
+DCOUT held Load uA  slow                 slow_hot             fast_hot_low         typical_hot
+========== ======== ==================== ==================== ==================== ====================
+0.6 V      300                           +372, 4.3 and 0.3    +835, 4.0 and 1.6    +452, 3.5 and 0.8
+0.7 V      350      -330, 14.6 and 0.0   +533, 4.9 and 1.4    +810, 11.6 and 7.5   +651, 7.0 and 2.7
+0.8 V      400      -111, 0.2 and 5.7    +326, 15.9 and 6.3   +721, 17.8 and 16.0  +594, 18.8 and 13.1
+0.85 V     425      -77, 35.8 and 10.1
+0.9 V      450      +207, 28.6 and 14.4  +339, 29.0 and 19.6  +668, 18.1 and 17.0  +545, 21.1 and 19.1
+1.0 V      500      +310, 27.6 and 23.0  +302, 28.3 and 24.6  +598, 17.3 and 16.6  +495, 21.0 and 19.7
+1.1 V      550      +272, 27.7 and 24.0  +259, 27.8 and 25.1  +503, 16.4 and 16.0  +425, 20.1 and 19.2
+1.2 V      600      +249, 22.6 and 20.1  +216, 24.1 and 22.2  +395, 15.1 and 14.9  +330, 19.2 and 18.5
+========== ======== ==================== ==================== ==================== ====================
+
+At slow the two sides differ at 0.7 to 0.85 V, and at slow_hot the surplus is not monotonic below
+0.9 V. We have not looked into either, since both lie below every release level. At fast_hot_low the
+held rectifier loads the tank hard enough that the amplitude falls to 2.77 to 3.09 Vpp.
+
+The first detector's window at slow was taken on the schematic in the same way: the mode reached
+1.338 V and the climb level lay between 0.9 and 1.0 V (the comparator before its mode drive).
+
+Hand-over at several phases
+---------------------------
 
 The hand-over was run at several phases of the RF cycle with the supervisor in place. DCOUT was held
 at 1.20 V in the mode for 30 periods, the hold was stepped to 1.32 V at a chosen phase of the next
