@@ -6,7 +6,7 @@ saverect ports the rectifier of "A CMOS Rectifier With a Cross-Coupled Latched C
 Device figures
 --------------
 
-The devices bench (``benches/devices.sp``) measures a 10/0.45 um device of each type on the schematic, with the threshold taken at 100 nA times W/L and |Vds| = 0.1 V, and Ron times W at |Vgs| = 1.8 V and |Vds| = 50 mV. Run with ``make devices``.
+The devices bench (``benches/devices.sp``) measures a 10/0.45 um device of each type on the schematic, with the threshold taken at 100 nA times W/L and a drain voltage of 0.1 V in magnitude, and Ron times W at 1.8 V of gate drive and 50 mV of drain voltage. Run with ``make devices``.
 
 .. list-table::
    :header-rows: 1

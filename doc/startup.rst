@@ -250,60 +250,43 @@ found the EMF. Besides the judged figures it prints the following.
 - The first period from which both gates switch once each way in every period to the end. The mode
   drive switches the gates too, so this period can come before the release, and we no longer call it
   the hand-over.
-- junction_forward_v, the largest forward bias over the whole run of the junctions on G and on the
-  pins: V(G) less V(DCOUT) for the p+ drains on G in wells at DCOUT, less V(G) for the n+ drains on
-  G, V(RF) and V(DCOUT) less V(NW) for the p+ terminals in the switch's well, and less V(RF) for the
-  low-side n+, worst of both sides. No row judges it.
+- junction_forward_v and junction_active_v, the largest forward bias of the junctions on G and on
+  the pins, over the whole run and from the first sample at which DCOUT passes 0.61 V (bench note,
+  Figures). Below 0.61 V no comparator device conducts, and the switch's gate capacitance couples
+  RF onto G. No row judges either.
 
-Both runs below are ``signoff sim signoff/saverect.toml startup --corner slow --schematic --samples 0``.
-The second ran on a scratch copy of the netlist, not committed, with 200 fF from each of START and
-START_B to VSS for the wiring. The period in which DCOUT passes a level is the first period whose
-mean DCOUT is above it, read from the run's waveform (rest.txt) outside the bench.
+engage_pct counts only gate edges after START's release, and scores 0 unless every judged period
+follows it (bench note). Each run below is ``signoff sim signoff/saverect.toml startup --corner
+NAME --samples 0`` on the extracted core, and typical_hot is the same bench on
+benches/crossings.toml. Turn-on and turn-off are the times from the RF pin crossing DCOUT to G
+crossing half of DCOUT, read from the run's waveform (rest.txt) over its last three periods.
 
-============================================ =============================== ===============================
-Figure                                       Schematic                       Schematic with 200 fF
-============================================ =============================== ===============================
-DCOUT passes 1.242 V, the trip of sample 0   period 40                       period 52
-DCOUT passes 1.262 V, the highest trip       period 42                       period 55
-START released                               period 63, at DCOUT 1.3424 V    period 76, at DCOUT 1.3498 V
-clean gate edges from                        period 19                       period 32
-highest vin_pp before clean gate edges       3.4086 V, period 12             3.4086 V, period 18
-engage_pct                                   85.92                           85.97
-dcout_v                                      1.4899 V                        1.4899 V
-vin_pp                                       3.3912 V                        3.3912 V
-junction_forward_v                           0.740 V                         0.740 V
-CPU, ngspice and Tcl                         409.4 s and 15.0 s              436.5 s and 16.3 s
-============================================ =============================== ===============================
+============ ================== =========== ========== ======= =============== ======================= ===========
+Corner       START released     Clean edges engage_pct dcout_v Turn-on, off ns Junction V, run, active CPU ngspice
+============ ================== =========== ========== ======= =============== ======================= ===========
+typical      period 19, 1.452 V from 20     99.79      1.827 V                 0.531, 0.281            457 s
+slow         period 36, 1.329 V from 16     91.09      1.491 V 2.35, 2.07      0.588, 0.396            471 s
+fast         period 12, 1.411 V from 14     99.78      2.110 V                 0.435, 0.262            471 s
+slow_hot     period 34, 1.323 V from 13     5.92       1.447 V 2.72, 3.35      0.525, 0.280            458 s
+fast_hot_low period 22, 1.270 V from 8      98.89      1.516 V 0.90, 2.46      0.431, 0.246            407 s
+typical_hot  period 27, 1.296 V from 29     14.95      1.486 V 1.60, 3.24      0.483, 0.255            436 s
+============ ================== =========== ========== ======= =============== ======================= ===========
 
-engage_pct misses the 90% of rows engage and rectify in both runs, as the comparator did before on
-the schematic (86.08%). That is the comparator's speed at 1.49 V, which the supervisor does not set.
+START is released at every corner, and the comparators take over. At slow, fast_hot_low, typical
+and fast they meet rows rectify and engage. At slow_hot and at typical_hot the comparators turn off
+more than 3 ns after the crossing at about 1.45 to 1.49 V of DCOUT and 85 C, so engage misses. That
+is the comparator's speed at low supply and high temperature, which the supervisor does not set
+(failure notes, Hand-over when hot), and it stands in the pending list.
 
-The first drawn core stalled at 0.65 V for 100 periods with 155 fF on each output (saverect design
-review, D1). With 200 fF and the new outputs DCOUT passes 1.262 V, the highest trip of the 20
-samples, in period 55, and START is released in period 76. The supervisor lags DCOUT by about
-20 periods there, which is the time constant of its bias node D. With the mode fully on, the mode
-drive itself gives clean gate edges from period 19 (32 with the wiring), well before the release.
+Once DCOUT passes 0.61 V no junction is forward biased by more than 0.4 V at any of these corners,
+0.396 V at slow being the largest. The whole-run figures come from the first periods from rest,
+where G is coupled beyond the rails before any comparator device conducts.
 
-The largest junction bias comes in the first three periods from rest, while DCOUT is below 0.2 V and
-the switch's gate capacitance couples RF onto G. G rises 0.74 V above DCOUT (period 1) and falls
-0.64 V below VSS (period 2), and RF falls 0.41 V below VSS. From period 10 on the largest is 0.50 V
-(G above DCOUT, period 10), and after the release 0.27 V, or 0.30 V with the wiring (RF above NW).
-These come from the comparator and the switch, which the supervisor does not change.
+The supervisor releases START some periods after DCOUT passes its trip, as its nodes follow DCOUT
+with a lag. At slow the static trip is 1.208 V and START falls at 1.329 V, and at typical_hot it
+falls at 1.296 V against a static trip of 1.178 V, within 2 mV of the mode's own DCOUT there.
 
-At typical and fast, each at its own amplitude, the supervisor releases START well after the mode
-has carried DCOUT past the trip (``signoff sim signoff/saverect.toml startup --corner typical`` and
-``--corner fast``, ``--schematic --samples 0``, no added wiring).
-
-================== ============================ ================ =========== ========== ==========
-Corner             START released               Clean edges from engage_pct  dcout_v    Junction V
-================== ============================ ================ =========== ========== ==========
-typical, 4.0 Vpp   period 30, at DCOUT 1.6158 V period 4         99.78       1.8280 V   0.710
-fast, 4.6 Vpp      period 24, at DCOUT 1.8482 V period 25        96.25       2.1069 V   0.671
-typical, 4.6 Vpp   period 23, at DCOUT 1.8031 V period 24        99.79       2.1153 V   0.702
-================== ============================ ================ =========== ========== ==========
-
-The row at typical and 4.6 Vpp adds ``--at vdd=4.6``. The first output stage scored 96.06% at fast in
-the same run (a scratch export of the previous commit), so the lower score there is the comparator's.
+The output stage below was sized with the first detector, whose trip at slow was 1.242 V.
 
 We reached the output stage through scratch runs of the same test circuit from rest, each 30 or 50
 periods long, at the EMF that the search found (0.8584 V, tank clamped at 3.4068 Vpp), with 200 fF on
@@ -409,7 +392,8 @@ The first detector's window at slow was taken on the schematic in the same way: 
 Hand-over at several phases
 ---------------------------
 
-The hand-over was run at several phases of the RF cycle with the supervisor in place. DCOUT was held
+The hand-over was run at several phases of the RF cycle with the first detector and its first
+output stage in place. DCOUT was held
 at 1.20 V in the mode for 30 periods, the hold was stepped to 1.32 V at a chosen phase of the next
 period and opened 0.5 ns later, and the run went on free to period 81 (scratch runs, schematic, slow).
 
@@ -434,32 +418,14 @@ Open items
   XC_SHIFT lifts SHIFT with DCOUT. Tying XC_SHIFT to VSS in the comparator moved DCOUT past 0.7 V
   from period 37 to period 10, and past 1.242 V from beyond period 50 to period 34 (scratch runs 4
   and 5, slow, 200 fF). The change is the comparator's.
-- The supervisor lags DCOUT by about 20 periods at the hand-over, the time constant of its bias node
-  D (1.2 pF of gate through 3060 squares of rhigh, about 1.7 us), so START is released at 1.34 V to
-  1.35 V, near the upper edge of the window at the slow corner.
-- The largest junction bias, 0.74 V, comes in the first three periods from rest, on G (Start-up from
-  rest). The gate well is being removed from the comparator, and the figure should be read again
-  then.
+- The supervisor releases START 90 to 120 mV above its static trip when DCOUT creeps up slowly, as at
+  typical_hot, where the release came within 2 mV of the mode's own DCOUT (Start-up from rest).
+- After the release the comparators are too slow at 85 C and 3.4 Vpp at ss and tt (engage 5.92 and
+  14.95 %).
 - The bench loads the outputs with capacitors, not with the comparators. A scratch copy at the slow
-  corner with two saverect_cmp attached and the first output stage (RF pins at VSS through 10 ohm,
-  wells at DCOUT, 1.2 pF on each G) read the ramp trip at 1.251 V and the release at 1.153 V, within
-  0.4 mV of the capacitor load (schematic). Its dc sweeps found no operating point, the run took
-  3.5 CPU-minutes against 18 s, and the comparators' current through 1 kohm pulled the 1.8 V plateau
-  7 mV low, so the bench keeps the capacitors.
-- At the fast corner the ramp reads the trip 4.8 mV below the sweep, against 5 mV allowed (Results).
-- The trip rises with temperature and with the bcs resistors, to 1.49 V at the fast corner, which
-  is about 0.1 V inside the fast window (1.6 V or more). At the slow trip MN_SENSE runs in moderate
-  inversion, with gm/Id of 15 /V against 30 /V for MN_DIODE (scratch operating point at 1.23 V,
-  schematic). A scratch copy with the NMOS devices at L = 2 um, MN_SENSE at 4/2 and MN_DIODE and
-  MN_MIRROR at 64/2 in 16 fingers, tripped at 1.217 V at the slow corner and 1.385 V at the fast
-  corner (dc sweeps, schematic), but it halves the area of MN_SENSE. A copy at twice that width
-  released at 0.29 V at the slow corner, which we have not explained, so neither is adopted.
-- On the extracted core, with the supervisor drawn between the comparators and XR_BIAS at 140 um, the
-  supervisor releases START in period 42 at 1.347 V at slow, in period 29 at 1.658 V at typical and
-  in period 24 at 1.862 V at fast (``signoff run signoff/saverect.toml``). At ss and 85 C and 3.4 Vpp
-  the mode settles at 1.327 V, below the trip there, and START is never released, which stands in
-  the pending list.
-- junction_forward_v, taken over the whole run from rest, prints 0.588 V at slow on the extracted
-  core. Read period by period from the schematic run, every junction stays within 0.4 V once DCOUT
-  passes 0.61 V, and the larger figure comes from the first 12 periods, where no comparator device
-  conducts yet and G is coupled beyond the rails.
+  corner with two saverect_cmp attached and the first detector and output stage (RF pins at VSS
+  through 10 ohm, wells at DCOUT, 1.2 pF on each G) read the ramp trip at 1.251 V and the release at
+  1.153 V, within 0.4 mV of the capacitor load (schematic). Its dc sweeps found no operating point,
+  the run took 3.5 CPU-minutes against 18 s, and the comparators' current through 1 kohm pulled the
+  1.8 V plateau 7 mV low, so the bench keeps the capacitors.
+- The hand-over at a chosen RF phase has not been shown with the present detector.
