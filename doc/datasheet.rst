@@ -43,19 +43,21 @@ RFP, RFN and DCOUT are TopMetal1 buses under TopMetal2 labels, and VSS is a Meta
 Operating conditions
 --------------------
 
-The specification's three corners bound the conditions, and the project adds ss at 85 C. Every figure below is
+The specification's three corners bound the conditions, and the project adds ss at 85 C and ff at
+85 C and 3.4 Vpp. Every figure below is
 taken in the coil test circuit of the benches note: a 1 uH coil with a Q of 20
 at 13.56 MHz and 10 ohm of source resistance, tuned by 137.8 pF, feeding the
 macro, with 1 nF and 2 kohm on DCOUT.
 
-===========  =========  ===========  ======  =========  ===================
-Corner       Process    Amplitude    Temp.   Passives   Use
-===========  =========  ===========  ======  =========  ===================
-typical      tt         4.0 Vpp      27 C    typical    design point
-slow         ss         3.4 Vpp      0 C     wcs        weakest coupling
-fast         ff         4.6 Vpp      85 C    bcs        strongest coupling
-slow hot     ss         3.4 Vpp      85 C    wcs        slowest comparator
-===========  =========  ===========  ======  =========  ===================
+=============  =========  ===========  ======  =========  ===================
+Corner         Process    Amplitude    Temp.   Passives   Use
+=============  =========  ===========  ======  =========  ===================
+typical        tt         4.0 Vpp      27 C    typical    design point
+slow           ss         3.4 Vpp      0 C     wcs        weakest coupling
+fast           ff         4.6 Vpp      85 C    bcs        strongest coupling
+slow hot       ss         3.4 Vpp      85 C    wcs        slowest comparator
+fast hot low   ff         3.4 Vpp      85 C    bcs        lowest hand-over
+=============  =========  ===========  ======  =========  ===================
 
 The efficiency rows run at 4.0 Vpp at every corner, and the start-up rows at
 each corner's own amplitude.
@@ -64,69 +66,79 @@ Electrical characteristics
 --------------------------
 
 All figures come from the extracted core, Magic's extraction merged by
-layout/merge.tcl, in ``signoff run signoff/saverect.toml`` on the commit that
-drew XR_BIAS 140 um long, unless a line names another run. Where the four
-corners give different values, the table gives the lowest, the typical and the
-highest.
+layout/merge.tcl, in the runs that the rows of signoff/saverect.toml make,
+each run as ``signoff sim signoff/saverect.toml BENCH --corner NAME`` on the
+design with the flat-trip supervisor, unless a line names another run. Where
+the five corners give different values, the table gives the lowest, the
+typical and the highest.
 
 =======================================  ======================  ========  =========  ========  ============
 Figure                                   Condition               Lowest    Typical    Highest   Limit
 =======================================  ======================  ========  =========  ========  ============
-PCE                                      4.0 Vpp, 2 kohm         77.33     80.47      81.77     70 % or more
+PCE                                      4.0 Vpp, 2 kohm         77.27     80.43      81.76     70 % or more
 VCE                                      4.0 Vpp, 2 kohm         89.45     91.68      91.68     80 % or more
-Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.0000     3.42      5 % or less
+Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.0000     3.40      5 % or less
 DCOUT                                    4.0 Vpp, 2 kohm         1.786     1.829      1.829     1.6 V or more at typical
-Iq                                       4.0 Vpp, 2 kohm         79.3      93.2       113.2     120 uA or less at typical
-PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.85     80.45      81.00     65 % or more
-Engaged switching after start-up         own amplitude, slow                91.66                90 % or more
+Iq                                       4.0 Vpp, 2 kohm         79.5      93.7       114.0     120 uA or less at typical
+PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.70    80.37    80.87   65 % or more
+Engaged switching after start-up         own amplitude, slow                91.09                90 % or more
 Engaged switching after start-up         typical and fast        99.78     99.79      99.79     90 % or more
-Engaged switching after start-up         slow hot, 3.4 Vpp       0.003                          90 % or more
+Engaged switching after start-up         fast hot low, 3.4 Vpp              98.89                90 % or more
+Engaged switching after start-up         slow hot, 3.4 Vpp       5.92                           90 % or more
 Largest voltage across a device          fast, 4.6 Vpp                                2.72      3.3 V or less
-Supervisor trip, 20 samples              slow                    1.215                1.262     1.33 V or less
-Supervisor release, 20 samples           slow                    1.138                1.179     1.0 V or more
+Supervisor trip, 20 samples              slow                    1.197                1.232     1.287 V or less
+Supervisor trip, 20 samples              slow hot                1.191                1.228     1.258 V or less
+Supervisor trip, 20 samples              fast hot low            1.093                1.130     1.299 V or less
+Supervisor release, 20 samples           slow                    1.112                1.145     1.0 V or more
+Supervisor release, 20 samples           slow hot                1.098                1.132     0.6 V or more
+Supervisor release, 20 samples           fast hot low            1.005                1.038     0.6 V or more
 Model PCE less transistor PCE            typical, 4.0 Vpp                  1.49                 5 points or less
 =======================================  ======================  ========  =========  ========  ============
 
 Units are those of the limit. In the PCE, VCE, reverse, DCOUT and Iq lines
-the lowest and highest are taken over the four corners at 4.0 Vpp. Iq is
-79.3 uA at slow, 93.2 uA at typical, 113.2 uA at fast and 81.7 uA at slow
-hot. Reverse charge is 3.42 % at slow hot and 2.61 % at fast, and below
-0.0001 % at typical and slow. The mismatch line gives the lowest, the mean and
-the highest of 20 fixed-seed samples, with a sigma of 0.31 points. The
-supervisor lines come from its schematic, since its bench runs the block
-alone. The model line comes from ``signoff sim signoff/saverect.toml model
---corner typical --samples 0`` on the same extracted core. At slow hot and
-3.4 Vpp the rectifier stays in its start-up mode (below).
+the lowest and highest are taken over the five corners at 4.0 Vpp, where fast
+and fast hot low are the same. Iq is 79.5 uA at slow, 93.7 uA at typical,
+114.0 uA at fast and 82.1 uA at slow hot. Reverse charge is 3.40 % at slow hot
+and 2.62 % at fast, and below 0.0001 % at typical and slow. The mismatch line
+gives the lowest, the mean and the highest of 20 fixed-seed samples, with a
+sigma of 0.35 points. The supervisor lines come from its schematic, since
+its bench runs the block alone. Each supervisor limit is the project's own,
+40 mV under the start-up mode's own DCOUT for the trip and above the climb
+level for the release (start-up note, Window). At slow hot and 3.4 Vpp the
+comparators take over but switch too late (below).
 
 Start-up from rest
 ------------------
 
 The startup bench holds the terminals at the corner's amplitude from rest and
 judges the last ten periods. The engaged share is the share of gate edges that
-come within 3 ns of their RF crossing. START is released when the supervisor
-hands the gates to the comparators.
+come within 3 ns of their RF crossing, counted only once START is released,
+which is when the supervisor hands the gates to the comparators.
 
 ===========================  ==========  ================  ==========  =======
 Run                          Amplitude   START released    DCOUT       Engaged
 ===========================  ==========  ================  ==========  =======
-fast                         4.6 Vpp     period 24         2.111 V     99.78 %
-typical                      4.0 Vpp     period 29         1.827 V     99.79 %
-slow                         3.4 Vpp     period 42         1.490 V     91.66 %
-slow hot                     3.4 Vpp     not in 60         1.327 V     0.003 %
+fast                         4.6 Vpp     period 12         2.110 V     99.78 %
+typical                      4.0 Vpp     period 19         1.827 V     99.79 %
+slow                         3.4 Vpp     period 36         1.491 V     91.09 %
+fast hot low                 3.4 Vpp     period 22         1.516 V     98.89 %
+slow hot                     3.4 Vpp     period 34         1.447 V     5.92 %
+tt, 85 C, bcs passives       3.4 Vpp     period 27         1.486 V     14.95 %
 ===========================  ==========  ================  ==========  =======
 
-All four lines come from the sign-off run above. At ss and 85 C the start-up
-mode settles below the supervisor's trip, which rises with temperature, so the
-comparators never take over there. That row stands in the pending list. No
-other amplitude was run from rest on this core, so start-up below the corners'
-own amplitudes is not stated here.
+The last line is a crossing, ``signoff sim benches/crossings.toml startup
+--corner typical_hot``. At ss and at tt, 85 C and 3.4 Vpp the comparators take
+over but turn off more than 3 ns after the crossing, so the engaged share
+misses. That row stands in the pending list. No other amplitude was run from
+rest on this core, so start-up below the corners' own amplitudes is not stated
+here.
 
 Quiescent current and area
 --------------------------
 
 Iq is the mean current that the macro draws from DCOUT beside what it
-delivers, the charge of both switch gates included. It is 93.2 uA at typical,
-4.0 Vpp. The model bench's block simulation reads 102.3 uA and finds it all
+delivers, the charge of both switch gates included. It is 93.7 uA at typical,
+4.0 Vpp. The model bench's block simulation reads 102.7 uA and finds it all
 proportional to the carrier, so the model carries it as gate charge (model
 note, Parameters).
 

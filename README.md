@@ -37,51 +37,51 @@ The core is drawn in Magic by layout/saverect.tcl from the kit's device generato
 
 ## Results
 
-Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in `signoff run signoff/saverect.toml` on the commit that drew XR_BIAS 140 um long. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives. Slow hot is the project's fourth corner, ss, 85 C, 3.4 Vpp with wcs passives.
+Every figure below is from the extracted core, Magic's extraction merged by layout/merge.tcl, in the runs that the rows of signoff/saverect.toml make on this design, each made as `signoff sim signoff/saverect.toml BENCH --corner NAME`. The rect bench runs at 4.0 Vpp at every corner, and startup at each corner's own amplitude from rest. Typical is tt, 27 C, 4.0 Vpp. Slow is ss, 0 C, 3.4 Vpp with wcs passives. Fast is ff, 85 C, 4.6 Vpp with bcs passives. The project adds slow hot, ss, 85 C, 3.4 Vpp with wcs passives, and fast hot low, ff, 85 C, 3.4 Vpp with bcs passives. At 4.0 Vpp fast and fast hot low are the same circuit.
 
-| Row | Figure | Limit | Typical | Slow | Fast | Slow hot |
-|---|---|---|---|---|---|---|
-| pce | rect.pce_pct | 70 % or more | 80.47 | 81.77 | 77.33 | 79.43 |
-| vce | rect.vce_pct | 80 % or more | 91.68 | 91.20 | 91.26 | 89.45 |
-| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.000003 | 0.00000005 | 2.47 | 3.42 |
-| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.000003 | 0.00000005 | 2.61 | 3.09 |
-| rectify_typ | rect.dcout_v | 1.6 V or more | 1.829 | | | |
-| iq | rect.iq_ua | 120 uA or less | 93.2 | | | |
-| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 79.85 | | | |
-| rectify | startup.engage_pct | 90 % or more | 99.79 | 91.66 | 99.78 | 0.003 |
-| engage | startup.engage_pct | 90 % or more | | 91.66 | | |
-| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 80.47 | | | |
-| model_agreement | model.pce_gap_pts | 5 points or less | 1.49 | | | |
+| Row | Figure | Limit | Typical | Slow | Fast | Slow hot | Fast hot low |
+|---|---|---|---|---|---|---|---|
+| pce | rect.pce_pct | 70 % or more | 80.43 | 81.76 | 77.27 | 79.41 | 77.27 |
+| vce | rect.vce_pct | 80 % or more | 91.68 | 91.20 | 91.25 | 89.45 | 91.25 |
+| reverse_plus | rect.rev_plus_pct | 5 % or less | 0.00003 | 0.00000005 | 2.62 | 3.10 | 2.62 |
+| reverse_minus | rect.rev_minus_pct | 5 % or less | 0.000003 | 0.00000005 | 2.46 | 3.40 | 2.46 |
+| rectify_typ | rect.dcout_v | 1.6 V or more | 1.829 | | | | |
+| iq | rect.iq_ua | 120 uA or less | 93.7 | | | | |
+| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 79.70 | | | | |
+| rectify | startup.engage_pct | 90 % or more | 99.79 | 91.09 | 99.78 | 5.92 | 98.89 |
+| engage | startup.engage_pct | 90 % or more | | 91.09 | | | |
+| pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 80.43 | | | | |
+| model_agreement | model.pce_gap_pts | 5 points or less | 1.49 | | | | |
 
-The model row comes from `signoff sim signoff/saverect.toml model --corner typical --samples 0` on the commit that changed the model bench's Iq split, with the same extracted core (model 78.98 % against 80.47 % on the transistors).
+In the model run the model gives 78.94 % against 80.43 % on the transistors.
 
-The project's own rows in the same run:
+The project's own rows:
 
 | Row | Figure | Limit | Value |
 |---|---|---|---|
 | stress | rect.vmax_v at 4.6 Vpp, fast | 3.3 V or less | 2.72 V |
-| sup_trip | sup.trip_v, highest of 20 samples at slow | 1.33 V or less | 1.262 V (schematic of the supervisor) |
-| sup_release | sup.release_v, lowest of 20 samples at slow | 1.0 V or more | 1.138 V (schematic of the supervisor) |
-| surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.45 times the amplitude | 0 uA or more | 2614, 1221 and 3399 uA at typical, slow and fast (before the bias change) |
+| sup_trip, sup_trip_slow_hot, sup_trip_fast_hot_low | sup.trip_v, highest of 20 samples | 1.287, 1.258 and 1.299 V or less | 1.232, 1.228 and 1.130 V |
+| sup_release, sup_release_slow_hot, sup_release_fast_hot_low | sup.release_v, lowest of 20 samples | 1.0, 0.6 and 0.6 V or more | 1.112, 1.098 and 1.005 V |
+| surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.4 times the amplitude | 0 uA or more | 2653, 1285 and 3373 uA at typical, slow and fast |
 
-The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.85 to 81.00 %, with a sigma of 0.31 points.
+The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.70 to 80.87 %, with a sigma of 0.35 points.
 
-At slow the rectifier starts from rest with the terminals held at 3.4 Vpp. The start-up mode carries DCOUT up, the supervisor releases START in period 42 at 1.347 V, and DCOUT settles at 1.490 V with each gate edge inside the engage window. At ss and 85 C and 3.4 Vpp the mode settles at 1.327 V, below the supervisor's trip there, so the comparators never take over. That row stands in signoff/pending. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast, and no switch junction is forward biased by more than 0.081 V in any rect run of the sign-off (well_forward_v).
+From rest the start-up mode carries DCOUT up and the supervisor releases START at every corner: in period 36 at 1.329 V at slow, and in period 34 at 1.323 V at slow hot. At slow, fast hot low, typical and fast the comparators then switch inside the engage window. At slow hot they turn off 3.35 ns after the crossing at 1.447 V of DCOUT, so row rectify misses there and stands in signoff/pending. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast. No switch junction is forward biased by more than 0.079 V in these rect runs (well_forward_v), and once DCOUT passes 0.61 V from rest no junction on G or the pins is forward biased by more than 0.396 V (startup, junction_active_v).
 
 ## Model
 
-model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In the model bench of the same sign-off run, at typical, the model gives 81.19 % PCE against 81.76 % on the extracted transistors, a gap of 0.58 points, and its coil run takes 0.7 CPU-seconds against 101. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
+model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In `signoff sim signoff/saverect.toml model --corner typical` on this design the model gives 78.94 % PCE against 80.43 % on the extracted transistors, a gap of 1.49 points, and its coil run takes 0.7 CPU-seconds against 123. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Open items
 
 signoff/pending holds each open item with its reason and best figure, and CI prints it.
 
-- Row rectify at ss and 85 C, 3.4 Vpp, where the supervisor's trip lies above the start-up mode's own DCOUT.
+- Row rectify at slow hot, where the comparators take over from the start-up mode but turn off 3.35 ns late at 85 C and 1.447 V of DCOUT. tt at 85 C and 3.4 Vpp, a crossing, misses in the same way.
 - The comparator's input cluster carries 5.5 to 10.5 fF of wiring against the plan's 4 fF, and the core is above the plan's 0.02 mm2 target.
 - The comparator's turn-off at slow exceeds its budget, and its turn-on split is recorded on the schematic only.
-- Below 0.61 V of DCOUT from rest, before any comparator device conducts, G is coupled up to 0.62 V beyond the rails.
 - At 3.4 Vpp and 85 C the reverse charge is 8.8 to 14.7 %, outside the rows' 4.0 Vpp condition.
 - The supervisor bench loads START with capacitors, a hand-over at a chosen RF phase is not shown, and the model departs from the transistors where DCOUT stays below the hand-over and at twice the carrier (model note, Sweeps).
+- The layout script is longer than the drawing it replaced.
 
 ## Sign-off
 
