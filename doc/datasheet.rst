@@ -80,7 +80,7 @@ VCE                                      4.0 Vpp, 2 kohm         89.45     91.68
 Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.0000     3.40      5 % or less
 DCOUT                                    4.0 Vpp, 2 kohm         1.786     1.829      1.829     1.6 V or more at typical
 Iq                                       4.0 Vpp, 2 kohm         79.5      93.7       114.0     120 uA or less at typical
-PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.70    80.37    80.87   65 % or more
+PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.70     80.37      80.87     65 % or more
 Engaged switching after start-up         own amplitude, slow                91.09                90 % or more
 Engaged switching after start-up         typical and fast        99.78     99.79      99.79     90 % or more
 Engaged switching after start-up         fast hot low, 3.4 Vpp              98.89                90 % or more
