@@ -9,7 +9,7 @@
 XR_HYST DCOUT H VSS rhigh w=0.5u l=82u $ shorted once tripped, 85 mV hysteresis at slow
 XMP_HYST H START DCOUT DCOUT sg13_hv_pmos w=2u l=0.45u ng=1 $ small beside XR_HYST at release
 XR_UPPER H TAP VSS rhigh w=0.5u l=495u $ with XR_HYST, 3.5 times XR_PTAT, weight of the drop
-XR_LOWER TAP VSS VSS rhigh w=0.5u l=1180u $ TAP gain 1.45, sets the temperature slope flat
+XR_LOWER TAP VSS VSS rhigh w=0.5u l=1180u $ TAP gain 1.49 with XR_UPPER and XR_HYST, sets the temperature slope flat
 XR_PTAT TAP D VSS rhigh w=0.5u l=165u $ diode current at the trip, 0.13 uA at slow
 XMN_DIODE D D VSS VSS sg13_hv_nmos w=128u l=1u ng=16 $ 16 fingers of 8 um, 1 nA per square, deep weak inversion
 XC_LEAD DCOUT D cap_cmim w=8u l=8u $ lifts D on a fast rise, START errs asserted

@@ -109,7 +109,7 @@ Device     Size (W/L, um)     Reason
 XR_HYST    rhigh 0.5/82       shorted after the trip, 85 mV of hysteresis at the slow corner
 MP_HYST    2/0.45             small on-resistance beside XR_HYST at the release level
 XR_UPPER   rhigh 0.5/495      with XR_HYST 3.5 times XR_PTAT, the weight of the drop
-XR_LOWER   rhigh 0.5/1180     TAP gain of 1.45, sets the trip flat with temperature
+XR_LOWER   rhigh 0.5/1180     TAP gain of 1.49, sets the trip flat with temperature
 XR_PTAT    rhigh 0.5/165      diode current at the trip, about 0.13 uA at the slow corner
 MN_DIODE   128/1, 16 f        16 fingers of 8/1, about 1 nA per square, deep weak inversion
 XC_LEAD    cmim 8/8           D follows a fast rise of DCOUT, so START errs asserted
