@@ -335,37 +335,44 @@ ends the mode for both sides at once.
 Window
 ------
 
-Both edges of the window were measured on the extracted core at 3.4 Vpp, in scratch runs outside
-signoff on copies of the merged netlist (the extraction of the first detector, whose only part in
-these runs is its load on DCOUT).
+Both edges of the window were measured on the extracted core at each corner's own amplitude, in
+scratch runs outside signoff on copies of the merged netlist (the extraction of the first detector,
+whose only part in these runs is its load on DCOUT).
 
 - Upper edge, the mode's own DCOUT. The supervisor's only pull-down of START, MN_INV2, was taken out
   of the copy, so START stays asserted and both comparators stay in the mode. The startup bench then
   ran from rest (``signoff sim`` on a scratch configuration with that copy as the extracted netlist),
-  with its own search for the EMF that gives 3.4 Vpp in the mode. DCOUT was still rising by about
-  0.1 mV a period when the run stopped, and the search's free run came down to within 2 mV from above,
-  so the level lies between the two columns below.
+  with its own search for the EMF that gives the amplitude in the mode. DCOUT was still rising by
+  about 0.1 mV a period when the run stopped, so the settled level lies 1 to 3 mV above the mean of
+  the last ten periods. At 3.4 Vpp the search's free run came down to within 3 mV from above, and at
+  the other corners the level is extrapolated from the means of periods 50, 60 and 70.
 - Lower edge, the climb level. In a second copy START was tied to VSS and START_B to DCOUT, and MN_INV2
   and MP_INV2 were taken out. DCOUT was held through 1 ohm at each level for 30 periods at the EMF that
-  gives 3.4 Vpp with START released (from the rect bench on that copy), with the tank clamped as in
-  the startup bench. The surplus is the current delivered into DCOUT less the 2 kohm load, over
+  gives the amplitude with START released (from the rect bench on that copy), with the tank clamped as
+  in the startup bench. The surplus is the current delivered into DCOUT less the 2 kohm load, over
   periods 20 to 30. The gates switched once each way in every period at every level.
 
-============== ================= ================= ========================= ============ ===============
-Corner         Mode DCOUT, V     From above, V     Climb level               Highest trip Lowest release
-============== ================= ================= ========================= ============ ===============
-slow           1.3264            1.3289            0.85 to 0.9 V             1.232        1.112
-slow_hot       1.2975            1.3001            below 0.6 V               1.228        1.098
-fast_hot_low   1.3380            1.3406            below 0.6 V               1.130        1.005
-typical_hot    1.2957            1.2983            below 0.6 V               1.178        1.085
-============== ================= ================= ========================= ============ ===============
+============== ========= ============ ============ =================== ============ ==============
+Corner         Amplitude Mode DCOUT   Settled near Climb level         Highest trip Lowest release
+============== ========= ============ ============ =================== ============ ==============
+slow           3.4 Vpp   1.3264 V     1.3289 V     0.85 to 0.9 V       1.232 V      1.112 V
+slow_hot       3.4 Vpp   1.2975 V     1.3001 V     below 0.6 V         1.228 V      1.098 V
+fast_hot_low   3.4 Vpp   1.3380 V     1.3406 V     below 0.6 V         1.130 V      1.005 V
+typical_hot    3.4 Vpp   1.2957 V     1.2983 V     below 0.6 V         1.178 V      1.085 V
+typical        4.0 Vpp   1.6450 V     1.646 V      below 0.6 V         1.153 V      1.068 V
+fast           4.6 Vpp   1.9361 V     1.938 V      below 0.6 V         1.107 V      1.017 V
+fast_cold      4.6 Vpp   1.9649 V     1.967 V      below 0.6 V         1.096 V      1.018 V
+typical_wcs    4.0 Vpp   1.6486 V     1.650 V      below 0.6 V         1.139 V      1.054 V
+typical_bcs    4.0 Vpp   1.6327 V     1.634 V      below 0.6 V         1.171 V      1.086 V
+============== ========= ============ ============ =================== ============ ==============
 
-The trip and release columns are the highest and lowest of the 20 samples at the three corners of the
-project's configuration and the single run at typical_hot (Results). The highest trip is 95 mV under
-the mode at slow, 70 mV at slow_hot and 208 mV at fast_hot_low, against the 40 mV that the rows
-sup_trip, sup_trip_slow_hot and sup_trip_fast_hot_low hold. The release is 1.0 V or more at slow
-(row sup_release, the level the first design held, above the 0.9 V measured) and 0.6 V or more at
-the hot corners (rows sup_release_slow_hot and sup_release_fast_hot_low).
+The trip and release columns are the highest and lowest of the 20 samples at slow, slow_hot and
+fast_hot_low, and the single run elsewhere (Results). The highest trip is 95 mV under the mode at
+slow, 70 mV at slow_hot and 208 mV at fast_hot_low, against the 40 mV that the rows sup_trip,
+sup_trip_slow_hot and sup_trip_fast_hot_low hold, and 118 mV at typical_hot. At 4.0 and 4.6 Vpp
+the mode reaches 1.63 V or more, far above every trip. The release is 1.0 V or more at slow (row
+sup_release, the level the first design held, above the 0.9 V measured) and 0.6 V or more at the
+hot corners (rows sup_release_slow_hot and sup_release_fast_hot_low).
 
 The surplus at each held level, in uA, with the reverse charge of the two sides in percent:
 
@@ -381,6 +388,9 @@ DCOUT held Load uA  slow                 slow_hot             fast_hot_low      
 1.1 V      550      +272, 27.7 and 24.0  +259, 27.8 and 25.1  +503, 16.4 and 16.0  +425, 20.1 and 19.2
 1.2 V      600      +249, 22.6 and 20.1  +216, 24.1 and 22.2  +395, 15.1 and 14.9  +330, 19.2 and 18.5
 ========== ======== ==================== ==================== ==================== ====================
+
+At typical, fast, fast_cold, typical_wcs and typical_bcs the held runs at 0.6, 0.8 and 1.0 V
+delivered 877 to 1830 uA more than the load, so the climb level there is below 0.6 V too.
 
 At slow the two sides differ at 0.7 to 0.85 V, and at slow_hot the surplus is not monotonic below
 0.9 V. We have not looked into either, since both lie below every release level. At fast_hot_low the
