@@ -253,8 +253,8 @@ its enable behind it, so in normal operation G carried the whole on pull-up, and
 gave 0.89 ns of turn-on and 50.8 uA of Iq against 0.86 ns and 48.4 uA. F1 reverses the pair. H1 drops
 the gate well, as described above, and is the mode drive as it now stands.
 
-With drive F1, which still had the gate well, the mode reaches the hand-over levels at every corner (coil test circuit,
-mode held, 60 periods from rest, schematic).
+With drive F1, which still had the gate well, the mode reaches the hand-over levels of the first detector at every
+corner (coil test circuit, mode held, 60 periods from rest, schematic).
 
 =================== ======= ======= ===== ========= ===== ========================
 Corner              EMF V   DCOUT V Vpp   Reverse % PCE % Needed

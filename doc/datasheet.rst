@@ -164,8 +164,8 @@ to zero. Read from the plot, the side A switch current peaks near 5.7 mA.
 .. image:: period.png
 
 Start-up from rest at slow, 3.4 Vpp, on the extracted core, one point a
-period. Read from the plot, the start-up mode carries DCOUT to about 1.35 V,
-START is released in period 42, and DCOUT then settles near 1.49 V.
+period. Read from the plot, the start-up mode carries DCOUT to about 1.33 V,
+START is released in period 36, and DCOUT then settles near 1.49 V.
 
 .. image:: startup.png
 

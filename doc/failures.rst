@@ -99,8 +99,13 @@ slow_hot corner (ss, 85 C, 3.4 Vpp, wcs passives), numbered from the first:
    slow_hot, with 91.30 % at slow, and PCE at typical and reverse charge at fast barely moved
    (80.48 % and 2.42 and 2.26 %, rect at 4.0 Vpp). The early trip is not what holds the edge back,
    so XR_OFF stays at 44 um. The comparator's bias follows DCOUT through XR_BIAS, which slows it at
-   low supply and high temperature together (design review, E2), and row rectify at slow_hot stays
-   in the pending list with the figure of attempt 2.
+   low supply and high temperature together (design review, E2).
+4. XR_BIAS at 110 um in place of 140 um, more bias for both comparators, on a scratch copy of the
+   extracted netlist and the schematic. Turn-on came sooner, 2.46 ns, but turn-off later, 3.65 ns, and
+   engage scored 0 at slow_hot, while PCE at typical fell to 79.37 %, under the 80 % stretch row, and
+   Iq rose to 99.9 uA (startup at slow_hot and rect at typical, 4.0 Vpp). A bias from DCOUT cannot buy
+   the speed at 85 C and low supply without the cost at typical, so XR_BIAS stays at 140 um, and row
+   rectify at slow_hot stays in the pending list with the figure of attempt 2.
 
 - **A load ratio of four drew 5.6 uA at the fast corner.** With the diode current no longer held down
   by a large XR_PTAT, four times it in MP_LOAD took the supervisor over the plan's 5 uA at 1.8 V, and

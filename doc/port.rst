@@ -96,7 +96,7 @@ typical_bcs, tt 27 C, 4.0 Vpp  0.617/0.646  0.82         0.25       0.16       5
 
 At fast_cold the switch opened 0.85 ns before the zero on 2.7 mA of forward current, so the drop had
 stopped falling before the bench reads its slope, and the bench rejects the run. The block figures
-above are from the first comparator and supervisor and were not rerun.
+above are from the first comparator and supervisor and were not rerun. The present supervisor's trip and release at every crossing are in the start-up note (Results).
 
 The whole rectifier ran at every crossing on the extracted core, with XR_BIAS at 140 um, in ``make
 crossings`` (``signoff sim benches/crossings.toml rect --corner CROSSING``), each at its own amplitude.
