@@ -4,6 +4,12 @@ namespace eval wave {
 
 # READING
 
+# Whether a list holds finite numbers only. One sum over them all rejects text
+# and nan, and a sum that is not finite shows an inf.
+proc wave::numeric {values} {
+    expr {![catch {tcl::mathop::+ {*}$values} total] && $total == $total && abs($total) <= 1e300}
+}
+
 # Reads a wrdata file of count vectors. Each row holds time and value for every
 # vector in turn. Returns the time list followed by one list per vector.
 proc wave::read {path count} {
@@ -14,12 +20,10 @@ proc wave::read {path count} {
     set text [::read $channel]
     close $channel
 
-    # The numbers of a wrdata file form a Tcl list, and one sum over them all
-    # rejects text and nan. A sum that is not finite shows an inf.
+    # The numbers of a wrdata file form a Tcl list.
     set width [expr {2 * $count}]
     set rows [llength [split [string trim $text] \n]]
-    if {[catch {llength $text} size] || [catch {tcl::mathop::+ {*}$text} total]
-            || $total != $total || abs($total) > 1e300} {
+    if {[catch {llength $text} size] || ![numeric $text]} {
         error "wave: $path holds something other than numbers"
     }
     if {$rows < 2} {
@@ -284,7 +288,7 @@ proc wave::check_start {signal dcout} {
         error "wave: START and DCOUT records differ in length or are empty"
     }
     foreach record [list $signal $dcout] {
-        if {[catch {tcl::mathop::+ {*}$record} total] || $total != $total || abs($total) > 1e300} {
+        if {![numeric $record]} {
             error "wave: a START or DCOUT record holds something other than numbers"
         }
     }
@@ -312,7 +316,7 @@ proc wave::junction_forward {dcout sides} {
         if {[llength $record] != $n || !$n} {
             error "wave: gate, RF, well and DCOUT records differ in length or are empty"
         }
-        if {[catch {tcl::mathop::+ {*}$record} total] || $total != $total || abs($total) > 1e300} {
+        if {![numeric $record]} {
             error "wave: a junction record holds something other than numbers"
         }
     }
