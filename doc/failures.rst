@@ -110,7 +110,7 @@ slow_hot corner (ss, 85 C, 3.4 Vpp, wcs passives), numbered from the first:
 - **A load ratio of four drew 5.6 uA at the fast corner.** With the diode current no longer held down
   by a large XR_PTAT, four times it in MP_LOAD took the supervisor over the plan's 5 uA at 1.8 V, and
   its drop through the bench's 1 kohm moved DCOUT off the 1.8 V plateau by more than 5 mV. The load
-  and the sense device were halved, which keeps the density ratio at 16, and the current is 3.8 uA.
+  and the sense device were halved, which keeps the density ratio at 16, and the current is 3.8 uA (sup at fast, schematic).
 - **The supervisor bench missed an assertion.** In one sample at fast_hot_low START reached 90 % of
   DCOUT just after DCOUT passed 0.5 V on the step to 1.8 V. The search for that instant began at the
   0.5 V crossing, and a when measure misses a crossing in the time step that holds its start, so the

@@ -176,15 +176,15 @@ CORE      11.1                         10.53
 X         7.0                          6.15
 REF       6.3                          6.55
 LEAD      3.7                          5.51
-START     99.2                         145.78
-START_B   120.4                        133.76
+START     99.2                         147.23
+START_B   120.4                        134.73
 ========= ============================ ============================
 
 LEAD grew with R_LEAD from 16 to 24 um, and REF with MN_REF. CORE, SENSE, X and REF are still above
 the aim of 4 fF, and we have not yet moved stage 1, MP_HOLD and MN_CORE next to MP_CORE. START and
 START_B are whole-core figures. They rose with the bottom plate of C_START over the divider, the
 gate of MN_UP_ON in each comparator and the metal4 straps to the supervisor's spines. The
-supervisor drawn for the weak-inversion sense pair took 3.5 fF off START and 3.3 fF off START_B.
+supervisor drawn for the weak-inversion sense pair took 1.9 fF off START and 2.2 fF off START_B.
 
 Area
 ----
@@ -229,11 +229,11 @@ All runs read the GDS that layout/saverect.tcl writes, against cells/saverect.sp
 files it includes.
 
 - ``make extract`` builds the layout, extracts it through layout/extract.toml, whose LVS matches,
-  and merges the netlist to 569 elements with 1797 fF of wiring capacitance (extracted).
+  and merges the netlist to 571 elements with 1785 fF of wiring capacitance (extracted).
 - ``make antenna`` reports 0 violations.
 - ``signoff run signoff/saverect_core.toml`` passes. DRC finds no error in the kit's KLayout
   deck. LVS matches after dummies are dropped and parallel fingers merged. The surplus row is met on
-  the extracted core with 2652, 1285 and 3371 uA at typical, slow and fast, and the planted layout
+  the extracted core with 2653, 1285 and 3373 uA at typical, slow and fast, and the planted layout
   fault is caught by LVS.
 - Each circuit fault (the pre-driver and the bias resistor) applies with ``patch -p1`` to a copy of
   the tree, and ``make extract`` on it still matches LVS.
