@@ -3,7 +3,10 @@
 * SUPPLY
 * DCOUT ramps at about 2 V/ms through 1 kohm into 1 nF, and stops at 1.48 V and 1.8 V for the supply
 * current. Two steps from rest follow, one to 1.0 V, below every release level, and one to 1.8 V,
-* above every trip level. Near the trip the detector runs on a fraction of a microamp, so the ramp
+* above every trip level. The source then drops to 0 V for 1.2 us and returns to 0.62 V, so that
+* DCOUT falls from 1.8 V to 0.54 V faster than the largest load of the specification can pull it.
+* This is a lost field, and START must be asserted before DCOUT is too low for the outputs to
+* conduct. Near the trip the detector runs on a fraction of a microamp, so the ramp
 * reads the trip a little high and the release a little low. The figures come from dc sweeps of the
 * same source, and the ramp has to agree with them.
 Vsource source 0 pwl(
@@ -21,7 +24,11 @@ Vsource source 0 pwl(
 + 2340.1u 0
 + 2400u 0
 + 2400.1u 1.8
-+ 2450u 1.8)
++ 2460u 1.8
++ 2460.01u 0
++ 2461.2u 0
++ 2461.21u 0.62
++ 2480u 0.62)
 Rsource source dcout 1k
 Cout dcout 0 1n
 Vsense dcout dcout_sup 0
@@ -47,7 +54,7 @@ set measures = ( trip_v release_v t_up up_margin t_asserted asserted_v t_trip ra
 + ramp_release t_search t_low_search t_high_search t_below below_margin start_below start_b_below start_above start_b_above dcout_above
 + t_released start_released start_b_released iq_mean iq_low_mean dcout_iq dcout_iq_low t_low_up
 + low_up_margin t_low_asserted low_margin t_high_up high_up_margin t_high_asserted t_high_off
-+ start_settled start_b_settled dcout_settled )
++ start_settled start_b_settled dcout_settled t_fall fall_margin start_fallen start_b_fallen dcout_fallen )
 foreach name $measures
   let $name = -1000
 end
@@ -65,7 +72,7 @@ let half = v(start) - v(dcout)/2
 meas dc release_v find v(dcout) when half=0 rise=1
 set release_v = "$&release_v"
 
-tran 20n 2450u
+tran 20n 2480u
 
 * LEVELS ON THE RAMP
 let half = v(start) - v(dcout)/2
@@ -136,6 +143,24 @@ meas tran start_settled find v(start) at=2445u
 meas tran start_b_settled find v(start_b) at=2445u
 meas tran dcout_settled find v(dcout) at=2445u
 
+* FAST FALL
+* START counts as asserted after the fall once it is within 10% of DCOUT, and it must stay so to
+* the end. Where it never gets there, the fall figure is 0 V and start_ok is 0.
+meas tran t_fall when v(dcout)=1.7 fall=1 td=2455u
+let t_fall_asserted = -1000
+meas tran t_fall_asserted when full=0 rise=1 td=t_fall
+if t_fall_asserted gt 0
+  meas tran fall_asserted_v find v(dcout) at=t_fall_asserted
+  meas tran fall_margin min full from=t_fall_asserted+0.2u to=2479u
+else
+  echo "START is not asserted after the fast fall"
+  let fall_asserted_v = 0
+  let fall_margin = -1
+end
+meas tran start_fallen find v(start) at=2479u
+meas tran start_b_fallen find v(start_b) at=2479u
+meas tran dcout_fallen find v(dcout) at=2479u
+
 * CHECKS
 let failed = 0
 foreach name $measures
@@ -148,6 +173,7 @@ end
 
 let plateau_bad = (abs(dcout_iq - 1.8) gt 5m) + (abs(dcout_iq_low - 1.48) gt 5m)
 let plateau_bad = plateau_bad + (abs(dcout_above - 1.8) gt 5m) + (abs(dcout_settled - 1.8) gt 5m)
+let plateau_bad = plateau_bad + (abs(dcout_fallen - 0.62) gt 5m)
 if plateau_bad > 0
   echo Error: DCOUT is off its plateau
   quit 1
@@ -158,13 +184,14 @@ let rail = 0.02
 let below = ramp_trip - 30m
 let back = ramp_release - 30m
 let held = (below_margin ge 0) + (low_margin ge 0) + (t_asserted lt t_trip)
-let held = held + (t_high_asserted lt t_high_off) + (t_high_off gt 2400u)
+let held = held + (t_high_asserted lt t_high_off) + (t_high_off gt 2400u) + (fall_margin ge 0)
 let railed = (start_below ge (1-rail)*below) + (start_b_below le rail*below)
 let railed = railed + (start_above le rail*dcout_above) + (start_b_above ge (1-rail)*dcout_above)
 let railed = railed + (start_released ge (1-rail)*back) + (start_b_released le rail*back)
 let railed = railed + (start_settled le rail*dcout_settled)
 let railed = railed + (start_b_settled ge (1-rail)*dcout_settled)
-let start_ok = (held eq 5) * (railed eq 8)
+let railed = railed + (start_fallen ge (1-rail)*dcout_fallen) + (start_b_fallen le rail*dcout_fallen)
+let start_ok = (held eq 6) * (railed eq 10)
 
 * The ramp reads the trip high and the release low by the lag of the detector, which must be small.
 let trip_v = $trip_v
@@ -183,6 +210,7 @@ echo "hysteresis_mv = $&hysteresis_mv"
 echo "iq_ua = $&iq_ua"
 echo "iq_low_ua = $&iq_low_ua"
 echo "asserted_v = $&asserted_v"
+echo "fall_asserted_v = $&fall_asserted_v"
 echo "start_ok = $&start_ok"
 .endc
 .end
