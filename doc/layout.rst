@@ -72,8 +72,8 @@ may cross them. The layers have fixed roles.
 - Metal3 carries the risers that join two tracks of one net in different places, and the port
   spines, at the edges of the comparator and over the supervisor's tall resistor field. Each port's
   spine runs up to a metal5 pin at the top edge.
-- Metal4 carries only the straps from the plates of the supervisor's start-up capacitors to its
-  port spines.
+- Metal4 carries only the straps from the plates of the supervisor's capacitors to its port spines
+  and to the TAP riser.
 
 A row of NMOS and the PMOS row above it share a channel of tracks. The NMOS drains rise into it and
 the PMOS gates drop into it, so that an inverter output that drives the next stage is one track. The
@@ -137,7 +137,7 @@ The supervisor has the divider at the bottom, two NMOS rows above it and the PMO
 the output inverters and MP_KEEP at the right end of their rows. XR_UPPER, XR_PTAT and 520 um of
 XR_LOWER stand in segments of up to 52 um under C_START, C_HOLD and C_LEAD. The other 660 um of
 XR_LOWER is a second resistor in series, in a field of 83 um segments to the right of the rows beside
-XR_HYST and XR_KEEP, and the four port spines run over that field on metal3.
+XR_HYST and XR_KEEP. The four port spines run over that field on metal3, and C_TAP lies over it.
 
 The sense pair is one diffusion of eighteen fingers of 8 um by 1 um in the lower NMOS row. Counted in
 pairs of fingers that share a drain, the order from the left is D D D D S D D D D, with D for
@@ -156,17 +156,23 @@ a dummy at each end as well, so the dummy beside MP_DIODE lies on PG.
 - XR_KEEP's top end joins the drains of MP_KEEP on a track over the PMOS row, and its bottom end the
   START spine.
 - C_START (DCOUT to START) lies over the divider and C_START_B (START_B to VSS) over the three rows.
-  C_HOLD and C_LEAD stay over the upper part of the divider. The supervisor uses no other metal5,
-  so each plate joins its port's spine on a metal4 strap.
+  C_HOLD (PG to START_B) and C_LEAD (START to D) stay over the upper part of the divider. C_TAP
+  (TAP to DCOUT) lies over the tall field, with its top plate 5.1 um from that of C_START, well
+  beyond the kit's TopMetal1 spacing of 1.64 um (TM1.b).
+- The supervisor uses no other metal5, so each bottom plate and the top plates of C_START, C_START_B
+  and C_TAP join their nets on metal4 straps. C_TAP's TAP strap runs in the gap between C_START and
+  C_HOLD, under no other plate, to the TAP riser. The top plates of C_HOLD and C_LEAD rise on metal3
+  to the PG track over MN_MIRROR and to a START track under the sense pair.
 
 Wiring capacitance
 ------------------
 
-We take a net's wiring capacitance as the sum of the Cw entries that name the net in
-build/extracted/saverect.spice, as layout/merge.tcl prints it at the end of ``make extract``. The sum
-holds the capacitance to VSS and DCOUT and the coupling to every other net, and it includes the
-metal of the devices' own strips. All figures are extracted. Comparator B has the same figures as
-comparator A.
+We take a net's wiring capacitance as the sum of the capacitors that name the net in the merged
+netlist, as layout/merge.tcl prints it at the end of ``make extract``. The sum holds the capacitance
+to VSS and DCOUT and the coupling to every other net, and it includes the metal of the devices' own
+strips. The merge splits the capacitance of each rhigh body and its links between the resistor's
+ends, so a net at a resistor's end carries that share as well. All figures are extracted.
+Comparator B has the same figures as comparator A.
 
 ========= ============================ ============================
 Net       Before the final netlists    This drawing, fF
@@ -176,8 +182,8 @@ CORE      11.1                         10.53
 X         7.0                          6.15
 REF       6.3                          6.55
 LEAD      3.7                          5.51
-START     99.2                         147.23
-START_B   120.4                        134.73
+START     99.2                         150.71
+START_B   120.4                        149.47
 ========= ============================ ============================
 
 LEAD grew with R_LEAD from 16 to 24 um, and REF with MN_REF. CORE, SENSE, X and REF are still above
@@ -186,14 +192,25 @@ START_B are whole-core figures. They rose with the bottom plate of C_START over 
 gate of MN_UP_ON in each comparator and the metal4 straps to the supervisor's spines. The
 supervisor drawn for the weak-inversion sense pair took 1.9 fF off START and 2.2 fF off START_B.
 
+The present supervisor netlist moved two capacitor plates and added C_TAP, which added 3.48 fF on
+START and 14.74 fF on START_B against the drawing before it (147.23 and 134.73 fF, both from ``make
+extract``). START_B now holds C_HOLD's bottom plate, a metal5 square of 17 um over the divider that
+was on VSS, with its strap under C_LEAD and the START_B spine run down to it. In Magic's netlist
+START_B gained 7.3 fF to VSS, 2.0 fF to DCOUT, 1.5 fF to PG, 1.1 fF to D and 0.8 fF to TAP. START
+gained C_LEAD's top plate with its lead and track, which were on DCOUT before.
+TAP, which ``make extract`` does not print, carries 133.81 fF against 127.45 fF before C_TAP, from
+layout/merge.tcl run by hand on the same extraction with xsup_tap added to its nets. Of this,
+18.61 fF are capacitors that name TAP in Magic's netlist, and the rest is the share of the bodies and
+links of the three divider resistors.
+
 Area
 ----
 
 The core is 174.6 um wide, twice the comparator and the supervisor with their gaps, and covers
 0.0247 mm2 (saverect.area_um2 = 24674 in the core sign-off run below), within the plan's 0.025 mm2.
-The start-up capacitors add no area, since they lie over the supervisor. The supervisor is 52.6 um
-wide and 95.9 um tall, just within the comparators' height. The longer divider did not widen it,
-since XR_LOWER goes on in the field under the port spines.
+The supervisor's capacitors add no area, since they lie over its divider, its rows and its tall
+field. The supervisor is 52.6 um wide and 95.9 um tall, just within the comparators' height. The
+longer divider did not widen it, since XR_LOWER goes on in the field under the port spines.
 
 Generators
 ----------
@@ -229,7 +246,7 @@ All runs read the GDS that layout/saverect.tcl writes, against cells/saverect.sp
 files it includes.
 
 - ``make extract`` builds the layout, extracts it through layout/extract.toml, whose LVS matches,
-  and merges the netlist to 571 elements with 1785 fF of wiring capacitance (extracted).
+  and merges the netlist to 572 elements with 1804 fF of wiring capacitance (extracted).
 - ``make antenna`` reports 0 violations.
 - ``signoff run signoff/saverect_core.toml`` passes. DRC finds no error in the kit's KLayout
   deck. LVS matches after dummies are dropped and parallel fingers merged. The surplus row is met on

@@ -1123,7 +1123,7 @@ foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1 MP_KEEP 
 }
 # C_HOLD's top plate lands on a drain of MN_MIRROR. A via beside the
 # drain's own would leave a metal2 notch under 0.21 um.
-lassign [mim C_HOLD 16 16 [column_x MN_MIRROR 13] [expr {$rtop - 18.0}] pad] hold_x hold_y hold_vss_x hold_vss_y
+lassign [mim C_HOLD 16 16 [column_x MN_MIRROR 13] [expr {$rtop - 18.0}] pad] hold_x hold_y hold_start_b_x hold_start_b_y
 lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] lead_x lead_y lead_d_x lead_d_y
 
 # Divider
@@ -1140,7 +1140,7 @@ track [up $ps 8] [riser $h_x $y [up $ps 8]] [strips MP_HYST 0 [up $ps 8]] [end R
 track [down $na 0] [set d_x [gate MN_DIODE_1 [down $na 0]]] [gate MN_DIODE_2 [down $na 0]] \
     [end R_PTAT b [down $na 0]] [lead $lead_d_x $lead_d_y [down $na 0]]
 track [down $nb 0] [gate MN_MIRROR [down $nb 0]] [riser $d_x [down $na 0] [down $nb 0]]
-track [down $na 2] [lead $lead_x $lead_y [down $na 2]] [hook DCOUT [down $na 2]]
+track [down $na 2] [lead $lead_x $lead_y [down $na 2]] [hook START [down $na 2]]
 
 # Mirror and load
 foreach {y pieces} [list [up $na 0] $pair [up $nb 0] {MN_MIRROR 16}] {
@@ -1150,8 +1150,6 @@ foreach {y pieces} [list [up $na 0] $pair [up $nb 0] {MN_MIRROR 16}] {
 }
 track [up $nb 1] [strips MN_MIRROR o [up $nb 1]] [lead $hold_x $hold_y [up $nb 1]]
 track [down $ps 0] [gate MP_LOAD [down $ps 0]] [riser [column_x MN_MIRROR 1] [up $nb 1] [down $ps 0]]
-via 1 3.0 $hold_vss_y
-track $hold_vss_y 3.0 [lead $hold_vss_x $hold_vss_y $hold_vss_y]
 track [up $na 1] [set sense_x [strips MN_SENSE 1 [up $na 1]]]
 riser $sense_x [up $na 1] [down $ps 1]
 track [down $nb 1] [gate MN_INV1 [down $nb 1]] [via 2 $sense_x [down $nb 1]] $sense_x
@@ -1175,11 +1173,15 @@ track [up $ps 1] [strips MP_INV3 0 [up $ps 1]]
 track [up $ps 1] [strips MP_KEEP o [up $ps 1]] [end R_KEEP b [up $ps 1]]
 track 4.4 [end R_KEEP a 4.4] [hook START 4.4]
 
-# Start-up capacitors
-# XC_START lies over the divider and XC_START_B over the rows. Each plate
-# joins its port's spine on a metal4 strap, since the metal2 channels
-# are full. XC_START_B stands 1 um further right, so that its top plate's
-# pad clears the gate riser of MN_INV3.
+# Capacitors
+# XC_START lies over the divider, XC_START_B over the rows and XC_TAP
+# over the tall field. Their plates and XC_HOLD's bottom plate join the
+# port spines on metal4 straps, since the metal2 channels are full.
+# XC_START_B stands 1 um further right, so that its top plate's pad
+# clears the gate riser of MN_INV3. XC_TAP starts 0.5 um right of the p+
+# tap, where its top plate clears the others by more than the TopMetal1
+# spacing. Its TAP strap runs in the gap between XC_START and XC_HOLD to
+# the TAP riser.
 proc strap {net x y} {
     global spine reach
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
@@ -1193,6 +1195,11 @@ strap START $x2 $y2
 lassign [mim C_START_B 30 30 5.0 [expr {$rtop + 1.5}]] x1 y1 x2 y2
 strap START_B $x1 $y1
 strap VSS $x2 $y2
+strap START_B $hold_start_b_x $hold_start_b_y
+set spine(TAP) [gate_x MN_SENSE 1]
+lassign [mim C_TAP 10 10 [expr {$ws + 0.5}] [expr {$rtop - 26.0}]] x1 y1 x2 y2
+strap TAP $x1 $y1
+strap DCOUT $x2 $y2
 
 # Taps and ports
 tap p 3.0 0.0 $ws [expr {[down $ps 4] - 0.3}] {b l r}
