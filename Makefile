@@ -61,7 +61,7 @@ layout:
 # netlist joins them, folds each rhigh body onto its ends, and is the one that
 # the rows simulate. merge prints the wiring on the nets of WIRING.
 EXTRACTION := build/signoff/saverect_extract.extract/cells/saverect
-WIRING := $(foreach side,a b,$(foreach net,sense core x ref lead,xcmp_$(side)_$(net))) start start_b
+WIRING := $(foreach side,a b,$(foreach net,sense core x ref lead,xcmp_$(side)_$(net))) start start_b xsup_tap
 extract: layout
 	signoff extract layout/extract.toml
 	tclsh layout/merge.tcl build/extracted/saverect.spice $(EXTRACTION) build/extracted/saverect_merged.spice $(WIRING)

@@ -198,8 +198,8 @@ extract``). START_B now holds C_HOLD's bottom plate, a metal5 square of 17 um ov
 was on VSS, with its strap under C_LEAD and the START_B spine run down to it. In Magic's netlist
 START_B gained 7.3 fF to VSS, 2.0 fF to DCOUT, 1.5 fF to PG, 1.1 fF to D and 0.8 fF to TAP. START
 gained C_LEAD's top plate with its lead and track, which were on DCOUT before.
-TAP, which ``make extract`` does not print, carries 133.81 fF against 127.45 fF before C_TAP, from
-layout/merge.tcl run by hand on the same extraction with xsup_tap added to its nets. Of this,
+TAP carries 133.81 fF (``make extract``, which now prints it) against 127.45 fF before C_TAP, from
+layout/merge.tcl run by hand on the earlier extraction with xsup_tap added to its nets. Of this,
 18.61 fF are capacitors that name TAP in Magic's netlist, and the rest is the share of the bodies and
 links of the three divider resistors.
 
