@@ -3,11 +3,9 @@ foreach part {netlist wave deck search bench} {
     source [file join $library $part.tcl]
 }
 
-set first_check 60       ;# periods from rest
-set check_every 4        ;# periods
-set total 200            ;# periods from rest, most
-set clamp_margin 0.002   ;# of the target, above it
-set clamp_conductance 10 ;# S
+set first_check 60 ;# periods from rest
+set check_every 4  ;# periods
+set total 200      ;# periods from rest, most
 
 # The time step may grow to four grid steps. From rest at slow this ran 3.4
 # times faster and moved DCOUT by less than 0.1 mV after 24 periods, while
@@ -40,35 +38,20 @@ set guess [expr {0.45 * $target}]
 set deck [file join $directory startup.sp]
 set options [dict create title "saverect startup at [dict get $setting corner]" \
     header [dict get $setting header] netlist [dict get $setting netlist] ports [dict get $macro ports] \
-    clamp 1 target $target vectors $vectors]
+    clamp parameter target $target vectors $vectors]
 
 bench::simulate {
     lassign [bench::held_search $deck $options $emf $guess 240] session result
     set emf [dict get $result emf]
 
-    # The clamp sits just inside the tolerance above the target, so that it
-    # bounds passive conduction and leaves the engaged amplitude alone.
-    set clamp [expr {$target / 2.0 * (1.0 + $clamp_margin)}]
+    set clamp [bench::clamp_voltage $target]
     set parameters [dict create hold 1e12 dcout_preset 0 emf [format %.6g $emf] \
-        clamp [format %.6g $clamp] clamp_g $clamp_conductance]
+        clamp [format %.6g $clamp] clamp_g $bench::clamp_conductance]
     deck::command $session [join [lmap {name value} $parameters {format "alterparam %s=%s" $name $value}] \n]
     deck::command $session "reset"
     report [format "run from rest at an EMF of %.4f V, tank clamped at %.4f V" $emf [expr {2 * $clamp}]]
     deck::transient $session $first_check $total uic
-    set periods $first_check
-    while {1} {
-        lassign [search::window_figures $session $periods] amplitude mean drift
-        report [format "period %d from rest: vin_pp %.4f V, dcout %.4f V, drift %+.3f %%" \
-            $periods $amplitude $mean $drift]
-        if {[search::within $amplitude $target] && [search::settled $drift]} {
-            break
-        }
-        incr periods $check_every
-        if {$periods > $total} {
-            error "DCOUT not settled within $total periods from rest"
-        }
-        deck::advance $session $periods
-    }
+    set periods [bench::settle $session $first_check $target $check_every $total 0 "from rest"]
     set data [deck::slice $session [file join $directory rest.txt] $vectors 0]
 }
 
@@ -85,31 +68,13 @@ set differential [wave::difference $rfp $rfn]
 # Clean edges start in the first period from which both gates switch once each
 # way in every period to the end. That can happen in the start-up mode too, so
 # the hand-over itself is the release of START below.
-set clean $periods
-for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
-    set first [expr {$k * $samples}]
-    set last [expr {$first + $samples}]
-    set valid 1
-    foreach gate $gates {
-        if {[wave::gate_edges [dict get $waves $gate] $dcout $first $last] ne {1 1}} {
-            set valid 0
-        }
-    }
-    if {!$valid} {
-        break
-    }
-    set clean $k
-}
+if {[catch {
+    set clean [wave::clean_from [lmap gate $gates {dict get $waves $gate}] $dcout $samples $periods]
 
-# Passive conduction must not see more amplitude than the corner's.
-set highest 0.0
-set highest_period -1
-for {set k 0} {$k < $clean} {incr k} {
-    set amplitude [wave::span [lrange $differential [expr {$k * $samples}] [expr {($k + 1) * $samples - 1}]]]
-    if {$amplitude > $highest} {
-        set highest $amplitude
-        set highest_period $k
-    }
+    # Passive conduction must not see more amplitude than the corner's.
+    lassign [wave::highest_span $differential $samples 0 $clean] highest highest_period
+} message]} {
+    fail $message
 }
 if {$highest > $target * (1.0 + $search::tolerance)} {
     fail [format "vin_pp reached %.4f V in period %d, before clean gate edges, more than %.1f %% above %.4f V" \
@@ -130,11 +95,8 @@ if {[catch {
 set judged $search::window
 set first [expr {($periods - $judged - 1) * $samples}]
 if {[catch {
-    set scores {}
-    foreach gate $gates rf [list $rfp $rfn] {
-        lappend scores [wave::engage_side $step $first $samples $judged $rf $dcout [dict get $waves $gate]]
-    }
-    set engage [wave::engage_released $released $step $first {*}$scores]
+    set engage [wave::engagement $step $first $samples $judged [list $rfp $rfn] \
+        [lmap gate $gates {dict get $waves $gate}] $dcout $released]
     set window_dcout [lrange $dcout $first [expr {$first + $judged * $samples - 1}]]
     set window_differential [lrange $differential $first [expr {$first + $judged * $samples - 1}]]
 } message]} {
@@ -158,25 +120,16 @@ if {[catch {
 }
 
 if {$released ne ""} {
-    report [format "START released in period %d from rest, at DCOUT %.4f V" \
-        [expr {$released / $samples}] [lindex $dcout $released]]
-    if {![wave::handed_over $released $step $first]} {
-        report [format "engage_pct scores 0, since START was not released before the judged periods,\
-            which begin in period %d" [expr {$first / $samples}]]
-    }
+    bench::report_release $released $dcout $step $first $samples 0 "from rest"
 } else {
     report "START not released in $periods periods from rest"
     report "engage_pct scores 0, since the comparators never took over"
 }
-if {$clean < $periods} {
-    report "clean gate edges from period $clean from rest"
-} else {
-    report "no period of clean gate edges in $periods periods from rest"
-}
+bench::report_clean $clean $periods 0 "from rest"
 if {$highest_period >= 0} {
     report [format "highest vin_pp before clean gate edges %.4f V, in period %d" $highest $highest_period]
 }
-report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
+bench::report_cpu
 puts [format "engage_pct = %.6g" $engage]
 puts [format "vin_pp = %.6g" [wave::span $window_differential]]
 puts [format "dcout_v = %.6g" [wave::mean $window_dcout]]

@@ -1,11 +1,13 @@
 Transistor benches
 ==================
 
-Two benches drive the whole macro on transistors: ``rect`` measures efficiency,
-reverse charge, Iq and device stress in steady state, and ``startup`` judges the
-hand-over from passive to comparator-driven switching after a start from rest.
-Both are signoff command benches in Tcl (``benches/rect.tcl`` and
-``benches/startup.tcl``) that share a library in ``benches/lib``:
+Three benches drive the whole macro on transistors. ``rect`` measures
+efficiency, reverse charge, Iq and device stress in steady state, ``startup``
+judges the hand-over from passive to comparator-driven switching after a start
+from rest, and ``recover`` judges the same hand-over after the field has been
+lost and has returned. They are signoff command benches in Tcl
+(``benches/rect.tcl``, ``benches/startup.tcl`` and ``benches/recover.tcl``)
+that share a library in ``benches/lib``:
 
 - ``netlist.tcl`` reads ``$SIGNOFF_NETLIST``, flattens saverect and finds its switches and low side,
 - ``wave.tcl`` reads ``wrdata`` output and computes every figure,
@@ -30,7 +32,8 @@ Tuning capacitor              137.8 pF across RFP and RFN
 DC path of the coil           10 Mohm from RFN to ground
 Load                          1 nF and 2 kohm from DCOUT to ground
 DCOUT hold                    a bench source through 1 ohm, opened before any window
-Amplitude clamp (startup)     a conductance of 10 S across the tank above the clamp voltage
+Amplitude clamp               a conductance of 10 S across the tank above the clamp voltage,
+                              in startup and recover
 ============================  ==========================================================
 
 The input amplitude is the peak-to-peak of V(RFP) - V(RFN). Zero-volt sources
@@ -148,12 +151,83 @@ stays below half of DCOUT to the end of the run after having been above it. The
 bench reports the period of the release, or that START was never released,
 apart from the first period of clean edges.
 
+Recovery after a loss of the field
+----------------------------------
+
+Once the supervisor has released START, the macro runs on comparator-driven
+switching for as long as the field lasts. When the coil's field is lost,
+DCOUT falls with the load, and when the field returns the macro must hand over
+again as it does from rest. Below the climb level the comparators alone
+deliver less than the load draws (start-up note, Window), so the supervisor
+must assert START again before DCOUT gets there.
+
+``recover`` runs these steps in one ngspice session and one transient.
+
+1. The search finds the EMF at the corner's amplitude, as above, and leaves the
+   macro running with the hold open and DCOUT settled.
+2. The clamp is turned on and the run goes on for 10 periods. START must stay
+   below half of DCOUT at every sample of them, the clamp must carry no
+   current, and the amplitude and the drift must stay within the search's
+   bounds, or the run fails.
+3. From the start of the next period the EMF falls to 0 over 5 ns. It starts
+   to rise back to the searched EMF ``loss`` periods after the start of the
+   fall, again over 5 ns. This start of the rise is the return.
+4. From the return the run goes on as the run from rest does, for at least 60
+   periods and then in steps of 4 periods, until its last 10 periods have the
+   corner's amplitude within 0.5 % and DCOUT settled within 0.1 %. A run that
+   has not settled 200 periods after the return fails.
+
+The row sets the loss with ``at = {loss = [20, 40]}``, and signoff passes it to
+the bench as ``SIGNOFF_LOSS``. A missing value, or one that is no whole number
+of periods above 0, fails the bench before ngspice starts.
+
+The clamp of ``startup`` stays on through the loss and the return. While DCOUT
+is low the rectifier is a light load, and the free tank would rise well above
+the corner's amplitude, so a weak circuit could pass on the extra amplitude.
+The bench rejects a run whose amplitude over any period from the return
+exceeds the corner's by more than 0.5 %. ``startup`` sets its clamp with
+``alterparam`` and ``reset``, which restart the run, so the deck of
+``recover`` takes the clamp's voltage and conductance from two DC sources that
+``alter`` sets within the running transient, and senses the clamp's current
+with a zero-volt source in series. The decks of the other benches are
+unchanged. The loss is set ahead, when the clamp is turned on, as a PWL ramp
+of the EMF's setpoint source, so that its edges fall on breakpoints of the run.
+
+engage_pct is judged as in ``startup``, over the 10 periods before the last
+one, and counts only edges after START's last release. A release counts only
+if START rose above half of DCOUT after the start of the loss, so a START that
+stays released through the loss and the return scores 0, and the bench says
+so in a report line.
+
+We ran the bench at slow on the extracted core and on the schematic,
+``signoff sim signoff/saverect.toml recover --corner slow --samples 0 --at
+loss=N``, with ``--schematic`` for the schematic. The lowest DCOUT after the
+return is a report line. CPU is that of ngspice and of the bench's Tcl.
+
+========== ==== ========== ======= ======== =================== ==============
+Netlist    Loss engage_pct dcout_v lowest_v Lowest after return CPU
+========== ==== ========== ======= ======== =================== ==============
+extracted  20   0          0.6239  0.7210   0.6093              439.6 + 8.6 s
+extracted  40   0          0.6242  0.3457   0.3290              488.8 + 11.3 s
+schematic  20   0          0.6008  0.7398   0.5955              406.1 + 11.0 s
+========== ==== ========== ======= ======== =================== ==============
+
+In every run START stayed below half of DCOUT from the start of the loss to
+the end, so the supervisor never asserted it again, and DCOUT settled at 0.60
+to 0.62 V. Row recover is unmet. The gates crossed half of DCOUT once each way
+in every period from period 4 or 5 after the return, which engage_pct does not
+count without a new release. The clamp carried
+no current before the loss and up to 11 mA after the return, and held the
+amplitude at 3.4090 Vpp or less against the clamp's 3.4068 Vpp. The search
+settled in 36 periods on the extracted core and in 42 on the schematic.
+
 Figures
 -------
 
 ``rect`` judges the last 10 whole periods of its search. ``startup`` judges the
-10 whole periods before the last one of its run from rest, so that every
-crossing has its 3 ns on either side.
+10 whole periods before the last one of its run from rest, and ``recover`` those
+before the last one of its run after the return, so that every crossing has its
+3 ns on either side.
 
 ==========================  ==============================================================================
 Figure                      Definition
@@ -181,6 +255,12 @@ startup.junction_forward_v  largest forward bias over the whole run of the junct
                             the low-side n+, worst of both sides
 startup.junction_active_v   the same from the first sample at which DCOUT passes 0.61 V, below which no
                             comparator device conducts and the gates are only coupled
+recover.engage_pct          as startup.engage_pct, with a release that follows a new assertion of START
+                            after the start of the loss
+recover.dcout_v             mean DCOUT over the judged periods
+recover.lowest_v            lowest DCOUT from the start of the loss to the return
+recover.release_period      period of the release counted from the return, printed only where START was
+                            released after the loss began
 ==========================  ==============================================================================
 
 Each RF pin crossing of DCOUT gets a score. A rise is the first upward crossing
@@ -254,7 +334,10 @@ A bench exits non-zero with a message, and prints no figure, when:
 - a waveform file holds anything but numbers, or a window reaches outside it;
 - the search finds no EMF or DCOUT does not settle within its period counts;
 - the measured window misses the amplitude or the drift bound;
-- the amplitude before the hand-over exceeds the corner's by more than 0.5 %.
+- the amplitude before the hand-over exceeds the corner's by more than 0.5 %,
+  or in ``recover`` the amplitude over any period from the return does;
+- in ``recover``, SIGNOFF_LOSS is no whole number above 0, or before the loss
+  START is asserted, the clamp conducts, or the window misses its bounds.
 
 Every measure is computed in Tcl from ``wrdata`` output, so there is no
 ``meas`` whose failure could leave an old value behind.
@@ -385,4 +468,9 @@ picks in both orders, the switch finder on the hierarchical and the
 extracted-style netlists of ``tests/cases``, missing and garbled netlists and
 waveforms, a macro without START, the search steps on a rectifier model, and
 one sg13_hv_pmos driven both ways at 13.56 MHz through ngspice with the kit's
-typical models.
+typical models. For ``recover`` they cover the lowest sample, the largest
+magnitude and the period of the highest span in both orders, the first period
+of clean edges with either gate missing a period, engagement with the gates of
+the two sides swapped, the loss count as the row and ``--at`` give it, missing
+or garbled, and the run to settlement, which stops at the first settled window
+and fails past its count. Each clamp of the deck is checked line by line.

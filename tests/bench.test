@@ -5,13 +5,15 @@ set cases [file join $root tests cases]
 set folder [file join /tmp saverect-bench-[pid]]
 file mkdir $folder
 
-# Runs a bench on a netlist of tests/cases and returns its exit code and the
-# last line of its error output. These netlists fail before ngspice starts.
-proc bench {name netlist} {
+# Runs a bench on a netlist of tests/cases, with more signoff variables if
+# given, and returns its exit code and the last line of its error output. These
+# runs fail before ngspice starts.
+proc bench {name netlist {more {}}} {
     global root folder env
     set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
     array set env [list SIGNOFF_HEADER [file join $root tests cases hierarchical.spice] \
-        SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder SIGNOFF_VDD 4.0 SIGNOFF_CORNER typical]
+        SIGNOFF_NETLIST $netlist SIGNOFF_DIR $folder SIGNOFF_VDD 4.0 SIGNOFF_CORNER typical {*}$more]
     set code [catch {exec tclsh [file join $root benches $name.tcl] 2>@1} output]
     array unset env SIGNOFF_*
     array set env $saved
@@ -19,7 +21,7 @@ proc bench {name netlist} {
     return [list $code [lindex $lines end]]
 }
 
-foreach name {rect startup} {
+foreach name {rect startup recover} {
     test bench-$name-missing-netlist "$name fails on a missing netlist" -body {
         bench $name [file join $cases no_such_netlist.spice]
     } -match glob -result [list 1 "$name: SIGNOFF_NETLIST names *, which cannot be read"]
@@ -36,6 +38,14 @@ foreach name {rect startup} {
         bench $name [file join $cases hierarchical.spice]
     } -result [list 1 "$name: netlist: no START net (start, xsup.start or xsup_start)"]
 }
+
+test bench-recover-no-loss {recover fails without the length of the loss} -body {
+    bench recover [file join $cases supervised.spice]
+} -result {1 {recover: SIGNOFF_LOSS is not set}}
+
+test bench-recover-garbled-loss {recover fails on a loss that is no whole number of periods} -body {
+    bench recover [file join $cases supervised.spice] {SIGNOFF_LOSS twenty}
+} -result {1 {recover: SIGNOFF_LOSS is 'twenty', not a whole number above 0}}
 
 # PRESET RETRY
 # The session and the search are stubbed, so each preset's outcome is chosen
@@ -105,6 +115,47 @@ test bench-retry-exhausted {a third failed operating point fails} -body {
 test bench-retry-search {a failed search is not retried} -body {
     retry {{search: not settled within 240 periods} ok}
 } -result {1 1.8 {search: not settled within 240 periods}}
+
+# SETTLEMENT
+# The window's figures are stubbed, one list of amplitude, DCOUT and drift a
+# check, and the pauses and report lines are recorded. The run has paused at
+# period 130, 60 periods after the return at period 70, on a 3.4 Vpp target.
+
+proc settle {figures total} {
+    set ::figures $figures
+    set ::advanced {}
+    set ::lines {}
+    rename search::window_figures saved_figures
+    rename deck::advance saved_advance
+    rename report saved_report
+    proc search::window_figures {session periods} {
+        set result [lindex $::figures 0]
+        set ::figures [lrange $::figures 1 end]
+        return $result
+    }
+    proc deck::advance {session periods} {
+        lappend ::advanced $periods
+    }
+    proc report {line} {
+        lappend ::lines $line
+    }
+    set code [catch {bench::settle session 130 3.4 4 $total 70 "after the return"} result]
+    rename search::window_figures {}
+    rename deck::advance {}
+    rename report {}
+    rename saved_figures search::window_figures
+    rename saved_advance deck::advance
+    rename saved_report report
+    return [list $code $result $::advanced [lindex $::lines 0]]
+}
+
+test bench-settle {the first window on target and settled ends the run} -body {
+    settle {{3.42 1.49 0.02} {3.40 1.49 0.3} {3.41 1.49 -0.05} {3.40 1.49 0.0}} 270
+} -result {0 138 {134 138} {period 60 after the return: vin_pp 3.4200 V, dcout 1.4900 V, drift +0.020 %}}
+
+test bench-settle-limit {a run that has not settled by its last period fails} -body {
+    settle {{3.40 1.49 0.3} {3.40 1.49 -0.2} {3.40 1.49 0.15} {3.40 1.49 0.0}} 138
+} -result {1 {DCOUT not settled within 68 periods after the return} {134 138} {period 60 after the return: vin_pp 3.4000 V, dcout 1.4900 V, drift +0.300 %}}
 
 file delete -force $folder
 cleanupTests

@@ -42,8 +42,23 @@ test deck-more-models {a compiled model is loaded after PSP} -body {
 } -match glob -result {*pre_osdi model.osdi*}
 
 test deck-clamp {the clamp is there only when asked for} -body {
-    list [regexp {Bclamp} [deck_text {}]] [regexp {Bclamp} [deck_text {clamp 1}]]
-} -result {0 1}
+    list [regexp {Bclamp} [deck_text {}]] [regexp {Bclamp} [deck_text {clamp parameter}]] \
+        [regexp {Bclamp} [deck_text {clamp source}]]
+} -result {0 1 1}
+
+test deck-clamp-parameter {the clamp that alterparam sets reads its parameters} -body {
+    regexp -line -inline {^Bclamp .*$} [deck_text {clamp parameter}]
+} -result {{Bclamp tank rfn i={clamp_g}*(max(v(tank,rfn)-{clamp},0)+min(v(tank,rfn)+{clamp},0))}}
+
+test deck-clamp-source {the clamp that alter sets follows two sources, off at first, and its current is sensed} -body {
+    set text [deck_text {clamp source}]
+    list {*}[lmap name {Vclamp Vclamp_g Vsense_clamp Bclamp} {regexp -line -inline "^$name .*\$" $text}] \
+        [regexp {\.param clamp} $text]
+} -result {{{Vclamp clamp 0 dc 1}} {{Vclamp_g clamp_g 0 dc 0}} {{Vsense_clamp tank clamp_tank 0}} {{Bclamp clamp_tank rfn i=v(clamp_g)*(max(v(clamp_tank,rfn)-v(clamp),0)+min(v(clamp_tank,rfn)+v(clamp),0))}} 0}
+
+test deck-clamp-unknown {a clamp of no known kind fails} -body {
+    deck_text {clamp 1}
+} -returnCodes error -result {deck: no clamp of kind '1'}
 
 test deck-models {the deck loads PSP in its control block, one thread} -body {
     set text [deck_text {}]
@@ -159,6 +174,32 @@ test deck-environment-vdd {an amplitude that is no number fails} -body {
     array set env $saved
     set message
 } -result {SIGNOFF_VDD is '4.0V', not an amplitude}
+
+# Sets SIGNOFF_LOSS to value, or leaves it out where value is none
+proc loss {value} {
+    global env
+    set saved [array get env SIGNOFF_LOSS]
+    unset -nocomplain env(SIGNOFF_LOSS)
+    if {$value ne "none"} {
+        set env(SIGNOFF_LOSS) $value
+    }
+    set code [catch {deck::whole_parameter loss} result]
+    unset -nocomplain env(SIGNOFF_LOSS)
+    array set env $saved
+    return [list $code $result]
+}
+
+test deck-whole-parameter {a count from the row or from --at} -body {
+    list [loss 20] [loss 40.0] [loss 7]
+} -result {{0 20} {0 40} {0 7}}
+
+test deck-whole-parameter-missing {a missing or empty count fails} -body {
+    list [loss none] [loss ""]
+} -result {{1 {SIGNOFF_LOSS is not set}} {1 {SIGNOFF_LOSS is not set}}}
+
+test deck-whole-parameter-garbled {a count that is no whole number above 0 fails} -body {
+    lmap value {2O 20.5 0 -20 nan 2e1 { 20}} {lindex [loss $value] 1}
+} -result {{SIGNOFF_LOSS is '2O', not a whole number above 0} {SIGNOFF_LOSS is '20.5', not a whole number above 0} {SIGNOFF_LOSS is '0', not a whole number above 0} {SIGNOFF_LOSS is '-20', not a whole number above 0} {SIGNOFF_LOSS is 'nan', not a whole number above 0} {SIGNOFF_LOSS is '2e1', not a whole number above 0} {SIGNOFF_LOSS is ' 20', not a whole number above 0}}
 
 file delete -force $folder
 cleanupTests

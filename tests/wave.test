@@ -107,6 +107,53 @@ test wave-dcout-vin {mean DCOUT and peak-to-peak of a rippled DCOUT and a 4 Vpp 
     list [near [wave::mean $dcout] 1.8 1e-9] [near [wave::span [sine 1000 2.0]] 4.0 1e-4]
 } -result {ok ok}
 
+test wave-lowest {the lowest sample within the range, wherever it sits} -body {
+    list [wave::lowest {1.5 1.2 0.6 0.9 1.4} 0 4] [wave::lowest {1.5 1.2 0.6 0.9 1.4} 3 4] \
+        [wave::lowest {0.6 1.0 1.2} 0 2] [wave::lowest {1.2 1.0 0.6} 0 2]
+} -result {0.6 0.9 0.6 0.6}
+
+test wave-lowest-outside {a range past the record fails} -body {
+    wave::lowest {1.0 0.5} 0 2
+} -returnCodes error -result {wave: samples 0 to 2 lie outside a record of 2}
+
+test wave-lowest-garbled {a record that holds nan fails} -body {
+    wave::lowest {1.0 nan 0.5} 0 2
+} -returnCodes error -result {wave: a record holds something other than numbers}
+
+test wave-largest-magnitude {a negative peak counts by its size, in either order} -body {
+    list [wave::largest_magnitude {0.0 -3e-3 1e-3}] [wave::largest_magnitude {1e-3 -3e-3 0.0}] \
+        [wave::largest_magnitude {2e-3 -1e-3}] [wave::largest_magnitude {0.0 0.0}]
+} -result {0.003 0.003 0.002 0.0}
+
+test wave-largest-magnitude-garbled {an empty record or one that holds text fails} -body {
+    list [catch {wave::largest_magnitude {}} first] $first [catch {wave::largest_magnitude {0.0 high}} second] $second
+} -result {1 {wave: a record is empty or holds something other than numbers} 1 {wave: a record is empty or holds something other than numbers}}
+
+# Periods of 100 samples whose sines span 4, 2 and 6 V
+proc spans {peaks} {
+    set result {}
+    foreach peak $peaks {
+        lappend result {*}[sine 100 $peak]
+    }
+    return $result
+}
+
+test wave-highest-span {the period that spans most wins, in either order} -body {
+    lmap peaks {{2.0 1.0 3.0} {3.0 1.0 2.0}} {
+        lassign [wave::highest_span [spans $peaks] 100 0 3] highest period
+        list [near $highest 6.0 1e-3] $period
+    }
+} -result {{ok 2} {ok 0}}
+
+test wave-highest-span-range {only periods from first up to last count} -body {
+    lassign [wave::highest_span [spans {2.0 1.0 3.0}] 100 0 2] highest period
+    list [near $highest 4.0 1e-3] $period [wave::highest_span [spans {2.0 1.0 3.0}] 100 1 1]
+} -result {ok 0 {0.0 -1}}
+
+test wave-highest-span-outside {periods past the record fail} -body {
+    wave::highest_span [spans {2.0 1.0}] 100 0 3
+} -returnCodes error -result {wave: periods 0 to 3 lie outside a record of 200 samples}
+
 test wave-drift {a ramp of 1 % over ten periods} -body {
     set samples 100
     set n [expr {10 * $samples}]
@@ -371,6 +418,29 @@ test wave-engage-uneven {sides with different period counts fail} -body {
     wave::engage_pct {1.0 1.0} {1.0}
 } -returnCodes error -result {wave: engagement needs the same periods on both sides}
 
+test wave-clean-from {clean edges start after the last period that either gate misses, in either order} -body {
+    set missing_three [gate [expr {$crossing_on + 0.5e-9}] [expr {$crossing_off + 0.5e-9}] 0.3e-9 {3}]
+    set missing_seven [gate [expr {$crossing_on + $period / 2 + 0.5e-9}] \
+        [expr {$crossing_off + $period / 2 + 0.5e-9}] 0.3e-9 {7}]
+    list [wave::clean_from [list $good_a $good_b] $dcout $samples $count] \
+        [wave::clean_from [list $missing_three $good_b] $dcout $samples $count] \
+        [wave::clean_from [list $missing_three $missing_seven] $dcout $samples $count] \
+        [wave::clean_from [list $missing_seven $missing_three] $dcout $samples $count]
+} -result {0 4 8 8}
+
+test wave-clean-from-none {a silent gate in the last period leaves no clean period} -body {
+    set last [gate [expr {$crossing_on + 0.5e-9}] [expr {$crossing_off + 0.5e-9}] 0.3e-9 [list [expr {$count - 1}]]]
+    wave::clean_from [list $good_a $last] $dcout $samples $count
+} -result 12
+
+test wave-clean-from-short {a gate record shorter than DCOUT fails} -body {
+    wave::clean_from [list $good_a [lrange $good_b 1 end]] $dcout $samples $count
+} -returnCodes error -result {wave: a gate record differs in length from DCOUT or holds something other than numbers}
+
+test wave-clean-from-outside {more periods than the record holds fail} -body {
+    wave::clean_from [list $good_a $good_b] $dcout $samples 13
+} -returnCodes error -result {wave: 13 periods need 9581 samples, the record has 8844}
+
 # ENGAGEMENT AFTER RELEASE
 # START waves of tests/cases are read onto the engagement grid. The judged
 # periods start at sample 737, and a release counts up to 3 ns (30 samples)
@@ -421,6 +491,21 @@ test wave-release-garbled {a START wave holding nan fails} -body {
 test wave-release-index {a release that is no sample index fails} -body {
     engage_released 12.5 $good_a $good_b
 } -returnCodes error -result {wave: START release at "12.5" is no sample index}
+
+test wave-engagement {both sides scored after an early release, with each gate on its own RF pin} -body {
+    list [near [wave::engagement $step $samples $samples 10 [list $rf_a $rf_b] [list $good_a $slow_b] $dcout 100] 75.0 0.5] \
+        [near [wave::engagement $step $samples $samples 10 [list $rf_b $rf_a] [list $slow_b $good_a] $dcout 100] 75.0 0.5] \
+        [wave::engagement $step $samples $samples 10 [list $rf_a $rf_b] [list $good_b $good_a] $dcout 100]
+} -result {ok ok 0.0}
+
+test wave-engagement-release {a release inside the judged periods, or none, scores 0} -body {
+    list [wave::engagement $step $samples $samples 10 [list $rf_a $rf_b] [list $good_a $good_b] $dcout 4008] \
+        [wave::engagement $step $samples $samples 10 [list $rf_a $rf_b] [list $good_a $good_b] $dcout ""]
+} -result {0.0 0.0}
+
+test wave-engagement-one-gate {one gate for two RF pins fails} -body {
+    wave::engagement $step $samples $samples 10 [list $rf_a $rf_b] [list $good_a] $dcout 100
+} -returnCodes error -result {wave: engagement needs two RF pins and two gates}
 
 test wave-release-uneven {uneven scores fail even when START never falls} -body {
     wave::engage_released "" $step $samples {1.0 1.0} {1.0}

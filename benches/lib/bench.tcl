@@ -1,5 +1,7 @@
 namespace eval bench {
     variable name bench
+    variable clamp_margin 0.002   ;# of the target, above it
+    variable clamp_conductance 10 ;# S
 }
 
 proc report {line} {
@@ -10,7 +12,7 @@ proc report {line} {
 proc fail {message} {
     global seconds
     if {[info exists seconds]} {
-        report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
+        bench::report_cpu
     }
     puts stderr "$bench::name: $message"
     exit 1
@@ -53,11 +55,13 @@ proc bench::simulate {body} {
 # Writes the coil test circuit, opens an ngspice session on it and runs the
 # search from DCOUT held at guess and the EMF emf, for at most total periods.
 # Returns the open session and the search's dict. Options are those of
-# bench::coil. An error ends the session and passes on.
+# bench::coil, and length, the periods of the transient where the bench runs
+# on after the search. An error ends the session and passes on.
 proc bench::held_search {path options emf guess total} {
     set target [dict get $options target]
     set vectors [dict get $options vectors]
     set report [expr {[dict exists $options report] ? [dict get $options report] : "report"}]
+    set length [expr {[dict exists $options length] ? [dict get $options length] : $total}]
 
     # The operating point with DCOUT held fails to solve at a few isolated
     # presets (2.07 V at typical on the extracted core, where 2.02 and 2.10 V
@@ -69,7 +73,7 @@ proc bench::held_search {path options emf guess total} {
         if {[catch {
             deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
             set result [search::run $session $target [dict create emf $emf dcout $dcout total $total \
-                report $report]]
+                length $length report $report]]
         } message details]} {
             catch {deck::finish $session}
             if {[string match "search: *" $message] || ![regexp -nocase {operating point|stepping|initial timepoint} $message]
@@ -129,4 +133,61 @@ proc bench::efficiency {path options} {
     return [dict create pce [wave::pce_pct $dcout $differential [dict get $waves i(vsense_rf)] $load] \
         vce [wave::vce_pct $dcout $differential] dcout [wave::mean $dcout] vin_pp [wave::span $differential] \
         seconds [dict get $run seconds]]
+}
+
+# AMPLITUDE CLAMP
+
+# The clamp sits just inside the tolerance above the target, so that it
+# bounds passive conduction and leaves the engaged amplitude alone.
+proc bench::clamp_voltage {target} {
+    variable clamp_margin
+    return [expr {$target / 2.0 * (1.0 + $clamp_margin)}]
+}
+
+# RUN TO SETTLEMENT
+
+# Goes on from periods, where the run has paused, in steps of every periods
+# until its last window has the target amplitude and a settled DCOUT, at most
+# to period total. Progress lines count periods from period origin and end in
+# phrase. Returns the periods run.
+proc bench::settle {session periods target every total origin phrase} {
+    while {1} {
+        lassign [search::window_figures $session $periods] amplitude mean drift
+        report [format "period %d %s: vin_pp %.4f V, dcout %.4f V, drift %+.3f %%" \
+            [expr {$periods - $origin}] $phrase $amplitude $mean $drift]
+        if {[search::within $amplitude $target] && [search::settled $drift]} {
+            return $periods
+        }
+        incr periods $every
+        if {$periods > $total} {
+            error "DCOUT not settled within [expr {$total - $origin}] periods $phrase"
+        }
+        deck::advance $session $periods
+    }
+}
+
+# REPORT
+
+# Lines on START's release at sample released of dcout, against judged periods
+# from sample first. Sample 0 lies at period origin of the lines.
+proc bench::report_release {released dcout step first samples origin phrase} {
+    report [format "START released in period %d %s, at DCOUT %.4f V" \
+        [expr {$released / $samples - $origin}] $phrase [lindex $dcout $released]]
+    if {![wave::handed_over $released $step $first]} {
+        report [format "engage_pct scores 0, since START was not released before the judged periods,\
+            which begin in period %d %s" [expr {$first / $samples - $origin}] $phrase]
+    }
+}
+
+proc bench::report_clean {clean periods origin phrase} {
+    if {$clean < $periods} {
+        report "clean gate edges from period [expr {$clean - $origin}] $phrase"
+    } else {
+        report "no period of clean gate edges in [expr {$periods - $origin}] periods $phrase"
+    }
+}
+
+proc bench::report_cpu {} {
+    global seconds
+    report [format "CPU %.1f s in ngspice, %.1f s in Tcl" $seconds [deck::own_cpu_seconds]]
 }

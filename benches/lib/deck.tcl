@@ -76,6 +76,21 @@ proc deck::environment {} {
         vdd $vdd corner $env(SIGNOFF_CORNER)]
 }
 
+# A signoff parameter of the row's at, which must be a whole number above 0.
+# signoff gives it as 20 from the row and as 20.0 from --at.
+proc deck::whole_parameter {name} {
+    global env
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists env($variable)] || $env($variable) eq ""} {
+        error "$variable is not set"
+    }
+    set value $env($variable)
+    if {![regexp {^0*([1-9][0-9]*)(\.0*)?$} $value -> whole]} {
+        error "$variable is '$value', not a whole number above 0"
+    }
+    return $whole
+}
+
 proc deck::own_cpu_seconds {} {
     set channel [open /proc/[pid]/stat]
     set fields [split [lindex [split [::read $channel] )] end]]
@@ -88,7 +103,9 @@ proc deck::own_cpu_seconds {} {
 # Writes the coil test circuit around the macro. Options: title, header,
 # netlist, ports (of saverect, in order), emf (peak-to-peak EMF), dcout (the
 # voltage that holds DCOUT), and optionally load (ohm, 2 kohm unless given),
-# osdi (more compiled models to load) and clamp, which adds the amplitude clamp.
+# osdi (more compiled models to load) and clamp, which adds the amplitude
+# clamp: "parameter" for one set by alterparam and reset, "source" for one set
+# by alter within a running transient.
 proc deck::write {path options} {
     variable frequency
     variable osdi
@@ -96,7 +113,10 @@ proc deck::write {path options} {
     variable coil_resistance
     variable source_resistance
     set omega [format %.10g [expr {2 * acos(-1) * $frequency}]]
-    set clamp [expr {[dict exists $options clamp] && [dict get $options clamp]}]
+    set clamp [expr {[dict exists $options clamp] ? [dict get $options clamp] : ""}]
+    if {$clamp ni {"" parameter source}} {
+        error "deck: no clamp of kind '$clamp'"
+    }
     set load [expr {[dict exists $options load] ? [dict get $options load] : 2000.0}]
     set models [list $osdi]
     if {[dict exists $options osdi]} {
@@ -125,11 +145,19 @@ proc deck::write {path options} {
     append text "* The search holds DCOUT through Rhold, then opens it.\n"
     append text "Vhold hold 0 dc {dcout_preset}\n"
     append text "Rhold hold load {hold}\n"
-    if {$clamp} {
+    if {$clamp eq "parameter"} {
         append text "\n* AMPLITUDE CLAMP\n"
         append text "* A conductance across the tank above the clamp voltage, off while clamp_g is 0\n"
         append text ".param clamp=1 clamp_g=0\n"
         append text "Bclamp tank rfn i={clamp_g}*(max(v(tank,rfn)-{clamp},0)+min(v(tank,rfn)+{clamp},0))\n"
+    } elseif {$clamp eq "source"} {
+        append text "\n* AMPLITUDE CLAMP\n"
+        append text "* A conductance across the tank above the clamp voltage, off while Vclamp_g is 0.\n"
+        append text "* Parameters are fixed once a transient runs, so both follow sources that alter can set.\n"
+        append text "Vclamp clamp 0 dc 1\n"
+        append text "Vclamp_g clamp_g 0 dc 0\n"
+        append text "Vsense_clamp tank clamp_tank 0\n"
+        append text "Bclamp clamp_tank rfn i=v(clamp_g)*(max(v(clamp_tank,rfn)-v(clamp),0)+min(v(clamp_tank,rfn)+v(clamp),0))\n"
     }
     append text "\n.control\nset num_threads=1\n"
     foreach model $models {

@@ -124,6 +124,45 @@ proc wave::span {values} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
 
+# Lowest sample from index first to index last, both included
+proc wave::lowest {values first last} {
+    if {$first < 0 || $last < $first || $last >= [llength $values]} {
+        error "wave: samples $first to $last lie outside a record of [llength $values]"
+    }
+    set range [lrange $values $first $last]
+    if {![numeric $range]} {
+        error "wave: a record holds something other than numbers"
+    }
+    return [tcl::mathfunc::min {*}$range]
+}
+
+# Largest magnitude of a record, such as a current of either sign
+proc wave::largest_magnitude {values} {
+    if {![llength $values] || ![numeric $values]} {
+        error "wave: a record is empty or holds something other than numbers"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+# Highest peak-to-peak over any one period from period first up to, but not
+# including, period last, as {highest period}. Period is -1 where no period
+# spans more than 0.
+proc wave::highest_span {values samples first last} {
+    if {$first < 0 || $last * $samples > [llength $values]} {
+        error "wave: periods $first to $last lie outside a record of [llength $values] samples"
+    }
+    set highest 0.0
+    set period -1
+    for {set k $first} {$k < $last} {incr k} {
+        set span [span [lrange $values [expr {$k * $samples}] [expr {($k + 1) * $samples - 1}]]]
+        if {$span > $highest} {
+            set highest $span
+            set period $k
+        }
+    }
+    return [list $highest $period]
+}
+
 proc wave::difference {first second} {
     return [lmap a $first b $second {expr {$a - $b}}]
 }
@@ -473,6 +512,32 @@ proc wave::engage_pct {scores_a scores_b} {
     return [expr {100.0 * $worst}]
 }
 
+# First period from which every gate falls and rises through half of DCOUT
+# exactly once in each period to the end of periods, or periods if the last
+# one is not clean.
+proc wave::clean_from {gates dcout samples periods} {
+    if {$periods * $samples > [llength $dcout]} {
+        error "wave: $periods periods need [expr {$periods * $samples}] samples, the record has [llength $dcout]"
+    }
+    foreach gate $gates {
+        if {[llength $gate] != [llength $dcout] || ![numeric $gate]} {
+            error "wave: a gate record differs in length from DCOUT or holds something other than numbers"
+        }
+    }
+    set clean $periods
+    for {set k [expr {$periods - 1}]} {$k >= 0} {incr k -1} {
+        set first [expr {$k * $samples}]
+        set last [expr {$first + $samples}]
+        foreach gate $gates {
+            if {[gate_edges $gate $dcout $first $last] ne {1 1}} {
+                return $clean
+            }
+        }
+        set clean $k
+    }
+    return $clean
+}
+
 # Whether START fell for good (at sample released, from wave::released) no
 # later than the reach before the first judged sample. The window's first crossing
 # reads the gate that far back, so every edge that a score reads lies after the
@@ -496,4 +561,17 @@ proc wave::engage_released {released step first scores_a scores_b} {
         return 0.0
     }
     return $engage
+}
+
+# Engagement over count periods from sample first, with one RF pin and one gate
+# for each side, counting only edges after START's release at sample released.
+proc wave::engagement {step first samples count rfs gates dcout released} {
+    if {[llength $rfs] != 2 || [llength $gates] != 2} {
+        error "wave: engagement needs two RF pins and two gates"
+    }
+    set scores {}
+    foreach rf $rfs gate $gates {
+        lappend scores [engage_side $step $first $samples $count $rf $dcout $gate]
+    }
+    return [engage_released $released $step $first {*}$scores]
 }
