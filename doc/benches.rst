@@ -210,16 +210,27 @@ Netlist    Loss engage_pct dcout_v lowest_v Lowest after return CPU
 extracted  20   0          0.6239  0.7210   0.6093              439.6 + 8.6 s
 extracted  40   0          0.6242  0.3457   0.3290              488.8 + 11.3 s
 schematic  20   0          0.6008  0.7398   0.5955              406.1 + 11.0 s
+schematic  40   0          0.6000  0.3546   0.3360              469.9 + 15.4 s
+schematic  200  0          0.5820  0.0010   0.0010              715.5 + 23.9 s
 ========== ==== ========== ======= ======== =================== ==============
 
 In every run START stayed below half of DCOUT from the start of the loss to
-the end, so the supervisor never asserted it again, and DCOUT settled at 0.60
+the end, so the supervisor never asserted it again, and DCOUT settled at 0.58
 to 0.62 V. Row recover is unmet. The gates crossed half of DCOUT once each way
-in every period from period 4 or 5 after the return, which engage_pct does not
-count without a new release. The clamp carried
-no current before the loss and up to 11 mA after the return, and held the
-amplitude at 3.4090 Vpp or less against the clamp's 3.4068 Vpp. The search
-settled in 36 periods on the extracted core and in 42 on the schematic.
+in every period from period 4 to 10 after the return, which engage_pct does not
+count without a new release. The clamp carried no current before the loss and
+up to 11 mA after the return, and held the amplitude at 3.4090 Vpp or less
+against the clamp's 3.4068 Vpp. The search settled in 36 periods on the
+extracted core and in 42 on the schematic. The runs of the row took 7.5 and
+8.3 CPU-minutes on the extracted core, against the 20 minutes that the bench
+is given.
+
+The loss of 200 periods lies outside the row. It took DCOUT down to 1 mV, and
+the run after the return still settled near 0.58 V without a new assertion.
+Read from that run's waveform (recover.txt), START was pulled to -0.29 V during
+the loss, and after the return it came to 0.298 V, 10 mV under half of DCOUT.
+From rest START starts at 0 V instead. In the runs of 20 and 40 periods on the
+extracted core START stood at -0.01 and -0.16 V at the return.
 
 Figures
 -------
