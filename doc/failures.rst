@@ -119,6 +119,47 @@ slow_hot corner (ss, 85 C, 3.4 Vpp, wcs passives), numbered from the first:
   MN_SENSE stood over the riser from the top of XR_UPPER, and LVS found one net. TAP now rises at
   the second gate.
 
+Loss of the field
+-----------------
+
+Once the macro had run and the field was lost for 20 or 40 periods at slow, DCOUT fell to 0.72 or
+0.34 V and, when the field came back, the macro sat as a passive rectifier at 0.62 V with START
+released and engage at 0 (recover at slow, extracted, on the design before this section). The
+supervisor bench never showed it, because it ramps DCOUT down at 2 V/ms and steps it only from rest.
+
+The cause was the two capacitors that make the detector err toward START asserted on a rise. On a
+fall they err the other way. XC_HOLD, from PG to VSS, held the mirror gate up while DCOUT fell, so
+the load turned off, and XC_LEAD, from DCOUT to D, pulled the diode node down with it. SENSE stayed
+low while DCOUT passed the release and went on below 0.65 V, where nothing in the supervisor conducts,
+and START was held at VSS from then on. XC_START also pulled START below VSS on the fall.
+
+The scratch runs below put the whole macro on the slow header with both RF pins at VSS and DCOUT fed
+from a source through 1 kohm into 1 nF. DCOUT rose to 1.49 V, which released START, then fell to
+0.45 V in 1.2 us and came back to 0.62 V (schematic). Each was also run on the supervisor bench.
+
+- **XC_HOLD to DCOUT.** PG followed the fall and SENSE went high near 0.7 V, but the bench's step from
+  rest to 1.0 V released START at once and its ramp dipped START, since PG then also followed a rise.
+- **XC_HOLD to START_B.** It is a capacitor to VSS while START is asserted and to DCOUT once released,
+  so it errs toward START asserted in both states. The bench passed and SENSE rose through half of
+  DCOUT at 0.81 V on the fall, but START then took 11 us to follow, as MP_INV2 is below threshold there.
+- **XC_LEAD from START as well.** D is held up on a fall once START is released. SENSE rose at 0.87 V,
+  still too late for START.
+- **MP_INV2 at 16 um in place of 4 um.** START passed half of DCOUT at 0.67 V during the fall, and
+  START_B only 6 us after it. We kept MP_INV2 at 4 um.
+- **150 fF from TAP to START_B.** The divider's lag kept MN_SENSE strong on a fall. With the lead on TAP
+  START passed half of DCOUT at 1.06 V on the fall, but the capacitor lags TAP on a rise while START is
+  asserted, and from rest at slow START was released in period 51 at 1.330 V against period 45 at
+  1.306 V (startup, schematic).
+- **294 fF from TAP to DCOUT.** The divider was overcompensated, and on the bench's fall from 1.8 V
+  START was asserted at 1.31 V, above the trip.
+- **150 fF from TAP to DCOUT (XC_TAP), kept.** START passes half of DCOUT at 1.07 V on the fall and the
+  supervisor alone, ramped at 80 mV/us, releases START at 1.269 V against 1.296 V before (scratch
+  runs). From rest at slow START was released in period 45 at 1.301 V (startup, schematic).
+
+The supervisor bench now drops DCOUT from 1.8 V through 1 kohm and back to 0.62 V, and row sup_fall
+holds the level at which START is back at DCOUT. The recover bench runs the same loss on the whole
+macro in the coil test circuit.
+
 Layout
 ------
 

@@ -43,9 +43,11 @@ square in the first.
 
 Three stages follow. The first is an inverter with long devices, which limit its crossover current
 while SENSE is slow near the trip, and gives SENSE_B. START is high while DCOUT is below the trip
-and falls to VSS above it, and START_B is its complement. The output stages are built so that START and START_B sit at their asserted rails
-while the supervisor is undecided, at any DCOUT, and so that only the detector can release them
-(Outputs at low DCOUT, below).
+and falls to VSS above it, and START_B is its complement. The output stages are built so that
+START and START_B sit at their asserted rails while the supervisor is undecided from rest, and so
+that only the detector can release them (Outputs at low DCOUT, below). Once released, START is
+asserted again only by the detector, which must therefore act before DCOUT falls below about
+0.65 V (Fast fall, below).
 
 Hysteresis comes from MP_HYST, which shorts XR_HYST once START is low. The current in XR_UPPER at
 the release is the same as at the trip, so the hysteresis is that current times XR_HYST, again a
@@ -57,9 +59,34 @@ START is asserted as DCOUT rises, never the other way, and on the bench's ramp i
 DCOUT when DCOUT passes 0.5 V at every corner (sup runs below).
 
 Near the trip the detector runs on a fraction of a microamp, so its large devices lag a fast DCOUT.
-Two capacitors make every lag err toward START asserted. XC_HOLD holds PG low on a fast rise, so the
-load is strong until the mirror settles, and it outweighs the gate coupling of the PMOS pair to
-DCOUT. XC_LEAD lifts D with DCOUT, which weakens MN_SENSE against the load.
+Three capacitors shape the lag.
+
+- XC_HOLD runs from PG to START_B. While START is asserted START_B is at VSS, so PG lags low on a
+  rise and the load is strong until the mirror settles. It outweighs the gate coupling of the PMOS
+  pair to DCOUT. Once START is released START_B is at DCOUT, and PG follows a fall.
+- XC_LEAD runs from START to D. While START is asserted it lifts D with DCOUT, which strengthens the
+  load against MN_SENSE. Once released it holds D up on a fall.
+- XC_TAP, 150 fF from DCOUT to TAP, compensates the divider, so TAP follows a fall of DCOUT within
+  the divider's ratio. Without it TAP lagged high and MN_SENSE stayed strong as DCOUT fell.
+
+Each capacitor therefore errs toward START asserted in both states. At the trip and at the release
+START and START_B move with it, so both give a short push in the direction of the change.
+
+Fast fall
+---------
+
+When the field is lost the load pulls DCOUT down at up to 1.1 V/us, the specification's largest
+load on 1 nF. From the release level to 0.65 V that leaves about half a microsecond, and below
+0.65 V nothing in the supervisor conducts. START must therefore be asserted on the way down, while
+MP_INV2 still carries microamperes. XC_START, from DCOUT to START, pulls START down on the fall, so
+START can follow DCOUT only once MP_INV2 is on.
+
+In the first design XC_HOLD ran to VSS and XC_LEAD to DCOUT, which err the wrong way on a fall. PG
+stayed up and D went down with DCOUT, so the load turned off, SENSE stayed low while DCOUT passed
+the release, and START stayed at VSS down to 0.45 V and after the return to 0.62 V. The macro then
+stayed a passive rectifier at 0.62 V (failure notes, Loss of the field). On the bench's fall from
+1.8 V the present supervisor has START back at DCOUT while DCOUT is still at 1.05 V or more at slow
+(Results, below).
 
 Outputs at low DCOUT
 --------------------
@@ -112,13 +139,16 @@ XR_UPPER   rhigh 0.5/495      with XR_HYST 3.5 times XR_PTAT, the weight of the 
 XR_LOWER   rhigh 0.5/1180     TAP gain of 1.49, sets the trip flat with temperature
 XR_PTAT    rhigh 0.5/165      diode current at the trip, about 0.13 uA at the slow corner
 MN_DIODE   128/1, 16 f        16 fingers of 8/1, about 1 nA per square, deep weak inversion
-XC_LEAD    cmim 8/8           D follows a fast rise of DCOUT, so START errs asserted
+XC_LEAD    cmim 8/8           from START, lifts D on a rise while asserted, holds D up on a fall
+                              once released
+XC_TAP     cmim 10/10         150 fF from DCOUT, compensates the divider, so TAP follows a fall
 MN_MIRROR  128/1, 16 f        copies the diode current, same as MN_DIODE
 MP_DIODE   8/2                16 um2 for matching, small enough to follow the ramp
 MP_LOAD    16/2, 2 f          twice MP_DIODE, trip at 16 times the density, four times drew 5.6 uA
                               at the fast corner
 MN_SENSE   16/1, 2 f          an eighth of MN_DIODE, about 16 nA per square at the trip
-XC_HOLD    cmim 16/16         outweighs the PMOS gate coupling to DCOUT, so PG lags low on a fast rise
+XC_HOLD    cmim 16/16         to START_B, outweighs the PMOS gate coupling to DCOUT, so PG lags low
+                              on a rise while asserted and follows a fall once released
 INV1       1/1 and 1/1        long devices limit the crossover current near the trip
 MP_INV2    4/0.45             lifts START at the release
 MN_INV2    4/0.45             the only pull-down of START, overrides XR_KEEP at the trip
@@ -154,7 +184,9 @@ The block bench is ``benches/sup.sp``, a plain deck that ``signoff sim`` runs. A
 through 1 kohm into 1 nF. It ramps DCOUT at about 2 V/ms from 0 V to 2.1 V, with stops at 1.48 V
 and 1.8 V, and back to 0 V. Two steps from rest follow, to 1.0 V, below every release level, and to
 1.8 V, above every trip level. Each step has a 0.1 us edge, and DCOUT then settles with the 1 us time
-constant of the source. Each output carries two capacitors of 100 fF in place of the START inputs of
+constant of the source. Last the source drops from 1.8 V to 0 V for 1.2 us and returns to 0.62 V,
+so that DCOUT falls to 0.54 V faster than the specification's largest load can pull it, as after a
+lost field, and settles at 0.62 V. Each output carries two capacitors of 100 fF in place of the START inputs of
 the two comparators, our estimate of one input, the gates of its mode drive and of its resets.
 
 Near the trip the detector lags the ramp, so the ramp reads the trip a little high and the release a
@@ -164,23 +196,25 @@ branch of the loop. The ramp may read the trip up to 20 mV above the sweep and t
 20 mV below it, and neither more than 5 mV the other way. The sweeps stop short of 0 V and 2.1 V,
 where the operating point needed the transient fallback.
 
-============= ==================================================================================
-Figure        Definition
-============= ==================================================================================
-trip_v        DCOUT where START falls through half of DCOUT on the dc sweep up
-release_v     DCOUT where START rises through half of DCOUT on the dc sweep down
-hysteresis_mv trip_v less release_v
-iq_ua         mean current into the DCOUT pin over 20 us at 1.8 V on the ramp up
-iq_low_ua     the same at 1.48 V
-asserted_v    DCOUT where START first reaches 90% of DCOUT once DCOUT has passed 0.5 V
-start_ok      1 when START is asserted from then until 30 mV below the trip, stays asserted after
-              the step to 1.0 V, is asserted and then falls after the step to 1.8 V, and both
-              outputs are within 2% of a rail below the trip, at 1.8 V, below the release and
-              after the step to 1.8 V
-============= ==================================================================================
+=============== ==================================================================================
+Figure          Definition
+=============== ==================================================================================
+trip_v          DCOUT where START falls through half of DCOUT on the dc sweep up
+release_v       DCOUT where START rises through half of DCOUT on the dc sweep down
+hysteresis_mv   trip_v less release_v
+iq_ua           mean current into the DCOUT pin over 20 us at 1.8 V on the ramp up
+iq_low_ua       the same at 1.48 V
+asserted_v      DCOUT where START first reaches 90% of DCOUT once DCOUT has passed 0.5 V
+fall_asserted_v DCOUT where START reaches 90% of DCOUT on the fast fall, or 0 V if it never does
+start_ok        1 when START is asserted from then until 30 mV below the trip, stays asserted after
+                the step to 1.0 V, is asserted and then falls after the step to 1.8 V, is asserted
+                on the fast fall and stays so, and both outputs are within 2% of a rail below the
+                trip, at 1.8 V, below the release, after the step to 1.8 V and at the end of the fall
+=============== ==================================================================================
 
 A failed measure, a missing edge, DCOUT off a plateau by more than 5 mV, or a ramp that disagrees
-with the sweeps ends the run with an error.
+with the sweeps ends the run with an error. The one measure that may fail is START's assertion on
+the fast fall, which the bench reports as a fall level of 0 V.
 
 Results
 -------
@@ -190,19 +224,19 @@ corner named, CONFIG being signoff/saverect.toml for the five corners of the pro
 configuration and benches/crossings.toml for the crossings. The supervisor is simulated from its
 schematic in every run. The ramp columns give the same levels read on the bench's ramp.
 
-============== ======== ========== ========= ====== ========= ========== ========== ======== ========
-Corner         Trip V   Release V  Hyst. mV  Iq uA  Iq 1.48   Ramp trip  Ramp rel.  Asserted start_ok
-============== ======== ========== ========= ====== ========= ========== ========== ======== ========
-slow           1.208    1.123      84.9      1.55   1.08      1.212      1.117      0.500    1
-typical        1.153    1.068      84.8      2.24   1.60      1.155      1.064      0.500    1
-fast           1.107    1.017      89.7      3.82   2.85      1.106      1.014      0.500    1
-slow_hot       1.205    1.111      94.5      2.12   1.55      1.207      1.106      0.500    1
-fast_hot_low   1.107    1.017      89.7      3.82   2.85      1.106      1.014      0.500    1
-typical_hot    1.178    1.085      93.2      3.61   2.67      1.178      1.082      0.500    1
-fast_cold      1.096    1.018      78.8      2.85   2.03      1.099      1.014      0.500    1
-typical_wcs    1.139    1.054      84.9      1.81   1.30      1.142      1.049      0.500    1
-typical_bcs    1.171    1.086      84.8      2.94   2.10      1.173      1.083      0.500    1
-============== ======== ========== ========= ====== ========= ========== ========== ======== ========
+============== ======== ========== ========= ====== ========= ========== ========== ======== ======== ========
+Corner         Trip V   Release V  Hyst. mV  Iq uA  Iq 1.48   Ramp trip  Ramp rel.  Asserted Fall V   start_ok
+============== ======== ========== ========= ====== ========= ========== ========== ======== ======== ========
+slow           1.208    1.123      84.9      1.55   1.08      1.218      1.119      0.500    1.069    1
+typical        1.153    1.068      84.8      2.24   1.60      1.162      1.065      0.500    0.981    1
+fast           1.107    1.017      89.7      3.82   2.85      1.106      1.015      0.500    0.932    1
+slow_hot       1.205    1.111      94.5      2.12   1.55      1.207      1.108      0.500    1.085    1
+fast_hot_low   1.107    1.017      89.7      3.82   2.85      1.106      1.015      0.500    0.932    1
+typical_hot    1.178    1.085      93.2      3.61   2.67      1.178      1.083      0.500    0.988    1
+fast_cold      1.096    1.018      78.8      2.85   2.03      1.098      1.015      0.500    0.899    1
+typical_wcs    1.139    1.054      84.8      1.81   1.30      1.149      1.051      0.500    1.031    1
+typical_bcs    1.171    1.086      84.8      2.94   2.10      1.173      1.084      0.500    0.966    1
+============== ======== ========== ========= ====== ========= ========== ========== ======== ======== ========
 
 fast and fast_hot_low differ only in the amplitude, which the supervisor does not see. The trip moves
 3 mV from 0 to 85 C at ss and 25 mV at tt with bcs passives (typical_bcs to typical_hot), and 32 mV
@@ -211,33 +245,34 @@ the plan's 5 uA for the supervisor.
 
 The runs ``--corner slow --samples 20``, ``--corner slow_hot --samples 20`` and ``--corner
 fast_hot_low --samples 20`` on signoff/saverect.toml gave the spread below. START was asserted and
-released rail to rail in every sample. The rows sup_trip and sup_release at each of the three corners
-read the highest trip (sample 3 at each) and the lowest release (samples 13, 18 and 18).
+released rail to rail in every sample, and asserted again on the fast fall. The rows sup_trip and
+sup_release at each of the three corners read the highest trip (sample 11 at each) and the lowest
+release (samples 14, 7 and 7), and row sup_fall the lowest fall level.
 
-============= ================== ================== ==================
-Figure        slow               slow_hot           fast_hot_low
-============= ================== ================== ==================
-trip_v        1.197 to 1.232     1.191 to 1.228     1.093 to 1.130
-trip sigma    9.6 mV             9.8 mV             9.9 mV
-release_v     1.112 to 1.145     1.098 to 1.132     1.005 to 1.038
-hysteresis_mv 82.8 to 87.0       93.5 to 97.3       88.0 to 92.4
-iq_ua         1.50 to 1.61       2.07 to 2.19       3.72 to 3.93
-asserted_v    0.500              0.500              0.500
-start_ok      1                  1                  1
-============= ================== ================== ==================
+=============== ================== ================== ==================
+Figure          slow               slow_hot           fast_hot_low
+=============== ================== ================== ==================
+trip_v          1.196 to 1.231     1.194 to 1.227     1.094 to 1.129
+trip sigma      9.9 mV             9.7 mV             9.9 mV
+release_v       1.112 to 1.143     1.100 to 1.131     1.006 to 1.037
+hysteresis_mv   82.9 to 87.8       92.8 to 97.6       87.6 to 93.0
+iq_ua           1.49 to 1.61       2.06 to 2.18       3.71 to 3.92
+asserted_v      0.500              0.500              0.500
+fall_asserted_v 1.049 to 1.108     1.071 to 1.112     0.920 to 0.953
+start_ok        1                  1                  1
+=============== ================== ================== ==================
 
 At the trip XC_START and XC_START_B take about 4 pC from DCOUT, which the bench feeds through 1 kohm
 into 1 nF, so DCOUT dips by a few millivolts just as START falls, and the ramp can read the trip
-lower than the sweep, by 0.3 mV at fast here. With XC_START at 2.4 pF and the first detector the
+lower than the sweep, by 0.6 mV at fast here. With XC_START at 2.4 pF and the first detector the
 ramp read 5.4 mV below at the fast corner and the bench stopped with "the ramp and the static levels
 disagree" (scratch sizing, run 3 of Start-up from rest), so XC_START stays at 1.35 pF.
 
 At every corner and in every sample START is within 10% of DCOUT when DCOUT passes 0.5 V on the
-ramp. At fast_hot_low sample 19 it came within 10% only just after 0.5 V on the step to 1.8 V, and
-the bench's search for that instant, which then began at the 0.5 V crossing itself, missed it, as a
-when measure misses a crossing in the time step that holds its start. The search now begins at
-0.4 V, and the 20 samples at fast_hot_low above are from the bench after that change. The slow and
-slow_hot samples ran before it and never took that branch.
+ramp. In an earlier set at fast_hot_low one sample came within 10% only just after 0.5 V on the
+step to 1.8 V, and the bench's search for that instant, which then began at the 0.5 V crossing
+itself, missed it, as a when measure misses a crossing in the time step that holds its start. The
+search now begins at 0.4 V, and all three sets above ran on the bench after that change.
 
 Start-up from rest
 ------------------
