@@ -299,12 +299,12 @@ crossing half of DCOUT, read from the run's waveform (rest.txt) over its last th
 ============ ================== =========== ========== ======= =============== ======================= ===========
 Corner       START released     Clean edges engage_pct dcout_v Turn-on, off ns Junction V, run, active CPU ngspice
 ============ ================== =========== ========== ======= =============== ======================= ===========
-typical      period 19, 1.452 V from 20     99.79      1.827 V                 0.531, 0.281            457 s
-slow         period 36, 1.329 V from 16     91.09      1.491 V 2.35, 2.07      0.588, 0.396            471 s
-fast         period 12, 1.411 V from 14     99.78      2.110 V                 0.435, 0.262            471 s
-slow_hot     period 34, 1.323 V from 13     5.92       1.447 V 2.72, 3.35      0.525, 0.280            458 s
-fast_hot_low period 22, 1.270 V from 8      98.89      1.516 V 0.90, 2.46      0.431, 0.246            407 s
-typical_hot  period 27, 1.296 V from 29     14.95      1.486 V 1.60, 3.24      0.483, 0.255            436 s
+typical      period 17, 1.377 V from 18     99.79      1.827 V                 0.531, 0.305            524 s
+slow         period 34, 1.318 V from 17     91.04      1.490 V 2.35, 2.07      0.588, 0.398            561 s
+fast         period 11, 1.307 V from 12     99.78      2.110 V                 0.435, 0.264            444 s
+slow_hot     period 31, 1.294 V from 14     5.73       1.447 V 2.73, 3.36      0.525, 0.297            545 s
+fast_hot_low period 21, 1.222 V from 8      98.89      1.516 V 0.90, 2.46      0.430, 0.231            472 s
+typical_hot  period 26, 1.269 V from 11     14.96      1.486 V 1.60, 3.24      0.483, 0.266            532 s
 ============ ================== =========== ========== ======= =============== ======================= ===========
 
 START is released at every corner, and the comparators take over. At slow, fast_hot_low, typical
@@ -313,13 +313,20 @@ more than 3 ns after the crossing at about 1.45 to 1.49 V of DCOUT and 85 C, so 
 is the comparator's speed at low supply and high temperature, which the supervisor does not set
 (failure notes, Hand-over when hot), and it stands in the pending list.
 
+At slow_hot engage scores 5.73 % against 5.92 % with the supervisor before XC_TAP and the moved
+plates. The score of each period still rises as DCOUT creeps up, by about 0.1 points a period, and
+this run met the settling rule four periods sooner, so its window starts earlier. Period by period
+the present run scores 0.1 to 0.2 points higher than the earlier one (side B, 5.7 against 5.5 % in
+period 85 and 6.2 against 6.0 % in period 90), read from both runs' waveforms.
+
 Once DCOUT passes 0.61 V no junction is forward biased by more than 0.4 V at any of these corners,
-0.396 V at slow being the largest. The whole-run figures come from the first periods from rest,
+0.398 V at slow being the largest. The whole-run figures come from the first periods from rest,
 where G is coupled beyond the rails before any comparator device conducts.
 
 The supervisor releases START some periods after DCOUT passes its trip, as its nodes follow DCOUT
-with a lag. At slow the static trip is 1.208 V and START falls at 1.329 V, and at typical_hot it
-falls at 1.296 V against a static trip of 1.178 V, within 2 mV of the mode's own DCOUT there.
+with a lag. At slow the static trip is 1.208 V and START falls at 1.318 V, and at typical_hot it
+falls at 1.269 V against a static trip of 1.178 V, 27 mV under the mode's own DCOUT there. Before
+XC_TAP compensated the divider the release came at 1.329 and 1.296 V.
 
 The output stage below was sized with the first detector, whose trip at slow was 1.242 V.
 
@@ -357,6 +364,37 @@ Run 5 shows that the mode drive itself holds the start-up back. XC_SHIFT lifts S
 rest, and the mode drive only works once MN_SHIFT_ON pulls SHIFT down, at about 0.63 V of START. Tied
 to VSS instead, XC_SHIFT keeps SHIFT low from rest and still filters it. That is a change to the
 comparator and is not made here.
+
+Loss of the field
+-----------------
+
+The recover bench (bench note, Recovery after a loss of the field) runs the macro at the corner's
+amplitude with START released and DCOUT settled, removes the EMF for 20 or 40 periods with 5 ns
+edges and restores it, with the tank clamped as from rest. It judges engage over ten settled periods
+after the return, and counts only a release of START that follows its assertion after the loss
+began. Each run is ``signoff sim signoff/saverect.toml recover --corner NAME --samples 0 --at
+loss=N`` on the extracted core, and row recover reads engage_pct at the three corners below.
+
+============ ===== ============ =================== ========== ======= ===========
+Corner       Loss  Lowest DCOUT START released      engage_pct dcout_v CPU ngspice
+============ ===== ============ =================== ========== ======= ===========
+slow         20    0.719 V      period 20, 1.304 V  90.79      1.490 V 614 s
+slow         40    0.344 V      period 25, 1.306 V  91.09      1.490 V 690 s
+slow_hot     20    0.697 V      period 21, 1.297 V  5.86       1.447 V 595 s
+slow_hot     40    0.333 V      period 26, 1.288 V  5.86       1.447 V 637 s
+fast_hot_low 20    0.727 V      period 13, 1.229 V  98.89      1.516 V 535 s
+fast_hot_low 40    0.347 V      period 17, 1.225 V  98.89      1.516 V 618 s
+============ ===== ============ =================== ========== ======= ===========
+
+Periods count from the return. In every run START was asserted again during the loss, the mode
+drive switched the gates from the second period after the return, and START was released near the
+level at which it is released from rest. The macro then settled where it settles from rest, and
+engage scored what it scores from rest within 0.3 points. At slow_hot the comparators are as late as
+from rest, and row recover misses there for the same reason as row rectify.
+
+Before the fix, the same bench at slow left START at VSS through the loss and after the return, and
+DCOUT settled at 0.624 V with engage 0 after both losses (extracted). The clamp carried no current
+before the loss in any run and held the amplitude within 0.25 % of the target after the return.
 
 Start-up mode and hand-over
 ---------------------------
@@ -463,10 +501,14 @@ Open items
   XC_SHIFT lifts SHIFT with DCOUT. Tying XC_SHIFT to VSS in the comparator moved DCOUT past 0.7 V
   from period 37 to period 10, and past 1.242 V from beyond period 50 to period 34 (scratch runs 4
   and 5, slow, 200 fF). The change is the comparator's.
-- The supervisor releases START 90 to 120 mV above its static trip when DCOUT creeps up slowly, as at
-  typical_hot, where the release came within 2 mV of the mode's own DCOUT (Start-up from rest).
-- After the release the comparators are too slow at 85 C and 3.4 Vpp at ss and tt (engage 5.92 and
-  14.95 %).
+- The supervisor releases START 90 to 115 mV above its static trip when DCOUT creeps up slowly at
+  3.4 Vpp, and at typical_hot the release comes 27 mV under the mode's own DCOUT (Start-up from
+  rest).
+- After the release the comparators are too slow at 85 C and 3.4 Vpp at ss and tt (engage 5.73 and
+  14.96 % from rest, 5.86 % after a loss at ss).
+- The supervisor bench's fast fall is a block run on the schematic, where TAP lacks the 134 fF that
+  the drawn divider adds. On the extracted core the same fall in a scratch run of the whole macro
+  brought START through half of DCOUT at 0.90 V at slow, against 1.07 V on the schematic.
 - The bench loads the outputs with capacitors, not with the comparators. A scratch copy at the slow
   corner with two saverect_cmp attached and the first detector and output stage (RF pins at VSS
   through 10 ohm, wells at DCOUT, 1.2 pF on each G) read the ramp trip at 1.251 V and the release at
