@@ -46,7 +46,8 @@ plots: extract
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
 	$(SIM) rect --corner typical --samples 0 --at vdd=4.0 --out build/plots/rect
 	$(SIM) startup --corner slow --samples 0 --out build/plots/startup
-	tclsh doc/plots.tcl period startup
+	$(SIM) recover --corner slow --samples 0 --at loss=40 --out build/plots/recover
+	tclsh doc/plots.tcl period startup recover
 
 plots_sweeps:
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
