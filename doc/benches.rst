@@ -199,10 +199,13 @@ if START rose above half of DCOUT after the start of the loss, so a START that
 stays released through the loss and the return scores 0, and the bench says
 so in a report line.
 
-We ran the bench at slow on the extracted core and on the schematic,
-``signoff sim signoff/saverect.toml recover --corner slow --samples 0 --at
-loss=N``, with ``--schematic`` for the schematic. The lowest DCOUT after the
-return is a report line. CPU is that of ngspice and of the bench's Tcl.
+We first ran the bench at slow on the design before the supervisor's
+capacitors were moved and XC_TAP added (failure notes, Loss of the field), on
+the extracted core and on the schematic, ``signoff sim signoff/saverect.toml
+recover --corner slow --samples 0 --at loss=N``, with ``--schematic`` for the
+schematic. The lowest DCOUT after the return is a report line. CPU is that of
+ngspice and of the bench's Tcl. The runs on the present design are in the
+start-up note (Loss of the field).
 
 ========== ==== ========== ======= ======== =================== ==============
 Netlist    Loss engage_pct dcout_v lowest_v Lowest after return CPU
@@ -216,14 +219,14 @@ schematic  200  0          0.5820  0.0010   0.0010              715.5 + 23.9 s
 
 In every run START stayed below half of DCOUT from the start of the loss to
 the end, so the supervisor never asserted it again, and DCOUT settled at 0.58
-to 0.62 V. Row recover is unmet. The gates crossed half of DCOUT once each way
+to 0.62 V, so the bench showed the fault. The gates crossed half of DCOUT once each way
 in every period from period 4 to 10 after the return, which engage_pct does not
 count without a new release. The clamp carried no current before the loss and
 up to 11 mA after the return, and held the amplitude at 3.4090 Vpp or less
 against the clamp's 3.4068 Vpp. The search settled in 36 periods on the
-extracted core and in 42 on the schematic. The runs of the row took 7.5 and
-8.3 CPU-minutes on the extracted core, against the 20 minutes that the bench
-is given.
+extracted core and in 42 on the schematic. These runs of the row took 7.5 and
+8.3 CPU-minutes on the extracted core, and those on the present design 9 to 12,
+against the 20 minutes that the bench is given.
 
 The loss of 200 periods lies outside the row. It took DCOUT down to 1 mV, and
 the run after the return still settled near 0.58 V without a new assertion.

@@ -8,7 +8,8 @@ unregulated DC rail for a following regulator. It uses sg13_hv devices only.
 A cross-coupled NMOS pair clamps the low RF pin to VSS, and each high RF pin
 reaches DCOUT through a PMOS switch that its own comparator closes while RF is
 above DCOUT. A supervisor holds both comparators in a start-up mode until
-DCOUT is high enough for them. There is no enable, no trim and no logic.
+DCOUT is high enough for them, and returns them to it when a lost field lets
+DCOUT fall. There is no enable, no trim and no logic.
 
 Block diagram
 -------------
@@ -68,7 +69,7 @@ Electrical characteristics
 All figures come from the extracted core, Magic's extraction merged by
 layout/merge.tcl, in the runs that the rows of signoff/saverect.toml make,
 each run as ``signoff sim signoff/saverect.toml BENCH --corner NAME`` on the
-design with the flat-trip supervisor, unless a line names another run. Where
+design with the present supervisor, unless a line names another run. Where
 the five corners give different values, the table gives the lowest, the
 typical and the highest.
 
@@ -81,17 +82,23 @@ Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.000
 DCOUT                                    4.0 Vpp, 2 kohm         1.786     1.829      1.829     1.6 V or more at typical
 Iq                                       4.0 Vpp, 2 kohm         79.5      93.7       114.0     120 uA or less at typical
 PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.70     80.37      80.87     65 % or more
-Engaged switching after start-up         own amplitude, slow                91.09                90 % or more
+Engaged switching after start-up         own amplitude, slow                91.04                90 % or more
 Engaged switching after start-up         typical and fast        99.78     99.79      99.79     90 % or more
 Engaged switching after start-up         fast hot low, 3.4 Vpp              98.89                90 % or more
-Engaged switching after start-up         slow hot, 3.4 Vpp       5.92                           90 % or more
+Engaged switching after start-up         slow hot, 3.4 Vpp       5.73                           90 % or more
+Engaged switching after a field loss     slow, 3.4 Vpp           90.79                91.09     90 % or more
+Engaged switching after a field loss     fast hot low, 3.4 Vpp   98.89                98.89     90 % or more
+Engaged switching after a field loss     slow hot, 3.4 Vpp       5.86                 5.86      90 % or more
 Largest voltage across a device          fast, 4.6 Vpp                                2.72      3.3 V or less
-Supervisor trip, 20 samples              slow                    1.197                1.232     1.287 V or less
-Supervisor trip, 20 samples              slow hot                1.191                1.228     1.258 V or less
-Supervisor trip, 20 samples              fast hot low            1.093                1.130     1.299 V or less
-Supervisor release, 20 samples           slow                    1.112                1.145     1.0 V or more
-Supervisor release, 20 samples           slow hot                1.098                1.132     0.6 V or more
-Supervisor release, 20 samples           fast hot low            1.005                1.038     0.6 V or more
+Supervisor trip, 20 samples              slow                    1.196                1.231     1.287 V or less
+Supervisor trip, 20 samples              slow hot                1.194                1.227     1.258 V or less
+Supervisor trip, 20 samples              fast hot low            1.094                1.129     1.299 V or less
+Supervisor release, 20 samples           slow                    1.112                1.143     1.0 V or more
+Supervisor release, 20 samples           slow hot                1.100                1.131     0.6 V or more
+Supervisor release, 20 samples           fast hot low            1.006                1.037     0.6 V or more
+START back on a fast fall, 20 samples    slow                    1.049                1.108     0.8 V or more
+START back on a fast fall, 20 samples    slow hot                1.071                1.112     0.8 V or more
+START back on a fast fall, 20 samples    fast hot low            0.920                0.953     0.8 V or more
 Model PCE less transistor PCE            typical, 4.0 Vpp                  1.49                 5 points or less
 =======================================  ======================  ========  =========  ========  ============
 
@@ -104,7 +111,10 @@ gives the lowest, the mean and the highest of 20 fixed-seed samples, with a
 sigma of 0.35 points. The supervisor lines come from its schematic, since
 its bench runs the block alone. Each supervisor limit is the project's own,
 40 mV under the start-up mode's own DCOUT for the trip and above the climb
-level for the release (start-up note, Window). At slow hot and 3.4 Vpp the
+level for the release (start-up note, Window), and the fast-fall lines give
+DCOUT at which START is back at DCOUT when DCOUT falls from 1.8 V through
+1 kohm into 1 nF. The field-loss lines give the lower and the higher of the
+runs after losses of 20 and 40 periods. At slow hot and 3.4 Vpp the
 comparators take over but switch too late (below).
 
 Start-up from rest
@@ -118,12 +128,12 @@ which is when the supervisor hands the gates to the comparators.
 ===========================  ==========  ================  ==========  =======
 Run                          Amplitude   START released    DCOUT       Engaged
 ===========================  ==========  ================  ==========  =======
-fast                         4.6 Vpp     period 12         2.110 V     99.78 %
-typical                      4.0 Vpp     period 19         1.827 V     99.79 %
-slow                         3.4 Vpp     period 36         1.491 V     91.09 %
-fast hot low                 3.4 Vpp     period 22         1.516 V     98.89 %
-slow hot                     3.4 Vpp     period 34         1.447 V     5.92 %
-tt, 85 C, bcs passives       3.4 Vpp     period 27         1.486 V     14.95 %
+fast                         4.6 Vpp     period 11         2.110 V     99.78 %
+typical                      4.0 Vpp     period 17         1.827 V     99.79 %
+slow                         3.4 Vpp     period 34         1.490 V     91.04 %
+fast hot low                 3.4 Vpp     period 21         1.516 V     98.89 %
+slow hot                     3.4 Vpp     period 31         1.447 V     5.73 %
+tt, 85 C, bcs passives       3.4 Vpp     period 26         1.486 V     14.96 %
 ===========================  ==========  ================  ==========  =======
 
 The last line is a crossing, ``signoff sim benches/crossings.toml startup
@@ -132,6 +142,33 @@ over but turn off more than 3 ns after the crossing, so the engaged share
 misses. That row stands in the pending list. No other amplitude was run from
 rest on this core, so start-up below the corners' own amplitudes is not stated
 here.
+
+Recovery after a loss of the field
+----------------------------------
+
+When the field is lost the load discharges DCOUT. The supervisor asserts
+START again while DCOUT falls, before its devices stop conducting near
+0.65 V, and when the field returns the start-up mode lifts DCOUT and hands
+over as it does from rest. The recover bench runs the macro settled at the
+corner's amplitude, removes the EMF for 20 or 40 periods with 5 ns edges,
+restores it with the terminals clamped at the amplitude, and judges the last
+ten settled periods (``signoff sim signoff/saverect.toml recover --corner NAME
+--at loss=N``).
+
+============  ======  ============  ==============  ==========  =======
+Corner        Loss    Lowest DCOUT  START released  DCOUT       Engaged
+============  ======  ============  ==============  ==========  =======
+slow          20      0.719 V       period 20       1.490 V     90.79 %
+slow          40      0.344 V       period 25       1.490 V     91.09 %
+fast hot low  20      0.727 V       period 13       1.516 V     98.89 %
+fast hot low  40      0.347 V       period 17       1.516 V     98.89 %
+slow hot      20      0.697 V       period 21       1.447 V     5.86 %
+slow hot      40      0.333 V       period 26       1.447 V     5.86 %
+============  ======  ============  ==============  ==========  =======
+
+Periods count from the return of the field. At slow hot the macro starts
+again but the comparators switch too late, as from rest. Losses at typical
+and fast, and losses of other lengths, were not run.
 
 Quiescent current and area
 --------------------------
@@ -165,9 +202,16 @@ to zero. Read from the plot, the side A switch current peaks near 5.7 mA.
 
 Start-up from rest at slow, 3.4 Vpp, on the extracted core, one point a
 period. Read from the plot, the start-up mode carries DCOUT to about 1.33 V,
-START is released in period 36, and DCOUT then settles near 1.49 V.
+START is released in period 34, and DCOUT then settles near 1.49 V.
 
 .. image:: startup.png
+
+Recovery at slow, 3.4 Vpp, on the extracted core, after a loss of the field
+for 40 periods, one point a period. Read from the plot, START is asserted
+again about 0.7 us into the loss, with DCOUT near 0.95 V, and released in
+period 25 after the return.
+
+.. image:: recover.png
 
 PCE and VCE against amplitude, load and frequency. The lines are the
 Verilog-A model at each corner with its own parameters, and the points are
@@ -205,10 +249,11 @@ What the macro does not cover
 - Carriers other than 13.56 MHz. Only the model and the sweep points cover
   them.
 - Start-up below 3.4 Vpp, and at 3.4 Vpp at ss and 85 C, which the runs above do not show.
+- Losses of the field at 4.0 and 4.6 Vpp, and dips of the field that leave DCOUT above the release, which no bench runs.
 
 Open items
 ----------
 
 signoff/pending holds what is still open, and the README lists each item.
-Start-up at ss and 85 C at 3.4 Vpp is not met. The sweeps and their plots
+Start-up from rest and after a loss of the field at ss and 85 C at 3.4 Vpp is not met. The sweeps and their plots
 were made on the first drawn core and have not been rerun.
