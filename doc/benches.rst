@@ -57,7 +57,7 @@ are saved.
 Finding the EMF
 ---------------
 
-Both benches find the EMF in one ngspice session and one transient, which
+The three benches find the EMF in one ngspice session and one transient, which
 pauses at whole periods (``stop when time``) and resumes after each change
 (``alter``).
 
