@@ -428,9 +428,9 @@ whose only part in these runs is its load on DCOUT).
 ============== ========= ============ ============ =================== ============ ==============
 Corner         Amplitude Mode DCOUT   Settled near Climb level         Highest trip Lowest release
 ============== ========= ============ ============ =================== ============ ==============
-slow           3.4 Vpp   1.3264 V     1.3289 V     0.85 to 0.9 V       1.232 V      1.112 V
-slow_hot       3.4 Vpp   1.2975 V     1.3001 V     below 0.6 V         1.228 V      1.098 V
-fast_hot_low   3.4 Vpp   1.3380 V     1.3406 V     below 0.6 V         1.130 V      1.005 V
+slow           3.4 Vpp   1.3264 V     1.3289 V     0.85 to 0.9 V       1.231 V      1.112 V
+slow_hot       3.4 Vpp   1.2975 V     1.3001 V     below 0.6 V         1.227 V      1.100 V
+fast_hot_low   3.4 Vpp   1.3380 V     1.3406 V     below 0.6 V         1.129 V      1.006 V
 typical_hot    3.4 Vpp   1.2957 V     1.2983 V     below 0.6 V         1.178 V      1.085 V
 typical        4.0 Vpp   1.6450 V     1.646 V      below 0.6 V         1.153 V      1.068 V
 fast           4.6 Vpp   1.9361 V     1.938 V      below 0.6 V         1.107 V      1.017 V
@@ -441,7 +441,7 @@ typical_bcs    4.0 Vpp   1.6327 V     1.634 V      below 0.6 V         1.171 V  
 
 The trip and release columns are the highest and lowest of the 20 samples at slow, slow_hot and
 fast_hot_low, and the single run elsewhere (Results). The highest trip is 95 mV under the mode at
-slow, 70 mV at slow_hot and 208 mV at fast_hot_low, against the 40 mV that the rows sup_trip,
+slow, 71 mV at slow_hot and 209 mV at fast_hot_low, against the 40 mV that the rows sup_trip,
 sup_trip_slow_hot and sup_trip_fast_hot_low hold, and 118 mV at typical_hot. At 4.0 and 4.6 Vpp
 the mode reaches 1.63 V or more, far above every trip. The release is 1.0 V or more at slow (row
 sup_release, the level the first design held, above the 0.9 V measured) and 0.6 V or more at the
