@@ -81,7 +81,7 @@ VCE                                      4.0 Vpp, 2 kohm         89.45     91.68
 Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.0000     3.40      5 % or less
 DCOUT                                    4.0 Vpp, 2 kohm         1.786     1.829      1.829     1.6 V or more at typical
 Iq                                       4.0 Vpp, 2 kohm         79.5      93.7       114.0     120 uA or less at typical
-PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.70     80.37      80.87     65 % or more
+PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.43     80.47      81.20     65 % or more
 Engaged switching after start-up         own amplitude, slow                91.04                90 % or more
 Engaged switching after start-up         typical and fast        99.78     99.79      99.79     90 % or more
 Engaged switching after start-up         fast hot low, 3.4 Vpp              98.89                90 % or more
@@ -108,7 +108,7 @@ and fast hot low are the same. Iq is 79.5 uA at slow, 93.7 uA at typical,
 114.0 uA at fast and 82.1 uA at slow hot. Reverse charge is 3.40 % at slow hot
 and 2.62 % at fast, and below 0.0001 % at typical and slow. The mismatch line
 gives the lowest, the mean and the highest of 20 fixed-seed samples, with a
-sigma of 0.35 points. The supervisor lines come from its schematic, since
+sigma of 0.44 points. The supervisor lines come from its schematic, since
 its bench runs the block alone. Each supervisor limit is the project's own,
 40 mV under the start-up mode's own DCOUT for the trip and above the climb
 level for the release (start-up note, Window), and the fast-fall lines give

@@ -47,7 +47,7 @@ Every figure below is from the extracted core, Magic's extraction merged by layo
 | reverse_minus | rect.rev_minus_pct | 5 % or less | 0.000003 | 0.00000005 | 2.46 | 3.40 | 2.46 |
 | rectify_typ | rect.dcout_v | 1.6 V or more | 1.829 | | | | |
 | iq | rect.iq_ua | 120 uA or less | 93.7 | | | | |
-| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 79.70 | | | | |
+| pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 79.43 | | | | |
 | rectify | startup.engage_pct | 90 % or more | 99.79 | 91.04 | 99.78 | 5.73 | 98.89 |
 | engage | startup.engage_pct | 90 % or more | | 91.04 | | | |
 | pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 80.43 | | | | |
@@ -66,13 +66,13 @@ The project's own rows:
 | recover | recover.engage_pct after losses of 20 and 40 periods, at slow, slow hot and fast hot low | 90 % or more | 90.79 and 91.09, 5.86 and 5.86, 98.89 and 98.89 % |
 | surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.4 times the amplitude | 0 uA or more | 2653, 1285 and 3373 uA at typical, slow and fast |
 
-The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). Row sup_fall holds START's return to DCOUT on a fast fall of DCOUT, as after a lost field, while the supervisor's devices still conduct (start-up note, Fast fall). Row recover runs the whole macro in the coil test circuit, removes the field for 20 or 40 periods and judges engagement after its return. The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.70 to 80.87 %, with a sigma of 0.35 points.
+The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). Row sup_fall holds START's return to DCOUT on a fast fall of DCOUT, as after a lost field, while the supervisor's devices still conduct (start-up note, Fast fall). Row recover runs the whole macro in the coil test circuit, removes the field for 20 or 40 periods and judges engagement after its return. The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.43 to 81.20 %, with a sigma of 0.44 points. XC_TAP is one more device in the netlist, so each sample now draws different mismatch than before, when the same run gave 79.70 to 80.87 %.
 
 From rest the start-up mode carries DCOUT up and the supervisor releases START at every corner: in period 34 at 1.318 V at slow, and in period 31 at 1.294 V at slow hot. At slow, fast hot low, typical and fast the comparators then switch inside the engage window. At slow hot they turn off 3.36 ns after the crossing at 1.447 V of DCOUT, so rows rectify and recover miss there and stand in signoff/pending. After a loss of 20 or 40 periods DCOUT falls to 0.72 or 0.34 V, START is asserted again during the loss, and the macro starts again as it does from rest at each of the three corners. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast. No switch junction is forward biased by more than 0.079 V in these rect runs (well_forward_v), and once DCOUT passes 0.61 V from rest no junction on G or the pins is forward biased by more than 0.398 V (startup, junction_active_v).
 
 ## Model
 
-model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In `signoff sim signoff/saverect.toml model --corner typical` on this design the model gives 78.94 % PCE against 80.43 % on the extracted transistors, a gap of 1.49 points, and its coil run takes 0.7 CPU-seconds against 123. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
+model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In `signoff sim signoff/saverect.toml model --corner typical` on this design the model gives 78.94 % PCE against 80.43 % on the extracted transistors, a gap of 1.49 points, and its coil run takes 0.7 CPU-seconds against 143. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Open items
 
