@@ -85,7 +85,7 @@ In the first design XC_HOLD ran to VSS and XC_LEAD to DCOUT, which err the wrong
 stayed up and D went down with DCOUT, so the load turned off, SENSE stayed low while DCOUT passed
 the release, and START stayed at VSS down to 0.45 V and after the return to 0.62 V. The macro then
 stayed a passive rectifier at 0.62 V (failure notes, Loss of the field). On the bench's fall from
-1.8 V the present supervisor has START back at DCOUT while DCOUT is still at 1.05 V or more at slow
+1.8 V the present supervisor has START back at DCOUT while DCOUT is still at 1.049 V or more at slow
 (Results, below).
 
 Outputs at low DCOUT
