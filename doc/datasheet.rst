@@ -208,7 +208,7 @@ START is released in period 34, and DCOUT then settles near 1.49 V.
 
 Recovery at slow, 3.4 Vpp, on the extracted core, after a loss of the field
 for 40 periods, one point a period. Read from the plot, START is asserted
-again about 0.7 us into the loss, with DCOUT near 0.95 V, and released in
+again about 0.8 us into the loss, with DCOUT near 1.0 V, and released in
 period 25 after the return.
 
 .. image:: recover.png
