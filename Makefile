@@ -5,7 +5,7 @@ COMMA := ,
 SIM := signoff sim $(CONFIG)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim startup test tests model sweeps plots plots_sweeps layout layout_png extract antenna signoff devices cmp sup crossings clean
+.PHONY: sim startup recover test tests model sweeps plots plots_sweeps layout layout_png extract antenna signoff devices cmp sup crossings clean
 
 # MAIN BENCH AT TYPICAL
 sim: extract
@@ -13,6 +13,11 @@ sim: extract
 
 startup: extract
 	$(SIM) startup --corner slow --samples 0
+
+# Row recover runs at slow alone in CI. The other corners of the lowest
+# amplitude take four more runs of about ten CPU-minutes each.
+recover: extract
+	$(SIM) recover --corner slow,slow_hot,fast_hot_low --at loss=20,40 --samples 0 -j 6 --out build/recover
 
 # PROJECT TESTS, MODEL AND LAYOUT, THEN SIGN-OFF
 test: tests model extract antenna signoff

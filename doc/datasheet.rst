@@ -153,7 +153,7 @@ over as it does from rest. The recover bench runs the macro settled at the
 corner's amplitude, removes the EMF for 20 or 40 periods with 5 ns edges,
 restores it with the terminals clamped at the amplitude, and judges the last
 ten settled periods (``signoff sim signoff/saverect.toml recover --corner NAME
---at loss=N``).
+--at loss=N``, which ``make recover`` runs at all three corners).
 
 ============  ======  ============  ==============  ==========  =======
 Corner        Loss    Lowest DCOUT  START released  DCOUT       Engaged

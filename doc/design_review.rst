@@ -226,4 +226,4 @@ With the comparator and the supervisor placed by hand, XR_BIAS at 140 um and ss 
      - After a loss of the field for 20 or 40 periods at slow, DCOUT fell from 1.47 V to 0.72 or 0.34 V before the supervisor asserted START, and below 0.65 V none of its devices conducts. With START released the comparators cannot switch on 0.6 V, so the macro stayed a passive rectifier at 0.62 V after the field returned. The supervisor's hold and lead capacitors, which make it err toward START asserted on a rise, made it err the other way on a fall.
      - a macro that has run once may never engage again inside the specified range
      - XC_HOLD and XC_LEAD take their far plates from START_B and START, so they err toward START asserted in both states, and XC_TAP compensates the divider. START is back at DCOUT with DCOUT at 1.049 V or more at slow on a fall from 1.8 V through 1 kohm into 1 nF (sup, schematic, 20 samples).
-     - row sup_fall at slow, slow_hot and fast_hot_low over 20 samples, row recover at the same corners (recover bench, losses of 20 and 40 periods)
+     - row sup_fall at slow, slow_hot and fast_hot_low over 20 samples, row recover at slow and ``make recover`` at slow_hot and fast_hot_low (recover bench, losses of 20 and 40 periods)
