@@ -105,7 +105,7 @@ Run the project's own tests, build the model, draw and extract the core, run the
 | `make antenna` | the kit's KLayout antenna deck on the core, one thread, into build/antenna |
 | `make layout_png` | doc/layout.png from the GDS, through KLayout's Python module |
 | `make startup` | the start-up bench at the slow corner |
-| `make recover` | the recover bench after losses of 20 and 40 periods at slow, slow hot and fast hot low, outside CI |
+| `make recover` | the recover bench after losses of 20 and 40 periods at slow, slow hot and fast hot low, outside CI, which exits non-zero while slow hot misses |
 | `make cmp` | the comparator block benches at typical and slow |
 | `make sup` | the supervisor bench at each corner |
 | `make devices` | the device figures at each corner |
