@@ -66,7 +66,7 @@ The project's own rows:
 | recover | recover.engage_pct after losses of 20 and 40 periods, at slow | 90 % or more | 90.79 and 91.09 % |
 | surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.4 times the amplitude | 0 uA or more | 2653, 1285 and 3373 uA at typical, slow and fast |
 
-The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). Row sup_fall holds START's return to DCOUT on a fast fall of DCOUT, as after a lost field, while the supervisor's devices still conduct (start-up note, Fast fall). Row recover runs the whole macro in the coil test circuit, removes the field for 20 or 40 periods and judges engagement after its return. `make recover` runs the same bench at slow hot and fast hot low as well, outside CI, where it gives 5.86 and 5.86 % and 98.89 and 98.89 %. The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.43 to 81.20 %, with a sigma of 0.44 points. XC_TAP is one more device in the netlist, so each sample now draws different mismatch than before, when the same run gave 79.70 to 80.87 %.
+The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). Row sup_fall holds START's return to DCOUT on a fast fall of DCOUT, as after a lost field, while the supervisor's devices still conduct (start-up note, Fast fall). Row recover runs the whole macro in the coil test circuit, removes the field for 20 or 40 periods and judges engagement after its return. `make recover` runs the same bench at slow hot and fast hot low as well, outside CI, where it gives 5.86 and 5.86 % and 98.89 and 98.89 %. The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.43 to 81.20 %, with a sigma of 0.44 points. The same run on the design before XC_TAP gave 79.70 to 80.87 %, with the same PCE at typical to four digits. We have not traced the wider spread, and take it to come from the samples' draws, since the netlist now holds one more device.
 
 From rest the start-up mode carries DCOUT up and the supervisor releases START at every corner: in period 34 at 1.318 V at slow, and in period 31 at 1.294 V at slow hot. At slow, fast hot low, typical and fast the comparators then switch inside the engage window. At slow hot they turn off 3.36 ns after the crossing at 1.447 V of DCOUT, so row rectify misses there, and so does the recover bench, and both stand in signoff/pending. After a loss of 20 or 40 periods DCOUT falls to 0.72 or 0.34 V, START is asserted again during the loss, and the macro starts again as it does from rest at each of the three corners. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast. No switch junction is forward biased by more than 0.079 V in these rect runs (well_forward_v), and once DCOUT passes 0.61 V from rest no junction on G or the pins is forward biased by more than 0.398 V (startup, junction_active_v).
 
