@@ -108,8 +108,8 @@ and fast hot low are the same. Iq is 79.5 uA at slow, 93.7 uA at typical,
 114.0 uA at fast and 82.1 uA at slow hot. Reverse charge is 3.40 % at slow hot
 and 2.62 % at fast, and below 0.0001 % at typical and slow. The mismatch line
 gives the lowest, the mean and the highest of 20 fixed-seed samples, with a
-sigma of 0.44 points. The supervisor lines come from its schematic, since
-its bench runs the block alone. Each supervisor limit is the project's own,
+sigma of 0.44 points. The supervisor lines, the fast-fall lines among them,
+come from its schematic, since its bench runs the block alone. Each supervisor limit is the project's own,
 40 mV under the start-up mode's own DCOUT for the trip and above the climb
 level for the release (start-up note, Window), and the fast-fall lines give
 DCOUT at which START is back at DCOUT when DCOUT falls from 1.8 V through

@@ -317,7 +317,9 @@ At slow_hot engage scores 5.73 % against 5.92 % with the supervisor before XC_TA
 plates. The score of each period still rises as DCOUT creeps up, by about 0.1 points a period, and
 this run met the settling rule four periods sooner, so its window starts earlier. Period by period
 the present run scores 0.1 to 0.2 points higher than the earlier one (side B, 5.7 against 5.5 % in
-period 85 and 6.2 against 6.0 % in period 90), read from both runs' waveforms.
+period 85 and 6.2 against 6.0 % in period 90), read from the waveforms of both runs of
+``signoff sim signoff/saverect.toml startup --corner slow_hot``, extracted, one on this design and
+one on a checkout of the design before it.
 
 Once DCOUT passes 0.61 V no junction is forward biased by more than 0.4 V at any of these corners,
 0.398 V at slow being the largest. The whole-run figures come from the first periods from rest,
