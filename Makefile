@@ -14,10 +14,17 @@ sim: extract
 startup: extract
 	$(SIM) startup --corner slow --samples 0
 
-# Row recover runs at slow alone in CI. The other corners of the lowest
-# amplitude take four more runs of about ten CPU-minutes each.
+# Rows recover and recover_early run at slow alone in CI. The other corners
+# of the lowest amplitude take six more runs of about ten CPU-minutes each.
+# The second set runs even when the first fails, and the target then fails.
 recover: extract
-	$(SIM) recover --corner slow,slow_hot,fast_hot_low --at loss=20,40 --samples 0 -j 6 --out build/recover
+	$(SIM) recover --corner slow,slow_hot,fast_hot_low --at loss=20,40 --at after=50 --samples 0 -j 6 \
+		--out build/recover/late; \
+	late=$$?; \
+	$(SIM) recover --corner slow,slow_hot,fast_hot_low --at loss=20 --at after=15 --samples 0 -j 3 \
+		--out build/recover/early; \
+	early=$$?; \
+	[ $$late -eq 0 ] && [ $$early -eq 0 ]
 
 # PROJECT TESTS, MODEL AND LAYOUT, THEN SIGN-OFF
 test: tests model extract antenna signoff
@@ -51,7 +58,7 @@ plots: extract
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y gnuplot-nox; }
 	$(SIM) rect --corner typical --samples 0 --at vdd=4.0 --out build/plots/rect
 	$(SIM) startup --corner slow --samples 0 --out build/plots/startup
-	$(SIM) recover --corner slow --samples 0 --at loss=40 --out build/plots/recover
+	$(SIM) recover --corner slow --samples 0 --at loss=40 --at after=50 --out build/plots/recover
 	tclsh doc/plots.tcl period startup recover
 
 plots_sweeps:
@@ -67,7 +74,7 @@ layout:
 # netlist joins them, folds each rhigh body onto its ends, and is the one that
 # the rows simulate. merge prints the wiring on the nets of WIRING.
 EXTRACTION := build/signoff/saverect_extract.extract/cells/saverect
-WIRING := $(foreach side,a b,$(foreach net,sense core x ref lead,xcmp_$(side)_$(net))) start start_b xsup_tap
+WIRING := $(foreach side,a b,$(foreach net,sense core x ref lead,xcmp_$(side)_$(net))) start start_b xsup_tap xsup_kick
 extract: layout
 	signoff extract layout/extract.toml
 	tclsh layout/merge.tcl build/extracted/saverect.spice $(EXTRACTION) build/extracted/saverect_merged.spice $(WIRING)

@@ -4,10 +4,12 @@ foreach part {netlist wave deck search bench} {
 }
 
 set search_total 240 ;# periods
+set release_total 100 ;# periods from rest, most
 set first_check 60   ;# periods after the return
 set check_every 4    ;# periods
 set total 200        ;# periods after the return, most
 set edge 5e-9        ;# fall and rise of the EMF, s
+set floor 0.5        ;# DCOUT from which START counts as asserted, V
 
 set deck::coarsening 4
 
@@ -19,67 +21,80 @@ if {[catch {
     set gates [lmap side {a b} {format v(%s) [deck::node [dict get $macro switches $side gate]]}]
     set start [format v(%s) [deck::node [netlist::start [dict get $macro devices]]]]
     set loss [deck::whole_parameter loss]
+    set after [deck::whole_parameter after]
 } message]} {
     fail $message
 }
 set vectors [lsort -unique [list v(rfp) v(rfn) v(dcout) i(vsense_clamp) {*}$gates $start]]
 
+# Pauses at each period from rest until START falls below half of DCOUT after
+# it has been above it with DCOUT above floor, and returns the period of that
+# sample, counted from 0. Each look covers the last two periods, so that a
+# release on the boundary between two pauses is seen.
+proc first_release {session start limit floor directory} {
+    set vectors [list $start v(dcout)]
+    for {set period 1} {$period <= $limit} {incr period} {
+        if {$period > 1} {
+            deck::advance $session $period
+        }
+        set from [expr {max(0, $period - 2)}]
+        set begin [expr {$from * [deck::period]}]
+        set waves [wave::named [deck::slice $session [file join $directory rest.txt] $vectors $begin] \
+            $vectors $begin [deck::step] [expr {($period - $from) * $deck::samples}]]
+        set index [wave::first_release [dict get $waves $start] [dict get $waves v(dcout)] $floor]
+        if {$index ne ""} {
+            return [expr {$from + $index / $deck::samples}]
+        }
+    }
+    error "START not released within $limit periods from rest"
+}
+
 # SIMULATION
 set period [deck::period]
 set samples $deck::samples
 set step [deck::step]
-set window $search::window
 set emf [expr {$target / 3.0}]
 set guess [expr {0.45 * $target}]
 set deck [file join $directory recover.sp]
 set options [dict create title "saverect recover at [dict get $setting corner]" \
     header [dict get $setting header] netlist [dict get $setting netlist] ports [dict get $macro ports] \
-    clamp source target $target vectors $vectors length [expr {$search_total + $window + $loss + $total}]]
+    clamp source target $target vectors $vectors]
 
 bench::simulate {
     lassign [bench::held_search $deck $options $emf $guess $search_total] session result
     set emf [dict get $result emf]
-    set lost [expr {[dict get $result periods] + $window}]
-    set back [expr {$lost + $loss}]
-
-    # The clamp comes on once the search has settled the macro. The loss is
-    # set ahead as a ramp of the EMF's setpoint, so that its edges fall on
-    # breakpoints of the run.
     set clamp [bench::clamp_voltage $target]
-    deck::alter $session vclamp $clamp
-    deck::alter $session vclamp_g $bench::clamp_conductance
+    bench::rest $session $emf $clamp source
+    report [format "run from rest at an EMF of %.4f V, tank clamped at %.4f V" $emf [expr {2 * $clamp}]]
+    deck::transient $session 1 [expr {$release_total + $after + $loss + $total}] uic
+    set release [first_release $session $start $release_total $floor $directory]
+
+    # The loss is set ahead as a ramp of the EMF's setpoint, so that its edges
+    # fall on breakpoints of the run. It starts after whole periods.
+    set lost [expr {$release + 1 + $after}]
+    set back [expr {$lost + $loss}]
     set level [format %.8g [expr {$emf / 2.0}]]
     set ramp [list [expr {$lost * $period}] $level [expr {$lost * $period + $edge}] 0 \
         [expr {$back * $period}] 0 [expr {$back * $period + $edge}] $level]
     deck::command $session "alter @vsetpoint\[pwl\] = \[ [join [lmap value $ramp {format %.10g $value}]] \]"
-    report [format "tank clamped at %.4f V from period %d, EMF of %.4f V removed in period %d and restored\
-        in period %d, each over %.0f ns" [expr {2 * $clamp}] [dict get $result periods] $emf $lost $back \
-        [expr {1e9 * $edge}]]
+    report [format "START first released in period %d from rest, EMF removed in period %d and restored in\
+        period %d, each over %.0f ns" $release $lost $back [expr {1e9 * $edge}]]
 
     # BEFORE THE LOSS
     deck::advance $session $lost
-    set begin [expr {($lost - $window) * $period}]
+    set begin [expr {($release + 1) * $period}]
     set before [wave::named [deck::slice $session [file join $directory before.txt] $vectors $begin] \
-        $vectors $begin $step [expr {$window * $samples}]]
+        $vectors $begin $step [expr {$after * $samples}]]
     set before_dcout [dict get $before v(dcout)]
     set before_differential [wave::difference [dict get $before v(rfp)] [dict get $before v(rfn)]]
-    set before_clamp [wave::largest_magnitude [dict get $before i(vsense_clamp)]]
     set asserted [wave::asserted [dict get $before $start] $before_dcout]
-    set amplitude [wave::span $before_differential]
-    set drift [wave::drift_pct $before_dcout $samples]
-    report [format "before the loss, periods %d to %d: vin_pp %.4f V, dcout %.4f V, drift %+.3f %%,\
-        clamp current at most %.3g A" [expr {$lost - $window}] $lost $amplitude [wave::mean $before_dcout] \
-        $drift $before_clamp]
+    report [format "before the loss, periods %d to %d: vin_pp %.4f V, dcout %.4f V at the loss, clamp\
+        current at most %.3g A" [expr {$release + 1}] $lost [wave::span $before_differential] \
+        [lindex $before_dcout end] [wave::largest_magnitude [dict get $before i(vsense_clamp)]]]
     if {$asserted} {
-        error "START asserted in $asserted of [llength $before_dcout] samples before the loss"
-    }
-    report "START released over the whole window before the loss"
-    if {$before_clamp > 0} {
-        error [format "the clamp conducts before the loss, up to %.3g A, so the macro does not sit below it" \
-            $before_clamp]
-    }
-    if {![search::within $amplitude $target] || ![search::settled $drift]} {
-        error "the window before the loss left its bounds: vin_pp $amplitude V, drift $drift %"
+        report "START asserted again in $asserted of [llength $before_dcout] samples before the loss"
+    } else {
+        report "START released over the whole time before the loss"
     }
 
     # LOSS AND RETURN
@@ -94,7 +109,7 @@ bench::simulate {
 # Sample 0 is the start of the loss, and period loss that of the return.
 set count [expr {$periods - $lost}]
 set returned [expr {$loss * $samples}]
-set judged $window
+set judged $search::window
 set first [expr {($count - $judged - 1) * $samples}]
 if {[catch {
     set waves [wave::named $data $vectors [expr {$lost * $period}] $step [expr {$count * $samples}]]

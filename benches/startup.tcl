@@ -45,10 +45,7 @@ bench::simulate {
     set emf [dict get $result emf]
 
     set clamp [bench::clamp_voltage $target]
-    set parameters [dict create hold 1e12 dcout_preset 0 emf [format %.6g $emf] \
-        clamp [format %.6g $clamp] clamp_g $bench::clamp_conductance]
-    deck::command $session [join [lmap {name value} $parameters {format "alterparam %s=%s" $name $value}] \n]
-    deck::command $session "reset"
+    bench::rest $session $emf $clamp parameter
     report [format "run from rest at an EMF of %.4f V, tank clamped at %.4f V" $emf [expr {2 * $clamp}]]
     deck::transient $session $first_check $total uic
     set periods [bench::settle $session $first_check $target $check_every $total 0 "from rest"]

@@ -212,5 +212,75 @@ echo "iq_low_ua = $&iq_low_ua"
 echo "asserted_v = $&asserted_v"
 echo "fall_asserted_v = $&fall_asserted_v"
 echo "start_ok = $&start_ok"
+
+* EARLY FALL
+* The release lifts PG through XC_HOLD, so a fall soon after it is the hard case. The source steps
+* from rest to 1.8 V, and a first run finds the release. The second run drops the source to 0 V half
+* a microsecond after that release for 1.2 us and returns it to 0.62 V. The figure is 0 V where
+* START never comes back to DCOUT or does not stay there.
+set early_names = ( t_early_up t_early_release t_rerun_up t_rerun_release t_early_asserted early_margin dcout_early_end )
+alter @vsource[pwl] = [ 0 0 1u 0 1.01u 1.8 20u 1.8 ]
+tran 5n 6u
+foreach name $early_names
+  let $name = -1000
+end
+let half = v(start) - v(dcout)/2
+meas tran t_early_up when v(dcout)=0.6 rise=1
+meas tran t_early_release when half=0 fall=1 td=t_early_up
+if (t_early_up eq -1000) + (t_early_release eq -1000) > 0
+  echo Error: START was not released on the step from rest
+  quit 1
+end
+let early_fall = t_early_release + 0.5u
+let early_edge = early_fall + 10n
+let early_end = early_fall + 1.2u
+let early_back = early_end + 10n
+alter @vsource[pwl] = [ 0 0 1u 0 1.01u 1.8 $&early_fall 1.8 $&early_edge 0 $&early_end 0 $&early_back 0.62 20u 0.62 ]
+set early_fall = "$&early_fall"
+set t_early_release = "$&t_early_release"
+tran 5n 20u
+foreach name $early_names
+  let $name = -1000
+end
+let t_early_release = $t_early_release
+let early_fall = $early_fall
+let half = v(start) - v(dcout)/2
+let full = v(start) - 0.9*v(dcout)
+meas tran t_rerun_up when v(dcout)=0.6 rise=1
+meas tran t_rerun_release when half=0 fall=1 td=t_rerun_up
+meas tran t_early_asserted when full=0 rise=1 td=early_fall
+if t_early_asserted gt 0
+  meas tran early_fall_asserted_v find v(dcout) at=t_early_asserted
+  meas tran early_margin min full from=t_early_asserted+0.2u to=19.9u
+  if early_margin lt 0
+    echo "START is asserted after the early fall, and drops again"
+    let early_fall_asserted_v = 0
+  end
+else
+  echo "START is not asserted after the early fall"
+  let early_fall_asserted_v = 0
+  let early_margin = 0
+end
+meas tran dcout_early_end find v(dcout) at=19.9u
+
+* The second run must repeat the first one's release, so that the fall comes half a microsecond
+* after it.
+let failed = (t_rerun_up eq -1000) + (t_rerun_release eq -1000) + (early_margin eq -1000)
+let failed = failed + (dcout_early_end eq -1000)
+if failed > 0
+  echo Error: a measure of the early fall failed or an edge is missing
+  quit 1
+end
+if abs(t_rerun_release - t_early_release) gt 10n
+  echo Error: the second run released START at another time
+  quit 1
+end
+if abs(dcout_early_end - 0.62) gt 5m
+  echo Error: DCOUT is off its plateau after the early fall
+  quit 1
+end
+let early_wait_us = (early_fall - t_rerun_release)*1e6
+echo "early_wait_us = $&early_wait_us"
+echo "early_fall_asserted_v = $&early_fall_asserted_v"
 .endc
 .end

@@ -12,21 +12,31 @@ XR_UPPER H TAP VSS rhigh w=0.5u l=495u $ with XR_HYST, 3.5 times XR_PTAT, weight
 XR_LOWER TAP VSS VSS rhigh w=0.5u l=1180u $ TAP gain 1.49 with XR_UPPER and XR_HYST, sets the temperature slope flat
 XR_PTAT TAP D VSS rhigh w=0.5u l=165u $ diode current at the trip, 0.13 uA at slow
 XMN_DIODE D D VSS VSS sg13_hv_nmos w=128u l=1u ng=16 $ 16 fingers of 8 um, 1 nA per square, deep weak inversion
-XC_LEAD START D cap_cmim w=8u l=8u $ lifts D on a rise while asserted, holds D up on a fall once released
 XC_TAP TAP DCOUT cap_cmim w=10u l=10u $ compensates the divider, so TAP follows a fast fall of DCOUT
 
 * SENSE PAIR AND LOAD
 * XC_HOLD outweighs the gate coupling of the PMOS pair to DCOUT. Without it PG follows a fast rise,
-* the load turns off and START drops for about a microsecond near 0.95 V at the slow corner.
-* XC_HOLD and XC_LEAD take their far plates from START_B and START, so each errs toward START
-* asserted in both states. Tied to VSS and DCOUT they held PG up and pulled D down when DCOUT fell
-* after a lost field. The load then turned off, and DCOUT passed below 0.65 V, where nothing here
-* conducts, with START still released. The macro stayed a passive rectifier at 0.6 V.
+* the load turns off and START drops for about a microsecond near 0.95 V at the slow corner. Its far
+* plate is START_B, so PG lags low on a rise while START is asserted and follows a fall once
+* released. Tied to VSS it held PG up as DCOUT fell after a lost field, the load turned off, and
+* DCOUT passed below 0.65 V, where nothing here conducts, with START still released.
 XMN_MIRROR PG D VSS VSS sg13_hv_nmos w=128u l=1u ng=16 $ copies the diode current, same as MN_DIODE
 XMP_DIODE PG PG DCOUT DCOUT sg13_hv_pmos w=8u l=2u ng=1 $ 16 um2 for matching
 XMP_LOAD SENSE PG DCOUT DCOUT sg13_hv_pmos w=16u l=2u ng=2 $ 2x, trip at 16x the density, 4x drew 5.6 uA at fast
 XMN_SENSE SENSE TAP VSS VSS sg13_hv_nmos w=16u l=1u ng=2 $ an eighth of MN_DIODE, 16 nA per square at the trip
 XC_HOLD PG START_B cap_cmim w=16u l=16u $ PG lags low on a rise while asserted, follows a fall once released
+
+* KICK
+* The release lifts START_B, and XC_HOLD with it lifts PG above DCOUT. On the mirror's current alone
+* PG took 2.5 us to come back at the slow corner, and a fall of DCOUT in that time went unseen.
+* XC_KICK passes the same edge to KICK, and MN_DRAIN takes sixteen times the charge that MN_KICK
+* carries out of PG within about 0.1 us. Any excess comes back through MP_DIODE, and the load copies
+* twice that into SENSE, so MN_MUTE holds SENSE low with three times the current of MN_DRAIN.
+XC_KICK START_B KICK cap_cmim w=8u l=8u $ a sixth of XC_HOLD, the drain's gain makes up the rest
+XMN_KICK KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 $ weak diode, sets the time and the scale of the drain
+XMN_DRAIN PG KICK VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ 16x MN_KICK, 24x left PG 0.2 V low and lifted SENSE
+XMN_MUTE SENSE KICK VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ 3.3x MN_DRAIN, outweighs the load's copy
+XMN_CLEAR KICK START VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ empties KICK while asserted, so each release starts from VSS
 
 * OUTPUT
 * Below about 0.65 V of DCOUT at the slow corner no device here conducts more than a few

@@ -161,37 +161,42 @@ again as it does from rest. Below the climb level the comparators alone
 deliver less than the load draws (start-up note, Window), so the supervisor
 must assert START again before DCOUT gets there.
 
-``recover`` runs these steps in one ngspice session and one transient.
+``recover`` runs these steps in one ngspice session.
 
-1. The search finds the EMF at the corner's amplitude, as above, and leaves the
-   macro running with the hold open and DCOUT settled.
-2. The clamp is turned on and the run goes on for 10 periods. START must stay
-   below half of DCOUT at every sample of them, the clamp must carry no
-   current, and the amplitude and the drift must stay within the search's
-   bounds, or the run fails.
-3. From the start of the next period the EMF falls to 0 over 5 ns. It starts
-   to rise back to the searched EMF ``loss`` periods after the start of the
-   fall, again over 5 ns. This start of the rise is the return.
+1. The search finds the EMF at the corner's amplitude, as above.
+2. The run starts again from rest at that EMF with the clamp on, as in
+   ``startup``, and pauses at each period until START first falls below half
+   of DCOUT after having been above it with DCOUT above 0.5 V. Each look
+   covers the last two periods, so that a release at a pause is not missed. A
+   run without that release in 100 periods fails.
+3. ``after`` whole periods after the period of the release, the EMF falls to 0
+   over 5 ns. It starts to rise back to the searched EMF ``loss`` periods
+   after the start of the fall, again over 5 ns. This start of the rise is
+   the return.
 4. From the return the run goes on as the run from rest does, for at least 60
    periods and then in steps of 4 periods, until its last 10 periods have the
    corner's amplitude within 0.5 % and DCOUT settled within 0.1 %. A run that
    has not settled 200 periods after the return fails.
 
-The row sets the loss with ``at = {loss = [20, 40]}``, and signoff passes it to
-the bench as ``SIGNOFF_LOSS``. A missing value, or one that is no whole number
-of periods above 0, fails the bench before ngspice starts.
+Row recover sets ``at = {loss = [20, 40], after = 50}`` and row recover_early
+``at = {loss = 20, after = 15}``, and signoff passes them to the bench as
+``SIGNOFF_LOSS`` and ``SIGNOFF_AFTER``. A missing value, or one that is no
+whole number of periods above 0, fails the bench before ngspice starts.
+Between the release and the loss the bench reports the amplitude, DCOUT at
+the loss, the clamp's largest current and whether START stayed released. It
+judges none of them, since the macro is still settling there.
 
 The clamp of ``startup`` stays on through the loss and the return. While DCOUT
 is low the rectifier is a light load, and the free tank would rise well above
 the corner's amplitude, so a weak circuit could pass on the extra amplitude.
 The bench rejects a run whose amplitude over any period from the return
-exceeds the corner's by more than 0.5 %. ``startup`` sets its clamp with
-``alterparam`` and ``reset``, which restart the run, so the deck of
-``recover`` takes the clamp's voltage and conductance from two DC sources that
-``alter`` sets within the running transient, and senses the clamp's current
-with a zero-volt source in series. The decks of the other benches are
-unchanged. The loss is set ahead, when the clamp is turned on, as a PWL ramp
-of the EMF's setpoint source, so that its edges fall on breakpoints of the run.
+exceeds the corner's by more than 0.5 %. The deck of
+``recover`` takes the clamp's voltage and conductance from two DC sources,
+which ``alter`` sets after the reset that starts the run from rest, and senses
+the clamp's current with a zero-volt source in series. ``startup`` keeps its
+clamp on parameters that ``alterparam`` sets before the reset. The loss is set
+once the release is found, as a PWL ramp of the EMF's setpoint source, so that
+its edges fall on breakpoints of the run.
 
 engage_pct is judged as in ``startup``, over the 10 periods before the last
 one, and counts only edges after START's last release. A release counts only
@@ -203,7 +208,8 @@ We first ran the bench at slow on the design before the supervisor's
 capacitors were moved and XC_TAP added (failure notes, Loss of the field), on
 the extracted core and on the schematic, ``signoff sim signoff/saverect.toml
 recover --corner slow --samples 0 --at loss=N``, with ``--schematic`` for the
-schematic. The lowest DCOUT after the return is a report line. CPU is that of
+schematic. The bench then started from its search with DCOUT held, so START
+was released in the first periods and the loss came about 50 periods later. The lowest DCOUT after the return is a report line. CPU is that of
 ngspice and of the bench's Tcl. The runs on the present design are in the
 start-up note (Loss of the field).
 
@@ -225,8 +231,8 @@ count without a new release. The clamp carried no current before the loss and
 up to 11 mA after the return, and held the amplitude at 3.4090 Vpp or less
 against the clamp's 3.4068 Vpp. The search settled in 36 periods on the
 extracted core and in 42 on the schematic. These runs of the row took 7.5 and
-8.3 CPU-minutes on the extracted core, and those on the present design 9 to 12,
-against the 20 minutes that the bench is given.
+8.3 CPU-minutes on the extracted core. The runs on the present design start
+from rest and took 10 to 17, against the 30 minutes that the bench is given.
 
 The loss of 200 periods lies outside the row. It took DCOUT down to 1 mV, and
 the run after the return still settled near 0.58 V without a new assertion.
@@ -234,6 +240,26 @@ Read from that run's waveform (recover.txt), START was pulled to -0.29 V during
 the loss, and after the return it came to 0.298 V, 10 mV under half of DCOUT.
 From rest START starts at 0 V instead. In the runs of 20 and 40 periods on the
 extracted core START stood at -0.01 and -0.16 V at the return.
+
+A loss soon after the release was not run with that start, and it still left
+the macro at 0.6 V once the supervisor had been mended for the late loss
+(failure notes, Loss soon after the release). The bench now starts from rest,
+and we ran it at slow on the schematic as row recover_early asks,
+``signoff sim signoff/saverect.toml recover --corner slow --schematic
+--samples 0 --at loss=20 --at after=15``, on the design before the drain on PG
+and on the present one.
+
+=========== ================ ============ ========== ============== ======= ========== ==============
+Design      START released   EMF removed  lowest_v   After return   dcout_v engage_pct CPU
+=========== ================ ============ ========== ============== ======= ========== ==============
+before      period 45        period 61    0.7113     never asserted 0.6008  0          585.4 + 14.7 s
+present     period 42        period 58    0.7083     period 25      1.5301  99.78      785.7 + 22.7 s
+=========== ================ ============ ========== ============== ======= ========== ==============
+
+Periods count from rest in the first two columns and from the return in the
+fifth. On the design before, START stayed at VSS through the loss and after
+the return, so the bench shows the fault. The extracted runs of both rows are
+in the start-up note (Loss of the field).
 
 Figures
 -------

@@ -82,23 +82,26 @@ Reverse charge, each side                4.0 Vpp, 2 kohm         0.0000    0.000
 DCOUT                                    4.0 Vpp, 2 kohm         1.786     1.829      1.829     1.6 V or more at typical
 Iq                                       4.0 Vpp, 2 kohm         79.5      93.7       114.0     120 uA or less at typical
 PCE, 20 mismatch samples                 typical, 4.0 Vpp        79.43     80.47      81.20     65 % or more
-Engaged switching after start-up         own amplitude, slow                91.04                90 % or more
+Engaged switching after start-up         own amplitude, slow                90.84                90 % or more
 Engaged switching after start-up         typical and fast        99.78     99.79      99.79     90 % or more
 Engaged switching after start-up         fast hot low, 3.4 Vpp              98.89                90 % or more
-Engaged switching after start-up         slow hot, 3.4 Vpp       5.73                           90 % or more
-Engaged switching after a field loss     slow, 3.4 Vpp           90.79                91.09     90 % or more
+Engaged switching after start-up         slow hot, 3.4 Vpp       5.78                           90 % or more
+Engaged switching after a field loss     slow, 3.4 Vpp           90.88                91.06     90 % or more
 Engaged switching after a field loss     fast hot low, 3.4 Vpp   98.89                98.89     90 % or more
-Engaged switching after a field loss     slow hot, 3.4 Vpp       5.86                 5.86      90 % or more
+Engaged switching after a field loss     slow hot, 3.4 Vpp       5.68                 5.98      90 % or more
 Largest voltage across a device          fast, 4.6 Vpp                                2.72      3.3 V or less
-Supervisor trip, 20 samples              slow                    1.196                1.231     1.287 V or less
-Supervisor trip, 20 samples              slow hot                1.194                1.227     1.258 V or less
-Supervisor trip, 20 samples              fast hot low            1.094                1.129     1.299 V or less
-Supervisor release, 20 samples           slow                    1.112                1.143     1.0 V or more
-Supervisor release, 20 samples           slow hot                1.100                1.131     0.6 V or more
-Supervisor release, 20 samples           fast hot low            1.006                1.037     0.6 V or more
-START back on a fast fall, 20 samples    slow                    1.049                1.108     0.8 V or more
-START back on a fast fall, 20 samples    slow hot                1.071                1.112     0.8 V or more
-START back on a fast fall, 20 samples    fast hot low            0.920                0.953     0.8 V or more
+Supervisor trip, 20 samples              slow                    1.197                1.232     1.287 V or less
+Supervisor trip, 20 samples              slow hot                1.191                1.227     1.258 V or less
+Supervisor trip, 20 samples              fast hot low            1.092                1.130     1.299 V or less
+Supervisor release, 20 samples           slow                    1.112                1.145     1.0 V or more
+Supervisor release, 20 samples           slow hot                1.098                1.131     0.6 V or more
+Supervisor release, 20 samples           fast hot low            1.005                1.037     0.6 V or more
+START back on a fast fall, 20 samples    slow                    1.007                1.089     0.8 V or more
+START back on a fast fall, 20 samples    slow hot                1.048                1.104     0.8 V or more
+START back on a fast fall, 20 samples    fast hot low            0.910                0.954     0.8 V or more
+START back on an early fall, 20 samples  slow                    1.098                1.160     0.8 V or more
+START back on an early fall, 20 samples  slow hot                1.120                1.167     0.8 V or more
+START back on an early fall, 20 samples  fast hot low            0.926                0.969     0.8 V or more
 Model PCE less transistor PCE            typical, 4.0 Vpp                  1.49                 5 points or less
 =======================================  ======================  ========  =========  ========  ============
 
@@ -113,8 +116,9 @@ come from its schematic, since its bench runs the block alone. Each supervisor l
 40 mV under the start-up mode's own DCOUT for the trip and above the climb
 level for the release (start-up note, Window), and the fast-fall lines give
 DCOUT at which START is back at DCOUT when DCOUT falls from 1.8 V through
-1 kohm into 1 nF. The field-loss lines give the lower and the higher of the
-runs after losses of 20 and 40 periods. At slow hot and 3.4 Vpp the
+1 kohm into 1 nF. The early-fall lines give the same when the fall begins
+half a microsecond after START's release on a step from rest to 1.8 V. The field-loss lines give the lowest and the highest of the
+three runs in Recovery after a loss of the field, below. At slow hot and 3.4 Vpp the
 comparators take over but switch too late (below).
 
 Start-up from rest
@@ -129,11 +133,11 @@ which is when the supervisor hands the gates to the comparators.
 Run                          Amplitude   START released    DCOUT       Engaged
 ===========================  ==========  ================  ==========  =======
 fast                         4.6 Vpp     period 11         2.110 V     99.78 %
-typical                      4.0 Vpp     period 17         1.827 V     99.79 %
-slow                         3.4 Vpp     period 34         1.490 V     91.04 %
+typical                      4.0 Vpp     period 18         1.827 V     99.79 %
+slow                         3.4 Vpp     period 35         1.490 V     90.84 %
 fast hot low                 3.4 Vpp     period 21         1.516 V     98.89 %
-slow hot                     3.4 Vpp     period 31         1.447 V     5.73 %
-tt, 85 C, bcs passives       3.4 Vpp     period 26         1.486 V     14.96 %
+slow hot                     3.4 Vpp     period 32         1.447 V     5.78 %
+tt, 85 C, bcs passives       3.4 Vpp     period 26         1.486 V     14.93 %
 ===========================  ==========  ================  ==========  =======
 
 The last line is a crossing, ``signoff sim benches/crossings.toml startup
@@ -148,27 +152,33 @@ Recovery after a loss of the field
 
 When the field is lost the load discharges DCOUT. The supervisor asserts
 START again while DCOUT falls, before its devices stop conducting near
-0.65 V, and when the field returns the start-up mode lifts DCOUT and hands
-over as it does from rest. The recover bench runs the macro settled at the
-corner's amplitude, removes the EMF for 20 or 40 periods with 5 ns edges,
-restores it with the terminals clamped at the amplitude, and judges the last
-ten settled periods (``signoff sim signoff/saverect.toml recover --corner NAME
---at loss=N``, which ``make recover`` runs at all three corners).
+0.65 V, however soon after START's release the fall begins, and when the
+field returns the start-up mode lifts DCOUT and hands over as it does from
+rest. The recover bench starts the macro from rest at the corner's amplitude,
+removes the EMF with 5 ns edges, for 20 or 40 periods from 50 periods after
+START's first release or for 20 periods from 15 periods after it, restores
+it with the terminals clamped at the amplitude, and judges the last ten
+settled periods (``signoff sim signoff/saverect.toml recover --corner NAME
+--at loss=N --at after=M``, which ``make recover`` runs at all three corners).
 
-============  ======  ============  ==============  ==========  =======
-Corner        Loss    Lowest DCOUT  START released  DCOUT       Engaged
-============  ======  ============  ==============  ==========  =======
-slow          20      0.719 V       period 20       1.490 V     90.79 %
-slow          40      0.344 V       period 25       1.490 V     91.09 %
-fast hot low  20      0.727 V       period 13       1.516 V     98.89 %
-fast hot low  40      0.347 V       period 17       1.516 V     98.89 %
-slow hot      20      0.697 V       period 21       1.447 V     5.86 %
-slow hot      40      0.333 V       period 26       1.447 V     5.86 %
-============  ======  ============  ==============  ==========  =======
+============ ===== ==== ============ ============== ========== =======
+Corner       After Loss Lowest DCOUT START released DCOUT      Engaged
+============ ===== ==== ============ ============== ========== =======
+slow         50    20   0.717 V      period 21      1.490 V    91.06 %
+slow         50    40   0.343 V      period 26      1.490 V    90.88 %
+slow         15    20   0.691 V      period 21      1.490 V    91.02 %
+fast hot low 50    20   0.725 V      period 13      1.516 V    98.89 %
+fast hot low 50    40   0.346 V      period 17      1.516 V    98.89 %
+fast hot low 15    20   0.693 V      period 13      1.516 V    98.89 %
+slow hot     50    20   0.695 V      period 22      1.447 V    5.68 %
+slow hot     50    40   0.333 V      period 26      1.447 V    5.98 %
+slow hot     15    20   0.669 V      period 22      1.447 V    5.82 %
+============ ===== ==== ============ ============== ========== =======
 
-Periods count from the return of the field. At slow hot the macro starts
-again but the comparators switch too late, as from rest. Losses at typical
-and fast, and losses of other lengths, were not run.
+After counts whole periods from START's first release to the loss, and the
+release column periods from the return of the field. At slow hot the macro
+starts again but the comparators switch too late, as from rest. Losses at typical
+and fast, and losses of other lengths and at other times, were not run.
 
 Quiescent current and area
 --------------------------
@@ -202,14 +212,14 @@ to zero. Read from the plot, the side A switch current peaks near 5.7 mA.
 
 Start-up from rest at slow, 3.4 Vpp, on the extracted core, one point a
 period. Read from the plot, the start-up mode carries DCOUT to about 1.33 V,
-START is released in period 34, and DCOUT then settles near 1.49 V.
+START is released in period 35, and DCOUT then settles near 1.49 V.
 
 .. image:: startup.png
 
 Recovery at slow, 3.4 Vpp, on the extracted core, after a loss of the field
-for 40 periods, one point a period. Read from the plot, START is asserted
-again about 0.8 us into the loss, with DCOUT near 1.0 V, and released in
-period 25 after the return.
+for 40 periods from 50 periods after START's release, one point a period.
+Read from the plot, START is asserted again about 0.8 us into the loss, with
+DCOUT near 0.95 V, and released in period 26 after the return.
 
 .. image:: recover.png
 

@@ -186,7 +186,7 @@ Once the core was drawn and signed off, the netlists, the layout script, the ben
 Hand-drawn core
 ---------------
 
-With the comparator and the supervisor placed by hand, XR_BIAS at 140 um and ss at 85 C as a fourth corner, the netlists, benches, notes and layout script were read again, and start-up was run from rest on the extracted core at two more crossings. That review gave cases E1 to E5. Case E6 came later, from removing the field from a running macro. The runs named under "Covered by" are the project's.
+With the comparator and the supervisor placed by hand, XR_BIAS at 140 um and ss at 85 C as a fourth corner, the netlists, benches, notes and layout script were read again, and start-up was run from rest on the extracted core at two more crossings. That review gave cases E1 to E5. Cases E6 and E7 came later, from removing the field from a running macro. The runs named under "Covered by" are the project's.
 
 .. list-table::
    :header-rows: 1
@@ -225,5 +225,10 @@ With the comparator and the supervisor placed by hand, XR_BIAS at 140 um and ss 
    * - E6
      - After a loss of the field for 20 or 40 periods at slow, DCOUT fell from 1.47 V to 0.72 or 0.34 V before the supervisor asserted START, and below 0.65 V none of its devices conducts. With START released the comparators cannot switch on 0.6 V, so the macro stayed a passive rectifier at 0.62 V after the field returned. The supervisor's hold and lead capacitors, which make it err toward START asserted on a rise, made it err the other way on a fall.
      - a macro that has run once may never engage again inside the specified range
-     - XC_HOLD and XC_LEAD take their far plates from START_B and START, so they err toward START asserted in both states, and XC_TAP compensates the divider. START is back at DCOUT with DCOUT at 1.049 V or more at slow on a fall from 1.8 V through 1 kohm into 1 nF (sup, schematic, 20 samples).
+     - XC_HOLD takes its far plate from START_B, so it errs toward START asserted in both states, and XC_TAP compensates the divider. START is back at DCOUT with DCOUT at 1.007 V or more at slow on a fall from 1.8 V through 1 kohm into 1 nF (sup, schematic, 20 samples).
      - row sup_fall at slow, slow_hot and fast_hot_low over 20 samples, row recover at slow and ``make recover`` at slow_hot and fast_hot_low (recover bench, losses of 20 and 40 periods)
+   * - E7
+     - A loss soon after START's release left DCOUT near 0.6 V, since XC_HOLD held PG above DCOUT for 2.5 us.
+     - no start-up after a loss
+     - XC_KICK and MN_DRAIN draw that charge off within 0.1 us.
+     - rows recover_early and sup_fall_early

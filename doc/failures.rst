@@ -160,6 +160,57 @@ The supervisor bench now drops DCOUT from 1.8 V through 1 kohm and back to 0.62 
 holds the level at which START is back at DCOUT. The recover bench runs the same loss on the whole
 macro in the coil test circuit.
 
+Loss soon after the release
+---------------------------
+
+A loss that began soon after START's release still left the macro at 0.6 V. At slow, with the
+terminals clamped at 3.4 Vpp, START was released in period 45 from rest and the EMF was removed for
+20 periods from period 61. START stayed at VSS through the loss and after the return, and DCOUT
+settled at 0.601 V with engage at 0 (recover from rest with the loss 15 periods after the release,
+schematic). Our benches missed it because every fall came microseconds after the
+release. The recover bench held DCOUT during its search, so START was released in the first periods
+and the loss came about 50 periods later, and the supervisor bench's fall came 60 us after its step.
+
+At the release START_B rises by about 1.3 V, and XC_HOLD, then from PG to START_B, lifted PG from
+0.54 V to 1.55 V, above DCOUT. MP_DIODE was then off, and only the mirror's 0.13 uA brought PG back.
+A fall that began in the next 2.5 us carried PG down with START_B, so MP_LOAD never conducted and
+SENSE stayed low.
+
+The scratch runs below put the whole macro on a corner header with both RF pins at VSS and DCOUT fed
+from a source through 2 kohm into 1 nF, the time constant of the lost field. The source steps to
+1.6 V, START is released near 1.3 V, and after a wait the source drops to 0 V for 2.1 us and returns
+to 0.62 V. At slow the design before this section never brought START back for waits of 0 to 2.1 us
+and brought it back at 0.97 V after 2.5 us and 1.06 V after 5.5 us. Each attempt also ran the
+supervisor bench at slow, slow_hot, fast_hot_low and typical (schematic).
+
+1. **XC_HOLD to a plate that floats once released.** An NMOS gated by START held the far plate at
+   VSS while START was asserted, so the release moved nothing. With XC_LEAD in place START chattered
+   four times at the release, since XC_LEAD pulled D and with it TAP down as START fell, and PG was
+   no longer held up. Without XC_LEAD every wait recovered, at 0.94 to 1.01 V. But PG then followed
+   a fall only through the pair's gates, and on the supervisor bench's fall from 1.8 V START never
+   came back at slow and dropped again 6 us after the fall at typical, as the plate, pulled below VSS
+   by the fall, came back when the switch closed. A larger XC_TAP raised the fall levels but START
+   still dropped at three corners.
+2. **XC_HOLD to DCOUT and XC_TAP to START_B.** PG followed both ways and TAP gave the push at the
+   release. The fall levels were those of the design before, but the bench's step from rest to 1.0 V
+   released START at once, and at slow the ramp released it at 0.69 V.
+3. **A drain on PG driven by the release.** XC_KICK takes START_B's edge to KICK, which a weak
+   diode MN_KICK carries to VSS, and MN_DRAIN mirrors that current from PG. With XC_LEAD in place,
+   a drain of 4 to 8 times left PG high for 1.3 to 2 us, and one of 16 to 24 times asserted START
+   again 0.15 to 0.3 us after the release, as D and TAP were still low. Without XC_LEAD, 16 times
+   brought START back for every wait from 0.3 us, but on the bench's ramp at slow_hot the supervisor
+   oscillated at the trip, released and asserted every 2.3 us. The drain took PG below its bias,
+   MP_DIODE made up the difference, and the load copied twice that into SENSE. At 20 times the bench
+   stopped at slow with DCOUT off a plateau.
+4. **The drain with a mute on SENSE, kept.** MN_MUTE, gated by KICK, sinks from SENSE more than the
+   load can copy of MN_DRAIN's current, and XC_LEAD is gone. MN_KICK is 0.5/4 um, MN_DRAIN 2/1 um and
+   MN_MUTE 3/0.45 um. With MN_KICK at 1/2 um, a drain and mute of 8/1 and 10/0.45 um lowered the fall
+   levels by 0.02 to 0.09 V through their capacitance on PG and SENSE, and with XC_LEAD kept as well
+   the bench stopped at slow and slow_hot with DCOUT off a plateau. With the kept sizes PG is back within 0.1 us of the release, SENSE stays below
+   0.07 V, and START comes back for every wait at 1.11 V (wait 0), 1.20 V (0.1 us), 1.19 V (0.3 us),
+   1.09 V (0.8 us), 1.07 V (1.3 us) and 1.05 V (5.5 us). At slow_hot, fast_hot_low and typical waits
+   of 0, 0.3, 1.3 and 5.5 us bring it back at 0.95 V or more.
+
 Layout
 ------
 

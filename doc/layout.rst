@@ -34,7 +34,7 @@ Block          Instance  Size (w x h)    Drawing
 ============== ========= =============== ==============================================
 saverect_cmp   xcmp_a    54.0 x 96.1     four bands, input stage at the bottom
 saverect_cmp   xcmp_b    54.0 x 96.1     mirrored
-saverect_sup   xsup      52.6 x 95.9     divider under three rows, tall resistor field
+saverect_sup   xsup      52.6 x 95.9     divider, kick row, three rows, tall field
 saverect_bbs   xbbs_a    7.6 x 17.0      two devices in one n-well
 saverect_hsw   xhsw_a    46.9 x 17.1     46 fingers of 10 um
 saverect_lsn   xlsn      43.7 x 17.2     2 x 20 fingers of 10 um, upside down
@@ -135,7 +135,7 @@ Supervisor
 
 The supervisor has the divider at the bottom, two NMOS rows above it and the PMOS row on top, with
 the output inverters and MP_KEEP at the right end of their rows. XR_UPPER, XR_PTAT and 520 um of
-XR_LOWER stand in segments of up to 52 um under C_START, C_HOLD and C_LEAD. The other 660 um of
+XR_LOWER stand in segments of up to 52 um under C_START, C_HOLD and C_KICK. The other 660 um of
 XR_LOWER is a second resistor in series, in a field of 83 um segments to the right of the rows beside
 XR_HYST and XR_KEEP. The four port spines run over that field on metal3, and C_TAP lies over it.
 
@@ -147,22 +147,36 @@ abutted on each end, with its gate on VSS. MN_MIRROR fills the upper NMOS row, s
 between two dummies of their own. MP_DIODE is the last finger of the diffusion of MP_LOAD, which has
 a dummy at each end as well, so the dummy beside MP_DIODE lies on PG.
 
+The kick devices form a short row of their own over the top of XR_UPPER, under C_HOLD and left of
+the metal1 drop that takes H up from XR_UPPER. From the left they are MN_CLEAR, MN_KICK, MN_MUTE and
+MN_DRAIN, one finger each with the gate contact at the bottom as in the other rows. MN_KICK and the
+two devices that copy its current therefore stand side by side in one orientation, 1 um apart. The
+row lies inside the p+ tap of the NMOS rows, and its sources join the tap's left side on a track over
+the row.
+
 - TAP leaves the bottom ends of XR_UPPER, XR_PTAT and XR_LOWER and rises on metal3 to the gates of
   MN_SENSE at its second finger, clear of the H riser above the first. D leaves the top of XR_PTAT
-  into the channel under the sense pair, where it meets the diode gates and C_LEAD, and rises to
-  MN_MIRROR.
+  into the channel under the sense pair, where it meets the diode gates, and rises to MN_MIRROR.
 - H runs from the top of XR_UPPER on metal3 to a track over the PMOS row, which joins MP_HYST and the
   top of XR_HYST.
 - XR_KEEP's top end joins the drains of MP_KEEP on a track over the PMOS row, and its bottom end the
   START spine.
+- KICK joins the gates of MN_KICK, MN_MUTE and MN_DRAIN on a track under the kick row, which runs to
+  C_KICK's bottom plate. MN_KICK's drain turns to its gate, and a short track over the row joins it
+  to the drain of MN_CLEAR. The gate of MN_CLEAR takes START on a track 1 um lower, which runs to the
+  START spine.
+- PG leaves MN_DRAIN on a track over the row to the metal3 lead of C_HOLD's top plate. SENSE leaves
+  MN_MUTE on a track above the diffusion of MN_DRAIN and rises on metal3, between the H and TAP
+  risers, to its track in the sense pair.
 - C_START (DCOUT to START) lies over the divider and C_START_B (START_B to VSS) over the three rows.
-  C_HOLD (PG to START_B) and C_LEAD (START to D) stay over the upper part of the divider. C_TAP
+  C_HOLD (PG to START_B) and C_KICK (START_B to KICK) stay over the upper part of the divider. C_TAP
   (TAP to DCOUT) lies over the tall field, with its top plate 5.1 um from that of C_START, well
   beyond the kit's TopMetal1 spacing of 1.64 um (TM1.b).
-- The supervisor uses no other metal5, so each bottom plate and the top plates of C_START, C_START_B
-  and C_TAP join their nets on metal4 straps. C_TAP's TAP strap runs in the gap between C_START and
-  C_HOLD, under no other plate, to the TAP riser. The top plates of C_HOLD and C_LEAD rise on metal3
-  to the PG track over MN_MIRROR and to a START track under the sense pair.
+- The supervisor uses no other metal5, so the bottom plates of C_START, C_START_B, C_HOLD and C_TAP
+  and the top plates of C_START, C_START_B, C_TAP and C_KICK join their nets on metal4 straps.
+  C_TAP's TAP strap runs in the gap between C_START and C_HOLD, under no other plate, to the TAP
+  riser. C_HOLD's top plate rises on metal3 to the PG track over MN_MIRROR, and C_KICK's bottom plate
+  drops on metal3 to the KICK track.
 
 Wiring capacitance
 ------------------
@@ -182,8 +196,8 @@ CORE      11.1                         10.53
 X         7.0                          6.15
 REF       6.3                          6.55
 LEAD      3.7                          5.51
-START     99.2                         150.71
-START_B   120.4                        149.47
+START     99.2                         152.04
+START_B   120.4                        152.23
 ========= ============================ ============================
 
 LEAD grew with R_LEAD from 16 to 24 um, and REF with MN_REF. CORE, SENSE, X and REF are still above
@@ -192,16 +206,30 @@ START_B are whole-core figures. They rose with the bottom plate of C_START over 
 gate of MN_UP_ON in each comparator and the metal4 straps to the supervisor's spines. The
 supervisor drawn for the weak-inversion sense pair took 1.9 fF off START and 2.2 fF off START_B.
 
-The present supervisor netlist moved two capacitor plates and added C_TAP, which added 3.48 fF on
+The supervisor netlist that added C_TAP also moved two capacitor plates, which added 3.48 fF on
 START and 14.74 fF on START_B against the drawing before it (147.23 and 134.73 fF, both from ``make
-extract``). START_B now holds C_HOLD's bottom plate, a metal5 square of 17 um over the divider that
-was on VSS, with its strap under C_LEAD and the START_B spine run down to it. In Magic's netlist
-START_B gained 7.3 fF to VSS, 2.0 fF to DCOUT, 1.5 fF to PG, 1.1 fF to D and 0.8 fF to TAP. START
-gained C_LEAD's top plate with its lead and track, which were on DCOUT before.
-TAP carries 133.81 fF (``make extract``, which now prints it) against 127.45 fF before C_TAP, from
-layout/merge.tcl run by hand on the earlier extraction with xsup_tap added to its nets. Of this,
-18.61 fF are capacitors that name TAP in Magic's netlist, and the rest is the share of the bodies and
-links of the three divider resistors.
+extract``). START_B took C_HOLD's bottom plate, a metal5 square of 17 um over the divider that was on
+VSS, with its strap under C_LEAD and the START_B spine run down to it. In Magic's netlist START_B
+gained 7.3 fF to VSS, 2.0 fF to DCOUT, 1.5 fF to PG, 1.1 fF to D and 0.8 fF to TAP. START gained
+C_LEAD's top plate with its lead and track, which were on DCOUT before. TAP carried 133.81 fF in that
+drawing (``make extract``) against 127.45 fF before C_TAP, from layout/merge.tcl run by hand on the
+earlier extraction with xsup_tap added to its nets. Of the 133.81 fF, 18.61 fF were capacitors that
+name TAP in Magic's netlist, and the rest the share of the bodies and links of the three divider
+resistors.
+
+The present supervisor netlist removed C_LEAD and added C_KICK, MN_KICK, MN_DRAIN, MN_MUTE and
+MN_CLEAR. Against the drawing before it (150.71, 149.47 and 133.81 fF, ``make extract``), START rose
+by 1.33 fF, START_B by 2.76 fF and TAP by 0.42 fF to 134.23 fF. START lost C_LEAD's top plate with
+its lead and track, and gained the gate track of MN_CLEAR. START_B gained C_KICK's top plate and its
+strap. The figures below come from the merged netlist of ``make extract``.
+
+- KICK carries 8.70 fF, which ``make extract`` now prints. Of this, 4.52 fF are to VSS, 1.95 fF to
+  START_B and 1.26 fF to START. In a first drawing the START track of MN_CLEAR ran 0.3 um beside
+  the KICK track, and ``make extract`` gave 3.07 fF from KICK to START, so the START track now runs
+  one pitch lower.
+- PG carries 32.44 fF against 31.35 fF before, and SENSE 11.23 fF against 9.57 fF, from
+  layout/merge.tcl run by hand on both extractions with xsup_pg and xsup_sense added to its nets.
+  SENSE gained 0.70 fF to VSS, 0.34 fF to H and 0.30 fF to TAP.
 
 Area
 ----
@@ -210,7 +238,9 @@ The core is 174.6 um wide, twice the comparator and the supervisor with their ga
 0.0247 mm2 (saverect.area_um2 = 24674 in the core sign-off run below), within the plan's 0.025 mm2.
 The supervisor's capacitors add no area, since they lie over its divider, its rows and its tall
 field. The supervisor is 52.6 um wide and 95.9 um tall, just within the comparators' height. The
-longer divider did not widen it, since XR_LOWER goes on in the field under the port spines.
+longer divider did not widen it, since XR_LOWER goes on in the field under the port spines. The kick
+row stands in room that was free over XR_UPPER, and C_KICK in the place of C_LEAD, so the area did
+not change with them.
 
 Generators
 ----------
@@ -246,7 +276,7 @@ All runs read the GDS that layout/saverect.tcl writes, against cells/saverect.sp
 files it includes.
 
 - ``make extract`` builds the layout, extracts it through layout/extract.toml, whose LVS matches,
-  and merges the netlist to 572 elements with 1804 fF of wiring capacitance (extracted).
+  and merges the netlist to 582 elements with 1812 fF of wiring capacitance (extracted).
 - ``make antenna`` reports 0 violations.
 - ``signoff run signoff/saverect_core.toml`` passes. DRC finds no error in the kit's KLayout
   deck. LVS matches after dummies are dropped and parallel fingers merged. The surplus row is met on

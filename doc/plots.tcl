@@ -531,8 +531,8 @@ proc plot_recover {} {
     set period [deck::period]
 
     # Periods of the loss and the return, counted from the start of the run
-    if {![regexp -line {^recover: tank clamped at .* removed in period (\d+) and restored in period (\d+),} \
-            $text -> lost back]} {
+    if {![regexp -line {^recover: START first released in period \d+ from rest, EMF removed in period (\d+) and\
+            restored in period (\d+),} $text -> lost back]} {
         error "$log does not say in which periods the EMF was removed and restored"
     }
     set loss [expr {$back - $lost}]
@@ -544,6 +544,10 @@ proc plot_recover {} {
         error "[dict get $setting header] sets a loss of [dict get $parameters loss] periods, but $log\
             removes the EMF for $loss"
     }
+    if {![dict exists $parameters after] || ![decimal [dict get $parameters after]]} {
+        error "[dict get $setting header] sets no periods from the release to the loss"
+    }
+    set gap [expr {int([dict get $parameters after])}]
     set release [run_release $log $text recover "after the return" {
         {START asserted again after the loss began, and not released in \d+ periods after the return}
         {START not asserted again after the loss began}
@@ -566,6 +570,8 @@ proc plot_recover {} {
     if {$whole < 1 || [llength $before] != $whole} {
         error "$record does not hold whole periods up to the loss in period $lost"
     }
+    # Ten periods before the loss leave room for the release label at the right.
+    set before [lrange $before end-9 end]
     lassign [read_record $folder recover] time waves
     set record [file join $folder recover.txt]
     if {[lindex $time 0] < $origin - $period || [lindex $time 0] > $origin + $half} {
@@ -591,7 +597,7 @@ proc plot_recover {} {
 
     # The footnote leaves out the startup plot's "One point a period.", which
     # the legend already says, so that a schematic run's fits the width.
-    return [period_drawing recover $title [run_note recover $setting loss=$loss] $data [list \
+    return [period_drawing recover $title [run_note recover $setting "loss=$loss --at after=$gap"] $data [list \
         "set key right center opaque" \
         [format "set xrange \[%.5f:%.5f\]" [expr {-1e6 * [llength $before] * $period}] \
             [expr {1e6 * [llength $after] * $period}]] \

@@ -59,18 +59,27 @@ START is asserted as DCOUT rises, never the other way, and on the bench's ramp i
 DCOUT when DCOUT passes 0.5 V at every corner (sup runs below).
 
 Near the trip the detector runs on a fraction of a microamp, so its large devices lag a fast DCOUT.
-Three capacitors shape the lag.
+Two capacitors shape the lag.
 
 - XC_HOLD runs from PG to START_B. While START is asserted START_B is at VSS, so PG lags low on a
   rise and the load is strong until the mirror settles. It outweighs the gate coupling of the PMOS
   pair to DCOUT. Once START is released START_B is at DCOUT, and PG follows a fall.
-- XC_LEAD runs from START to D. While START is asserted it lifts D with DCOUT, which strengthens the
-  load against MN_SENSE. Once released it holds D up on a fall.
 - XC_TAP, 150 fF from DCOUT to TAP, compensates the divider, so TAP follows a fall of DCOUT within
   the divider's ratio. Without it TAP lagged high and MN_SENSE stayed strong as DCOUT fell.
 
-Each capacitor therefore errs toward START asserted in both states. At the trip and at the release
-START and START_B move with it, so both give a short push in the direction of the change.
+Each therefore errs toward START asserted in both states.
+
+At the release START_B rises by about 1.3 V and lifts PG through XC_HOLD above DCOUT, where
+MP_DIODE is off. On the mirror's 0.13 uA alone PG took 2.5 us to come back at slow, and a fall of
+DCOUT in that time went unseen (failure notes, Loss soon after the release). XC_KICK takes the same
+edge to KICK, where the weak diode MN_KICK carries its charge to VSS, and MN_DRAIN, 16 times
+MN_KICK, draws that charge from PG. Where the drain overshoots, MP_DIODE makes up the difference
+and the load copies twice that into SENSE, so MN_MUTE, 53 times MN_KICK, holds SENSE low while KICK
+is up. MN_CLEAR empties KICK while START is asserted, so each release starts from VSS. At slow PG
+is back within 0.1 us of the release while SENSE stays below 0.07 V. KICK peaks near 1.0 V and
+then rests near 0.5 V for tens of microseconds, where MN_DRAIN and MN_MUTE carry only their share
+of MN_KICK's few nanoamperes (scratch run of the whole macro with DCOUT fed through 2 kohm, slow,
+schematic).
 
 Fast fall
 ---------
@@ -81,12 +90,19 @@ load on 1 nF. From the release level to 0.65 V that leaves about half a microsec
 MP_INV2 still carries microamperes. XC_START, from DCOUT to START, pulls START down on the fall, so
 START can follow DCOUT only once MP_INV2 is on.
 
+With XC_HOLD to START_B and the drain on PG, the supervisor asserts START on a fast fall however
+soon after START's release the fall begins. PG is back at its bias within 0.1 us of that release,
+before DCOUT can fall to the release level. On the bench's fall from 1.8 V, 60 us after START's
+release, START is back at DCOUT while DCOUT is still at 1.007 V or more at slow, and on its early
+fall, half a microsecond after START's release, at 1.098 V or more (20 samples, Results, below). In scratch runs of the whole macro with DCOUT fed through 2 kohm, falls that began
+0 to 5.5 us after the release brought START back at 1.05 to 1.20 V at slow and at 0.95 V or more at
+slow_hot, fast_hot_low and typical (failure notes, Loss soon after the release).
+
 In the first design XC_HOLD ran to VSS and XC_LEAD to DCOUT, which err the wrong way on a fall. PG
 stayed up and D went down with DCOUT, so the load turned off, SENSE stayed low while DCOUT passed
 the release, and START stayed at VSS down to 0.45 V and after the return to 0.62 V. The macro then
-stayed a passive rectifier at 0.62 V (failure notes, Loss of the field). On the bench's fall from
-1.8 V the present supervisor has START back at DCOUT while DCOUT is still at 1.049 V or more at slow
-(Results, below).
+stayed a passive rectifier at 0.62 V (failure notes, Loss of the field). With XC_HOLD to START_B
+and no drain, a fall within about 2.5 us of the release did the same.
 
 Outputs at low DCOUT
 --------------------
@@ -139,8 +155,6 @@ XR_UPPER   rhigh 0.5/495      with XR_HYST 3.5 times XR_PTAT, the weight of the 
 XR_LOWER   rhigh 0.5/1180     TAP gain of 1.49, sets the trip flat with temperature
 XR_PTAT    rhigh 0.5/165      diode current at the trip, about 0.13 uA at the slow corner
 MN_DIODE   128/1, 16 f        16 fingers of 8/1, about 1 nA per square, deep weak inversion
-XC_LEAD    cmim 8/8           from START, lifts D on a rise while asserted, holds D up on a fall
-                              once released
 XC_TAP     cmim 10/10         150 fF from DCOUT, compensates the divider, so TAP follows a fall
 MN_MIRROR  128/1, 16 f        copies the diode current, same as MN_DIODE
 MP_DIODE   8/2                16 um2 for matching, small enough to follow the ramp
@@ -149,6 +163,12 @@ MP_LOAD    16/2, 2 f          twice MP_DIODE, trip at 16 times the density, four
 MN_SENSE   16/1, 2 f          an eighth of MN_DIODE, about 16 nA per square at the trip
 XC_HOLD    cmim 16/16         to START_B, outweighs the PMOS gate coupling to DCOUT, so PG lags low
                               on a rise while asserted and follows a fall once released
+XC_KICK    cmim 8/8           START_B's edge at the release to KICK, a sixth of XC_HOLD
+MN_KICK    0.5/4              weak diode on KICK, sets the scale and the time of the drain
+MN_DRAIN   2/1                16 times MN_KICK, draws XC_HOLD's charge from PG at the release,
+                              24 times left PG 0.2 V low and lifted SENSE
+MN_MUTE    3/0.45             53 times MN_KICK, more than the load copies of MN_DRAIN
+MN_CLEAR   1/0.45             empties KICK while START is asserted
 INV1       1/1 and 1/1        long devices limit the crossover current near the trip
 MP_INV2    4/0.45             lifts START at the release
 MN_INV2    4/0.45             the only pull-down of START, overrides XR_KEEP at the trip
@@ -186,7 +206,10 @@ and 1.8 V, and back to 0 V. Two steps from rest follow, to 1.0 V, below every re
 1.8 V, above every trip level. Each step has a 0.1 us edge, and DCOUT then settles with the 1 us time
 constant of the source. Last the source drops from 1.8 V to 0 V for 1.2 us and returns to 0.62 V,
 so that DCOUT falls to 0.54 V faster than the specification's largest load can pull it, as after a
-lost field, and settles at 0.62 V. Each output carries two capacitors of 100 fF in place of the START inputs of
+lost field, and settles at 0.62 V. Two more runs of the same deck start from rest with a step to 1.8 V.
+The first finds START's release on the way up, and the second drops the source to 0 V half a
+microsecond after that release, again for 1.2 us and back to 0.62 V. This early fall meets PG while
+the release's push through XC_HOLD is drained. Each output carries two capacitors of 100 fF in place of the START inputs of
 the two comparators, our estimate of one input, the gates of its mode drive and of its resets.
 
 Near the trip the detector lags the ramp, so the ramp reads the trip a little high and the release a
@@ -196,25 +219,29 @@ branch of the loop. The ramp may read the trip up to 20 mV above the sweep and t
 20 mV below it, and neither more than 5 mV the other way. The sweeps stop short of 0 V and 2.1 V,
 where the operating point needed the transient fallback.
 
-=============== ==================================================================================
-Figure          Definition
-=============== ==================================================================================
-trip_v          DCOUT where START falls through half of DCOUT on the dc sweep up
-release_v       DCOUT where START rises through half of DCOUT on the dc sweep down
-hysteresis_mv   trip_v less release_v
-iq_ua           mean current into the DCOUT pin over 20 us at 1.8 V on the ramp up
-iq_low_ua       the same at 1.48 V
-asserted_v      DCOUT where START first reaches 90% of DCOUT once DCOUT has passed 0.5 V
-fall_asserted_v DCOUT where START reaches 90% of DCOUT on the fast fall, or 0 V if it never does
-start_ok        1 when START is asserted from then until 30 mV below the trip, stays asserted after
-                the step to 1.0 V, is asserted and then falls after the step to 1.8 V, is asserted
-                on the fast fall and stays so, and both outputs are within 2% of a rail below the
-                trip, at 1.8 V, below the release, after the step to 1.8 V and at the end of the fall
-=============== ==================================================================================
+===================== ==================================================================================
+Figure                Definition
+===================== ==================================================================================
+trip_v                DCOUT where START falls through half of DCOUT on the dc sweep up
+release_v             DCOUT where START rises through half of DCOUT on the dc sweep down
+hysteresis_mv         trip_v less release_v
+iq_ua                 mean current into the DCOUT pin over 20 us at 1.8 V on the ramp up
+iq_low_ua             the same at 1.48 V
+asserted_v            DCOUT where START first reaches 90% of DCOUT once DCOUT has passed 0.5 V
+fall_asserted_v       DCOUT where START reaches 90% of DCOUT on the fast fall, or 0 V if it never does
+early_fall_asserted_v DCOUT where START reaches 90% of DCOUT on the early fall, or 0 V if it never does or
+                      drops below 90% again more than 0.2 us later
+early_wait_us         time from START's release in the second run to the early fall, 0.5 us within 10 ns
+start_ok              1 when START is asserted from then until 30 mV below the trip, stays asserted after
+                      the step to 1.0 V, is asserted and then falls after the step to 1.8 V, is asserted
+                      on the fast fall and stays so, and both outputs are within 2% of a rail below the
+                      trip, at 1.8 V, below the release, after the step to 1.8 V and at the end of the fall
+===================== ==================================================================================
 
-A failed measure, a missing edge, DCOUT off a plateau by more than 5 mV, or a ramp that disagrees
-with the sweeps ends the run with an error. The one measure that may fail is START's assertion on
-the fast fall, which the bench reports as a fall level of 0 V.
+A failed measure, a missing edge, DCOUT off a plateau by more than 5 mV, a ramp that disagrees
+with the sweeps, or a second run whose release comes more than 10 ns from the first run's ends the
+run with an error. The measures that may fail are START's assertion on the fast fall and on the
+early fall, which the bench reports as a fall level of 0 V.
 
 Results
 -------
@@ -224,43 +251,44 @@ corner named, CONFIG being signoff/saverect.toml for the five corners of the pro
 configuration and benches/crossings.toml for the crossings. The supervisor is simulated from its
 schematic in every run. The ramp columns give the same levels read on the bench's ramp.
 
-============== ======== ========== ========= ====== ========= ========== ========== ======== ======== ========
-Corner         Trip V   Release V  Hyst. mV  Iq uA  Iq 1.48   Ramp trip  Ramp rel.  Asserted Fall V   start_ok
-============== ======== ========== ========= ====== ========= ========== ========== ======== ======== ========
-slow           1.208    1.123      84.9      1.55   1.08      1.218      1.119      0.500    1.069    1
-typical        1.153    1.068      84.8      2.24   1.60      1.162      1.065      0.500    0.981    1
-fast           1.107    1.017      89.7      3.82   2.85      1.106      1.015      0.500    0.932    1
-slow_hot       1.205    1.111      94.5      2.12   1.55      1.207      1.108      0.500    1.085    1
-fast_hot_low   1.107    1.017      89.7      3.82   2.85      1.106      1.015      0.500    0.932    1
-typical_hot    1.178    1.085      93.2      3.61   2.67      1.178      1.083      0.500    0.988    1
-fast_cold      1.096    1.018      78.8      2.85   2.03      1.098      1.015      0.500    0.899    1
-typical_wcs    1.139    1.054      84.8      1.81   1.30      1.149      1.051      0.500    1.031    1
-typical_bcs    1.171    1.086      84.8      2.94   2.10      1.173      1.084      0.500    0.966    1
-============== ======== ========== ========= ====== ========= ========== ========== ======== ======== ========
+============== ====== ========= ======== ===== ======= ========= ========= ======== ====== ======= ========
+Corner         Trip V Release V Hyst. mV Iq uA Iq 1.48 Ramp trip Ramp rel. Asserted Fall V Early V start_ok
+============== ====== ========= ======== ===== ======= ========= ========= ======== ====== ======= ========
+slow           1.208  1.123     84.9     1.55  1.08    1.211     1.119     0.500    1.042  1.124   1
+typical        1.153  1.068     84.8     2.24  1.60    1.154     1.065     0.500    0.967  1.024   1
+fast           1.107  1.017     89.7     3.82  2.85    1.106     1.015     0.500    0.927  0.941   1
+slow_hot       1.205  1.111     94.5     2.12  1.56    1.206     1.108     0.500    1.073  1.137   1
+fast_hot_low   1.107  1.017     89.7     3.82  2.85    1.106     1.015     0.500    0.927  0.941   1
+typical_hot    1.177  1.085     91.7     3.62  2.67    1.178     1.083     0.500    0.982  1.002   1
+fast_cold      1.096  1.018     78.8     2.85  2.03    1.098     1.015     0.500    0.888  0.916   1
+typical_wcs    1.139  1.054     84.9     1.81  1.30    1.141     1.051     0.500    1.011  1.073   1
+typical_bcs    1.171  1.086     84.8     2.94  2.10    1.173     1.084     0.500    0.956  0.987   1
+============== ====== ========= ======== ===== ======= ========= ========= ======== ====== ======= ========
 
 fast and fast_hot_low differ only in the amplitude, which the supervisor does not see. The trip moves
-3 mV from 0 to 85 C at ss and 25 mV at tt with bcs passives (typical_bcs to typical_hot), and 32 mV
+3 mV from 0 to 85 C at ss and 6 mV at tt with bcs passives (typical_bcs to typical_hot), and 32 mV
 from wcs to bcs passives at tt. The highest supply current, 3.8 uA at 1.8 V at ff and 85 C, is inside
 the plan's 5 uA for the supervisor.
 
 The runs ``--corner slow --samples 20``, ``--corner slow_hot --samples 20`` and ``--corner
 fast_hot_low --samples 20`` on signoff/saverect.toml gave the spread below. START was asserted and
-released rail to rail in every sample, and asserted again on the fast fall. The rows sup_trip and
-sup_release at each of the three corners read the highest trip (sample 11 at each) and the lowest
-release (samples 14, 7 and 7), and row sup_fall the lowest fall level.
+released rail to rail in every sample, and asserted again on both falls. The rows sup_trip and
+sup_release at each of the three corners read the highest trip (sample 3 at each) and the lowest
+release (samples 13, 18 and 18), and rows sup_fall and sup_fall_early the lowest fall levels.
 
-=============== ================== ================== ==================
-Figure          slow               slow_hot           fast_hot_low
-=============== ================== ================== ==================
-trip_v          1.196 to 1.231     1.194 to 1.227     1.094 to 1.129
-trip sigma      9.9 mV             9.7 mV             9.9 mV
-release_v       1.112 to 1.143     1.100 to 1.131     1.006 to 1.037
-hysteresis_mv   82.9 to 87.8       92.8 to 97.6       87.6 to 93.0
-iq_ua           1.49 to 1.61       2.06 to 2.18       3.71 to 3.92
-asserted_v      0.500              0.500              0.500
-fall_asserted_v 1.049 to 1.108     1.071 to 1.112     0.920 to 0.953
-start_ok        1                  1                  1
-=============== ================== ================== ==================
+===================== ================== ================== ==================
+Figure                slow               slow_hot           fast_hot_low
+===================== ================== ================== ==================
+trip_v                1.197 to 1.232     1.191 to 1.227     1.092 to 1.130
+trip sigma            9.8 mV             10.0 mV            10.0 mV
+release_v             1.112 to 1.145     1.098 to 1.131     1.005 to 1.037
+hysteresis_mv         82.9 to 87.5       92.6 to 97.1       86.7 to 92.7
+iq_ua                 1.50 to 1.61       2.07 to 2.19       3.72 to 3.94
+asserted_v            0.500              0.500              0.500
+fall_asserted_v       1.007 to 1.089     1.048 to 1.104     0.910 to 0.954
+early_fall_asserted_v 1.098 to 1.160     1.120 to 1.167     0.926 to 0.969
+start_ok              1                  1                  1
+===================== ================== ================== ==================
 
 At the trip XC_START and XC_START_B take about 4 pC from DCOUT, which the bench feeds through 1 kohm
 into 1 nF, so DCOUT dips by a few millivolts just as START falls, and the ramp can read the trip
@@ -299,12 +327,12 @@ crossing half of DCOUT, read from the run's waveform (rest.txt) over its last th
 ============ ================== =========== ========== ======= =============== ======================= ===========
 Corner       START released     Clean edges engage_pct dcout_v Turn-on, off ns Junction V, run, active CPU ngspice
 ============ ================== =========== ========== ======= =============== ======================= ===========
-typical      period 17, 1.377 V from 18     99.79      1.827 V                 0.531, 0.305            524 s
-slow         period 34, 1.318 V from 17     91.04      1.490 V 2.35, 2.07      0.588, 0.398            561 s
-fast         period 11, 1.307 V from 12     99.78      2.110 V                 0.435, 0.264            444 s
-slow_hot     period 31, 1.294 V from 14     5.73       1.447 V 2.73, 3.36      0.525, 0.297            545 s
-fast_hot_low period 21, 1.222 V from 8      98.89      1.516 V 0.90, 2.46      0.430, 0.231            472 s
-typical_hot  period 26, 1.269 V from 11     14.96      1.486 V 1.60, 3.24      0.483, 0.266            532 s
+typical      period 18, 1.406 V from 19     99.79      1.827 V                 0.531, 0.285            658 s
+slow         period 35, 1.330 V from 16     90.84      1.490 V 2.49, 2.11      0.588, 0.397            690 s
+fast         period 11, 1.352 V from 2      99.78      2.110 V                 0.435, 0.263            643 s
+slow_hot     period 32, 1.302 V from 14     5.78       1.447 V 2.83, 3.38      0.525, 0.279            684 s
+fast_hot_low period 21, 1.237 V from 8      98.89      1.516 V 0.93, 2.45      0.430, 0.245            610 s
+typical_hot  period 26, 1.271 V from 11     14.93      1.486 V 1.64, 3.24      0.483, 0.258            665 s
 ============ ================== =========== ========== ======= =============== ======================= ===========
 
 START is released at every corner, and the comparators take over. At slow, fast_hot_low, typical
@@ -313,22 +341,20 @@ more than 3 ns after the crossing at about 1.45 to 1.49 V of DCOUT and 85 C, so 
 is the comparator's speed at low supply and high temperature, which the supervisor does not set
 (failure notes, Hand-over when hot), and it stands in the pending list.
 
-At slow_hot engage scores 5.73 % against 5.92 % with the supervisor before XC_TAP and the moved
-plates. The score of each period still rises as DCOUT creeps up, by about 0.1 points a period, and
-this run met the settling rule four periods sooner, so its window starts earlier. Period by period
-the present run scores 0.1 to 0.2 points higher than the earlier one (side B, 5.7 against 5.5 % in
-period 85 and 6.2 against 6.0 % in period 90), read from the waveforms of both runs of
-``signoff sim signoff/saverect.toml startup --corner slow_hot``, extracted, one on this design and
-one on a checkout of the design before it.
+At slow_hot engage scores 5.78 %, against 5.73 % on the design before the drain on PG and 5.92 % on
+the supervisor before XC_TAP. The score of each period there still rises as DCOUT creeps up, by
+about 0.1 points a period, so the figure also moves with the period in which the settling rule is
+met.
 
 Once DCOUT passes 0.61 V no junction is forward biased by more than 0.4 V at any of these corners,
-0.398 V at slow being the largest. The whole-run figures come from the first periods from rest,
+0.397 V at slow being the largest. The whole-run figures come from the first periods from rest,
 where G is coupled beyond the rails before any comparator device conducts.
 
 The supervisor releases START some periods after DCOUT passes its trip, as its nodes follow DCOUT
-with a lag. At slow the static trip is 1.208 V and START falls at 1.318 V, and at typical_hot it
-falls at 1.269 V against a static trip of 1.178 V, 27 mV under the mode's own DCOUT there. Before
-XC_TAP compensated the divider the release came at 1.329 and 1.296 V.
+with a lag. At slow the static trip is 1.208 V and START falls at 1.330 V, and at typical_hot it
+falls at 1.271 V against a static trip of 1.177 V, 28 mV under the mode's own DCOUT there. With
+XC_LEAD and no drain it fell at 1.318 and 1.269 V, and before XC_TAP compensated the divider at 1.329
+and 1.296 V.
 
 The output stage below was sized with the first detector, whose trip at slow was 1.242 V.
 
@@ -370,34 +396,46 @@ comparator and is not made here.
 Loss of the field
 -----------------
 
-The recover bench (bench note, Recovery after a loss of the field) runs the macro at the corner's
-amplitude with START released and DCOUT settled, removes the EMF for 20 or 40 periods with 5 ns
-edges and restores it, with the tank clamped as from rest. It judges engage over ten settled periods
-after the return, and counts only a release of START that follows its assertion after the loss
-began. Each run is ``signoff sim signoff/saverect.toml recover --corner NAME --samples 0 --at
-loss=N`` on the extracted core. Row recover reads engage_pct at slow, and ``make recover`` runs
-all six outside CI, since CI with all six took 38 minutes against the 30 that it aims at.
+The recover bench (bench note, Recovery after a loss of the field) runs the macro from rest at the
+corner's amplitude, removes the EMF with 5 ns edges a set number of whole periods after START's
+first release, for 20 or 40 periods, and restores it, with the tank clamped as from rest. It judges
+engage over ten settled periods after the return, and counts only a release of START that follows
+its assertion after the loss began. Each run is ``signoff sim signoff/saverect.toml recover --corner
+NAME --samples 0 --at loss=N --at after=M`` on the extracted core. Rows recover (50 periods after
+the release) and recover_early (15 periods after it) read engage_pct at slow, and ``make recover``
+runs all nine outside CI.
 
-============ ===== ============ =================== ========== ======= ===========
-Corner       Loss  Lowest DCOUT START released      engage_pct dcout_v CPU ngspice
-============ ===== ============ =================== ========== ======= ===========
-slow         20    0.719 V      period 20, 1.304 V  90.79      1.490 V 614 s
-slow         40    0.344 V      period 25, 1.306 V  91.09      1.490 V 690 s
-slow_hot     20    0.697 V      period 21, 1.297 V  5.86       1.447 V 595 s
-slow_hot     40    0.333 V      period 26, 1.288 V  5.86       1.447 V 637 s
-fast_hot_low 20    0.727 V      period 13, 1.229 V  98.89      1.516 V 535 s
-fast_hot_low 40    0.347 V      period 17, 1.225 V  98.89      1.516 V 618 s
-============ ===== ============ =================== ========== ======= ===========
+============ ===== ===== ============ =================== ========== ======= ===========
+Corner       After Loss  Lowest DCOUT START released      engage_pct dcout_v CPU ngspice
+============ ===== ===== ============ =================== ========== ======= ===========
+slow         50    20    0.717 V      period 21, 1.330 V  91.06      1.490 V 930 s
+slow         50    40    0.343 V      period 26, 1.326 V  90.88      1.490 V 1014 s
+slow         15    20    0.691 V      period 21, 1.307 V  91.02      1.490 V 766 s
+slow_hot     50    20    0.695 V      period 22, 1.304 V  5.68       1.447 V 853 s
+slow_hot     50    40    0.333 V      period 26, 1.306 V  5.98       1.447 V 896 s
+slow_hot     15    20    0.669 V      period 22, 1.318 V  5.82       1.447 V 705 s
+fast_hot_low 50    20    0.725 V      period 13, 1.232 V  98.89      1.516 V 845 s
+fast_hot_low 50    40    0.346 V      period 17, 1.221 V  98.89      1.516 V 906 s
+fast_hot_low 15    20    0.693 V      period 13, 1.235 V  98.89      1.516 V 611 s
+============ ===== ===== ============ =================== ========== ======= ===========
 
-Periods count from the return. In every run START was asserted again during the loss, the mode
-drive switched the gates from the second period after the return, and START was released near the
-level at which it is released from rest. The macro then settled where it settles from rest, and
-engage scored what it scores from rest within 0.3 points. At slow_hot the comparators are as late as
-from rest, and the bench misses there for the same reason as row rectify.
+The release column counts periods from the return. In every run START was asserted again during the
+loss and released near the level at which it is released from rest. The gates switched once each
+way in every period from the second period after the return in six runs, and from period 14 or 28
+in the other three. The macro then settled where it settles
+from rest, and engage scored what it scores from rest within 0.3 points. At slow_hot the comparators
+are as late as from rest, and the bench misses there for the same reason as row rectify. The design
+before the drain on PG gave 5.87 and 5.86 % there after the losses 50 periods after the release, in
+the same bench, so the present one reads 0.19 points lower after the loss of 20 periods, judged
+over the same periods, and 0.12 points higher after the loss of 40 periods, judged four periods
+later.
 
-Before the fix, the same bench at slow left START at VSS through the loss and after the return, and
-DCOUT settled at 0.624 V with engage 0 after both losses (extracted). The clamp carried no current
-before the loss in any run and held the amplitude within 0.25 % of the target after the return.
+A loss 15 periods after the release at slow, with the EMF removed in period 51 while DCOUT was still
+at 1.438 V, recovers as one 50 periods after it does. Before the drain on PG the same bench on the
+schematic left START at VSS through the loss and after the return, and DCOUT settled at 0.601 V with
+engage 0 (bench note, Recovery after a loss of the field). The clamp carried no current before the
+loss in any run and held the amplitude at 3.4077 Vpp or less after the return, against the clamp's
+3.4068 Vpp.
 
 Start-up mode and hand-over
 ---------------------------
@@ -504,14 +542,15 @@ Open items
   XC_SHIFT lifts SHIFT with DCOUT. Tying XC_SHIFT to VSS in the comparator moved DCOUT past 0.7 V
   from period 37 to period 10, and past 1.242 V from beyond period 50 to period 34 (scratch runs 4
   and 5, slow, 200 fF). The change is the comparator's.
-- The supervisor releases START 90 to 115 mV above its static trip when DCOUT creeps up slowly at
-  3.4 Vpp, and at typical_hot the release comes 27 mV under the mode's own DCOUT (Start-up from
+- The supervisor releases START 94 to 122 mV above its static trip when DCOUT creeps up slowly at
+  3.4 Vpp, and at typical_hot the static trip lies 28 mV under the mode's own DCOUT (Start-up from
   rest).
-- After the release the comparators are too slow at 85 C and 3.4 Vpp at ss and tt (engage 5.73 and
-  14.96 % from rest, 5.86 % after a loss at ss).
-- The supervisor bench's fast fall is a block run on the schematic, where TAP lacks the 134 fF that
-  the drawn divider adds. On the extracted core the same fall in a scratch run of the whole macro
-  brought START through half of DCOUT at 0.90 V at slow, against 1.07 V on the schematic.
+- After the release the comparators are too slow at 85 C and 3.4 Vpp at ss and tt (engage 5.78 and
+  14.93 % from rest, 5.68 to 5.98 % after a loss at ss).
+- The supervisor bench's falls are block runs on the schematic, where TAP lacks the 134 fF that the
+  drawn divider adds. In scratch runs of the whole macro at slow with DCOUT fed through 2 kohm, falls
+  0 to 5.5 us after START's release brought START back to DCOUT at 0.97 to 1.19 V on the extracted
+  core, against 1.05 to 1.19 V on the schematic.
 - The bench loads the outputs with capacitors, not with the comparators. A scratch copy at the slow
   corner with two saverect_cmp attached and the first detector and output stage (RF pins at VSS
   through 10 ohm, wells at DCOUT, 1.2 pF on each G) read the ramp trip at 1.251 V and the release at

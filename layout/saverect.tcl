@@ -1060,6 +1060,8 @@ set size(saverect_cmp) [list [expr {$spine(NW) + 0.5}] $top_edge [expr {$low1 - 
 # D D D D S D D D D, so that it is common-centroid. MN_MIRROR has a
 # diffusion of its own, and MP_DIODE is the last finger of the diffusion
 # of MP_LOAD. Each of the three diffusions has a dummy on either end.
+# The kick row stands over XR_UPPER under XC_HOLD, left of the H drop,
+# with MN_KICK, MN_MUTE and MN_DRAIN side by side in one orientation.
 
 # Pieces of one diffusion from x, each a name and a finger count, abutted
 # on their end strips, with a dummy at each end
@@ -1097,6 +1099,12 @@ beside MP_INV1 MP_HYST sg13_hv_pmos 1 1 1
 beside MP_INV2 MP_INV1 sg13_hv_pmos 4 0.45 1
 beside MP_INV3 MP_INV2 sg13_hv_pmos 8 0.45 1
 beside MP_KEEP MP_INV3 sg13_hv_pmos 40 0.45 4
+set kick [expr {2.0 + $dev(R_UPPER,height) + 3.0}]
+first MN_CLEAR sg13_hv_nmos 1 0.45 1 4.0 $kick
+beside MN_KICK MN_CLEAR sg13_hv_nmos 0.5 4 1
+beside MN_MUTE MN_KICK sg13_hv_nmos 3 0.45 1
+beside MN_DRAIN MN_MUTE sg13_hv_nmos 2 1 1
+diode MN_KICK 0
 foreach name {MN_DIODE_1 MN_DIODE_2} {
     foreach k [columns $name o] {diode $name $k}
 }
@@ -1124,7 +1132,7 @@ foreach {name which} {MP_LOAD e MP_HYST 1 MP_INV1 1 MP_INV2 1 MP_INV3 1 MP_KEEP 
 # C_HOLD's top plate lands on a drain of MN_MIRROR. A via beside the
 # drain's own would leave a metal2 notch under 0.21 um.
 lassign [mim C_HOLD 16 16 [column_x MN_MIRROR 13] [expr {$rtop - 18.0}] pad] hold_x hold_y hold_start_b_x hold_start_b_y
-lassign [mim C_LEAD 8 8 26.0 [expr {$rtop - 11.0}]] lead_x lead_y lead_d_x lead_d_y
+lassign [mim C_KICK 8 8 26.0 [expr {$rtop - 11.0}]] kick_start_b_x kick_start_b_y kick_x kick_y
 
 # Divider
 # TAP rises from the bottom ends to MN_SENSE, H from the top of XR_UPPER
@@ -1137,10 +1145,8 @@ track 0.9 [end R_HYST a 0.9] [hook DCOUT 0.9]
 set y [expr {$rtop + 0.6}]
 track $y [set h_x [end R_UPPER b $y]]
 track [up $ps 8] [riser $h_x $y [up $ps 8]] [strips MP_HYST 0 [up $ps 8]] [end R_HYST b [up $ps 8]]
-track [down $na 0] [set d_x [gate MN_DIODE_1 [down $na 0]]] [gate MN_DIODE_2 [down $na 0]] \
-    [end R_PTAT b [down $na 0]] [lead $lead_d_x $lead_d_y [down $na 0]]
+track [down $na 0] [set d_x [gate MN_DIODE_1 [down $na 0]]] [gate MN_DIODE_2 [down $na 0]] [end R_PTAT b [down $na 0]]
 track [down $nb 0] [gate MN_MIRROR [down $nb 0]] [riser $d_x [down $na 0] [down $nb 0]]
-track [down $na 2] [lead $lead_x $lead_y [down $na 2]] [hook START [down $na 2]]
 
 # Mirror and load
 foreach {y pieces} [list [up $na 0] $pair [up $nb 0] {MN_MIRROR 16}] {
@@ -1155,6 +1161,19 @@ riser $sense_x [up $na 1] [down $ps 1]
 track [down $nb 1] [gate MN_INV1 [down $nb 1]] [via 2 $sense_x [down $nb 1]] $sense_x
 track [up $ps 0] [strips MP_LOAD 1 [up $ps 0]]
 track [down $ps 1] [gate MP_INV1 [down $ps 1]] $sense_x [riser [column_x MP_LOAD 1] [up $ps 0] [down $ps 1]]
+
+# Kick
+# SENSE rises beside the TAP riser to its track in the sense pair, and PG
+# lands on the lead of XC_HOLD's top plate. The START track of MN_CLEAR
+# skips a pitch, since 0.3 um beside the KICK track it coupled 3 fF onto
+# KICK.
+via 1 3.0 [up $kick 0]
+track [up $kick 0] 3.0 [strips MN_CLEAR 0 [up $kick 0]] [strips MN_KICK 1 [up $kick 0]] [strips MN_MUTE 0 [up $kick 0]] [strips MN_DRAIN 0 [up $kick 0]]
+track [up $kick 1] [strips MN_CLEAR 1 [up $kick 1]] [strips MN_KICK 0 [up $kick 1]]
+track [down $kick 0] [gate MN_KICK [down $kick 0]] [gate MN_MUTE [down $kick 0]] [gate MN_DRAIN [down $kick 0]] [lead $kick_x $kick_y [down $kick 0]]
+track [down $kick 2] [gate MN_CLEAR [down $kick 2]] [hook START [down $kick 2]]
+track [up $kick 5] [strips MN_MUTE 1 [up $kick 5]] [riser $sense_x [up $kick 5] [up $na 1]]
+track [up $kick 1] [strips MN_DRAIN 1 [up $kick 1]] [via 2 $hold_x [up $kick 1]] $hold_x
 
 # Output inverters
 track [up $nb 0] [strips MN_INV1 1 [up $nb 0]] [strips MN_INV2 1 [up $nb 0]] [strips MN_INV3 1 [up $nb 0]]
@@ -1175,8 +1194,9 @@ track 4.4 [end R_KEEP a 4.4] [hook START 4.4]
 
 # Capacitors
 # XC_START lies over the divider, XC_START_B over the rows and XC_TAP
-# over the tall field. Their plates and XC_HOLD's bottom plate join the
-# port spines on metal4 straps, since the metal2 channels are full.
+# over the tall field. Their plates and the START_B plates of XC_HOLD and
+# XC_KICK join the port spines on metal4 straps, since the metal2
+# channels are full.
 # XC_START_B stands 1 um further right, so that its top plate's pad
 # clears the gate riser of MN_INV3. XC_TAP starts 0.5 um right of the p+
 # tap, where its top plate clears the others by more than the TopMetal1
@@ -1196,6 +1216,7 @@ lassign [mim C_START_B 30 30 5.0 [expr {$rtop + 1.5}]] x1 y1 x2 y2
 strap START_B $x1 $y1
 strap VSS $x2 $y2
 strap START_B $hold_start_b_x $hold_start_b_y
+strap START_B $kick_start_b_x $kick_start_b_y
 set spine(TAP) [gate_x MN_SENSE 1]
 lassign [mim C_TAP 10 10 [expr {$ws + 0.5}] [expr {$rtop - 26.0}]] x1 y1 x2 y2
 strap TAP $x1 $y1

@@ -47,6 +47,14 @@ test bench-recover-garbled-loss {recover fails on a loss that is no whole number
     bench recover [file join $cases supervised.spice] {SIGNOFF_LOSS twenty}
 } -result {1 {recover: SIGNOFF_LOSS is 'twenty', not a whole number above 0}}
 
+test bench-recover-no-after {recover fails without the periods from the release to the loss} -body {
+    bench recover [file join $cases supervised.spice] {SIGNOFF_LOSS 20}
+} -result {1 {recover: SIGNOFF_AFTER is not set}}
+
+test bench-recover-garbled-after {recover fails on periods after the release that are no whole number} -body {
+    bench recover [file join $cases supervised.spice] {SIGNOFF_LOSS 20 SIGNOFF_AFTER 1.5}
+} -result {1 {recover: SIGNOFF_AFTER is '1.5', not a whole number above 0}}
+
 # PRESET RETRY
 # The session and the search are stubbed, so each preset's outcome is chosen
 # by the test. Each case records the held presets in order.

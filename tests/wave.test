@@ -214,6 +214,33 @@ test wave-released-garbled {a START record that holds text fails} -body {
     wave::released {0.0 1.0 high 0.0} {1.8 1.8 1.8 1.8}
 } -returnCodes error -result {wave: a START or DCOUT record holds something other than numbers}
 
+test wave-first-release {a START that dips and recovers is first released at its first fall} -body {
+    wave::first_release {0.0 0.9 1.0 0.2 1.1 1.2 0.3 0.1 0.0} {0.2 1.0 1.0 1.0 1.2 1.2 1.2 1.3 1.3} 0.5
+} -result 3
+
+test wave-first-release-late {a START that rises with DCOUT is released where it falls below half} -body {
+    list [wave::first_release {0.0 0.5 1.0 1.2 0.7 0.6} {0.0 0.5 1.0 1.2 1.3 1.3} 0.5] \
+        [wave::first_release {0.0 0.5 1.0 1.2 0.6 0.7} {0.0 0.5 1.0 1.2 1.3 1.3} 0.5]
+} -result {5 4}
+
+test wave-first-release-floor {a START above half only while DCOUT is below the floor is not yet asserted} -body {
+    list [wave::first_release {0.01 0.0 0.6 1.0 0.2} {0.0 0.01 0.6 1.0 1.1} 0.5] \
+        [wave::first_release {0.01 0.0 0.4 0.1 0.2} {0.0 0.01 0.4 1.0 1.1} 0.5] \
+        [wave::first_release {0.01 0.0 0.4 0.1 0.2} {0.0 0.01 0.4 1.0 1.1} 0.3]
+} -result {4 {} 3}
+
+test wave-first-release-never {a START never above half, or above it to the end, is not released} -body {
+    list [wave::first_release {0.0 0.1 0.1} {0.5 1.0 1.1} 0.5] [wave::first_release {0.0 0.6 1.1} {0.5 1.0 1.1} 0.5]
+} -result {{} {}}
+
+test wave-first-release-short {records of unequal length fail} -body {
+    wave::first_release {1.0 0.0} {1.0} 0.5
+} -returnCodes error -result {wave: START and DCOUT records differ in length or are empty}
+
+test wave-first-release-garbled {a DCOUT record that holds text fails} -body {
+    wave::first_release {0.0 1.0 0.0} {1.8 low 1.8} 0.5
+} -returnCodes error -result {wave: a START or DCOUT record holds something other than numbers}
+
 test wave-asserted {START above half of DCOUT in 2 of 5 samples} -body {
     list [wave::asserted {0.0 1.0 0.95 0.85 0.0} {1.8 1.8 1.8 1.8 1.8}] \
         [wave::asserted {0.0 0.0 0.7 0.0} {0.2 1.8 1.3 1.8}]

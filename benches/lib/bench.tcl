@@ -55,13 +55,11 @@ proc bench::simulate {body} {
 # Writes the coil test circuit, opens an ngspice session on it and runs the
 # search from DCOUT held at guess and the EMF emf, for at most total periods.
 # Returns the open session and the search's dict. Options are those of
-# bench::coil, and length, the periods of the transient where the bench runs
-# on after the search. An error ends the session and passes on.
+# bench::coil. An error ends the session and passes on.
 proc bench::held_search {path options emf guess total} {
     set target [dict get $options target]
     set vectors [dict get $options vectors]
     set report [expr {[dict exists $options report] ? [dict get $options report] : "report"}]
-    set length [expr {[dict exists $options length] ? [dict get $options length] : $total}]
 
     # The operating point with DCOUT held fails to solve at a few isolated
     # presets (2.07 V at typical on the extracted core, where 2.02 and 2.10 V
@@ -73,7 +71,7 @@ proc bench::held_search {path options emf guess total} {
         if {[catch {
             deck::command $session "save [join [lsort -unique [list {*}$vectors i(vhold) v(load)]] { }]"
             set result [search::run $session $target [dict create emf $emf dcout $dcout total $total \
-                length $length report $report]]
+                report $report]]
         } message details]} {
             catch {deck::finish $session}
             if {[string match "search: *" $message] || ![regexp -nocase {operating point|stepping|initial timepoint} $message]
@@ -142,6 +140,27 @@ proc bench::efficiency {path options} {
 proc bench::clamp_voltage {target} {
     variable clamp_margin
     return [expr {$target / 2.0 * (1.0 + $clamp_margin)}]
+}
+
+# FROM REST
+
+# Sets the run that follows the search to start from rest at the EMF emf, with
+# the tank clamped at clamp by a clamp of kind parameter or source (see
+# deck::write). A parameter takes effect only through reset, which also undoes
+# every alter, so a source clamp is set after it.
+proc bench::rest {session emf clamp kind} {
+    variable clamp_conductance
+    set parameters [dict create hold 1e12 dcout_preset 0 emf [format %.6g $emf]]
+    if {$kind eq "parameter"} {
+        dict set parameters clamp [format %.6g $clamp]
+        dict set parameters clamp_g $clamp_conductance
+    }
+    deck::command $session [join [lmap {name value} $parameters {format "alterparam %s=%s" $name $value}] \n]
+    deck::command $session "reset"
+    if {$kind eq "source"} {
+        deck::alter $session vclamp $clamp
+        deck::alter $session vclamp_g $clamp_conductance
+    }
 }
 
 # RUN TO SETTLEMENT

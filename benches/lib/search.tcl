@@ -103,9 +103,8 @@ proc search::limit {move dcout emf target} {
 
 # SEARCH
 
-# Options: emf and dcout (first guesses), total (most periods), report
-# (command prefix for progress lines) and optionally length, the periods of
-# the transient where a bench runs on after the search (total unless given).
+# Options: emf and dcout (first guesses), total (most periods) and report
+# (command prefix for progress lines).
 proc search::run {session target options} {
     variable window
     variable steps
@@ -120,10 +119,9 @@ proc search::run {session target options} {
     set emf [dict get $options emf]
     set dcout [dict get $options dcout]
     set total [dict get $options total]
-    set length [expr {[dict exists $options length] ? [dict get $options length] : $total}]
     set held_target $target
     set count 0
-    deck::transient $session $stride $length
+    deck::transient $session $stride $total
     set periods $stride
     for {set phase 1} {$phase <= $phases} {incr phase} {
         set jacobian ""

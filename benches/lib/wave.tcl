@@ -309,6 +309,27 @@ proc wave::released {signal dcout} {
     return $index
 }
 
+# Sample index at which a signal first falls below half of DCOUT after having
+# been above it with DCOUT above floor, or an empty string if it never does.
+# Used for START's first release from rest, where START and DCOUT start near
+# 0 V and cross each other's halves in the first nanoseconds.
+proc wave::first_release {signal dcout floor} {
+    check_start $signal $dcout
+    set high 0
+    set i 0
+    foreach s $signal d $dcout {
+        if {$s > 0.5 * $d} {
+            if {$d > $floor} {
+                set high 1
+            }
+        } elseif {$high} {
+            return $i
+        }
+        incr i
+    }
+    return ""
+}
+
 # Number of samples at which START lies above half of DCOUT, that is, at which
 # the start-up mode drives the gates
 proc wave::asserted {signal dcout} {

@@ -48,8 +48,8 @@ Every figure below is from the extracted core, Magic's extraction merged by layo
 | rectify_typ | rect.dcout_v | 1.6 V or more | 1.829 | | | | |
 | iq | rect.iq_ua | 120 uA or less | 93.7 | | | | |
 | pce_mismatch | rect.pce_pct, lowest of 20 samples | 65 % or more | 79.43 | | | | |
-| rectify | startup.engage_pct | 90 % or more | 99.79 | 91.04 | 99.78 | 5.73 | 98.89 |
-| engage | startup.engage_pct | 90 % or more | | 91.04 | | | |
+| rectify | startup.engage_pct | 90 % or more | 99.79 | 90.84 | 99.78 | 5.78 | 98.89 |
+| engage | startup.engage_pct | 90 % or more | | 90.84 | | | |
 | pce_typ_stretch | rect.pce_pct (stretch) | 80 % or more | 80.43 | | | | |
 | model_agreement | model.pce_gap_pts | 5 points or less | 1.49 | | | | |
 
@@ -60,25 +60,27 @@ The project's own rows:
 | Row | Figure | Limit | Value |
 |---|---|---|---|
 | stress | rect.vmax_v at 4.6 Vpp, fast | 3.3 V or less | 2.72 V |
-| sup_trip, sup_trip_slow_hot, sup_trip_fast_hot_low | sup.trip_v, highest of 20 samples | 1.287, 1.258 and 1.299 V or less | 1.231, 1.227 and 1.129 V |
-| sup_release, sup_release_slow_hot, sup_release_fast_hot_low | sup.release_v, lowest of 20 samples | 1.0, 0.6 and 0.6 V or more | 1.112, 1.100 and 1.006 V |
-| sup_fall | sup.fall_asserted_v, lowest of 20 samples at slow, slow hot and fast hot low | 0.8 V or more | 1.049, 1.071 and 0.920 V |
-| recover | recover.engage_pct after losses of 20 and 40 periods, at slow | 90 % or more | 90.79 and 91.09 % |
+| sup_trip, sup_trip_slow_hot, sup_trip_fast_hot_low | sup.trip_v, highest of 20 samples | 1.287, 1.258 and 1.299 V or less | 1.232, 1.227 and 1.130 V |
+| sup_release, sup_release_slow_hot, sup_release_fast_hot_low | sup.release_v, lowest of 20 samples | 1.0, 0.6 and 0.6 V or more | 1.112, 1.098 and 1.005 V |
+| sup_fall | sup.fall_asserted_v, lowest of 20 samples at slow, slow hot and fast hot low | 0.8 V or more | 1.007, 1.048 and 0.910 V |
+| sup_fall_early | sup.early_fall_asserted_v, lowest of 20 samples at slow, slow hot and fast hot low | 0.8 V or more | 1.098, 1.120 and 0.926 V |
+| recover | recover.engage_pct after losses of 20 and 40 periods from 50 periods after START's release, at slow | 90 % or more | 91.06 and 90.88 % |
+| recover_early | recover.engage_pct after a loss of 20 periods from 15 periods after START's release, at slow | 90 % or more | 91.02 % |
 | surplus (saverect_core) | core.surplus_ua with DCOUT held at 0.4 times the amplitude | 0 uA or more | 2653, 1285 and 3373 uA at typical, slow and fast |
 
-The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). Row sup_fall holds START's return to DCOUT on a fast fall of DCOUT, as after a lost field, while the supervisor's devices still conduct (start-up note, Fast fall). Row recover runs the whole macro in the coil test circuit, removes the field for 20 or 40 periods and judges engagement after its return. `make recover` runs the same bench at slow hot and fast hot low as well, outside CI, where it gives 5.86 and 5.86 % and 98.89 and 98.89 %. The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.43 to 81.20 %, with a sigma of 0.44 points. The same run on the design before XC_TAP gave 79.70 to 80.87 %, with the same PCE at typical to four digits. We have not traced the wider spread, and take it to come from the samples' draws, since the netlist now holds one more device.
+The supervisor rows run its bench on its schematic, at slow, slow hot and fast hot low, and hold the trip 40 mV under the start-up mode's own DCOUT and the release above the climb level at each (start-up note, Window). Rows sup_fall and sup_fall_early hold START's return to DCOUT on a fast fall of DCOUT, as after a lost field, while the supervisor's devices still conduct, the second with the fall half a microsecond after START's release (start-up note, Fast fall). Rows recover and recover_early run the whole macro from rest in the coil test circuit, remove the field for 20 or 40 periods at a set time after START's first release and judge engagement after its return. `make recover` runs the same bench at slow hot and fast hot low as well, outside CI, where it gives 5.68, 5.98 and 5.82 % and 98.89, 98.89 and 98.89 % after the three losses. The surplus row comes from `signoff run signoff/saverect_core.toml`. The specification asks for the mismatch row on the schematic. With the layout key set, signoff runs it on the extracted core, which is the harder case. Over the 20 samples PCE runs from 79.86 to 80.95 %, with a sigma of 0.31 points. The fixed-seed draws follow the netlist's devices, so the spread moves from one design to the next, and the design before the kick row gave 79.43 to 81.20 % with the same PCE at typical to four digits.
 
-From rest the start-up mode carries DCOUT up and the supervisor releases START at every corner: in period 34 at 1.318 V at slow, and in period 31 at 1.294 V at slow hot. At slow, fast hot low, typical and fast the comparators then switch inside the engage window. At slow hot they turn off 3.36 ns after the crossing at 1.447 V of DCOUT, so row rectify misses there, and so does the recover bench, and both stand in signoff/pending. After a loss of 20 or 40 periods DCOUT falls to 0.72 or 0.34 V, START is asserted again during the loss, and the macro starts again as it does from rest at each of the three corners. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast. No switch junction is forward biased by more than 0.079 V in these rect runs (well_forward_v), and once DCOUT passes 0.61 V from rest no junction on G or the pins is forward biased by more than 0.398 V (startup, junction_active_v).
+From rest the start-up mode carries DCOUT up and the supervisor releases START at every corner: in period 35 at 1.330 V at slow, and in period 32 at 1.302 V at slow hot. At slow, fast hot low, typical and fast the comparators then switch inside the engage window. At slow hot they turn off 3.38 ns after the crossing at 1.447 V of DCOUT, so row rectify misses there, and so does the recover bench, and both stand in signoff/pending. After a loss of the field START is asserted again during the loss, and the macro starts again as it does from rest at each of the three corners, whether the loss begins 15 or 50 periods after START's release. In `signoff run signoff/saverect_core.toml` the drawn core passes DRC and LVS, its own row and its layout fault, and covers 0.0247 mm2. `make antenna` finds no antenna violation. Device stress peaks at 2.72 V at 4.6 Vpp, fast. No switch junction is forward biased by more than 0.079 V in these rect runs (well_forward_v), and once DCOUT passes 0.61 V from rest no junction on G or the pins is forward biased by more than 0.397 V (startup, junction_active_v).
 
 ## Model
 
-model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In `signoff sim signoff/saverect.toml model --corner typical` on this design the model gives 78.94 % PCE against 80.43 % on the extracted transistors, a gap of 1.49 points, and its coil run takes 0.7 CPU-seconds against 143. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
+model/saverect.va is a smooth Verilog-A model of the four pins, which OpenVAF compiles into build/model. The model bench measures its switch resistances, comparator delays, Iq, RF pin loss and pin capacitance on the blocks of the netlist it is given, at the corner it is given, then runs the model and the extracted transistors in the same coil test circuit. In `signoff sim signoff/saverect.toml model --corner typical` on this design the model gives 78.94 % PCE against 80.43 % on the extracted transistors, a gap of 1.49 points, and its coil run takes 0.8 CPU-seconds against 178. `make sweeps` runs the model over amplitude, load and frequency at each corner, with the transistors at the ends of the sweeps. Its figures and misses are in doc/model.rst, and its curves in the datasheet.
 
 ## Open items
 
 signoff/pending holds each open item with its reason and best figure, and CI prints it.
 
-- Row rectify and the recover bench at slow hot, where the comparators take over from the start-up mode but turn off 3.36 ns late at 85 C and 1.447 V of DCOUT. tt at 85 C and 3.4 Vpp, a crossing, misses in the same way.
+- Row rectify and the recover bench at slow hot, where the comparators take over from the start-up mode but turn off 3.38 ns late at 85 C and 1.447 V of DCOUT. tt at 85 C and 3.4 Vpp, a crossing, misses in the same way.
 - The comparator's input cluster carries 5.5 to 10.5 fF of wiring against the plan's 4 fF, and the core is above the plan's 0.02 mm2 target.
 - The comparator's turn-off at slow exceeds its budget, and its turn-on split is recorded on the schematic only.
 - At 3.4 Vpp and 85 C the reverse charge is 8.8 to 14.7 %, outside the rows' 4.0 Vpp condition.
@@ -105,13 +107,13 @@ Run the project's own tests, build the model, draw and extract the core, run the
 | `make antenna` | the kit's KLayout antenna deck on the core, one thread, into build/antenna |
 | `make layout_png` | doc/layout.png from the GDS, through KLayout's Python module |
 | `make startup` | the start-up bench at the slow corner |
-| `make recover` | the recover bench after losses of 20 and 40 periods at slow, slow hot and fast hot low, outside CI, which exits non-zero while slow hot misses |
+| `make recover` | the recover bench at slow, slow hot and fast hot low after losses of 20 and 40 periods from 50 periods after START's release and of 20 periods from 15 periods after it, outside CI, which exits non-zero while slow hot misses |
 | `make cmp` | the comparator block benches at typical and slow |
 | `make sup` | the supervisor bench at each corner |
 | `make devices` | the device figures at each corner |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml, outside CI |
 | `make sweeps` | the model and some transistor points over amplitude, load and frequency at each corner, into build/sweeps, outside CI |
-| `make plots` | the rect run at typical, the start-up run at slow and the recover run at slow after a loss of 40 periods, then doc/period.png, doc/startup.png and doc/recover.png through doc/plots.tcl |
+| `make plots` | the rect run at typical, the start-up run at slow and the recover run at slow after a loss of 40 periods from 50 periods after START's release, then doc/period.png, doc/startup.png and doc/recover.png through doc/plots.tcl |
 | `make plots_sweeps` | doc/sweep_amplitude.png, doc/sweep_load.png and doc/sweep_frequency.png from build/sweeps |
 
 Planted faults are [[fault]] entries of the two configurations. The layout fault leaves out the via on the gate of one low-side device, which LVS catches. The two circuit faults aim at row iq, which runs at typical alone. One draws a comparator pre-driver eight times too wide, the other each comparator's bias resistor 20 um long in place of 140 um, both in the schematic and the layout. The second also moves the model's Iq parameter (model note, Circuit fault). The macro has no logic, so no logic fault applies.
