@@ -32,7 +32,7 @@ XC_HOLD PG START_B cap_cmim w=16u l=16u $ PG lags low on a rise while asserted, 
 * XC_KICK passes the same edge to KICK, and MN_DRAIN takes sixteen times the charge that MN_KICK
 * carries out of PG within about 0.1 us. Any excess comes back through MP_DIODE, and the load copies
 * twice that into SENSE, so MN_MUTE holds SENSE low with three times the current of MN_DRAIN.
-XC_KICK START_B KICK cap_cmim w=8u l=8u $ a sixth of XC_HOLD, the drain's gain makes up the rest
+XC_KICK START_B KICK cap_cmim w=8u l=8u $ a quarter of XC_HOLD, the drain's gain makes up the rest
 XMN_KICK KICK KICK VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 $ weak diode, sets the time and the scale of the drain
 XMN_DRAIN PG KICK VSS VSS sg13_hv_nmos w=2u l=1u ng=1 $ 16x MN_KICK, 24x left PG 0.2 V low and lifted SENSE
 XMN_MUTE SENSE KICK VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 $ 3.3x MN_DRAIN, outweighs the load's copy

@@ -163,7 +163,7 @@ MP_LOAD    16/2, 2 f          twice MP_DIODE, trip at 16 times the density, four
 MN_SENSE   16/1, 2 f          an eighth of MN_DIODE, about 16 nA per square at the trip
 XC_HOLD    cmim 16/16         to START_B, outweighs the PMOS gate coupling to DCOUT, so PG lags low
                               on a rise while asserted and follows a fall once released
-XC_KICK    cmim 8/8           START_B's edge at the release to KICK, a sixth of XC_HOLD
+XC_KICK    cmim 8/8           START_B's edge at the release to KICK, a quarter of XC_HOLD
 MN_KICK    0.5/4              weak diode on KICK, sets the scale and the time of the drain
 MN_DRAIN   2/1                16 times MN_KICK, draws XC_HOLD's charge from PG at the release,
                               24 times left PG 0.2 V low and lifted SENSE
