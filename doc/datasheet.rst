@@ -152,14 +152,15 @@ Recovery after a loss of the field
 
 When the field is lost the load discharges DCOUT. The supervisor asserts
 START again while DCOUT falls, before its devices stop conducting near
-0.65 V, however soon after START's release the fall begins, and when the
-field returns the start-up mode lifts DCOUT and hands over as it does from
-rest. The recover bench starts the macro from rest at the corner's amplitude,
-removes the EMF with 5 ns edges, for 20 or 40 periods from 50 periods after
-START's first release or for 20 periods from 15 periods after it, restores
-it with the terminals clamped at the amplitude, and judges the last ten
-settled periods (``signoff sim signoff/saverect.toml recover --corner NAME
---at loss=N --at after=M``, which ``make recover`` runs at all three corners).
+0.65 V, however soon after START's release the fall begins, and when the field
+returns the start-up mode lifts DCOUT and hands over as it does from rest.
+The recover bench starts the extracted core from rest at the corner's
+amplitude, removes the EMF with 5 ns edges, for 20 or 40 periods from 50
+periods after START's first release or for 20 periods from 15 periods after
+it, restores it with the terminals clamped at the amplitude, and judges the
+last ten settled periods (``signoff sim signoff/saverect.toml recover
+--corner NAME --at loss=N --at after=M``, which ``make recover`` runs at all
+three corners).
 
 ============ ===== ==== ============ ============== ========== =======
 Corner       After Loss Lowest DCOUT START released DCOUT      Engaged

@@ -94,9 +94,10 @@ With XC_HOLD to START_B and the drain on PG, the supervisor asserts START on a f
 soon after START's release the fall begins. PG is back at its bias within 0.1 us of that release,
 before DCOUT can fall to the release level. On the bench's fall from 1.8 V, 60 us after START's
 release, START is back at DCOUT while DCOUT is still at 1.007 V or more at slow, and on its early
-fall, half a microsecond after START's release, at 1.098 V or more (20 samples, Results, below). In scratch runs of the whole macro with DCOUT fed through 2 kohm, falls that began
-0 to 5.5 us after the release brought START back at 1.05 to 1.20 V at slow and at 0.95 V or more at
-slow_hot, fast_hot_low and typical (failure notes, Loss soon after the release).
+fall, half a microsecond after START's release, at 1.098 V or more (sup, schematic, 20 samples,
+Results, below). In scratch runs of the whole macro on its schematic with DCOUT fed through 2 kohm,
+falls that began 0 to 5.5 us after the release brought START back at 1.05 to 1.20 V at slow and at
+0.95 V or more at slow_hot, fast_hot_low and typical (failure notes, Loss soon after the release).
 
 In the first design XC_HOLD ran to VSS and XC_LEAD to DCOUT, which err the wrong way on a fall. PG
 stayed up and D went down with DCOUT, so the load turned off, SENSE stayed low while DCOUT passed
